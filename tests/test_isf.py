@@ -1,0 +1,290 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import isf  # noqa: E402
+
+# SYNTHETIC TANK
+# A lossless 1 nH / 1 pF tank swinging 0.5 V, so qmax = 0.5 pC.
+CAPACITANCE = 1e-12
+INDUCTANCE = 1e-9
+AMPLITUDE = 0.5
+QMAX = CAPACITANCE * AMPLITUDE
+OMEGA = 1 / math.sqrt(INDUCTANCE * CAPACITANCE)
+PERIOD = 2 * math.pi / OMEGA
+SPACING = 12                    # cycles between kicks
+SETTLE = 4
+
+
+def kick_schedule(bins=isf.BINS):
+    return np.array([(k * SPACING + 3 + (k + 0.5) / bins) * PERIOD for k in range(bins)])
+
+
+def sampled(time_stop, phase_of):
+    time = np.arange(0, time_stop, PERIOD / 97)
+    return time, phase_of(time)
+
+
+def lc_waveform(kick_times, charge):
+    """Lossless LC kicked by charge/C on v, with the coil current untouched.
+
+    The amplitude is put back to AMPLITUDE with the phase kept, SETTLE - 1 cycles
+    after each kick, as an amplitude limiter with no AM-to-PM conversion would do.
+    """
+    segments = [(0.0, AMPLITUDE, 0.0)]
+    for tau in kick_times:
+        psi = OMEGA * tau + segments[-1][2]
+        voltage = AMPLITUDE * math.sin(psi) + charge / CAPACITANCE
+        current_term = AMPLITUDE * math.cos(psi)
+        theta = math.atan2(voltage, current_term) - OMEGA * tau
+        segments.append((tau, math.hypot(voltage, current_term), theta))
+        segments.append((tau + (SETTLE - 1) * PERIOD, AMPLITUDE, theta))
+
+    starts = np.array([segment[0] for segment in segments])
+    amplitudes = np.array([segment[1] for segment in segments])
+    thetas = np.array([segment[2] for segment in segments])
+
+    def voltage(time):
+        index = np.searchsorted(starts, time, side="right") - 1
+        return amplitudes[index] * np.sin(OMEGA * time + thetas[index])
+
+    return voltage
+
+
+def prescribed_waveform(kick_times, charge, gamma_of, chirp=0.0):
+    """Sine whose phase steps by Gamma(x) * charge / qmax at each kick.
+
+    chirp (rad/s^2) lengthens the period steadily through the run.
+    """
+    def smooth_phase(time):
+        return OMEGA * time - chirp * time ** 2
+
+    phase = 0.0
+    steps = []
+    for tau in kick_times:
+        x = np.mod(smooth_phase(tau) + phase, 2 * math.pi)
+        phase += gamma_of(x) * charge / QMAX
+        steps.append(phase)
+    steps = np.array(steps)
+
+    def voltage(time):
+        index = np.searchsorted(kick_times, time, side="right")
+        offsets = np.concatenate(([0.0], steps))[index]
+        return AMPLITUDE * np.sin(smooth_phase(time) + offsets)
+
+    return voltage
+
+
+def extract(kicked, reference, kick_times, delta_q, reference_kicked=False):
+    stop = kick_times[-1] + SPACING * PERIOD
+    time, v_kicked = sampled(stop, kicked)
+    _, v_reference = sampled(stop, reference)
+    crossings = isf.crossing_times(time, v_kicked)
+    reference_crossings = isf.crossing_times(time, v_reference)
+    steps = isf.phase_steps(crossings, kick_times, SETTLE, reference_crossings)
+    if reference_kicked:
+        x = isf.kick_phases(kick_times, crossings, reference_crossings)
+    else:
+        x = isf.kick_phases(kick_times, crossings)
+    gamma = isf.isf_samples(steps, delta_q, QMAX)
+    return x, gamma
+
+
+# ISF OF A SINUSOID
+
+@pytest.fixture(scope="module")
+def lc_isf():
+    kick_times = kick_schedule()
+    charge = 0.002 * QMAX
+    kicked = lc_waveform(kick_times, charge)
+    reference = lc_waveform(kick_times, 0.0)
+    return extract(kicked, reference, kick_times, charge)
+
+
+def test_kick_phases_walk_once_round_the_cycle():
+    kick_times = kick_schedule()
+    time, voltage = sampled(kick_times[-1] + SPACING * PERIOD, lc_waveform(kick_times, 0.0))
+    x = isf.kick_phases(kick_times, isf.crossing_times(time, voltage))
+    expected = 2 * np.pi * (np.arange(isf.BINS) + 0.5) / isf.BINS
+    assert np.allclose(x, expected, atol=1e-4)
+
+
+def test_sinusoid_isf_is_cosine_point_by_point(lc_isf):
+    x, gamma = lc_isf
+    assert np.max(np.abs(gamma - np.cos(x))) < 0.01
+
+
+def test_sinusoid_rms_and_dc(lc_isf):
+    x, gamma = lc_isf
+    grid, uniform = isf.resample_periodic(x, gamma)
+    assert isf.gamma_rms(uniform) == pytest.approx(1 / math.sqrt(2), rel=0.01)
+    assert abs(isf.gamma_dc(uniform)) < 0.005
+
+
+def test_plus_minus_kicks_share_the_step():
+    kick_times = kick_schedule()
+    charge = 0.002 * QMAX
+    plus = lc_waveform(kick_times, charge)
+    minus = lc_waveform(kick_times, -charge)
+    x, gamma = extract(plus, minus, kick_times, 2 * charge, reference_kicked=True)
+    assert np.max(np.abs(gamma - np.cos(x))) < 0.005
+
+
+def test_negative_charge_gives_the_same_isf():
+    kick_times = kick_schedule()
+    charge = -0.002 * QMAX
+    kicked = lc_waveform(kick_times, charge)
+    reference = lc_waveform(kick_times, 0.0)
+    x, gamma = extract(kicked, reference, kick_times, charge)
+    assert np.max(np.abs(gamma - np.cos(x))) < 0.01
+
+
+def test_single_run_without_reference(lc_isf):
+    kick_times = kick_schedule()
+    charge = 0.002 * QMAX
+    time, voltage = sampled(kick_times[-1] + SPACING * PERIOD, lc_waveform(kick_times, charge))
+    crossings = isf.crossing_times(time, voltage)
+    steps = isf.phase_steps(crossings, kick_times, SETTLE)
+    x = isf.kick_phases(kick_times, crossings)
+    gamma = isf.isf_samples(steps, charge, QMAX)
+    assert np.max(np.abs(gamma - np.cos(x))) < 0.01
+
+
+def test_single_run_ignores_a_slow_drift_of_the_period():
+    kick_times = kick_schedule()
+    charge = 0.01 * QMAX
+    stop = kick_times[-1] + SPACING * PERIOD
+
+    # the period grows by 1e-4 through the run, a phase drift of about 12 kick steps
+    chirp = 1e-4 * OMEGA / (2 * stop)
+    time, voltage = sampled(stop, prescribed_waveform(kick_times, charge, np.cos, chirp))
+    crossings = isf.crossing_times(time, voltage)
+    steps = isf.phase_steps(crossings, kick_times, SETTLE)
+    x = isf.kick_phases(kick_times, crossings)
+    gamma = isf.isf_samples(steps, charge, QMAX)
+    assert np.max(np.abs(gamma - np.cos(x))) < 0.01
+
+
+# PRESCRIBED ISF WITH A DC PART
+
+def shifted_gamma(x):
+    return 0.2 + 0.5 * np.cos(x - 0.7)
+
+
+def test_prescribed_isf_with_dc():
+    kick_times = kick_schedule()
+    charge = 0.01 * QMAX
+    kicked = prescribed_waveform(kick_times, charge, shifted_gamma)
+    reference = prescribed_waveform(kick_times, 0.0, shifted_gamma)
+    x, gamma = extract(kicked, reference, kick_times, charge)
+    assert np.max(np.abs(gamma - shifted_gamma(x))) < 0.005
+
+    grid, uniform = isf.resample_periodic(x, gamma)
+    assert isf.gamma_dc(uniform) == pytest.approx(0.2, abs=0.005)
+    assert isf.gamma_rms(uniform) == pytest.approx(math.sqrt(0.2 ** 2 + 0.5 ** 2 / 2), rel=0.01)
+
+
+def test_resample_keeps_uniform_samples():
+    grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
+    values = np.sin(grid) + 0.1
+    new_grid, resampled = isf.resample_periodic(grid[::-1], values[::-1])
+    assert np.allclose(new_grid, grid)
+    assert np.allclose(resampled, values)
+
+
+# TANK CHARGE
+
+def test_qmax_of_the_design_tank():
+    # 1 nH at 3.2 GHz resonates with 2.474 pF, so one node has 4.947 pF to the virtual ground
+    assert isf.qmax_single_ended(3.2e9, 1e-9, 0.45) == pytest.approx(2.2263e-12, rel=1e-3)
+
+
+# EFFECTIVE ISF AND PHASE NOISE
+
+def test_effective_isf_scales_by_the_largest_density_in_either_order():
+    gamma = np.array([1.0, -0.5, 0.25, 0.8])
+    rising = np.array([1e-22, 2e-22, 3e-22, 4e-22])
+    expected = gamma * np.sqrt(rising / 4e-22)
+    assert np.allclose(isf.effective_isf(gamma, rising), expected)
+    assert np.allclose(isf.effective_isf(gamma[::-1], rising[::-1]), expected[::-1])
+
+
+def test_white_phase_noise_of_a_sinusoid():
+    # 0.5 * 1e-22 / (2 * (1e-12)^2 * (2 pi 1e6)^2) = 6.3326e-13, or -121.98 dBc/Hz
+    grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
+    density = np.full(isf.BINS, 1e-22)
+    assert isf.phase_noise_dbc(np.cos(grid), density, 1e-12, 1e6) == pytest.approx(-121.984, abs=0.02)
+
+
+def test_cyclostationary_phase_noise_takes_the_cycle_mean():
+    # in2(x) = S (1 + cos 2x) gives mean(cos^2 x * in2) = 3/4 S, 1.76 dB above the stationary case
+    grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
+    density = 1e-22 * (1 + np.cos(2 * grid))
+    assert isf.phase_noise_dbc(np.cos(grid), density, 1e-12, 1e6) == pytest.approx(-120.223, abs=0.02)
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    frequency = np.logspace(3, 9, 121)
+    density = 2e-22 * (1 + 2e5 / frequency)
+    assert isf.flicker_corner(frequency, density, 2e-22) == pytest.approx(2e5, rel=0.01)
+
+
+def test_corner_1f3_from_the_isf_ratio():
+    assert isf.corner_1f3(2e5, 0.1, 0.5) == pytest.approx(8e3, rel=1e-9)
+    assert isf.corner_1f3(2e5, -0.1, 0.5) == pytest.approx(8e3, rel=1e-9)
+
+
+# MISSING OR GARBLED INPUT
+
+@pytest.mark.parametrize("bad", [None, [], [1.0, float("nan"), 2.0, 3.0], [[1.0, 2.0], [3.0, 4.0]], "abc"])
+def test_gamma_statistics_reject_bad_input(bad):
+    with pytest.raises(isf.IsfInputError):
+        isf.gamma_rms(bad)
+    with pytest.raises(isf.IsfInputError):
+        isf.gamma_dc(bad)
+
+
+def test_phase_noise_rejects_bad_input():
+    gamma = np.cos(2 * np.pi * np.arange(isf.BINS) / isf.BINS)
+    density = np.full(isf.BINS, 1e-22)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_noise_dbc(gamma, density[:-1], 1e-12, 1e6)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_noise_dbc(gamma, density, None, 1e6)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_noise_dbc(gamma, density, 1e-12, float("nan"))
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_noise_dbc(gamma, -density, 1e-12, 1e6)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_noise_dbc(gamma, np.zeros(isf.BINS), 1e-12, 1e6)
+
+
+def test_extraction_rejects_bad_input():
+    kick_times = kick_schedule()
+    reference = np.arange(0, SPACING * (isf.BINS + 2)) * PERIOD
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_steps(reference, reference, kick_times, None)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_steps(reference[::-1], reference, kick_times, SETTLE)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_steps(reference + 0.5 * PERIOD, reference, kick_times, SETTLE)
+    with pytest.raises(isf.IsfInputError):
+        isf.phase_steps(reference[:40], reference[:40], kick_times, SETTLE)
+    with pytest.raises(isf.IsfInputError):
+        isf.kick_phases(kick_times + 1.0, reference)
+    with pytest.raises(isf.IsfInputError):
+        isf.isf_samples(np.ones(4), 0.0, QMAX)
+    with pytest.raises(isf.IsfInputError):
+        isf.crossing_times([0.0, 1.0, 2.0], [0.0, 1.0])
+    with pytest.raises(isf.IsfInputError):
+        isf.qmax_single_ended(3.2e9, 1e-9, -0.45)
+    with pytest.raises(isf.IsfInputError):
+        isf.flicker_corner(np.logspace(3, 9, 7), np.full(7, 1e-22), 1e-22)
+    with pytest.raises(isf.IsfInputError):
+        isf.corner_1f3(2e5, float("nan"), 0.5)
+    with pytest.raises(isf.IsfInputError):
+        isf.effective_isf(np.ones(4), np.zeros(4))

@@ -1,0 +1,47 @@
+# backbeat-tank
+
+backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, −40 to 125 °C). It clocks the cores of a many-core accelerator at 3.2 GHz from a 100 MHz reference (N = 32), and its controller tells firmware whether the clock is still good.
+
+A complementary LC DCO, sized by its impulse sensitivity function, runs at 3.2 GHz with a 6-bit thermometer coarse bank of cap_cmim units and a 9-bit MOS-varactor fine bank. A CML divide-by-2 and four TSPC halvers give the divided clock, which a PFD compares with the buffered reference. A 10-stage vernier TDC with StrongARM arbiters measures the PFD pulse, and a PI filter in SystemVerilog writes the fine bank every reference cycle.
+
+```
+ ref_in ─ refbuf ─┬─ ref ─────────────┐
+                  └─ clk_ctl ─────────┼───────────────────────────┐
+                                     PFD ─ up/dn ─ TDC ─ word ─ pll_ctrl (SystemVerilog, 100 MHz)
+          ┌──────────── div ─────────┘                           │ coarse_th[62:0], fine, enables
+   TSPC ÷2 ×4 ─ cml2cmos ─ CML ÷2 ─┐                             │
+                                    ├──── DCO core + coarse + fine + coil
+              clk_out ─ cml2cmos ───┘        bias (rppd mirrors) feeds the DCO tail, CML and buffers
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic, the model or an extracted layout. Figures not yet measured are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3 needs numpy, scipy, pytest and matplotlib.
+
+| command | what it does |
+|---|---|
+| `make` | simulates the closed loop on transistors at the typical corner and prints its figures |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make BENCH CORNER=slow` | runs one bench (dco, isf, spur, tdc, refbuf, pfd, divider, bias, loop) at one corner |
+| `make plots` | redraws the plots in `doc/` from fresh runs |
+
+`make test` is the test command that CI runs. `signoff` is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE, and the analog top `pll_analog` |
+| benches/ | ngspice decks and the command benches that drive them |
+| rtl/ | the controller in SystemVerilog |
+| tb/ | SystemVerilog testbenches and the d_cosim wrapper |
+| model/ | the ISF analysis |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests |
+| doc/ | design notes, the design review table, the datasheet and plots |
