@@ -207,7 +207,7 @@ xbc62 c62 ci62 vaux 0 sg13g2_buf_1
 
 * FINE CODE
 * Every bit rises at t_switch, so the code steps from 0 to 511 within each run.
-.param t_switch=4.8n t_edge=50p
+.param t_switch=3.4n t_edge=50p
 vf0 f0s 0 pwl(0 0 {t_switch} 0 {t_switch+t_edge} {vdd})
 rf0 f0s f0i 50
 xbf0 f0 f0i vaux 0 sg13g2_buf_1
@@ -315,7 +315,7 @@ repeat 64
 
   let tmax = 1/(50*$f_est)
   set tmax = "$&tmax"
-  tran $tmax 9.9n 0 $tmax
+  tran $tmax 7.1n 0 $tmax
   let vs = v(vdd)[0]
   set vsup = "$&vs"
   let vd = v(outp) - v(outn)
@@ -325,17 +325,17 @@ repeat 64
   let tb = -1
   let tc = -1
   let td = -1
-  meas tran ta when vd=0 rise=1 td=2.2n
-  meas tran tb when vd=0 rise=7 td=2.2n
-  meas tran tc when vd=0 rise=1 td=7.4n
-  meas tran td when vd=0 rise=7 td=7.4n
-  if ta < 0 or tb < 0 or tc < 0 or td < 0 or tb > 4.8n
+  meas tran ta when vd=0 rise=1 td=1.6n
+  meas tran tb when vd=0 rise=5 td=1.6n
+  meas tran tc when vd=0 rise=1 td=5.3n
+  meas tran td when vd=0 rise=5 td=5.3n
+  if ta < 0 or tb < 0 or tc < 0 or td < 0 or tb > 3.4n
     let nf = $failures + 1
     set failures = "$&nf"
   end
-  let flo = 6/(tb - ta)/1e9
-  let fhi = 6/(td - tc)/1e9
-  meas tran idd avg i(vdd) from=2.2n to=4.8n
+  let flo = 4/(tb - ta)/1e9
+  let fhi = 4/(td - tc)/1e9
+  meas tran idd avg i(vdd) from=1.6n to=3.4n
   let pcore = -idd*$vsup*1e3
   echo "band $code fine0 $&flo fine511 $&fhi GHz, core $&pcore mW"
 
@@ -373,7 +373,6 @@ repeat 64
   end
   set prev_lo = "$&flo"
   set prev_hi = "$&fhi"
-  set f_est = "$&fhi"
   let f_est = fhi*1e9
   set f_est = "$&f_est"
 

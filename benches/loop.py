@@ -15,10 +15,10 @@ F_TARGET = 3.2e9
 F_REF = 100e6
 PERIOD = 1 / F_REF
 STEP_ERROR = 17.5e-12          # 5 half-steps of the 7 ps typical TDC step
-STEP_CYCLES = {"typ": 24}      # long enough for the 16-cycle lock window to fill and hold
-STEP_CYCLES_OTHER = 10         # count and sign of the first corrections
+STEP_CYCLES = int(os.environ.get("BACKBEAT_STEP_CYCLES", "10"))
+LOCK_CYCLES = 22               # the 16-cycle lock window fills and the flag is seen to hold
 LOCK_WINDOW = 16
-COARSE_GUESS = {"typ": 30, "slow": 30, "fast": 30}
+COARSE_GUESS = {"typ": 30, "slow": 17, "fast": 47}   # bands nearest 3.2 GHz in the dco bench
 COARSE_STEP_GUESS = 10e6
 PRESET_STOP = 38e-9
 ALIGN_STOP = 22e-9
@@ -101,7 +101,62 @@ def reference_pwl(delay, cycles, vdd):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def write_deck(run_dir, name, vvp, ref_delay, stop, save_every):
+def preset_levels(coarse, fine, vdd):
+    """Logic levels of the bank lines and enables as the controller holds them at its presets."""
+    levels = {f"lc{k}": vdd * (k < coarse) for k in range(63)}
+    levels.update({f"lf{k}": vdd * ((fine >> k) & 1) for k in range(5)})
+    levels.update({f"lt{k}": vdd * ((fine >> 5) > k) for k in range(15)})
+    levels.update({"lbias_en": vdd, "ldco_en": vdd, "ltdc_en": vdd, "ldiv_rst": vdd, "lpfd_rst_n": 0.0})
+    return levels
+
+
+def operating_point(run_dir, name, coarse, fine):
+    """DC solution with the preset levels on the logic lines, written as initial conditions.
+
+    XSPICE bridges give no defined level in the DC solution, and the beta-multiplier bias then
+    settles at zero current. The transient runs start from this solution with uic instead.
+    """
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    top_ports = (["vdd", "0", "ref_in", "clk_out", "clk_ctl", "div"] + TDC_NODES
+                 + ["lbias_en", "ldco_en", "ltdc_en", "ldiv_rst", "lpfd_rst_n"]
+                 + [f"l{node}" for node in FINE_NODES] + [f"l{node}" for node in COARSE_NODES])
+    sources = "\n".join(f"v{node} {node} 0 {level:g}" for node, level in preset_levels(coarse, fine, vdd).items())
+    deck = f"""backbeat-tank transistor loop, operating point of {name}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {kit_cells(run_dir, ["sg13g2_buf_1"])}
+.include {ROOT / 'circuits' / 'dco.sp'}
+.include {ROOT / 'circuits' / 'div_chain.sp'}
+.include {ROOT / 'circuits' / 'pll_analog.sp'}
+vsupply vdd 0 {{vdd}}
+vref ref_in_source 0 0
+rref ref_in_source ref_in 50
+{wrap(["xtop"] + top_ports + ["pll_analog"])}
+cclk_out clk_out 0 200f
+{sources}
+.control
+op
+wrnodev {name}.ic
+.endc
+.end
+"""
+    path = run_dir / f"{name}_op.sp"
+    path.write_text(deck)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
+    conditions = run_dir / f"{name}.ic"
+    if result.returncode != 0 or not conditions.exists():
+        raise BenchError(f"operating point of {name} failed, see {log}")
+    lines = [line for line in conditions.read_text().splitlines()
+             if line.startswith(".ic") and not re.search(r"v\(xtop\.out[pn]\)", line)]
+    if len(lines) < 100:
+        raise BenchError(f"operating point of {name} gave only {len(lines)} node voltages")
+    conditions.write_text("\n".join(lines) + "\n")
+    return conditions
+
+
+def write_deck(run_dir, name, vvp, ref_delay, stop, save_every, conditions):
     vdd = float(os.environ["SIGNOFF_VDD"])
     digital_in = ["clk_ctl", "rst_n"] + TDC_NODES
     digital_out = COARSE_NODES + FINE_NODES + STATUS_NODES
@@ -139,12 +194,13 @@ cclk_out clk_out 0 200f
 .model logic_out dac_bridge (out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 
 * START
+.include {conditions}
 .ic v(xtop.outp)={{vdd/2+0.2}} v(xtop.outn)={{vdd/2-0.2}}
 .options method=trap reltol=1e-3
 
 .control
 set num_threads=1
-tran {save_every:.3e} {stop:.4e} 0 {MAX_STEP:.4e}
+tran {save_every:.3e} {stop:.4e} 0 {MAX_STEP:.4e} uic
 rusage trantime
 let dco = v(xtop.outp) - v(xtop.outn)
 let ref = v(xtop.ref)
@@ -199,7 +255,8 @@ def preset_run(run_dir, corner, vdd, coarse):
     name = f"preset_c{coarse}"
     vvp = compile_logic(run_dir, name, coarse, FINE_LOW * FRACTION, False,
                         second=(FINE_HIGH * FRACTION, 2))
-    deck = write_deck(run_dir, name, vvp, 0.0, PRESET_STOP, 2e-12)
+    conditions = operating_point(run_dir, name, coarse, FINE_LOW)
+    deck = write_deck(run_dir, name, vvp, 0.0, PRESET_STOP, 2e-12, conditions)
     wave, cpu = run_deck(run_dir, deck)
     clk = clk_ctl_edges(wave, vdd)
     switch = clk[1]
@@ -234,7 +291,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cycles = STEP_CYCLES.get(corner, STEP_CYCLES_OTHER)
+    cycles = STEP_CYCLES
 
     # PRESET CODES FROM THIS CORNER'S OWN DCO RUNS
     preset = find_preset(run_dir, corner, vdd)
@@ -245,7 +302,8 @@ def main():
     # The step run is the same circuit with the same presets up to its first word, so its first
     # divided edge comes where this run puts it, and the reference is moved to lead it by STEP_ERROR.
     vvp = compile_logic(run_dir, "align", coarse, integrator, False)
-    deck = write_deck(run_dir, "align", vvp, 0.0, ALIGN_STOP, 2e-12)
+    conditions = operating_point(run_dir, "align", coarse, integrator // FRACTION)
+    deck = write_deck(run_dir, "align", vvp, 0.0, ALIGN_STOP, 2e-12, conditions)
     wave, cpu_align = run_deck(run_dir, deck)
     release = clk_ctl_edges(wave, vdd)[0]
     div_edges = lm.crossings(wave["time"], wave["div"], vdd / 2)
@@ -262,7 +320,7 @@ def main():
     # STEP RUN
     stop = (ref_index + cycles) * PERIOD + 2e-9
     vvp = compile_logic(run_dir, "step", coarse, integrator, True)
-    deck = write_deck(run_dir, "step", vvp, ref_delay, stop, 2e-12)
+    deck = write_deck(run_dir, "step", vvp, ref_delay, stop, 2e-12, conditions)
     wave, cpu_step = run_deck(run_dir, deck)
 
     ref_edges = lm.crossings(wave["time"], wave["ref"], vdd / 2)
@@ -289,11 +347,12 @@ def main():
     print(f"cycles_count = {lm.worst_count(counts, 32)}")
     print(f"cycles_sign_ok = {sign_ok}")
     if corner == "typ":
+        power = lm.mean_power(wave["time"], wave["current"], vdd, ref_edges[-9], ref_edges[-1])
+        print(f"power_mw = {power * 1e3:.3f}")
+    if cycles >= LOCK_CYCLES:
         locked = lm.lock_held(wave["time"], wave["lock"], 0.5)
         lock_at = wave["time"][np.argmax(wave["lock"] > 0.5)] if locked else float("nan")
-        power = lm.mean_power(wave["time"], wave["current"], vdd, ref_edges[-9], ref_edges[-1])
         print(f"locked = {locked}")
-        print(f"power_mw = {power * 1e3:.3f}")
         print(f"lock_time_ns = {lock_at*1e9:.1f}")
     print(f"step_cycles = {errors.size}")
     print(f"phase_error_first_ps = {errors[0]*1e12:.2f}")

@@ -1,10 +1,10 @@
 .subckt dco_coarse_unit vdd vss outp outn c
 * COUPLING CAPACITORS
-XCP outp a cap_cmim w=4.85u l=4.85u   $ 35 fF each side for a 15 fF differential step
+XCP outp a cap_cmim w=4.85u l=4.85u   $ 35 fF each side for a 13.6 fF differential step
 XCN outn b cap_cmim w=4.85u l=4.85u
 
 * SERIES SWITCH
-XMS a c b vss sg13_lv_nmos w=14u l=0.13u ng=7 as=4.06p ad=4.06p ps=28.58u pd=28.58u   $ about 40 ohm on, Q near 50 at 3.5 GHz
+XMS a c b vss sg13_lv_nmos w=16u l=0.13u ng=8 as=4.64p ad=4.64p ps=32.58u pd=32.58u   $ on Q 42 at 3.5 GHz at the slow corner, 66 at typical
 
 * BIAS OF THE SWITCHED NODES
 XMD a c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u   $ grounds a, and b through the switch, when on

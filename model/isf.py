@@ -136,10 +136,12 @@ def phase_steps(crossings, kick_times, settle_cycles, reference=None):
         crossings = crossings[:count]
 
     # The interval before the first kick is as long as the others, to keep the start-up out.
+    # Each interval ends a quarter cycle before the next kick, since a kick that lands on a
+    # crossing already moves it.
     index = np.arange(crossings.size)
     spacing = np.median(np.diff(kick_times)) if kick_times.size > 1 else kick_times[0] - crossings[0]
     starts = np.concatenate(([kick_times[0] - spacing], kick_times)) + settle_cycles * period
-    ends = np.concatenate((kick_times, [np.inf]))
+    ends = np.concatenate((kick_times - 0.25 * period, [np.inf]))
     settled = [(crossings > start) & (crossings < end) for start, end in zip(starts, ends)]
     for interval, inside in enumerate(settled):
         if np.count_nonzero(inside) < 3:

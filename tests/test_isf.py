@@ -21,12 +21,12 @@ SETTLE = 4
 
 
 def kick_schedule(bins=isf.BINS):
-    return np.array([(k * SPACING + 3 + (k + 0.5) / bins) * PERIOD for k in range(bins)])
+    return np.array([((k + 1) * SPACING + k / bins) * PERIOD for k in range(bins)])
 
 
-def sampled(time_stop, phase_of):
+def sampled(time_stop, waveform):
     time = np.arange(0, time_stop, PERIOD / 97)
-    return time, phase_of(time)
+    return time, waveform(time)
 
 
 def lc_waveform(kick_times, charge):
@@ -109,8 +109,8 @@ def test_kick_phases_walk_once_round_the_cycle():
     kick_times = kick_schedule()
     time, voltage = sampled(kick_times[-1] + SPACING * PERIOD, lc_waveform(kick_times, 0.0))
     x = isf.kick_phases(kick_times, isf.crossing_times(time, voltage))
-    expected = 2 * np.pi * (np.arange(isf.BINS) + 0.5) / isf.BINS
-    assert np.allclose(x, expected, atol=1e-4)
+    expected = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
+    assert np.max(np.abs(np.angle(np.exp(1j * (x - expected))))) < 1e-4
 
 
 def test_sinusoid_isf_is_cosine_point_by_point(lc_isf):
@@ -143,7 +143,7 @@ def test_negative_charge_gives_the_same_isf():
     assert np.max(np.abs(gamma - np.cos(x))) < 0.01
 
 
-def test_single_run_without_reference(lc_isf):
+def test_single_run_without_reference():
     kick_times = kick_schedule()
     charge = 0.002 * QMAX
     time, voltage = sampled(kick_times[-1] + SPACING * PERIOD, lc_waveform(kick_times, charge))
