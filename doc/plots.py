@@ -11,8 +11,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-RUNS = ROOT / "build" / "signoff"
 BAND = re.compile(r"^band\s+(\d+)\s+fine0\s+(\S+)\s+fine511\s+(\S+)\s+GHz", re.M)
+
+
+def run_folder(runs, bench, corner):
+    """Newest run folder of a bench at a corner, from signoff sim or signoff run."""
+    folders = sorted(runs.glob(f"*/spec/{bench}/{corner}"), key=lambda path: path.stat().st_mtime)
+    if not folders:
+        raise SystemExit(f"no run of bench {bench} at {corner} under {runs}")
+    return folders[-1]
 
 
 def simulate(bench, corner):
@@ -20,10 +27,10 @@ def simulate(bench, corner):
 
 
 # TUNING CURVES
-def tuning_curves(corners):
+def tuning_curves(runs, corners):
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in corners:
-        log = (RUNS / "pll.sim.dco" / "spec" / "dco" / corner / "run.log").read_text()
+        log = (run_folder(runs, "dco", corner) / "run.log").read_text()
         bands = np.array([[float(x) for x in match] for match in BAND.findall(log)])
         if bands.shape != (64, 3):
             raise SystemExit(f"dco run at {corner} gave {len(bands)} bands, not 64")
@@ -40,8 +47,8 @@ def tuning_curves(corners):
 
 
 # LOCK TRANSIENT
-def lock_transient():
-    run = RUNS / "pll.sim.loop" / "spec" / "loop" / "typ"
+def lock_transient(runs):
+    run = run_folder(runs, "loop", "typ")
     cycles = np.loadtxt(run / "step_cycles.dat")
     if cycles.ndim != 2 or cycles.shape[1] != 4:
         raise SystemExit("step_cycles.dat has the wrong shape")
@@ -49,7 +56,7 @@ def lock_transient():
     top.plot(cycles[:, 0], cycles[:, 1], "o-", ms=3)
     top.axhline(0, color="0.5", lw=0.8)
     top.set_ylabel("phase error (ps)")
-    top.set_title("Transistor step run at typical, schematic", fontsize=10)
+    top.set_title("Transistor step run at typical (loop bench), schematic", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(cycles[:, 0], cycles[:, 2], "o-", ms=3, label="fine code")
     twin = bottom.twinx()
@@ -64,9 +71,14 @@ def lock_transient():
 
 
 if __name__ == "__main__":
-    if "--no-sim" not in sys.argv:
+    # With a folder argument the plots are drawn from the runs under it (for example the
+    # build/signoff of a finished signoff run), else the benches are run first.
+    if len(sys.argv) > 1:
+        runs = Path(sys.argv[1]).resolve()
+    else:
+        runs = ROOT / "build" / "signoff"
         for corner in ("typ", "slow", "fast"):
             simulate("dco", corner)
         simulate("loop", "typ")
-    tuning_curves(("typ", "slow", "fast"))
-    lock_transient()
+    tuning_curves(runs, ("typ", "slow", "fast"))
+    lock_transient(runs)
