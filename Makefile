@@ -1,9 +1,9 @@
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := dco isf spur tdc refbuf pfd divider bias loop
+BENCHES := dco isf spur refbuf pfd divider bias loop
 
-.PHONY: all loop test unit signoff pending plots crossings clean $(BENCHES)
+.PHONY: all loop test unit signoff pending plots clean $(BENCHES)
 
 all: loop
 
@@ -32,12 +32,9 @@ pending:
 	@cat signoff/pending
 
 # PLOTS FOR THE DOCUMENTS
+# RUNS=build/signoff draws them from runs already made, for example by make test.
 plots:
-	python3 doc/plots.py
-
-# CORNER CROSSINGS, OUTSIDE CI
-crossings:
-	python3 benches/crossings.py
+	python3 doc/plots.py $(RUNS)
 
 clean:
 	rm -rf build

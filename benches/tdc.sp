@@ -38,7 +38,7 @@ Cq9 q9 0 2f   $ flip-flop D input estimate
 Clead lead 0 2f   $ flip-flop D input estimate
 Cdone done 0 2f   $ flip-flop D input estimate
 
-.option method=trap
+.option method=trap reltol=1e-4
 
 .control
 * SETTINGS

@@ -80,7 +80,7 @@ From the isf bench (``model/isf_bench.py``), an estimate from simulated sensitiv
      - 133
      - 5870
 
-The reference spur comes from the spur bench (DCO with the fine code toggled across its largest carry every 10 ns), schematic: −64.2 dBc at typ against a limit of −40 dBc and a stretch goal of −45 dBc. SPUR_OTHER_CORNERS
+The reference spur comes from the spur bench (DCO with the fine code toggled across its largest carry every 10 ns), schematic: −64.2 dBc at typ, −64.6 dBc at slow and −62.1 dBc at fast, against a limit of −40 dBc and a stretch goal of −45 dBc. The bench keeps the band nearest 3.2 GHz at typical (band 30) at every corner, so the carrier moves with the corner.
 
 Loop
 ----

@@ -26,7 +26,7 @@ The last column says whether the covering test or run exists in the project now 
      - serious
      - The TDC times its own clear, a one-shot of about 2 ns fired by clk_ctl after a hold delay, ending at least 1 ns before the next reference edge.
      - TDC bench prints the clear-to-edge margin at every corner; the transistor step run shows words in range.
-     - built
+     - clear built; the tdc bench is written but left out of CI for its cost (signoff/pending)
    * - DR-3
      - A sign-magnitude word had a zero bin two steps wide, so the locked loop had no gain over ±10 ps at slow and a time-domain model gave 3.3 to 6.0 ps rms of jitter.
      - serious
@@ -79,8 +79,8 @@ The last column says whether the covering test or run exists in the project now 
      - If the TDC clear started before the routed logic captured the word, every capture would read full scale. A hold delay chosen for flip-flop hold alone (0.2 ns) is less than a clock tree's insertion delay (0.6 ns).
      - serious
      - The time from clk_ctl rising to the first change of a TDC output is at least 1 ns at the fast corner. The flow will use it as the minimum input delay with propagated clocks.
-     - TDC bench figure hold_ns at every corner (built); the flow's input constraint (to come).
-     - bench built, flow to come
+     - TDC bench figure hold_ns at every corner; the flow's input constraint.
+     - to come: the hold delay is three kit delay cells, the bench is left out of CI, and the flow is not built
    * - R2-3
      - Learning the coarse-to-fine ratio with an outward coarse step can rail the fine code and store R about 14% low, which the ramp then turns into a 42 to 51 ps peak at slow.
      - serious

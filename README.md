@@ -18,7 +18,21 @@ A complementary LC DCO, sized by its impulse sensitivity function, runs at 3.2 G
 
 Each figure names the run that made it and whether it comes from the schematic, the model or an extracted layout. Figures not yet measured are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| figure | limit | typ | slow | fast | run | source |
+|---|---|---|---|---|---|---|
+| DCO lowest frequency (GHz) | ≤ 3.12 | 2.909 | 2.777 | 3.047 | dco bench | schematic |
+| DCO highest frequency (GHz) | ≥ 3.28 | 3.531 | 3.386 | 3.684 | dco bench | schematic |
+| least band overlap (MHz) | ≥ 0 | 45.9 | 31.1 | 66.6 | dco bench | schematic |
+| least fine span (%) | ≥ 1 | 1.79 | 1.35 | 2.38 | dco bench | schematic |
+| DCO phase noise at 1 MHz (dBc/Hz) | ≤ −110 | −123.2 | −122.5 | −123.4 | isf bench, estimate from .noise | schematic |
+| \|Γdc\| / Γrms | ≤ 0.2 | 0.080 | 0.030 | 0.111 | isf bench | schematic |
+| reference spur (dBc) | ≤ −40 | −64.2 | −64.6 | −62.1 | spur bench | schematic |
+LOOP_ROWS
+| jitter, bandwidth, phase margin, lock time, ramp | see the specification | not measured | | | loop model, not built yet | model |
+| TDC step at slow, extracted (ps) | ≤ 15 | | not measured | | TDC line not drawn yet | extracted |
+
+The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and `doc/design_review.rst` the review of the plan.
+
 
 ## Using it
 
@@ -28,7 +42,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 |---|---|
 | `make` | simulates the closed loop on transistors at the typical corner and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make BENCH CORNER=slow` | runs one bench (dco, isf, spur, tdc, refbuf, pfd, divider, bias, loop) at one corner |
+| `make BENCH CORNER=slow` | runs one bench (dco, isf, spur, refbuf, pfd, divider, bias, loop) at one corner |
 | `make plots` | redraws the plots in `doc/` from fresh runs |
 
 `make test` is the test command that CI runs. `signoff` is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints.
