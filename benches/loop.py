@@ -227,12 +227,14 @@ def run_deck(run_dir, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
         raise BenchError(f"ngspice failed on {deck.name}, see {log}")
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)|trantime\s*=\s*([0-9.eE+-]+)", text)
+    cpu = re.search(r"Transient analysis time = ([0-9.eE+-]+)", text)
     data = np.loadtxt(run_dir / (deck.stem + ".dat"), skiprows=1)
     if data.ndim != 2 or data.shape[1] != 8:
         raise BenchError(f"unexpected columns in {deck.stem}.dat")
     columns = ["time", "dco", "ref", "div", "fine", "word", "lock", "current"]
-    cpu_seconds = float(next(g for g in cpu.groups() if g)) if cpu else float("nan")
+    if not cpu:
+        raise BenchError(f"no transient analysis time in {log}")
+    cpu_seconds = float(cpu.group(1))
     return {key: data[:, k] for k, key in enumerate(columns)}, cpu_seconds
 
 
