@@ -87,7 +87,7 @@ Loop
 
 From the loop bench (``benches/loop.py``), every analog block as transistors and the controller RTL in d_cosim, schematic. The step run starts in lock with a 17.5 ps phase error and runs 10 reference cycles in CI.
 
-At slow the step run (signoff run of this release) counted 32 DCO cycles in each of the first ten reference cycles, and the phase error went 17.5, 21.8, 24.7, 25.4, 24.0, 20.6, 15.6, 9.5, 2.5, -5.1 and -13.1 ps over the first eleven cycles while the fine code moved from its preset of 272.5 to 275, so the correction has the right sign. The same run costs 1625 CPU seconds for 122 ns, about 133 s a reference cycle. The figures at typ and fast, and the power at typ, were not recorded here because that run was still going; ``signoff run`` prints them. The lock flag is not measured in CI, because the 16-cycle lock window does not fill in a 10-cycle run.
+At slow the step run (signoff run of this release) counted 32 DCO cycles in each of the first ten reference cycles, and the phase error went 17.5, 21.8, 24.7, 25.4, 24.0, 20.6, 15.6, 9.5, 2.5, -5.1 and -13.1 ps over the first eleven cycles while the fine code moved from its preset of 272.5 to 275, so the correction has the right sign. The same run costs 1625 CPU seconds for 122 ns, about 133 s a reference cycle. At typ the count is also 32, but the loop overshoots: the phase error goes 17.3, 28.2, 33.2, 30.1, 20.3, 4.9, -14.5, -36.4, -60.0, -84.7 and -109.2 ps, so the correction-sign row fails there and stands in ``signoff/pending``. The total power of the analog blocks at typ is 10.3 mW against a limit of 90 mW. The fast figures were not recorded here because that run was still going; ``signoff run`` prints them. The lock flag is not measured in CI, because the 16-cycle lock window does not fill in a 10-cycle run.
 
 The model figures (jitter, bandwidth, phase margin, lock time and the temperature ramp) are not measured yet, because the loop model is not built. The linear budget of the architecture gives 0.75 ps rms of jitter inside the IP at the worst corner, against a limit of 1.5 ps, but that is a plan figure and no run has made it.
 

@@ -27,11 +27,11 @@ Each figure names the run that made it and whether it comes from the schematic, 
 | DCO phase noise at 1 MHz (dBc/Hz) | ≤ −110 | −123.2 | −122.5 | −123.4 | isf bench, estimate from .noise | schematic |
 | \|Γdc\| / Γrms | ≤ 0.2 | 0.080 | 0.030 | 0.111 | isf bench | schematic |
 | reference spur (dBc) | ≤ −40 | −64.2 | −64.6 | −62.1 | spur bench | schematic |
-| DCO cycles in each of the first ten reference cycles | 32 | not recorded | 32 | not recorded | loop bench, transistor step run | schematic |
-| first corrections reduce the phase error | 1 | not recorded | 1 | not recorded | loop bench, transistor step run | schematic |
+| DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | not recorded | loop bench, transistor step run | schematic |
+| first corrections reduce the phase error | 1 | 0 (overshoot, pending) | 1 | not recorded | loop bench, transistor step run | schematic |
 | lock flag raised and held, typical | 1 | not measured in CI | | | loop bench, 10-cycle step run | schematic |
 
-The loop figures at typ and fast come from the same CI run, which was still going when these documents were written; `signoff run` prints them.
+Total power at typ in the step run is 10.3 mW (limit 90 mW, loop bench, schematic). The loop figures at fast come from the same CI run, which was still going when these documents were written; `signoff run` prints them.
 | jitter, bandwidth, phase margin, lock time, ramp | see the specification | not measured | | | loop model, not built yet | model |
 | TDC step at slow, extracted (ps) | ≤ 15 | | not measured | | TDC line not drawn yet | extracted |
 
