@@ -15,13 +15,14 @@ F_TARGET = 3.2e9
 F_REF = 100e6
 PERIOD = 1 / F_REF
 STEP_ERROR = 17.5e-12          # 5 half-steps of the 7 ps typical TDC step
-STEP_CYCLES = int(os.environ.get("BACKBEAT_STEP_CYCLES", "10"))
 LOCK_CYCLES = 22               # the 16-cycle lock window fills and the flag is seen to hold
+SHORT_CYCLES = 10              # the count and sign need ten cycles; slow and fast stop there for CPU time
 LOCK_WINDOW = 16
 COARSE_GUESS = {"typ": 30, "slow": 17, "fast": 47}   # bands nearest 3.2 GHz in the dco bench
 COARSE_STEP_GUESS = 10e6
-PRESET_STOP = 38e-9
-ALIGN_STOP = 22e-9
+REF_START = 2e-9              # the DCO settles from its kick in under 10 ns, before the first divided edge
+PRESET_STOP = 28e-9
+ALIGN_STOP = 14e-9
 FINE_LOW, FINE_HIGH = 128, 384
 FRACTION = 4096                # integrator fraction bits of the wrapper
 MAX_STEP = 1 / (F_TARGET * 50)
@@ -90,78 +91,26 @@ def kit_cells(run_dir, names):
 
 # DECK
 def reference_pwl(delay, cycles, vdd):
-    """Rising edges at k*10 ns + delay, falling edges at k*10 ns + 5 ns, 0.5 ns edges."""
+    """Rising edges at k*10 ns + 2 ns + delay, falling edges at k*10 ns + 7 ns, 0.5 ns edges."""
     edge = 0.5e-9
     points = [(0.0, 0.0)]
-    for k in range(1, cycles + 1):
-        rise = k * PERIOD + delay
-        fall = k * PERIOD + PERIOD / 2
+    for k in range(cycles + 1):
+        rise = k * PERIOD + REF_START + delay
+        fall = k * PERIOD + REF_START + PERIOD / 2
         points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
                    (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def preset_levels(coarse, fine, vdd):
-    """Logic levels of the bank lines and enables as the controller holds them at its presets."""
-    levels = {f"lc{k}": vdd * (k < coarse) for k in range(63)}
-    levels.update({f"lf{k}": vdd * ((fine >> k) & 1) for k in range(5)})
-    levels.update({f"lt{k}": vdd * ((fine >> 5) > k) for k in range(15)})
-    levels.update({"lbias_en": vdd, "ldco_en": vdd, "ltdc_en": vdd, "ldiv_rst": vdd, "lpfd_rst_n": 0.0})
-    return levels
-
-
-def operating_point(run_dir, name, coarse, fine):
-    """DC solution with the preset levels on the logic lines, written as initial conditions.
-
-    XSPICE bridges give no defined level in the DC solution, and the beta-multiplier bias then
-    settles at zero current. The transient runs start from this solution with uic instead.
-    """
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    top_ports = (["vdd", "0", "ref_in", "clk_out", "clk_ctl", "div"] + TDC_NODES
-                 + ["lbias_en", "ldco_en", "ltdc_en", "ldiv_rst", "lpfd_rst_n"]
-                 + [f"l{node}" for node in FINE_NODES] + [f"l{node}" for node in COARSE_NODES])
-    sources = "\n".join(f"v{node} {node} 0 {level:g}" for node, level in preset_levels(coarse, fine, vdd).items())
-    deck = f"""backbeat-tank transistor loop, operating point of {name}
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.include {kit_cells(run_dir, ["sg13g2_buf_1"])}
-.include {ROOT / 'circuits' / 'dco.sp'}
-.include {ROOT / 'circuits' / 'div_chain.sp'}
-.include {ROOT / 'circuits' / 'pll_analog.sp'}
-vsupply vdd 0 {{vdd}}
-vref ref_in_source 0 0
-rref ref_in_source ref_in 50
-{wrap(["xtop"] + top_ports + ["pll_analog"])}
-cclk_out clk_out 0 200f
-{sources}
-.control
-op
-wrnodev {name}.ic
-.endc
-.end
-"""
-    path = run_dir / f"{name}_op.sp"
-    path.write_text(deck)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
-    conditions = run_dir / f"{name}.ic"
-    if result.returncode != 0 or not conditions.exists():
-        raise BenchError(f"operating point of {name} failed, see {log}")
-    lines = [line for line in conditions.read_text().splitlines()
-             if line.startswith(".ic") and not re.search(r"v\(xtop\.out[pn]\)", line)]
-    if len(lines) < 100:
-        raise BenchError(f"operating point of {name} gave only {len(lines)} node voltages")
-    conditions.write_text("\n".join(lines) + "\n")
-    return conditions
-
-
-def write_deck(run_dir, name, vvp, ref_delay, stop, save_every, conditions):
+def write_deck(run_dir, name, vvp, ref_delay, stop, save_every):
     vdd = float(os.environ["SIGNOFF_VDD"])
     digital_in = ["clk_ctl", "rst_n"] + TDC_NODES
     digital_out = COARSE_NODES + FINE_NODES + STATUS_NODES
+    # The enables are tied high by sources and the controller's enables are only watched (m*).
+    # The bridges have no level in the operating point, and each starts at 0 for its first
+    # 100 ps, which would pull the bias enable low at the start of every run.
     analog_out = ([f"l{node}" for node in COARSE_NODES + FINE_NODES]
-                  + ["lbias_en", "ldco_en", "ltdc_en", "ldiv_rst", "lpfd_rst_n"]
+                  + ["mbias_en", "mdco_en", "mtdc_en", "ldiv_rst", "lpfd_rst_n"]
                   + ["lock"] + [f"fine{k}" for k in range(9)] + [f"word{k}" for k in range(6)])
     top_ports = (["vdd", "0", "ref_in", "clk_out", "clk_ctl", "div"] + TDC_NODES
                  + ["lbias_en", "ldco_en", "ltdc_en", "ldiv_rst", "lpfd_rst_n"]
@@ -180,6 +129,9 @@ vsupply vdd 0 {{vdd}}
 vref ref_source 0 PWL({reference_pwl(ref_delay, cycles, vdd)})
 rref ref_source ref_in 50
 vreset rst_n 0 PWL(0 0 1n 0 1.1n {{vdd}})
+vbias_en lbias_en 0 {{vdd}}
+vdco_en ldco_en 0 {{vdd}}
+vtdc_en ltdc_en 0 {{vdd}}
 
 * ANALOG TOP
 {wrap(["xtop"] + top_ports + ["pll_analog"])}
@@ -194,24 +146,27 @@ cclk_out clk_out 0 200f
 .model logic_out dac_bridge (out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 
 * START
-.include {conditions}
+* The transient starts from its own operating point, in which the tied enables hold the bias at
+* its current. Node voltages loaded with uic instead leave the devices' internal nodes at 0 V,
+* which kicks the bias and drifts the DCO by 10 to 30 MHz over 100 ns while it recovers.
 .ic v(xtop.outp)={{vdd/2+0.2}} v(xtop.outn)={{vdd/2-0.2}}
 .options method=trap reltol=1e-3
 
 .control
 set num_threads=1
-tran {save_every:.3e} {stop:.4e} 0 {MAX_STEP:.4e} uic
+tran {save_every:.3e} {stop:.4e} 0 {MAX_STEP:.4e}
 rusage trantime
 let dco = v(xtop.outp) - v(xtop.outn)
 let ref = v(xtop.ref)
 let fine_code = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4) + 32*v(fine5) + 64*v(fine6) + 128*v(fine7) + 256*v(fine8))/{vdd}
 let word_code = (v(word0) + 2*v(word1) + 4*v(word2) + 8*v(word3) + 16*v(word4) - 32*v(word5))/{vdd}
 let lock_level = v(lock)/{vdd}
+let enables = (v(mbias_en) + v(mdco_en) + v(mtdc_en))/(3*{vdd})
 let supply_current = i(vsupply)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {name}.dat dco ref v(div) fine_code word_code lock_level supply_current
+wrdata {name}.dat dco ref v(div) fine_code word_code lock_level supply_current enables
 .endc
 .end
 """
@@ -229,12 +184,15 @@ def run_deck(run_dir, deck):
         raise BenchError(f"ngspice failed on {deck.name}, see {log}")
     cpu = re.search(r"Transient analysis time = ([0-9.eE+-]+)", text)
     data = np.loadtxt(run_dir / (deck.stem + ".dat"), skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 8:
+    if data.ndim != 2 or data.shape[1] != 9:
         raise BenchError(f"unexpected columns in {deck.stem}.dat")
-    columns = ["time", "dco", "ref", "div", "fine", "word", "lock", "current"]
+    columns = ["time", "dco", "ref", "div", "fine", "word", "lock", "current", "enables"]
     if not cpu:
         raise BenchError(f"no transient analysis time in {log}")
     cpu_seconds = float(cpu.group(1))
+    late = data[:, 0] > 0.5e-9
+    if np.any(data[late, 8] < 0.99):
+        raise BenchError(f"the controller drops an enable that {deck.stem} ties high")
     return {key: data[:, k] for k, key in enumerate(columns)}, cpu_seconds
 
 
@@ -257,12 +215,11 @@ def preset_run(run_dir, corner, vdd, coarse):
     name = f"preset_c{coarse}"
     vvp = compile_logic(run_dir, name, coarse, FINE_LOW * FRACTION, False,
                         second=(FINE_HIGH * FRACTION, 2))
-    conditions = operating_point(run_dir, name, coarse, FINE_LOW)
-    deck = write_deck(run_dir, name, vvp, 0.0, PRESET_STOP, 2e-12, conditions)
+    deck = write_deck(run_dir, name, vvp, 0.0, PRESET_STOP, 2e-12)
     wave, cpu = run_deck(run_dir, deck)
     clk = clk_ctl_edges(wave, vdd)
     switch = clk[1]
-    f_low = frequency(wave, 6e-9, switch - 0.5e-9)
+    f_low = frequency(wave, clk[0] + 2e-9, switch - 0.5e-9)
     f_high = frequency(wave, switch + 2e-9, PRESET_STOP - 0.5e-9)
     lsb = (f_high - f_low) / (FINE_HIGH - FINE_LOW)
     if lsb <= 0:
@@ -293,7 +250,7 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cycles = STEP_CYCLES
+    cycles = int(os.environ.get("BACKBEAT_STEP_CYCLES", LOCK_CYCLES if corner == "typ" else SHORT_CYCLES))
 
     # PRESET CODES FROM THIS CORNER'S OWN DCO RUNS
     preset = find_preset(run_dir, corner, vdd)
@@ -304,8 +261,7 @@ def main():
     # The step run is the same circuit with the same presets up to its first word, so its first
     # divided edge comes where this run puts it, and the reference is moved to lead it by STEP_ERROR.
     vvp = compile_logic(run_dir, "align", coarse, integrator, False)
-    conditions = operating_point(run_dir, "align", coarse, integrator // FRACTION)
-    deck = write_deck(run_dir, "align", vvp, 0.0, ALIGN_STOP, 2e-12, conditions)
+    deck = write_deck(run_dir, "align", vvp, 0.0, ALIGN_STOP, 2e-12)
     wave, cpu_align = run_deck(run_dir, deck)
     release = clk_ctl_edges(wave, vdd)[0]
     div_edges = lm.crossings(wave["time"], wave["div"], vdd / 2)
@@ -317,12 +273,12 @@ def main():
     ref_delay = div_edges[0] - ref_edges[0] - STEP_ERROR
     print(f"align run: first divided edge {div_edges[0]*1e9:.4f} ns, buffered reference "
           f"{ref_edges[0]*1e9:.4f} ns, reference moved by {ref_delay*1e12:.1f} ps")
-    ref_index = int(round(div_edges[0] / PERIOD))
+    ref_index = int(round((div_edges[0] - REF_START) / PERIOD))
 
     # STEP RUN
-    stop = (ref_index + cycles) * PERIOD + 2e-9
+    stop = (ref_index + cycles) * PERIOD + REF_START + 2e-9
     vvp = compile_logic(run_dir, "step", coarse, integrator, True)
-    deck = write_deck(run_dir, "step", vvp, ref_delay, stop, 2e-12, conditions)
+    deck = write_deck(run_dir, "step", vvp, ref_delay, stop, 2e-12)
     wave, cpu_step = run_deck(run_dir, deck)
 
     ref_edges = lm.crossings(wave["time"], wave["ref"], vdd / 2)

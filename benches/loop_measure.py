@@ -30,12 +30,21 @@ def crossings(time, value, level, rising=True):
 
 
 def cycle_counts(fast_edges, slow_edges, cycles):
+    """DCO cycles in each divided cycle, as the divided period over the DCO period at its start.
+
+    Counting edges inside each divided period would also move with the divider's delay, which
+    drifts by tens of picoseconds while its bias settles.
+    """
     fast_edges = np.asarray(fast_edges, dtype=float)
     slow_edges = np.asarray(slow_edges, dtype=float)
     if slow_edges.size < cycles + 1:
         raise MeasureError(f"need {cycles + 1} divided edges, got {slow_edges.size}")
-    counts = [np.count_nonzero((fast_edges >= slow_edges[k]) & (fast_edges < slow_edges[k + 1]))
-              for k in range(cycles)]
+    counts = []
+    for k in range(cycles):
+        after = fast_edges[fast_edges >= slow_edges[k]]
+        if after.size < 2:
+            raise MeasureError(f"no whole DCO period after divided edge {k}")
+        counts.append(int(np.floor((slow_edges[k + 1] - slow_edges[k]) / (after[1] - after[0]) + 0.5)))
     return np.array(counts)
 
 

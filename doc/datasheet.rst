@@ -85,9 +85,49 @@ The reference spur comes from the spur bench (DCO with the fine code toggled acr
 Loop
 ----
 
-From the loop bench (``benches/loop.py``), every analog block as transistors and the controller RTL in d_cosim, schematic. The step run starts in lock with a 17.5 ps phase error and runs 10 reference cycles in CI.
+From the loop bench (``benches/loop.py``), every analog block as transistors and the controller RTL in d_cosim, schematic, from ``signoff sim signoff/pll.toml loop --corner C`` runs of this release. The step run starts in lock with a 17.5 ps phase error and runs 22 reference cycles at typ and 10 at slow and fast.
 
-At slow the step run (signoff run of this release) counted 32 DCO cycles in each of the first ten reference cycles, and the phase error went 17.5, 21.8, 24.7, 25.4, 24.0, 20.6, 15.6, 9.5, 2.5, -5.1 and -13.1 ps over the first eleven cycles while the fine code moved from its preset of 272.5 to 275, so the correction has the right sign. The same run costs 1625 CPU seconds for 122 ns, about 133 s a reference cycle. At typ the count is also 32, but the loop overshoots: the phase error goes 17.3, 28.2, 33.2, 30.1, 20.3, 4.9, -14.5, -36.4, -60.0, -84.7 and -109.2 ps, so the correction-sign row fails there and stands in ``signoff/pending``. The total power of the analog blocks at typ is 10.3 mW against a limit of 90 mW. The fast figures were not recorded here because that run was still going; ``signoff run`` prints them. The lock flag is not measured in CI, because the 16-cycle lock window does not fill in a 10-cycle run.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - preset coarse code
+     - 30
+     - 14
+     - 47
+   * - preset fine code for 3.2 GHz
+     - 346.0
+     - 248.3
+     - 274.1
+   * - fine LSB near the preset (kHz)
+     - 125.8
+     - 104.5
+     - 156.3
+   * - DCO cycles in each of the first ten reference cycles
+     - 32
+     - 32
+     - 32
+   * - phase error, first cycle to cycle 10 (ps)
+     - 17.4 to 10.3
+     - 17.5 to 7.8
+     - 17.5 to 9.0
+   * - first corrections reduce the phase error
+     - 1
+     - 1
+     - 1
+   * - lock flag raised and held
+     - 1, at 167 ns
+     - not run
+     - not run
+   * - total power of the analog blocks (mW)
+     - 9.8
+     - not run
+     - not run
+
+At typ the phase error falls by about 0.8 ps a cycle to 0.6 ps at cycle 22, while the fine code sits 2 LSB above its preset. This is the proportional path at its reset gain (word 3 times 5/8). The integral path adds about 0.03 LSB a cycle and moves the code by one step at cycle 21. The lock flag rises after the 16-cycle window fills and stays up to the end of the run.
 
 The model figures (jitter, bandwidth, phase margin, lock time and the temperature ramp) are not measured yet, because the loop model is not built. The linear budget of the architecture gives 0.75 ps rms of jitter inside the IP at the worst corner, against a limit of 1.5 ps, but that is a plan figure and no run has made it.
 

@@ -43,7 +43,7 @@ The last column says whether the covering test or run exists in the project now 
      - The transistor loop could not show lock at slow within its run, and the CPU table did not add up.
      - serious
      - A 64-cycle transistor step run started in lock at every corner gives the count, the sign of the correction and the model agreement, and at typical the lock flag with a 16-cycle window. A settling run with behavioural oscillator and dividers gives lock at every corner. CPU times are measured.
-     - Transistor step run at every corner (built); settling run (to come); measured CPU times in the design notes.
+     - Transistor step run at every corner, 22 cycles at typical with the lock flag and 10 at slow and fast (built, cut from 64 for CPU time and listed); settling run (to come); measured CPU times in the design notes.
      - step run built; settling run to come
    * - DR-6
      - A lost reference left the lock flag high, and on return the monitor flagged a frequency error that never happened.

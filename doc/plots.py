@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 import numpy as np
 
 matplotlib.use("Agg")
@@ -65,6 +66,7 @@ def lock_transient(runs):
     twin.set_ylabel("lock", color="tab:red")
     bottom.set_xlabel("reference cycle after release")
     bottom.set_ylabel("fine code")
+    bottom.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
     bottom.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_transient.png")

@@ -29,6 +29,17 @@ def test_cycle_counts_catch_wrong_ratio():
     assert list(lm.cycle_counts(double, slow, 10)) == [64] * 10
 
 
+def test_cycle_counts_ignore_divider_delay():
+    period = 1 / 3.2e9
+    fast = np.arange(0, 200e-9, period)
+    delay = 150e-12 + 25e-12 * np.arange(12)        # a divider whose delay grows every cycle
+    slow = 10e-12 + 32 * period * np.arange(12) + delay
+    assert list(lm.cycle_counts(fast, slow, 10)) == [32] * 10
+    swallowed = slow.copy()
+    swallowed[4:] += period                          # one DCO edge lost in the fourth cycle
+    assert list(lm.cycle_counts(fast, swallowed, 10)) == [32, 32, 32, 33] + [32] * 6
+
+
 def test_worst_count_both_orders():
     assert lm.worst_count([32, 31, 32, 34], 32) == 34
     assert lm.worst_count([34, 32, 31, 32], 32) == 34

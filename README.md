@@ -27,13 +27,14 @@ Each figure names the run that made it and whether it comes from the schematic, 
 | DCO phase noise at 1 MHz (dBc/Hz) | ≤ −110 | −123.2 | −122.5 | −123.4 | isf bench, estimate from .noise | schematic |
 | \|Γdc\| / Γrms | ≤ 0.2 | 0.080 | 0.030 | 0.111 | isf bench | schematic |
 | reference spur (dBc) | ≤ −40 | −64.2 | −64.6 | −62.1 | spur bench | schematic |
-| DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | not recorded | loop bench, transistor step run | schematic |
-| first corrections reduce the phase error | 1 | 0 (overshoot, pending) | 1 | not recorded | loop bench, transistor step run | schematic |
-| lock flag raised and held, typical | 1 | not measured in CI | | | loop bench, 10-cycle step run | schematic |
-
-Total power at typ in the step run is 10.3 mW (limit 90 mW, loop bench, schematic). The loop figures at fast come from the same CI run, which was still going when these documents were written; `signoff run` prints them.
+| DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | 32 | loop bench, transistor step run | schematic |
+| first corrections reduce the phase error | 1 | 1 | 1 | 1 | loop bench, transistor step run | schematic |
+| lock flag raised and held, typical | 1 | 1 (at 167 ns) | | | loop bench, 22-cycle transistor step run | schematic |
+| total power, typical (mW) | ≤ 90 | 9.8 | | | loop bench, transistor step run, last 8 cycles | schematic |
 | jitter, bandwidth, phase margin, lock time, ramp | see the specification | not measured | | | loop model, not built yet | model |
 | TDC step at slow, extracted (ps) | ≤ 15 | | not measured | | TDC line not drawn yet | extracted |
+
+The loop figures come from `signoff sim signoff/pll.toml loop --corner C` runs of this release's circuits and loop bench. In the transistor step run at typ the phase error falls from 17.4 ps to 0.6 ps over 22 reference cycles, and the lock flag rises 167 ns into the run (about 15 reference cycles after the first divided edge) and stays up (plot in `doc/lock_transient.png`); at slow and fast it falls from 17.5 ps to 7.8 and 9.0 ps over ten cycles.
 
 The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and `doc/design_review.rst` the review of the plan.
 
