@@ -13,3 +13,4 @@ These notes keep what each block's first cut taught us: every design failure met
 .. include:: notes/small_blocks.rst
 .. include:: notes/logic.rst
 .. include:: notes/loop.rst
+.. include:: notes/swaps.rst

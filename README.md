@@ -34,7 +34,7 @@ Each figure names the run that made it and whether it comes from the schematic, 
 | jitter, bandwidth, phase margin, lock time, ramp | see the specification | not measured | | | loop model, not built yet | model |
 | TDC step at slow, extracted (ps) | ≤ 15 | | not measured | | TDC line not drawn yet | extracted |
 
-The loop figures come from `signoff sim signoff/pll.toml loop --corner C` runs of this release's circuits and loop bench. In the transistor step run at typ the phase error falls from 17.4 ps to 0.6 ps over 22 reference cycles, and the lock flag rises 167 ns into the run (about 15 reference cycles after the first divided edge) and stays up (plot in `doc/lock_transient.png`); at slow and fast it falls from 17.5 ps to 7.8 and 9.0 ps over ten cycles.
+The loop figures come from `signoff sim signoff/pll.toml loop --corner C` runs of this release's circuits and loop bench. In the transistor step run at typ the phase error falls from 17.4 ps to 0.6 ps over 22 reference cycles, and the lock flag rises 167 ns into the run (about 15 reference cycles after the first divided edge) and stays up (plot in `doc/lock_transient.png`); at slow and fast it falls from 17.5 ps to 7.8 and 9.0 ps over ten cycles. The behavioural loop with refbuf, pfd, tdc_line, bias and div_chain swapped in one at a time for their transistor blocks locks at every stage, with a count of 32 and the right sign (`make swaps`, typical, schematic, figures in the design notes).
 
 The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and `doc/design_review.rst` the review of the plan.
 
@@ -48,6 +48,7 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 | `make` | simulates the closed loop on transistors at the typical corner and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make BENCH CORNER=slow` | runs one bench (dco, isf, spur, refbuf, pfd, divider, bias, loop) at one corner |
+| `make swaps` | runs the behavioural loop with the transistor blocks swapped in one at a time (typical corner, outside CI) |
 | `make plots` | redraws the plots in `doc/` from fresh runs |
 
 `make test` is the test command that CI runs. `signoff` is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints.
