@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import loop_measure as lm  # noqa: E402
+from kit_cells import KitCellError, write_kit_cells  # noqa: E402
 
 F_TARGET = 3.2e9
 F_REF = 100e6
@@ -72,21 +73,8 @@ def compile_logic(run_dir, name, coarse, integrator, loop_enable, second=None):
 
 # KIT CELLS
 def kit_cells(run_dir, names):
-    """Copy the kit's standard cells that the levels above the leaf blocks use and the netlist lacks."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
-               / "sg13g2_stdcell.spice").read_text()
-    blocks = []
-    for name in names:
-        if re.search(rf"^\.subckt\s+{name}\s", netlist, re.M | re.I):
-            continue
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", library, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} not found")
-        blocks.append(match.group(0))
-    path = run_dir / "kit_cells.spice"
-    path.write_text("\n".join(blocks) + "\n")
-    return path
+    """The kit's standard cells that the levels above the leaf blocks use and the netlist lacks."""
+    return write_kit_cells(run_dir, names, Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
 
 # DECK
@@ -147,8 +135,8 @@ cclk_out clk_out 0 200f
 
 * START
 * The transient starts from its own operating point, in which the tied enables hold the bias at
-* its current. Node voltages loaded with uic instead leave the devices' internal nodes at 0 V,
-* which kicks the bias and drifts the DCO by 10 to 30 MHz over 100 ns while it recovers.
+* its current. A uic start from saved node voltages kicked the bias line to near 0 V, and the
+* DCO then drifted by 10 to 30 MHz over 100 ns while the bias recovered.
 .ic v(xtop.outp)={{vdd/2+0.2}} v(xtop.outn)={{vdd/2-0.2}}
 .options method=trap reltol=1e-3
 
@@ -325,6 +313,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, lm.MeasureError, subprocess.CalledProcessError, OSError, KeyError) as error:
+    except (BenchError, KitCellError, lm.MeasureError, subprocess.CalledProcessError, OSError,
+            KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit_cells import KitCellError, write_kit_cells  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 BEHAVIOURAL = ROOT / "benches" / "loop_behavioural.sp"
 CIRCUITS = ROOT / "circuits"
@@ -149,21 +152,11 @@ def buffer_line(deck, line, tie_high):
 
 
 def kit_cells(run_dir, files):
-    """Copy the kit cells that the swapped blocks use into the run folder."""
+    """The kit cells that the swapped blocks use."""
     names = {"sg13g2_buf_1"}
     for name in files:
         names.update(re.findall(r"\bsg13g2_\w+", (CIRCUITS / name).read_text()))
-    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
-               / "sg13g2_stdcell.spice").read_text()
-    blocks = []
-    for name in sorted(names):
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", library, re.M | re.S | re.I)
-        if not match:
-            raise BenchError(f"kit cell {name} not found")
-        blocks.append(match.group(0))
-    path = run_dir / "kit_cells.spice"
-    path.write_text("\n".join(blocks) + "\n")
-    return path
+    return write_kit_cells(run_dir, names)
 
 
 def build_deck(run_dir, stage):
@@ -176,8 +169,8 @@ def build_deck(run_dir, stage):
         swap_instance(deck, text, block)
         for line in block.lines:
             # The bias enable is tied high and the controller's own bias_en is only watched
-            # (mbias_en). A dac_bridge output starts at 0 for its first 50 to 100 ps, and on the
-            # enable that glitch powers the bias down for some 200 ns.
+            # (mbias_en). A dac_bridge output starts at 0 for its first 50 to 100 ps, which would
+            # pull the bias enable low at the start of the run.
             additions += buffer_line(deck, line, tie_high=(line == "bias_en"))
         for port, node in block.added.items():
             if port == "ibuf_out":
@@ -312,6 +305,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, subprocess.CalledProcessError, OSError, KeyError) as error:
+    except (BenchError, KitCellError, subprocess.CalledProcessError, OSError, KeyError) as error:
         print(f"loop swap failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -69,7 +69,7 @@ The whole loop with the TDC line, from the ``signoff sim`` runs of this release,
      - 114 ns, 1751 s
      - 154 s
 
-One reference cycle of the whole loop on transistors costs 110 to 155 s of CPU, about 30 times the architecture's estimate. The time step, not the step limit of 50 points a DCO cycle, sets the cost: the solver takes about 2.3 ps steps, because the rail-to-rail edges of the output buffer at 3.2 GHz and of the halvers need them. Removing the 63 static coarse-line buffers would save about 30%, but they are part of the design, so they stay.
+One reference cycle of the whole loop on transistors costs 115 to 161 s of CPU (161 s at fast in a clean-clone CI run), about 30 times the architecture's estimate. The time step, not the step limit of 50 points a DCO cycle, sets the cost: the solver takes about 2.3 ps steps, because the rail-to-rail edges of the output buffer at 3.2 GHz and of the halvers need them. Removing the 63 static coarse-line buffers would save about 30%, but they are part of the design, so they stay.
 
 A 64-cycle step run would take about three hours a corner. The step run is therefore cut, and the cut is listed in ``signoff/pending``:
 
