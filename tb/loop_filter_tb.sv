@@ -1,238 +1,273 @@
 `timescale 1ns/1ps
-// Runs the loop filter through a fixed word sequence against a real-valued model of the PI law.
+// Runs the loop filter through hand-worked steps and a long random sequence against a direct model of its law.
 module loop_filter_tb;
 
-  localparam real KpReset = 0.625;
-  localparam real KiReset = 0.625 / 64.0;
+  localparam int Scale = 4096;
+  localparam int Max   = 511 * 4096;
 
-  logic              clk = 1'b0;
-  logic              rst_n = 1'b0;
-  logic              enable = 1'b1;
-  logic              update = 1'b0;
-  logic              hold = 1'b0;
-  logic              acquire = 1'b0;
-  logic              preset_load = 1'b0;
-  logic [20:0]       preset = '0;
-  logic              gain_load = 1'b0;
-  logic [7:0]        kp_in = '0;
-  logic [7:0]        ki_in = '0;
-  logic signed [5:0] word = '0;
-  logic [8:0]        fine, fine_next;
-  logic [20:0]       integrator;
-  logic [7:0]        kp, ki;
+  logic               clk = 1'b0;
+  logic               rst_n = 1'b0;
+  logic               update = 1'b0;
+  logic               acquire = 1'b0;
+  logic [10:0]        position = 11'd1 << 5;
+  logic               done = 1'b1;
+  logic               up = 1'b0;
+  logic [5:0]         sat_weight = 6'd21;
+  logic [5:0]         sat_weight_acq = 6'd42;
+  logic               preset_load = 1'b0;
+  logic [20:0]        preset = 21'h100000;
+  logic               gain_load = 1'b0;
+  logic [7:0]         kp_in = 8'd40;
+  logic [7:0]         ki_in = 8'd40;
+  logic               offset_load = 1'b0;
+  logic signed [13:0] offset = '0;
+  logic               open_loop = 1'b0;
+  logic signed [4:0]  open_offset = '0;
+  logic [8:0]         fine, fine_next;
+  logic [20:0]        integrator;
+  logic [7:0]         kp, ki;
 
-  int  failures = 0;
-  int  checks = 0;
-  int  seed = 11;
-  real model_integral = 0.0;
-  real model_fine = 0.0;
-  real model_kp = KpReset;
-  real model_ki = KiReset;
+  int failures = 0;
+  int checks = 0;
 
   loop_filter dut (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .enable      (enable),
-    .update      (update),
-    .hold        (hold),
-    .acquire     (acquire),
-    .preset_load (preset_load),
-    .preset      (preset),
-    .gain_load   (gain_load),
-    .kp_in       (kp_in),
-    .ki_in       (ki_in),
-    .word        (word),
-    .fine        (fine),
-    .fine_next   (fine_next),
-    .integrator  (integrator),
-    .kp          (kp),
-    .ki          (ki)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .update         (update),
+    .acquire        (acquire),
+    .position       (position),
+    .done           (done),
+    .up             (up),
+    .sat_weight     (sat_weight),
+    .sat_weight_acq (sat_weight_acq),
+    .preset_load    (preset_load),
+    .preset         (preset),
+    .gain_load      (gain_load),
+    .kp_in          (kp_in),
+    .ki_in          (ki_in),
+    .offset_load    (offset_load),
+    .offset         (offset),
+    .open_loop      (open_loop),
+    .open_offset    (open_offset),
+    .fine           (fine),
+    .fine_next      (fine_next),
+    .integrator     (integrator),
+    .kp             (kp),
+    .ki             (ki)
   );
 
-  always #5 clk = ~clk;
+  always #5 clk = !clk;
 
-  // REFERENCE MODEL
-  function automatic real clamp(real value, real low, real high);
-    if (value < low) return low;
-    if (value > high) return high;
+  task automatic expect_value(input string label, input longint actual, input longint expected);
+    checks++;
+    if (actual != expected) begin
+      failures++;
+      $display("FAIL %s: %0d, expected %0d", label, actual, expected);
+    end
+  endtask
+
+  // MODEL
+  // The law written directly: the gain terms follow the gains and the mode one cycle late.
+  longint model_kp = 40, model_ki = 40;
+  longint term_i = 40, term_c = 40 + 64 * 40, term_si = 40 * 21, term_sc = 40 * 21 + 64 * 40 * 21;
+  longint model_integral = 256 * Scale;
+  longint model_fine = 256;
+
+  function automatic longint clamp(input longint value);
+    if (value < 0) return 0;
+    if (value > Max) return Max;
     return value;
   endfunction
 
-  task automatic model_edge();
-    real kp_now, ki_now;
-    kp_now = model_kp * (acquire ? 4.0 : 1.0);
-    ki_now = model_ki * (acquire ? 8.0 : 1.0);
-    if (!enable || preset_load) begin
-      model_integral = clamp(preset / 4096.0, 0.0, 511.0);
-      model_fine     = $floor(model_integral + 0.5);
-    end else if (update) begin
-      if (!hold) begin
-        model_integral = clamp(model_integral + ki_now * word, 0.0, 511.0);
-      end
-      model_fine = clamp($floor(model_integral + kp_now * word + 0.5), 0.0, 511.0);
-    end
-    if (gain_load) begin
-      model_kp = kp_in / 64.0;
-      model_ki = ki_in / 4096.0;
-    end
-  endtask
+  function automatic longint rounded(input longint value);
+    longint code;
+    code = (value + 2048) >>> 12;
+    if (value + 2048 < 0) return 0;
+    if (code > 511) return 511;
+    return code;
+  endfunction
 
-  // STIMULUS
-  logic [8:0] fine_expected_next;
+  function automatic int count_of(input logic [10:0] hot);
+    for (int k = 0; k < 11; k++) if (hot[k]) return k;
+    return -1;
+  endfunction
+
+  always @(posedge clk) begin
+    longint increment_i, increment_c, shift, sign;
+    int     m;
+    if (rst_n) begin
+      m = count_of(position);
+      if (done && m >= 1 && m <= 9) begin
+        increment_i = term_i * (2 * m - 9);
+        increment_c = term_c * (2 * m - 9);
+      end else begin
+        sign        = done ? (m == 10 ? 1 : -1) : (up ? 1 : -1);
+        increment_i = sign * term_si;
+        increment_c = sign * term_sc;
+      end
+      shift = offset_load ? longint'(offset) * 256 : 0;
+
+      if (preset_load) begin
+        model_integral = clamp(preset);
+        model_fine     = rounded(model_integral);
+      end else if (open_loop) begin
+        model_fine = rounded(model_integral + longint'(open_offset) * Scale);
+      end else if (update) begin
+        model_fine     = rounded(model_integral + shift + increment_c);
+        model_integral = clamp(model_integral + shift + increment_i);
+      end else if (offset_load) begin
+        model_fine     = rounded(model_integral + shift);
+        model_integral = clamp(model_integral + shift);
+      end
+
+      term_i  = acquire ? 8 * model_ki : model_ki;
+      term_c  = acquire ? 8 * model_ki + 256 * model_kp : model_ki + 64 * model_kp;
+      term_si = acquire ? 8 * model_ki * sat_weight_acq : model_ki * sat_weight;
+      term_sc = term_si + (acquire ? 256 : 64) * model_kp * sat_weight;
+      if (gain_load) begin
+        model_kp = kp_in;
+        model_ki = ki_in;
+      end
+    end
+  end
 
   task automatic compare(input string label);
-    checks++;
-    if (real'(fine) != model_fine || real'(integrator) / 4096.0 != model_integral
-        || fine != fine_expected_next) begin
-      failures++;
-      $display("FAIL %s word=%0d fine=%0d model=%0.0f integrator=%0.6f model=%0.6f",
-               label, word, fine, model_fine, integrator / 4096.0, model_integral);
-    end
+    expect_value({label, ": integrator"}, integrator, model_integral);
+    expect_value({label, ": fine"}, fine, model_fine);
   endtask
 
-  task automatic step(input int value, input string label);
-    @(negedge clk);
-    word = 6'(value);
-    #1;
-    fine_expected_next = fine_next;
+  // STIMULUS HELPERS
+  task automatic set_word(input int m, input bit done_bit, input bit up_bit);
+    position = 11'd1 << m;
+    done     = done_bit;
+    up       = up_bit;
+  endtask
+
+  task automatic cycle();
     @(posedge clk);
-    model_edge();
     #1;
-    compare(label);
   endtask
 
-  task automatic expect_fine(input int expected, input string label);
-    checks++;
-    if (int'(fine) != expected) begin
-      failures++;
-      $display("FAIL %s fine=%0d expected=%0d", label, fine, expected);
-    end
-  endtask
+  int seed = 5;
 
-  function automatic int random_word();
-    int count;
-    count = $unsigned($random(seed)) % 11;
-    return ($random(seed) & 1) ? 2 * count + 1 : -(2 * count + 1);
+  function automatic int next_random(input int value);
+    return int'((longint'(value) * 1103515245 + 12345) % 2147483648);
   endfunction
 
   initial begin
-    // RESET VALUES
-    #12;
-    checks++;
-    if (kp !== 8'd40 || ki !== 8'd40 || fine !== 9'd0 || integrator !== 21'd0) begin
-      failures++;
-      $display("FAIL reset kp=%0d ki=%0d fine=%0d integrator=%0d", kp, ki, fine, integrator);
-    end
-    rst_n = 1'b1;
-
-    // PRESET
-    preset      = 21'(240 * 4096);
-    preset_load = 1'b1;
-    step(0, "preset");
-    preset_load = 1'b0;
-    update      = 1'b1;
+    #12 rst_n = 1'b1;
+    #1;
+    expect_value("fine from reset", fine, 256);
+    expect_value("integrator from reset", integrator, 256 * Scale);
+    expect_value("reset kp", kp, 40);
+    expect_value("reset ki", ki, 40);
 
     // HAND-WORKED STEPS
-    // 240 + 5 * 40/4096 + 5 * 40/64 rounds to 243, then 240.0488 - 7 * 40/4096 - 7 * 40/64 to 236.
-    step(5, "first word");
-    expect_fine(243, "first word by hand");
-    step(-7, "second word");
-    expect_fine(236, "second word by hand");
-
-    // RANDOM WORDS
-    for (int k = 0; k < 200; k++) begin
-      step(random_word(), "random");
-    end
-
-    // SATURATION, HIGH END
-    acquire = 1'b1;
-    for (int k = 0; k < 220; k++) begin
-      step(21, "acquire up");
-    end
-    expect_fine(511, "top rail");
-    checks++;
-    if (integrator != 21'(511 * 4096)) begin
-      failures++;
-      $display("FAIL integrator not at the top rail: %0d", integrator);
-    end
-    acquire = 1'b0;
-    step(-1, "off the top");
-    expect_fine(510, "off the top by hand");
-
-    // SATURATION, LOW END
-    acquire = 1'b1;
-    for (int k = 0; k < 400; k++) begin
-      step(-21, "acquire down");
-    end
-    expect_fine(0, "bottom rail");
-    checks++;
-    if (integrator != 21'd0) begin
-      failures++;
-      $display("FAIL integrator not at the bottom rail: %0d", integrator);
-    end
-    acquire = 1'b0;
-    step(3, "off the bottom");
-    expect_fine(2, "off the bottom by hand");
-
-    // ACQUISITION GAINS FROM MID RANGE
-    preset      = 21'(300 * 4096 + 1024);
-    preset_load = 1'b1;
-    step(9, "preset over a word");
-    expect_fine(300, "preset over a word by hand");
-    preset_load = 1'b0;
-    acquire     = 1'b1;
-    for (int k = 0; k < 60; k++) begin
-      step(random_word(), "acquire random");
-    end
-    acquire = 1'b0;
-
-    // HOLD
-    hold = 1'b1;
-    for (int k = 0; k < 20; k++) begin
-      step(random_word(), "hold");
-    end
-    hold = 1'b0;
-
-    // NO UPDATE
-    update = 1'b0;
-    for (int k = 0; k < 5; k++) begin
-      step(21, "no update");
-    end
+    // Word +1, reset gains: I = 256 + 40/4096, fine = round(256.0098 + 0.625) = 257.
+    @(negedge clk);
+    set_word(5, 1'b1, 1'b0);
     update = 1'b1;
+    cycle();
+    update = 1'b0;
+    expect_value("integrator after +1", integrator, 256 * Scale + 40);
+    expect_value("fine after +1", fine, 257);
 
-    // OPEN LOOP
-    enable = 1'b0;
-    preset = 21'(100 * 4096 + 1024);
-    for (int k = 0; k < 5; k++) begin
-      step(-21, "open loop");
-    end
-    expect_fine(100, "open loop by hand");
-    preset = 21'(300 * 4096 + 3072);
-    for (int k = 0; k < 5; k++) begin
-      step(21, "open loop second preset");
-    end
-    expect_fine(301, "second preset by hand");
-    preset = 21'h1fffff;
-    step(0, "preset above the rail");
-    expect_fine(511, "preset above the rail by hand");
-    enable = 1'b1;
+    // Word +11 (m = 10), weight 21: I = 256.0098 + 840/4096, fine = round(I + 13.125) = 269.
+    @(negedge clk);
+    set_word(10, 1'b1, 1'b0);
+    update = 1'b1;
+    cycle();
+    update = 1'b0;
+    expect_value("integrator after +21", integrator, 256 * Scale + 40 + 840);
+    expect_value("fine after +21", fine, 269);
 
-    // LOADED GAINS
-    preset      = 21'(256 * 4096);
+    // Acquisition takes one cycle to reach the terms. Done low with up low is then -42 to
+    // the integrator at 8 Ki and -21 to the proportional path at 4 Kp:
+    // I = 256.2148 - 13440/4096 = 252.9336, fine = round(I - 52.5) = 200.
+    @(negedge clk);
+    acquire = 1'b1;
+    cycle();
+    @(negedge clk);
+    set_word(0, 1'b0, 1'b0);
+    update = 1'b1;
+    cycle();
+    update  = 1'b0;
+    acquire = 1'b0;
+    expect_value("integrator after acquisition -42", integrator, 256 * Scale + 880 - 13440);
+    expect_value("fine after acquisition -21", fine, 200);
+
+    // Offset of -74.5 LSB with no word: I = 252.9336 - 74.5, fine = round(I) = 178.
+    @(negedge clk);
+    offset      = -14'sd1192;
+    offset_load = 1'b1;
+    cycle();
+    offset_load = 1'b0;
+    expect_value("integrator after the offset", integrator, 256 * Scale + 880 - 13440 - 1192 * 256);
+    expect_value("fine after the offset", fine, 178);
+
+    // Open loop: fine = round(I) + 8, the integrator held.
+    @(negedge clk);
+    open_offset = 5'sd8;
+    open_loop   = 1'b1;
+    update      = 1'b1;
+    cycle();
+    open_loop = 1'b0;
+    update    = 1'b0;
+    expect_value("fine in open loop", fine, 186);
+    expect_value("integrator held in open loop", integrator, 256 * Scale + 880 - 13440 - 1192 * 256);
+
+    // RAILS
+    @(negedge clk);
+    preset      = 21'(510 * Scale);
     preset_load = 1'b1;
-    gain_load   = 1'b1;
-    kp_in       = 8'd25;
-    ki_in       = 8'd13;
-    step(0, "gain load");
+    cycle();
     preset_load = 1'b0;
-    gain_load   = 1'b0;
-    checks++;
-    if (kp !== 8'd25 || ki !== 8'd13) begin
-      failures++;
-      $display("FAIL gain load kp=%0d ki=%0d", kp, ki);
-    end
-    for (int k = 0; k < 100; k++) begin
-      step(random_word(), "loaded gains");
+    @(negedge clk);
+    set_word(10, 1'b1, 1'b0);
+    update = 1'b1;
+    repeat (40) cycle();
+    expect_value("integrator at the upper rail", integrator, Max);
+    expect_value("fine at the upper rail", fine, 511);
+    @(negedge clk);
+    preset      = 21'(2 * Scale);
+    preset_load = 1'b1;
+    cycle();
+    preset_load = 1'b0;
+    @(negedge clk);
+    set_word(0, 1'b1, 1'b0);
+    repeat (40) cycle();
+    expect_value("integrator at the lower rail", integrator, 0);
+    expect_value("fine at the lower rail", fine, 0);
+    update = 1'b0;
+
+    // RANDOM SEQUENCE
+    // Words, modes, gains, offsets and presets in a fixed pseudo-random order.
+    @(negedge clk);
+    preset      = 21'(256 * Scale);
+    preset_load = 1'b1;
+    cycle();
+    preset_load = 1'b0;
+    for (int k = 0; k < 3000; k++) begin
+      @(negedge clk);
+      seed = next_random(seed);
+      set_word(seed % 11, (seed >> 8) % 13 != 0, (seed >> 12) % 2);
+      seed = next_random(seed);
+      update      = (seed % 10) != 0;
+      acquire     = ((seed >> 6) % 50) < (k < 1500 ? 25 : 3);
+      offset_load = ((seed >> 10) % 97) == 0;
+      offset      = 14'sd1192 * (((seed >> 16) % 2) ? 1 : -1);
+      open_loop   = ((seed >> 18) % 61) == 0;
+      open_offset = ((seed >> 20) % 2) ? 5'sd8 : -5'sd8;
+      seed = next_random(seed);
+      preset_load = (seed % 211) == 0;
+      preset      = 21'((seed >> 4) % (520 * Scale));
+      gain_load   = ((seed >> 8) % 127) == 0;
+      kp_in       = 8'(10 + (seed >> 12) % 200);
+      ki_in       = kp_in;
+      sat_weight     = 6'(18 + (seed >> 20) % 8);
+      sat_weight_acq = 6'(2 * sat_weight);
+      cycle();
+      compare($sformatf("random step %0d", k));
     end
 
     $display("loop_filter_tb checks = %0d", checks);

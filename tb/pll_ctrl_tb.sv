@@ -1,202 +1,840 @@
-`timescale 1ns/1ps
-// Checks pll_ctrl for unknown outputs after reset and walks it through start-up, lock and loss.
+`timescale 1ns/1fs
+// Self-checking bench of pll_ctrl with its loops closed around the analog model.
 module pll_ctrl_tb;
 
-  logic        clk_ctl = 1'b0;
-  logic        rst_n;
-  logic [9:0]  tdc_therm = 'x;
-  logic        tdc_lead = 1'bx;
-  logic        tdc_done = 1'bx;
-  logic [5:0]  cfg_coarse = 6'd35;
-  logic [20:0] cfg_integrator = 21'(240 * 4096);
-  logic [7:0]  cfg_lock_window = 8'd4;
-  logic        cfg_loop_en = 1'b1;
-  logic [3:0]  cfg_start_cycles = 4'd3;
+  // REGISTER MAP
+  localparam logic [7:0] AddrCtrl       = 8'h00;
+  localparam logic [7:0] AddrStatus     = 8'h04;
+  localparam logic [7:0] AddrEvents     = 8'h08;
+  localparam logic [7:0] AddrIrqEnable  = 8'h0c;
+  localparam logic [7:0] AddrCoarse     = 8'h10;
+  localparam logic [7:0] AddrIntegrator = 8'h14;
+  localparam logic [7:0] AddrFine       = 8'h18;
+  localparam logic [7:0] AddrRatio      = 8'h1c;
+  localparam logic [7:0] AddrGain       = 8'h20;
+  localparam logic [7:0] AddrSaturation = 8'h24;
+  localparam logic [7:0] AddrLockWindow = 8'h28;
+  localparam logic [7:0] AddrTail       = 8'h2c;
+  localparam logic [7:0] AddrMonitor    = 8'h30;
 
+  localparam logic [31:0] CtrlPreset = 32'h7c;   // wait, searches and calibrations skipped
+  localparam logic [31:0] CtrlPin    = 32'h02;
+
+  localparam int EventLockLost  = 0;
+  localparam int EventRefLost   = 1;
+  localparam int EventFreqFault = 2;
+  localparam int EventCalFail   = 3;
+  localparam int EventTailLimit = 7;
+
+  localparam int StateTrack = 9;
+  localparam int StateFail  = 12;
+
+  localparam real TargetGhz = 3.2;
+
+  // DUT AND MODEL
+  logic        clk_ctl, clk_div, rst_n;
+  logic [9:0]  tdc_therm;
+  logic        tdc_done, tdc_up, swing_high;
   logic [62:0] coarse_th;
   logic [19:0] fine_dec;
-  logic        bias_en, dco_en, tdc_en, div_rst, pfd_rst_n, lock;
-  logic [8:0]  fine;
-  logic [5:0]  word;
+  logic [3:0]  tail_code;
+  logic        bias_en, dco_en, tdc_en, div_rst, pfd_rst_n;
+  logic        lock, clk_good, irq;
+  logic        pclk = 1'b0;
+  logic        presetn;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr;
 
-  int failures = 0;
-  int checks = 0;
-
-  pll_ctrl dut (
-    .clk_ctl          (clk_ctl),
-    .rst_n            (rst_n),
-    .tdc_therm        (tdc_therm),
-    .tdc_lead         (tdc_lead),
-    .tdc_done         (tdc_done),
-    .coarse_th        (coarse_th),
-    .fine_dec         (fine_dec),
-    .bias_en          (bias_en),
-    .dco_en           (dco_en),
-    .tdc_en           (tdc_en),
-    .div_rst          (div_rst),
-    .pfd_rst_n        (pfd_rst_n),
-    .lock             (lock),
-    .fine             (fine),
-    .word             (word),
-    .cfg_coarse       (cfg_coarse),
-    .cfg_integrator   (cfg_integrator),
-    .cfg_lock_window  (cfg_lock_window),
-    .cfg_loop_en      (cfg_loop_en),
-    .cfg_start_cycles (cfg_start_cycles)
+  pll_model model (
+    .clk_ctl    (clk_ctl),
+    .clk_div    (clk_div),
+    .tdc_therm  (tdc_therm),
+    .tdc_done   (tdc_done),
+    .tdc_up     (tdc_up),
+    .swing_high (swing_high),
+    .coarse_th  (coarse_th),
+    .fine_dec   (fine_dec),
+    .tail_code  (tail_code),
+    .bias_en    (bias_en),
+    .dco_en     (dco_en),
+    .tdc_en     (tdc_en),
+    .div_rst    (div_rst),
+    .pfd_rst_n  (pfd_rst_n)
   );
 
-  always #5 clk_ctl = ~clk_ctl;
+  pll_ctrl dut (
+    .clk_ctl    (clk_ctl),
+    .clk_div    (clk_div),
+    .rst_n      (rst_n),
+    .tdc_therm  (tdc_therm),
+    .tdc_done   (tdc_done),
+    .tdc_up     (tdc_up),
+    .swing_high (swing_high),
+    .coarse_th  (coarse_th),
+    .fine_dec   (fine_dec),
+    .tail_code  (tail_code),
+    .bias_en    (bias_en),
+    .dco_en     (dco_en),
+    .tdc_en     (tdc_en),
+    .div_rst    (div_rst),
+    .pfd_rst_n  (pfd_rst_n),
+    .lock       (lock),
+    .clk_good   (clk_good),
+    .irq        (irq),
+    .pclk       (pclk),
+    .presetn    (presetn),
+    .psel       (psel),
+    .penable    (penable),
+    .pwrite     (pwrite),
+    .paddr      (paddr),
+    .pwdata     (pwdata),
+    .prdata     (prdata),
+    .pready     (pready),
+    .pslverr    (pslverr)
+  );
 
-  // CHECKS
-  logic [120:0] outputs;
+  // The bus clock is unrelated to the reference and keeps running when it stops.
+  initial begin
+    while (!model.finished) #8.5 pclk = !pclk;
+  end
 
-  assign outputs = {coarse_th, fine_dec, bias_en, dco_en, tdc_en, div_rst, pfd_rst_n,
-                    lock, fine, word};
+  // RESULTS
+  int    failures = 0;
+  int    cases = 0;
+  int    case_checks, case_failures;
+  string case_name;
+  int    monitor_freq_flag = 0;
+  int    monitor_ref_flag = 0;
 
-  task automatic expect_known(input string label);
-    checks++;
-    if ($isunknown(outputs)) begin
-      failures++;
-      $display("FAIL %s unknown output %b", label, outputs);
+  task automatic begin_case(input string name);
+    case_name     = name;
+    case_checks   = 0;
+    case_failures = 0;
+  endtask
+
+  task automatic end_case();
+    cases++;
+    failures += case_failures;
+    if (case_failures == 0) begin
+      $display("case %s: %0d checks, 0 failures", case_name, case_checks);
+    end else begin
+      $display("case %s: %0d checks, %0d failures, listed miss", case_name, case_checks, case_failures);
     end
   endtask
 
-  task automatic expect_value(input string label, input logic [63:0] actual,
-                              input logic [63:0] expected);
-    checks++;
-    if (actual !== expected) begin
-      failures++;
-      $display("FAIL %s %0d expected %0d", label, actual, expected);
+  task automatic check(input bit condition, input string what);
+    case_checks++;
+    if (!condition) begin
+      case_failures++;
+      $display("  FAIL %s: %s", case_name, what);
     end
   endtask
 
-  function automatic logic [63:0] word_code(input int value);
-    logic [5:0] code;
-    code = 6'(value);
-    return {58'd0, code};
+  // LOCK WATCH
+  int lock_rises = 0;
+  int lock_falls = 0;
+
+  always @(posedge lock) lock_rises++;
+  always @(negedge lock) if (rst_n) lock_falls++;
+
+  // WAITS
+  task automatic wait_ctl(input int cycles);
+    repeat (cycles) @(posedge clk_ctl);
+  endtask
+
+  task automatic wait_div(input int cycles);
+    repeat (cycles) @(posedge clk_div);
+  endtask
+
+  // Cycles until lock, or -1 after the limit.
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = -1;
+    for (int k = 0; k < limit; k++) begin
+      @(posedge clk_ctl);
+      if (lock) begin
+        cycles = k;
+        break;
+      end
+    end
+  endtask
+
+  task automatic wait_state(input int state, input int limit, output int cycles);
+    cycles = -1;
+    for (int k = 0; k < limit; k++) begin
+      @(posedge clk_ctl);
+      if (int'(dut.state) == state) begin
+        cycles = k;
+        break;
+      end
+    end
+  endtask
+
+  // APB
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
+    @(posedge pclk);
+    #1;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = address;
+    pwdata  = data;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    error   = 1'b1;
+    for (int k = 0; k < 8; k++) begin
+      @(posedge pclk);
+      if (pready) begin
+        error = pslverr;
+        break;
+      end
+    end
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    repeat (2) @(posedge pclk);
+  endtask
+
+  task automatic apb_read(input logic [7:0] address, output logic [31:0] data, output bit error);
+    @(posedge pclk);
+    #1;
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = address;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    error   = 1'b1;
+    data    = 'x;
+    for (int k = 0; k < 8; k++) begin
+      @(posedge pclk);
+      if (pready) begin
+        error = pslverr;
+        data  = prdata;
+        break;
+      end
+    end
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    repeat (2) @(posedge pclk);
+  endtask
+
+  task automatic write(input logic [7:0] address, input logic [31:0] data);
+    bit error;
+    apb_write(address, data, error);
+    check(!error, $sformatf("write to 0x%02h accepted", address));
+  endtask
+
+  task automatic read(input logic [7:0] address, output logic [31:0] data);
+    bit error;
+    apb_read(address, data, error);
+    check(!error, $sformatf("read of 0x%02h accepted", address));
+  endtask
+
+  // The snapshot of the status crosses in a few bus cycles, so reads that follow a change
+  // wait for it first.
+  task automatic settle_status();
+    repeat (12) @(posedge pclk);
+  endtask
+
+  // MODEL SETUPS
+  // Typical: 7 ps TDC step, 125 kHz fine LSB and 9.3 MHz coarse step at 3.2 GHz.
+  // Slow and fast move the step and the fine LSB as the loop budget gives them.
+  task automatic model_corner(input string corner);
+    model.unit        = 7.133e-3;
+    model.unit_extra  = 0.0;
+    model.c_pivot     = 0.0;
+    model.drift_per_c = 0.0;
+    model.f_step      = 0.0;
+    model.temp_start  = 27.0;
+    model.temp_end    = 27.0;
+    model.ramp_start_ns = 1.0e18;
+    model.ramp_end_ns   = 1.0e18;
+    model.swing_code  = 7;
+    model.swing_stuck = -1;
+    model.dco_free    = 1'b0;
+    model.div_lost    = 1'b0;
+    model.override    = 1'b0;
+    model.tdc_offset_ps = 0.0;
+    if (corner == "slow") begin
+      model.lsb         = 9.615e-5 * 0.85;
+      model.tdc_step_ps = 10.0;
+    end else if (corner == "fast") begin
+      model.lsb         = 9.615e-5 * 1.2;
+      model.tdc_step_ps = 4.9;
+    end else begin
+      model.lsb         = 9.615e-5;
+      model.tdc_step_ps = 7.0;
+    end
+  endtask
+
+  // Places 3.2 GHz at fine code 256 of the given fractional coarse code.
+  task automatic model_band(input real coarse_target);
+    model.f_top_ghz = TargetGhz * $sqrt(1.0 + model.unit * coarse_target + model.lsb * 255.0);
+  endtask
+
+  // Fine code that gives 3.2 GHz at a coarse code, from the model.
+  function automatic real exact_fine(input int coarse);
+    real x;
+    x = model.f_top_ghz * (1.0 + model.drift_per_c * (model.temperature(model.now) - 27.0)) / TargetGhz;
+    x = x * x;
+    return 511.0 - (x - 1.0 - model.unit * coarse - model.unit_extra * (coarse - model.c_pivot)) / model.lsb;
   endfunction
 
-  function automatic logic [19:0] fine_bank(input int code);
-    logic [14:0] therm;
-    for (int k = 0; k < 15; k++) therm[k] = (code / 32) > k;
-    return {therm, 5'(code % 32)};
-  endfunction
+  task automatic reset_all(input real ref_delay, input real dco_phase);
+    rst_n   = 1'b0;
+    presetn = 1'b0;
+    model.ref_delay       = ref_delay;
+    model.dco_phase0      = dco_phase;
+    model.restart_request = 1'b1;
+    repeat (3) @(posedge pclk);
+    rst_n   = 1'b1;
+    presetn = 1'b1;
+    lock_rises = 0;
+    lock_falls = 0;
+  endtask
 
-  // The TDC word is set after the falling edge, as the analog side sets it after
-  // the reference edge.
-  task automatic tdc(input int count, input bit lead_bit, input bit done_bit);
-    @(negedge clk_ctl);
-    tdc_therm = 10'((1 << count) - 1);
-    tdc_lead  = lead_bit;
-    tdc_done  = done_bit;
+  // Starts in lock at the given coarse code, every search and calibration skipped.
+  task automatic preset_start(input int coarse);
+    real fine;
+    fine = exact_fine(coarse);
+    model.dco_free = 1'b1;
+    reset_all(1.3, 0.0);
+    write(AddrCoarse, 32'(coarse));
+    write(AddrIntegrator, 32'($rtoi(fine * 4096.0)));
+    write(AddrRatio, 32'($rtoi(model.true_ratio() * 16.0 + 0.5)));
+    write(AddrCtrl, CtrlPreset | 32'h1);
+  endtask
+
+  // COLD START
+  // The caller sets up the model; coarse_target only judges the band found.
+  task automatic cold_start(input real coarse_target, input string corner, input int seed,
+                            input bit hold);
+    int          cycles, state_cycles, ideal, coarse, kp_code;
+    logic [31:0] value;
+    real         ratio, gain, lock_us;
+
+    reset_all(1.0 + 8.0 * ((seed * 37) % 97) / 97.0, 100.0 * ((seed * 53) % 89) / 89.0);
+
+    wait_lock(4000, cycles);
+    lock_us = cycles * 0.01;
+    check(cycles >= 0, "lock rises");
+    check(cycles >= 0 && lock_us <= 30.0, $sformatf("lock within 30 us of reset (%0.2f us)", lock_us));
+    wait_state(StateTrack, 400, state_cycles);
+    check(state_cycles >= 0, "gain calibration ends in tracking");
+
+    read(AddrCoarse, value);
+    coarse = int'(value[21:16]);
+    ideal  = $rtoi(coarse_target);
+    check(coarse >= ideal - 1 && coarse <= ideal + 2,
+          $sformatf("band %0d for a target at %0.2f", coarse, coarse_target));
+    read(AddrRatio, value);
+    ratio = real'(value[28:16]) / 16.0;
+    check(ratio > 0.97 * model.true_ratio() && ratio < 1.03 * model.true_ratio(),
+          $sformatf("R %0.2f against %0.2f", ratio, model.true_ratio()));
+    read(AddrGain, value);
+    kp_code = int'(value[23:16]);
+    gain    = model.loop_gain(coarse, int'(dut.fine), kp_code / 64.0);
+    check(gain > 0.07 * 0.75 && gain < 0.07 * 1.25,
+          $sformatf("Kp*g %0.4f after gain calibration (Kp %0d/64)", gain, kp_code));
+    $display("  %s band %0.1f seed %0d: lock %0.2f us, band %0d, R %0.2f (model %0.2f), Kp*g %0.4f",
+             corner, coarse_target, seed, lock_us, coarse, ratio, model.true_ratio(), gain);
+
+    if (hold) begin
+      model.clear_statistics();
+      wait_ctl(2100);
+      check(lock && lock_falls == 0, "lock held for 2100 cycles");
+      check(clk_good, "clock monitor reports a good clock");
+      check(model.offset_high - model.offset_low <= 2, "no cycle slip while locked");
+      // The band limit event only says that the search ended at code 0 or 63.
+      read(AddrEvents, value);
+      check(value[6:0] == 7'd0, $sformatf("no fault event raised (0x%03h)", value[8:0]));
+      check(!irq, "no interrupt");
+    end
+  endtask
+
+  task automatic case_cold_start(input string name, input real coarse_target);
+    begin_case(name);
+    for (int seed = 1; seed <= 2; seed++) begin
+      model_corner("typ");
+      model_band(coarse_target);
+      cold_start(coarse_target, "typ", seed, seed == 1);
+    end
+    end_case();
+  endtask
+
+  // CALIBRATION THAT CANNOT SUCCEED
+  task automatic case_calibration_fail();
+    int          cycles;
+    logic [31:0] value;
+
+    begin_case("calibration_fail");
+    for (int side = 0; side < 2; side++) begin
+      model_corner("typ");
+      // Every band below 3.2 GHz, then every band above it.
+      model.f_top_ghz = side == 0 ? 3.10 : 4.30;
+      reset_all(2.0, 0.0);
+      wait_state(StateFail, 6000, cycles);
+      check(cycles >= 0, $sformatf("failure status with the range %s 3.2 GHz",
+                                   side == 0 ? "below" : "above"));
+      wait_ctl(200);
+      check(lock_rises == 0 && !lock, "lock never rises");
+      settle_status();
+      read(AddrStatus, value);
+      check(value[4] == 1'b1 && value[0] == 1'b0, "status shows the failure and no lock");
+      read(AddrEvents, value);
+      check(value[EventCalFail], "calibration failure event");
+      check(irq, "interrupt raised");
+    end
+    end_case();
+  endtask
+
+  // LOST REFERENCE
+  task automatic case_reference_loss();
+    int          cycles, div_count;
+    logic [31:0] value;
+    bit          lock_fell;
+
+    begin_case("reference_loss");
+    model_corner("typ");
+    model_band(20.4);
+    preset_start(20);
+    wait_lock(400, cycles);
+    check(cycles >= 0, "preset start locks");
+    wait_state(StateTrack, 100, cycles);
+    wait_ctl(1100);
+    check(clk_good, "monitor window closes good before the loss");
+
+    // Count divided edges from the last reference edge until lock falls.
     @(posedge clk_ctl);
-    #1;
-    expect_known("running");
+    model.stop_reference();
+    div_count = 0;
+    lock_fell = 1'b0;
+    for (int k = 0; k < 40; k++) begin
+      @(posedge clk_div);
+      div_count++;
+      #0.1;
+      if (!lock) begin
+        lock_fell = 1'b1;
+        break;
+      end
+    end
+    check(lock_fell && div_count <= 16,
+          $sformatf("lock falls %0d divided cycles after the reference stops", div_count));
+    $display("  lock fell %0d divided cycles after the last reference edge", div_count);
+    check(!clk_good, "clk_good falls with the reference");
+    wait_div(200);
+    read(AddrStatus, value);
+    check(value[2] && !value[0], "status read with the reference stopped: timeout set, no lock");
+    read(AddrEvents, value);
+    check(value[EventRefLost] && value[EventLockLost], "sticky reference and lock loss events");
+    check(irq, "interrupt raised");
+    monitor_ref_flag = value[EventRefLost];
+
+    // Return with the phase well away from the old one.
+    write(AddrEvents, 32'h1ff);
+    model.start_reference(3.7);
+    wait_lock(600, cycles);
+    check(cycles >= 0, $sformatf("relock after the reference returns (%0d cycles)", cycles));
+    $display("  relock %0d cycles after the reference returned", cycles);
+    wait_ctl(3200);
+    settle_status();
+    read(AddrEvents, value);
+    check(!value[EventFreqFault], "no frequency flag from the outage");
+    check(clk_good && lock, "clock good and locked after three windows");
+    end_case();
   endtask
 
-  task automatic reset_dut();
-    @(negedge clk_ctl);
-    rst_n     = 1'b0;
-    tdc_therm = 'x;
-    tdc_lead  = 1'bx;
-    tdc_done  = 1'bx;
-    #1;
-    expect_known("in reset");
-    expect_value("bias_en in reset", 64'(bias_en), 64'd0);
-    expect_value("div_rst in reset", 64'(div_rst), 64'd1);
-    expect_value("pfd_rst_n in reset", 64'(pfd_rst_n), 64'd0);
-    expect_value("lock in reset", 64'(lock), 64'd0);
-    repeat (2) @(posedge clk_ctl);
-    #1;
-    expect_known("clocked in reset");
-    #1 rst_n = 1'b1;
+  // MONITOR FREQUENCY FAULT
+  task automatic case_monitor_frequency();
+    int          cycles;
+    logic [31:0] value;
+    bit          flag_before;
+
+    begin_case("monitor_frequency");
+    model_corner("typ");
+    model_band(33.7);
+    preset_start(33);
+    wait_lock(400, cycles);
+    check(cycles >= 0, "preset start locks");
+    wait_state(StateTrack, 100, cycles);
+    wait_ctl(1100);
+    check(clk_good, "first window good");
+
+    // Pin the fine code at its present value, then run one window with no step.
+    settle_status();
+    read(AddrFine, value);
+    write(AddrIntegrator, {11'd0, value[8:0], 12'd0});
+    write(AddrCtrl, CtrlPreset | CtrlPin);
+    wait_ctl(2200);
+    settle_status();
+    read(AddrEvents, value);
+    flag_before = value[EventFreqFault];
+    check(!flag_before, "no frequency flag with the fine code pinned and no step");
+
+    model.f_step = 0.005;
+    wait_ctl(2200);
+    settle_status();
+    read(AddrEvents, value);
+    check(value[EventFreqFault], "0.5% step raises the frequency flag");
+    read(AddrStatus, value);
+    check(value[3] && !value[1], "status shows the fault and clk_good low");
+    read(AddrMonitor, value);
+    check(int'(value[11:0]) >= 1027 && int'(value[11:0]) <= 1031,
+          $sformatf("window count %0d for +0.5%%", value[11:0]));
+    $display("  window count %0d with the 0.5%% step", value[11:0]);
+    check(irq, "interrupt raised");
+    read(AddrEvents, value);
+    monitor_freq_flag = (!flag_before && value[EventFreqFault]) ? 1 : 0;
+
+    // Release the pin and remove the step: the loop locks again.
+    model.f_step = 0.0;
+    write(AddrCtrl, CtrlPreset);
+    wait_lock(600, cycles);
+    check(cycles >= 0, "relock after the pin is released");
+    end_case();
   endtask
+
+  // GAIN CALIBRATION AT THE SLOW AND FAST LOOP GAINS
+  task automatic case_gain_calibration(input string corner);
+    begin_case({"gain_calibration_", corner});
+    model_corner(corner);
+    model_band(40.3);
+    cold_start(40.3, corner, 3, 1'b1);
+    end_case();
+  endtask
+
+  // DRIFT RAMP
+  int          steps_seen;
+  real         landing_worst;
+  real         landing_first;
+  bit          watch_steps;
+
+  always @(posedge clk_ctl) begin
+    if (watch_steps && dut.u_drift_tracker.offset_load) begin
+      real applied, landing;
+      applied = real'(dut.u_drift_tracker.pending_ratio_q) / 16.0;
+      landing = applied / model.true_ratio() - 1.0;
+      steps_seen++;
+      if (steps_seen == 1) landing_first = landing;
+      if (steps_seen > 2 && (landing > landing_worst || -landing > landing_worst)) begin
+        landing_worst = landing < 0.0 ? -landing : landing;
+      end
+    end
+  end
+
+  task automatic case_drift_ramp();
+    int          cycles, coarse_start, coarse_end;
+    logic [31:0] value;
+    real         ratio;
+
+    begin_case("drift_ramp");
+    model_corner("typ");
+    model.drift_per_c = -250.0e-6;
+    model.temp_start  = -40.0;
+    model.temp_end    = 125.0;
+    model_band(40.0);
+    // The target sits in band 40 at 27 C. At -40 C the DCO is 1.7% faster, about six
+    // bands higher, and at 125 C it is 2.4% slower, about nine bands lower.
+    cold_start(46.3, "typ", 4, 1'b0);
+    wait_ctl(200);
+    coarse_start = int'(dut.coarse);
+
+    // The coarse step grows by 10% about the present band, so the learned R is 10% low.
+    model.c_pivot    = coarse_start;
+    model.unit_extra = 0.1 * model.unit;
+    steps_seen    = 0;
+    landing_worst = 0.0;
+    landing_first = 0.0;
+    watch_steps   = 1'b1;
+    model.clear_statistics();
+    lock_falls = 0;
+    model.ramp_start_ns = model.now;
+    model.ramp_end_ns   = model.now + 1.0e6;
+    wait_ctl(100500);
+    watch_steps = 1'b0;
+    coarse_end  = int'(dut.coarse);
+
+    check(lock && lock_falls == 0, "lock held through the ramp");
+    check(model.offset_high - model.offset_low <= 2, "no cycle slip");
+    check(coarse_start - coarse_end >= 12,
+          $sformatf("coarse steps %0d to %0d through the ramp", coarse_start, coarse_end));
+    check(landing_worst <= 0.03, $sformatf("landing error after refinement %0.2f%%", 100.0 * landing_worst));
+    settle_status();
+    read(AddrRatio, value);
+    ratio = real'(value[28:16]) / 16.0;
+    check(ratio > 0.97 * model.true_ratio() && ratio < 1.03 * model.true_ratio(),
+          $sformatf("R refined to %0.2f against %0.2f", ratio, model.true_ratio()));
+    check(model.peak_error_ps < 40.0, $sformatf("peak phase error %0.1f ps", model.peak_error_ps));
+    $display("  ramp: %0d steps, first landing %0.1f%%, worst later %0.2f%%, peak %0.1f ps, R %0.2f",
+             steps_seen, 100.0 * landing_first, 100.0 * landing_worst, model.peak_error_ps, ratio);
+    end_case();
+  endtask
+
+  // DIVIDER RESTART FROM RANDOM PHASES
+  // A fixed linear congruential sequence, so that every run sees the same phases.
+  function automatic int next_random(input int value);
+    return int'((longint'(value) * 1103515245 + 12345) % 2147483648);
+  endfunction
+
+  task automatic case_divider_restart();
+    int     cycles, seed, worst_cycles;
+    longint count_before;
+    real    first_error, worst_error;
+
+    begin_case("divider_restart");
+    model_corner("typ");
+    model_band(10.5);
+    preset_start(10);
+    wait_lock(400, cycles);
+    check(cycles >= 0, "preset start locks");
+    seed = 7;
+    worst_error  = 0.0;
+    worst_cycles = 0;
+    for (int run = 0; run < 16; run++) begin
+      wait_ctl(50);
+      model.stop_reference();
+      seed = next_random(seed);
+      wait_div(30 + seed % 50);
+      seed = next_random(seed);
+      model.start_reference(0.5 + 9.0 * (seed % 1000) / 1000.0);
+      // The first pair of edges after the restart gives the first phase error.
+      wait(dut.pfd_rst_n == 1'b0);
+      wait(dut.pfd_rst_n == 1'b1);
+      count_before = model.phase_count;
+      for (int k = 0; k < 4 && model.phase_count == count_before; k++) @(posedge clk_ctl);
+      first_error = model.phase_error_ps;
+      if (first_error > worst_error || -first_error > worst_error) begin
+        worst_error = first_error < 0.0 ? -first_error : first_error;
+      end
+      wait_lock(600, cycles);
+      check(cycles >= 0, $sformatf("run %0d relocks", run));
+      if (cycles > worst_cycles) worst_cycles = cycles;
+    end
+    // The release can fall anywhere in a DCO cycle, so the first edges are a DCO cycle
+    // and the release delay apart at most: the same reference cycle, not up to 10 ns.
+    check(worst_error < 500.0, $sformatf("first divided edge in the reference cycle of the release (%0.2f ps)",
+                                         worst_error));
+    $display("  16 restarts: worst first error %0.2f ps, slowest relock %0d cycles", worst_error,
+             worst_cycles);
+    end_case();
+  endtask
+
+  // DECODE OF EVERY CODE
+  task automatic case_decode();
+    logic [31:0] value;
+    int          expected, cycles, fine_before;
+
+    begin_case("decode");
+    model_corner("typ");
+    model_band(25.5);
+    preset_start(25);
+    wait_lock(400, cycles);
+    write(AddrCtrl, CtrlPreset | CtrlPin);
+    model.override = 1'b1;
+    for (int done = 0; done < 2; done++) begin
+      for (int up = 0; up < 2; up++) begin
+        for (int m = 0; m <= 10; m++) begin
+          model.override_therm = 10'((1 << m) - 1);
+          model.override_done  = done[0];
+          model.override_up    = up[0];
+          wait_ctl(4);
+          settle_status();
+          read(AddrFine, value);
+          expected = done ? 2 * m - 9 : (up ? 11 : -9);
+          check($signed(value[20:16]) == expected,
+                $sformatf("m %0d done %0d up %0d reads %0d, expected %0d", m, done, up,
+                          $signed(value[20:16]), expected));
+          if (!done) break;
+        end
+      end
+    end
+
+    // A single bubble moves the word by at most one step.
+    model.override_therm = 10'b0000101111;
+    model.override_done  = 1'b1;
+    wait_ctl(4);
+    settle_status();
+    read(AddrFine, value);
+    check($signed(value[20:16]) == 2 * 5 - 9 || $signed(value[20:16]) == 2 * 4 - 9,
+          "bubble in the thermometer");
+
+    // Closed loop: a saturated positive word raises the fine code, a negative one lowers it.
+    write(AddrCtrl, CtrlPreset);
+    wait_ctl(8);
+    for (int sign = 0; sign < 2; sign++) begin
+      fine_before = int'(dut.fine);
+      model.override_therm = sign ? 10'h000 : 10'h3ff;
+      model.override_done  = 1'b1;
+      wait_ctl(3);
+      check(sign ? int'(dut.fine) < fine_before : int'(dut.fine) > fine_before,
+            $sformatf("fine code moves %s for a %s word", sign ? "down" : "up",
+                      sign ? "negative" : "positive"));
+    end
+    model.override = 1'b0;
+    wait_lock(600, cycles);
+
+    // The divided clock late past the capture, then lost: done low with up high, +11.
+    model.delay_divider(6.0);
+    wait_ctl(2);
+    check(dut.word_q == 5'sd11, "divided clock late: word +11");
+    model.div_lost = 1'b1;
+    fine_before = int'(dut.integrator >> 12);
+    wait_ctl(20);
+    check(dut.word_q == 5'sd11 && int'(dut.integrator >> 12) >= fine_before + 2,
+          $sformatf("divided clock lost: word %0d, integrator %0d from %0d", dut.word_q,
+                    dut.integrator >> 12, fine_before));
+    model.div_lost = 1'b0;
+    end_case();
+  endtask
+
+  // AMPLITUDE SEARCH
+  task automatic case_amplitude();
+    logic [31:0] value;
+    int          expected;
+
+    begin_case("amplitude_search");
+    for (int run = 0; run < 4; run++) begin
+      model_corner("typ");
+      model_band(30.5);
+      model.swing_code  = 5 + 3 * run;
+      model.swing_stuck = run == 2 ? 1 : (run == 3 ? 0 : -1);
+      reset_all(2.0, 0.0);
+      wait_ctl(160);
+      expected = run == 2 ? 1 : (run == 3 ? 15 : model.swing_code);
+      check(int'(tail_code) == expected, $sformatf("tail code %0d, expected %0d (%s)", tail_code,
+            expected, run == 2 ? "detector stuck high" : (run == 3 ? "detector stuck low" : "threshold")));
+      settle_status();
+      read(AddrEvents, value);
+      check(value[EventTailLimit] == (run >= 2), "tail limit event only with a stuck detector");
+      read(AddrTail, value);
+      check(int'(value[11:8]) == expected, "tail register reads the code");
+    end
+
+    // Bypass: the code comes from the register.
+    model.swing_stuck = -1;
+    reset_all(2.0, 0.0);
+    write(AddrTail, 32'd11);
+    write(AddrCtrl, 32'h08 | 32'h1);
+    wait_ctl(160);
+    check(int'(tail_code) == 11, "bypass forces the register code");
+    end_case();
+  endtask
+
+  // LOSS AND RETURN OF LOCK
+  task automatic case_lock_loss();
+    int          cycles, coarse_before;
+    logic [31:0] value;
+
+    begin_case("lock_loss");
+    model_corner("typ");
+    model_band(30.4);
+    preset_start(30);
+    wait_lock(400, cycles);
+    wait_state(StateTrack, 100, cycles);
+    wait_ctl(200);
+    coarse_before = int'(dut.coarse);
+    write(AddrEvents, 32'h1ff);
+
+    // A jump of 40 MHz, beyond what the fine bank holds from here.
+    model.f_step = 0.0125;
+    for (cycles = 0; cycles < 200 && lock; cycles++) @(posedge clk_ctl);
+    check(!lock, $sformatf("lock falls after the jump (%0d cycles)", cycles));
+    settle_status();
+    read(AddrEvents, value);
+    check(value[EventLockLost], "lock loss event");
+    check(irq, "interrupt raised");
+    wait_lock(3000, cycles);
+    check(cycles >= 0, $sformatf("lock returns (%0d cycles)", cycles));
+    $display("  lock returned after %0d cycles, coarse %0d to %0d", cycles, coarse_before, dut.coarse);
+    check(int'(dut.coarse) - coarse_before >= 3,
+          $sformatf("coarse steps from %0d to %0d", coarse_before, dut.coarse));
+    wait_ctl(500);
+    check(lock, "lock held after the return");
+    end_case();
+  endtask
+
+  // REGISTERS
+  task automatic case_registers();
+    logic [31:0] value;
+    bit          error;
+    logic [7:0]  writable [10];
+    logic [31:0] masks [10];
+    logic [31:0] resets [10];
+
+    begin_case("registers");
+    model_corner("typ");
+    model_band(30.5);
+    reset_all(2.0, 0.0);
+
+    writable = '{AddrCtrl, AddrIrqEnable, AddrCoarse, AddrIntegrator, AddrRatio, AddrGain,
+                 AddrSaturation, AddrLockWindow, AddrTail, AddrEvents};
+    masks    = '{32'h3fe, 32'h1ff, 32'h3f, 32'h1fffff, 32'h1fff, 32'hffff, 32'h3f3f, 32'hff,
+                 32'hf, 32'h0};
+    resets   = '{32'h0, 32'h00f, 32'd32, 32'h100000, 32'd1096, 32'h2828, 32'h2a15, 32'd64,
+                 32'd8, 32'h0};
+
+    for (int k = 0; k < 9; k++) begin
+      read(writable[k], value);
+      check((value & masks[k]) == resets[k], $sformatf("reset value of 0x%02h is 0x%0h (expected 0x%0h)",
+                                                       writable[k], value & masks[k], resets[k]));
+    end
+    // CTRL is left out of the write pass, since its bits would start the controller anew.
+    for (int k = 1; k < 9; k++) begin
+      write(writable[k], 32'h5a5a5a5a);
+      read(writable[k], value);
+      check((value & masks[k]) == (32'h5a5a5a5a & masks[k]),
+            $sformatf("0x%02h reads back what was written", writable[k]));
+      write(writable[k], resets[k]);
+    end
+
+    apb_write(AddrStatus, 32'h1, error);
+    check(error, "write to STATUS is refused");
+    apb_write(AddrFine, 32'h1, error);
+    check(error, "write to FINE is refused");
+    apb_read(8'h40, value, error);
+    check(error, "read of an unmapped address is refused");
+    apb_read(8'h02, value, error);
+    check(error, "read of an unaligned address is refused");
+    end_case();
+  endtask
+
+  // MAIN
+  string only;
 
   initial begin
-    // RESET WITH UNKNOWN TDC INPUTS
-    rst_n = 1'b0;
-    #1;
-    expect_known("reset at time zero");
-    reset_dut();
+    rst_n   = 1'b0;
+    presetn = 1'b0;
+    watch_steps = 1'b0;
 
-    // START-UP
-    @(posedge clk_ctl);
-    #1;
-    expect_known("first edge");
-    expect_value("enables at the first edge", 64'({bias_en, dco_en, tdc_en}), 64'd7);
-    expect_value("div_rst held", 64'(div_rst), 64'd1);
-    expect_value("pfd_rst_n held", 64'(pfd_rst_n), 64'd0);
-    expect_value("coarse preset", 64'(coarse_th), (64'd1 << 35) - 64'd1);
-    expect_value("fine preset", 64'(fine), 64'd240);
-    expect_value("fine bank preset", 64'(fine_dec), 64'(fine_bank(240)));
+    // +case=NAME runs one case while debugging.
+    if (!$value$plusargs("case=%s", only)) only = "";
+    if (only == "" || only == "registers") case_registers();
+    if (only == "" || only == "decode") case_decode();
+    if (only == "" || only == "amplitude") case_amplitude();
+    if (only == "" || only == "cold_low") case_cold_start("cold_start_low_band", 61.3);
+    if (only == "" || only == "cold_middle") case_cold_start("cold_start_middle_band", 31.6);
+    if (only == "" || only == "cold_high") case_cold_start("cold_start_high_band", 1.6);
+    if (only == "" || only == "fail") case_calibration_fail();
+    if (only == "" || only == "reference") case_reference_loss();
+    if (only == "" || only == "monitor") case_monitor_frequency();
+    if (only == "" || only == "gain_slow") case_gain_calibration("slow");
+    if (only == "" || only == "gain_fast") case_gain_calibration("fast");
+    if (only == "" || only == "lock_loss") case_lock_loss();
+    if (only == "" || only == "restart") case_divider_restart();
+    if (only == "" || only == "ramp") case_drift_ramp();
 
-    repeat (2) begin
-      @(posedge clk_ctl);
-      #1;
-      expect_value("div_rst before release", 64'(div_rst), 64'd1);
-    end
-    tdc_therm = 10'd0;
-    tdc_lead  = 1'b0;
-    tdc_done  = 1'b0;
-    @(posedge clk_ctl);
-    #1;
-    expect_value("div_rst released", 64'(div_rst), 64'd0);
-    expect_value("pfd_rst_n released", 64'(pfd_rst_n), 64'd1);
-    expect_value("fine before the first word", 64'(fine), 64'd240);
-
-    // FIRST WORDS
-    // 240 + 5 * 40/4096 + 5 * 40/64 rounds to 243.
-    tdc(2, 1'b1, 1'b1);
-    expect_value("word +5", 64'(word), word_code(5));
-    expect_value("fine after +5", 64'(fine), 64'd243);
-    expect_value("fine bank after +5", 64'(fine_dec), 64'(fine_bank(243)));
-    tdc(0, 1'b1, 1'b1);
-    tdc(0, 1'b0, 1'b1);
-    expect_value("word -1", 64'(word), word_code(-1));
-    expect_value("lock after three words", 64'(lock), 64'd0);
-    tdc(0, 1'b1, 1'b1);
-    expect_value("lock after four words", 64'(lock), 64'd1);
-
-    // LOSS ON SATURATED WORDS
-    repeat (3) tdc(0, 1'b0, 1'b0);
-    expect_value("lock after three saturated words", 64'(lock), 64'd1);
-    expect_value("word -21", 64'(word), word_code(-21));
-    tdc(0, 1'b0, 1'b0);
-    expect_value("lock after four saturated words", 64'(lock), 64'd0);
-
-    // LOSS ON WIDE WORDS
-    repeat (4) tdc(1, 1'b1, 1'b1);
-    expect_value("relock", 64'(lock), 64'd1);
-    repeat (8) begin
-      tdc(7, 1'b1, 1'b1);
-      tdc(0, 1'b0, 1'b1);
-    end
-    repeat (7) begin
-      tdc(7, 1'b0, 1'b1);
-      tdc(0, 1'b1, 1'b1);
-    end
-    expect_value("lock after 15 wide words", 64'(lock), 64'd1);
-    tdc(7, 1'b0, 1'b1);
-    expect_value("lock after 16 wide words", 64'(lock), 64'd0);
-
-    // OPEN LOOP AND IMMEDIATE RELEASE
-    cfg_loop_en      = 1'b0;
-    cfg_start_cycles = 4'd0;
-    cfg_integrator   = 21'(100 * 4096 + 2048);
-    reset_dut();
-    @(posedge clk_ctl);
-    #1;
-    expect_value("release with the enables", 64'({bias_en, div_rst, pfd_rst_n}), 64'd5);
-    expect_value("open-loop preset rounds half up", 64'(fine), 64'd101);
-    repeat (5) tdc(10, 1'b1, 1'b1);
-    expect_value("open loop ignores words", 64'(fine), 64'd101);
-    cfg_integrator = 21'(380 * 4096);
-    tdc(10, 1'b1, 1'b1);
-    expect_value("open loop follows the preset", 64'(fine), 64'd380);
-    expect_value("fine bank follows the preset", 64'(fine_dec), 64'(fine_bank(380)));
-
-    $display("pll_ctrl_tb checks = %0d", checks);
-    $display("pll_ctrl_tb failures = %0d", failures);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $display("monitor_freq_flag = %0d", monitor_freq_flag);
+    $display("monitor_ref_flag = %0d", monitor_ref_flag);
+    model.finished = 1'b1;
     $finish;
   end
 

@@ -1,55 +1,94 @@
 `timescale 1ns/1ps
-// Checks the mid-rise word for every thermometer count, both signs, bubbles and a missing stop.
+// Decodes every thermometer pattern with done high and low and both signs of up.
 module tdc_decode_tb;
 
   logic [9:0]        therm;
-  logic              lead, done;
-  logic signed [5:0] word;
-  int                failures = 0;
-  int                checks = 0;
+  logic              done, up;
+  logic [10:0]       position;
+  logic signed [4:0] word;
+  logic              saturated;
+
+  int failures = 0;
+  int checks = 0;
 
   tdc_decode dut (
-    .therm (therm),
-    .lead  (lead),
-    .done  (done),
-    .word  (word)
+    .therm     (therm),
+    .done      (done),
+    .up        (up),
+    .position  (position),
+    .word      (word),
+    .saturated (saturated)
   );
 
-  task automatic check(input int expected, input string label);
-    #1;
+  task automatic expect_value(input string label, input int actual, input int expected);
     checks++;
-    if (int'(word) !== expected) begin
+    if (actual != expected) begin
       failures++;
-      $display("FAIL %s therm=%b lead=%0d done=%0d word=%0d expected=%0d",
-               label, therm, lead, done, word, expected);
+      $display("FAIL %s: %0d, expected %0d", label, actual, expected);
     end
   endtask
 
-  initial begin
-    // CLEAN THERMOMETER
-    for (int count = 0; count <= 10; count++) begin
-      for (int sign = 0; sign < 2; sign++) begin
-        therm = 10'((1 << count) - 1);
-        lead  = sign[0];
-        done  = 1'b1;
-        check((sign == 1 ? 1 : -1) * (2 * count + 1), "clean");
+  function automatic int position_index(input logic [10:0] hot);
+    int index = -1;
+    for (int k = 0; k < 11; k++) begin
+      if (hot[k]) index = (index == -1) ? k : 99;
+    end
+    return index;
+  endfunction
 
-        // No stop before capture reads as full scale whatever the stages say
-        done = 1'b0;
-        check(sign == 1 ? 21 : -21, "no stop");
+  initial begin
+    // CLEAN THERMOMETERS, EVERY SIGN
+    for (int d = 0; d < 2; d++) begin
+      for (int u = 0; u < 2; u++) begin
+        for (int m = 0; m <= 10; m++) begin
+          therm = 10'((1 << m) - 1);
+          done  = d[0];
+          up    = u[0];
+          #1;
+          expect_value($sformatf("position of m = %0d", m), position_index(position), m);
+          if (d) begin
+            expect_value($sformatf("word of m = %0d", m), word, 2 * m - 9);
+            expect_value($sformatf("saturated at m = %0d", m), saturated, m == 0 || m == 10);
+          end else begin
+            expect_value($sformatf("word with done low, up %0d, m %0d", u, m), word, u ? 11 : -9);
+            expect_value("saturated with done low", saturated, 1);
+          end
+        end
       end
     end
 
-    // ONE BUBBLE
-    // A zero inside the thermometer leaves count ones out of count + 1 stages.
-    for (int count = 1; count <= 9; count++) begin
-      for (int hole = 0; hole < count; hole++) begin
-        for (int sign = 0; sign < 2; sign++) begin
-          therm = 10'((1 << (count + 1)) - 1) & ~10'(1 << hole);
-          lead  = sign[0];
-          done  = 1'b1;
-          check((sign == 1 ? 1 : -1) * (2 * count + 1), "bubble");
+    // SINGLE WRONG BITS
+    // One flipped bit of a clean thermometer moves the word by one step at most, and not at
+    // all two or more places from the transition.
+    done = 1'b1;
+    up   = 1'b0;
+    for (int m = 0; m <= 10; m++) begin
+      for (int flip = 0; flip < 10; flip++) begin
+        int distance, found;
+        therm    = 10'((1 << m) - 1) ^ 10'(1 << flip);
+        distance = flip >= m ? flip - m : m - 1 - flip;
+        #1;
+        found = position_index(position);
+        checks++;
+        if (found < 0 || found > 10 || found - m > 1 || m - found > 1) begin
+          failures++;
+          $display("FAIL wrong bit %0d of m = %0d gives %0d", flip, m, found);
         end
+        if (distance >= 2) expect_value($sformatf("wrong bit %0d of m = %0d", flip, m), found, m);
+      end
+    end
+
+    // EVERY PATTERN
+    // Whatever the arbiters give, exactly one position is hot and the word is 2m - 9.
+    for (int pattern = 0; pattern < 1024; pattern++) begin
+      therm = 10'(pattern);
+      #1;
+      checks++;
+      if (position_index(position) < 0 || position_index(position) > 10) begin
+        failures++;
+        $display("FAIL pattern %b has no single position", therm);
+      end else begin
+        expect_value($sformatf("word of pattern %b", therm), word, 2 * position_index(position) - 9);
       end
     end
 

@@ -1,145 +1,268 @@
-Logic for the first closed loop
--------------------------------
+Loop controller
+---------------
 
-pll_ctrl runs on clk_ctl, the inverted reference, and captures the TDC word 5 ns after each reference edge. On that same edge it decodes the word, updates the PI filter and registers the decoded bank lines. A phase error therefore reaches the DCO half a reference cycle after the edge that measured it. This stage holds the word decoder, the filter, the lock detector, the two bank decoders and a short start-up sequence. The band search, gain calibration, drift tracking, the monitor and the APB registers come later, and their presets are inputs for now (cfg_coarse, cfg_integrator, cfg_lock_window, cfg_loop_en, cfg_start_cycles).
+pll_ctrl is the synthesisable controller of the loop. It runs on clk_ctl, the inverted 100 MHz reference, and captures the TDC word on its rising edge, 5 ns after each reference edge. On that same edge it decodes the word, updates the PI filter and registers the DCO bank lines, so a phase error reaches the DCO half a reference cycle after the edge that measured it. Counters of the divided clock run on clk_div, and the APB registers run on pclk, so firmware can read the status with the reference stopped.
 
-Every output is a flip-flop output, and yosys (``read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl``) maps the design to 950 generic cells, of which 178 are flip-flops, with no latch. The gain registers fold into constants in this stage because nothing loads them yet.
+Every output of pll_ctrl comes from a flip-flop (the synthesis test checks each output bit). The three enables share one flip-flop.
 
-The TDC word
-~~~~~~~~~~~~
+==================  ===================================================================
+module              function
+==================  ===================================================================
+sequencer           start-up, amplitude search, divider and PFD release, states of the
+                    loop, reference loss and return, calibration failure
+band_search         6-step binary search of the coarse code on divided-cycle counts
+tdc_decode          mid-rise word from the thermometer, done and the sampled PFD up
+loop_filter         PI filter from the word to the 9-bit fine code
+lock_detector       lock flag and loss of lock
+gain_cal            loop gain in lock and Kp for Kp·g = 0.07
+drift_tracker       coarse code, ratio learning, rail steps, tracking steps and R
+clock_monitor       divided-cycle count, frequency window, reference timeout, peak word,
+                    fine headroom
+pll_regs            APB registers, crossings of settings and status
+coarse_decoder,     bank lines from the codes
+fine_decoder
+pll_sync            two-flop synchroniser
+==================  ===================================================================
 
-The decoder counts the ones of the thermometer (m) instead of looking for its first zero. A single bubble then moves the word by one step at most. The word is mid-rise, in half-steps of the TDC.
+Sequence
+~~~~~~~~
 
-======================  ==========================
-TDC state               word
-======================  ==========================
-done, lead = 1          +(2m + 1)
-done, lead = 0          -(2m + 1)
-done low                +21 or -21, sign of lead
-======================  ==========================
+Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the last column is from the logic bench (model of the analog side, typical), where the whole sequence took 20.1 to 20.8 µs against the 30 µs of the specification.
 
-A positive word means the reference edge came first, so the DCO is slow and the fine code must rise. There is no zero word, and the smallest words (+1 and -1) each cover one TDC step.
+=================  ==========================  ===========================================
+state              cycles                      action
+=================  ==========================  ===========================================
+StOff              1                           enables rise, presets and gains loaded
+StWait             100                         bias and DCO start
+StAmp              4 × 8                       tail code search at coarse 32, fine 256
+StBand             6 × 264                     band search, divider running, PFD held
+StRestart          1                           divider in reset for one cycle, then the
+                                               divider and PFD released on one edge
+StAcquire          until 16 in-band words      acquisition gains, rail steps
+StLearn            260                         ratio learning, acquisition gains
+StWaitLock         until lock                  reset gains, lock window
+StGainCal          65                          8 open-loop steps and the division
+StTrack            -                           tracking, monitor armed
+=================  ==========================  ===========================================
 
-Filter fixed point
-~~~~~~~~~~~~~~~~~~
+The divider and the PFD leave reset together on a clk_ctl edge, 5 ns after a reference edge, so their first edges belong to the same reference cycle. The first divided edge comes on the 16th DCO edge after the release, so the first phase error is the release delay plus up to one DCO cycle.
 
-The integrator holds fine LSBs with 12 fraction bits, which represents Ki = Kp/64 at the reset gains exactly. Both path products are formed in units of 2^-12 LSB in 24-bit signed arithmetic, which cannot overflow at full-scale words with acquisition gains.
+With R known (ratio learning bypassed, or on a re-acquisition), lock may rise in StAcquire and the acquisition gains end with it. StAcquire fails after 4095 cycles, or when a rail step is needed past code 0 or 63, and StWaitLock fails after 4095 cycles. StFail holds the codes and enables until a restart. A lost lock in StGainCal or StTrack returns to StAcquire with the integrator kept.
 
-=============  ============================  ===============  ===================
-quantity       format                        reset value      meaning
-=============  ============================  ===============  ===================
-integrator     21 bits, 12 fraction bits     0, then preset   0 to 511.0 LSB
-kp             8 bits, 6 fraction bits       40               5/8 LSB per half-step
-ki             8 bits, 12 fraction bits      40               5/512 LSB per half-step
-fine           9 bits                        0                0 to 511
-=============  ============================  ===============  ===================
+With the fine code pinned (CTRL.pin), the sequencer holds StPinned, the integrator loads the INTEGRATOR register every cycle, and the lock detector and an armed monitor keep running. Releasing the pin returns to StAcquire.
 
-On every edge that carries a word w, the filter computes::
+The amplitude search is a successive approximation of tail_code, MSB first. Each trial code is held for 8 cycles, swing_high passes a two-flop synchroniser, and a trial bit stays when swing_high is low. The result is the search plus one (at most 15), and a result of 0 or 15 before the addition raises the tail limit event. The code is not changed again until a restart.
 
-    I = clamp(I + Ki * w, 0, 511)
-    fine = clamp(floor(I + Kp * w + 1/2), 0, 511)
+TDC word
+~~~~~~~~
 
-The updated integrator feeds the fine code on the same edge. The acquire input shifts kp left by 2 and ki left by 3. Hold freezes the integrator but keeps the proportional path. A preset load writes the integrator, and the fine code becomes the preset rounded half up. With cfg_loop_en low the filter repeats that load on every edge, and the fine code follows cfg_integrator open loop.
+The word is 2m − 9 half-steps, m = 0 to 10, so no word is zero. A word captured with done low is +11 when up is high and −9 when it is low. Words with m = 0 or 10, or with done low, are saturated.
 
-Start-up sequence
-~~~~~~~~~~~~~~~~~
+m is the position of the first zero after a 3-input majority on the thermometer. One wrong bit moves m by one step at most, and not at all two or more places from the transition. We chose this over a count of ones because it is shorter on the path from the TDC to the code (below).
 
-rst_n is asynchronous. Counting clk_ctl rising edges from the first one after reset, with N = cfg_start_cycles:
+Loop filter
+~~~~~~~~~~~
 
-==========  ========================================================================
-edge        action
-==========  ========================================================================
-reset       enables low, div_rst high, pfd_rst_n low, codes and lock at 0
-1           bias_en, dco_en and tdc_en high, coarse and integrator presets loaded
-1 + N       div_rst low and pfd_rst_n high together (on edge 1 when N = 0)
-2 + N on    each word drives the filter (when cfg_loop_en) and the lock detector
-==========  ========================================================================
+In units of 2^-12 fine LSB, with w the word or the saturated weight,
 
-The release falls on a clk_ctl edge, 5 ns after a reference edge. The divider chain gives its first divided rising edge 16 DCO cycles (5 ns) after its reset falls. The first reference edge and the first divided edge after the release therefore meet in the same cycle. The word output only captures words once running, because the TDC inputs are undefined while the analog side starts.
+::
+
+    I    = clamp(I + offset + Ki·w, 0, 511.0)
+    fine = clamp(round(I_unclamped + 64·Kp·w), 0, 511)
+
+The acquisition mode uses 4 Kp and 8 Ki, and gives a saturated word SATURATION.acq (42) in the integrator instead of SATURATION.weight (21). The proportional path always takes the weight of 21.
+
+The word arrives late in the cycle. The filter therefore forms both sums for each of the 11 words it can be (m = 1 to 9, and the two saturated signs) from the registered integrator, and the word only selects. The gain terms are registered, so a change of gains, weights or mode reaches the sums one cycle after the registers take it.
+
+==============  ===========================  ===============  ============================
+quantity        format                       reset            meaning
+==============  ===========================  ===============  ============================
+integrator      21 bits, 12 fraction bits    256.0            fine LSB, 0 to 511.0
+Kp              8 bits, 6 fraction bits      40               5/8 LSB per half-step
+Ki              8 bits, 12 fraction bits     40               5/512 LSB per half-step
+R               13 bits, 4 fraction bits     1096             68.5 fine LSB per unit
+offset          14 bits signed, 4 fraction   -                ±R on a coarse step
+means           15 bits, 6 fraction bits     -                sum of 64 fine codes
+==============  ===========================  ===============  ============================
+
+Open loop (gain calibration) holds the integrator and sets the fine code to round(I) ± 8.
+
+Ratio learning and drift tracking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every measurement is the mean of the fine code over 64 cycles. The fine code is what the DCO receives and the loop dithers it, so its mean is the code that holds the frequency. The integrator alone settles with the PI zero, about 32 cycles under acquisition gains, and its mean was still several LSB off after the 32 settling cycles that the budget allows.
+
+Learning takes the mean before, steps the coarse code once towards mid-range (down when the mean is 256 or more, and always inwards at code 0 or 63) with the design value from the RATIO register as the fine offset, takes the mean after 32 settling cycles, steps back with the first result as the offset, and takes the mean again. The second result is kept, because its step left only the small error of the first. Any cycle at a rail (integrator at 0 or 511.0, fine at 0 or 511) rejects the whole learning, and R keeps its value. The coarse step and its fine offset are written on the same edge.
+
+Tracking takes contiguous 64-cycle means. A mean above 384 or below 128 steps the coarse code towards mid-range with R as the offset, and the first mean after 32 settling cycles refines R, unless a rail was touched or the result is more than R/2 from R. Drift between the two means leaves R low by its own drift over 96 cycles, about 1 LSB (1.4%) on the 1 ms ramp of 250 ppm/°C. When the step would pass code 0 or 63, the track limit flag rises and no step is made.
+
+In StAcquire, an integrator held at one rail for 64 cycles steps the coarse code the same way.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+Eight steps of 6 cycles each hold the fine code 8 LSB off the integrator, alternating in sign, starting with the slower DCO so that the words run to the longer positive side of the line. The six words of each step are weighted −5, −3, −1, 1, 3, 5 (a least-squares slope), so over the eight steps the sum is −2240 g. Kp·g = 0.07 then gives Kp = 10035 / (−sum) in 6 fraction bits, found by a 14-cycle restoring division, and Ki = Kp/64 has the same code. A sum above −40 (g below 0.018, or of the wrong sign) is rejected and the gains are kept.
+
+The words are quantised to a TDC step. In the noiseless unit model one calibration lands within 25% of 0.07, and the mean over seven start phases within 6%. The bandwidth rows leave about a factor of two.
 
 Lock detector
 ~~~~~~~~~~~~~
 
-Lock rises after cfg_lock_window consecutive words within ±5 half-steps (a window of 0 acts as 1). While locked, lock falls after 4 consecutive full-scale words (±21) or when 16 of the last 32 words lie beyond ±13. The history of wide words is cleared when lock rises, because the words that led up to lock would otherwise count against it.
+Lock rises on the edge after LOCK_WINDOW consecutive words within ±5 half-steps (a window of 0 acts as 1), when the sequencer allows it. Once locked, lock falls when 16 of the last 32 words are saturated. A reference timeout clears the detector at once through its reset, while clk_ctl is stopped. The sequencer holds the words invalid until the loss has cleared in the clk_ctl domain, so every flop of the detector has its reset value as its input when the clear ends.
+
+Clock monitor and reference loss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 12-bit counter of divided cycles runs on clk_div and crosses to clk_ctl in Gray code. The band search and the frequency window take differences of the crossed count, so its latency cancels. Once armed (from StTrack on, and while pinned), the monitor counts divided cycles in windows of 1024 reference cycles and flags a count outside 1022 to 1026. clk_good is high after a good window.
+
+On clk_div, a toggle of clk_ctl is synchronised and a counter of silent divided cycles sets the timeout on the 16th divided edge after the last clk_ctl edge. The timeout clears lock and clk_good at once, sets the reference loss and lock loss events, and aborts the window. A flop on clk_ctl that the timeout clears makes the first clk_ctl edge after the return see the loss. The sequencer then drops the words, waits for the loss to clear and two more words, restarts the divider and the PFD, and acquires again with the integrator kept. If the reference was lost during the band search, the search starts again.
+
+The peak word is the largest magnitude of a word while armed, cleared by a write to MONITOR. The headroom warning is a fine code below 32 or above 479 while armed, or a track limit.
+
+Registers
+~~~~~~~~~
+
+Byte addresses on a 32-bit APB bus with no wait state. An unmapped address or a write to a read-only register returns pslverr. Settings cross to clk_ctl as a bundle that is copied when the toggle of a write has crossed, so writes closer than about four clk_ctl cycles can tear a copy. Status values cross back as a snapshot that clk_ctl takes on request from pclk, which keeps the last snapshot while the reference is stopped. lock, clk_good and the timeout cross as levels.
+
+=========  ============  ====  ================================================  ========
+address    name          bits  fields                                            reset
+=========  ============  ====  ================================================  ========
+0x00       CTRL          rw    0 restart (write 1), 1 pin, 2 skip wait,          0
+                               3 amplitude bypass, 4 band bypass, 5 ratio
+                               bypass, 6 gain bypass, 7 tracking off,
+                               9:8 acquisition mode (0 until learning ends,
+                               1 never, 2 always)
+0x04       STATUS        ro    0 lock, 1 clk_good, 2 timeout, 3 frequency        -
+                               flag, 4 failure, 5 headroom, 11:8 state
+0x08       EVENTS        w1c   0 lock loss, 1 reference loss, 2 frequency,       0
+                               3 calibration failure, 4 headroom, 5 ratio
+                               rejected, 6 gain rejected, 7 tail limit,
+                               8 band limit
+0x0c       IRQ_ENABLE    rw    8:0 mask of EVENTS for irq                        0x00f
+0x10       COARSE        rw    5:0 preset; 21:16 active code (ro)                32
+0x14       INTEGRATOR    rw    20:0 preset, fine LSB with 12 fraction bits       0x100000
+0x18       FINE          ro    8:0 fine code, 20:16 last word                    -
+0x1c       RATIO         rw    12:0 design value of R; 28:16 active R (ro)       1096
+0x20       GAIN          rw    7:0 Kp, 15:8 Ki presets; 23:16, 31:24 active      0x2828
+0x24       SATURATION    rw    5:0 weight, 13:8 acquisition integrator weight    0x2a15
+0x28       LOCK_WINDOW   rw    7:0 in-band words for lock                        64
+0x2c       TAIL          rw    3:0 code when bypassed; 11:8 active code (ro)     8
+0x30       MONITOR       ro    11:0 last window count, 20:16 peak word;          -
+                               a write of any value clears the peak
+=========  ============  ====  ================================================  ========
+
+The reset values are parameters of pll_ctrl, and the coarse, fine and tail outputs leave reset at the preset codes. The RATIO design value of 68.5 is the typical DCO run's 8.7 MHz coarse step over its 126.9 kHz fine LSB. IRQ_ENABLE is outside the parameters.
 
 d_cosim wrapper
 ~~~~~~~~~~~~~~~
 
-tb/pll_ctrl_cosim.sv wraps pll_ctrl with one 14-bit input vector, and its header table gives the position of every bit in the d_cosim port lists. The presets are parameters, overridden at compile time with ``iverilog -P pll_ctrl_cosim.NAME=VALUE``.
+tb/pll_ctrl_cosim.sv wraps pll_ctrl for ngspice d_cosim with one 16-bit input vector and four output vectors of at most 32 bits, because the Icarus shim carries one 32-bit word a port. Its header gives the position of every bit. The register block runs on clk_ctl with presetn tied to rst_n, and every register setting is a compile-time parameter (``iverilog -P pll_ctrl_cosim.NAME=VALUE``) that becomes a reset value, so a run needs no bus cycle.
 
-================  ==================  ================================================
-parameter         default             meaning
-================  ==================  ================================================
-Coarse            35                  cfg_coarse
-Integrator        983040 (240.0)      cfg_integrator, fine LSB times 4096
-IntegratorSecond  983040              replaces Integrator from edge SecondCycle on
-SecondCycle       0 (never)           clk_ctl edge of the switch, counted from 1
-LockWindow        64                  cfg_lock_window
-LoopEn            1                   cfg_loop_en
-StartCycles       2                   cfg_start_cycles
-================  ==================  ================================================
+==============================================  ==========================================
+parameter                                       meaning
+==============================================  ==========================================
+SkipWait, AmpBypass, BandBypass, RatioBypass,   CTRL bits
+GainBypass, TrackOff, AcqMode, Pin
+Coarse, Integrator, Ratio, Kp, Ki, SatWeight,   register presets (Integrator × 4096,
+SatWeightAcq, LockWindow, Tail                  Ratio × 16)
+WriteCycle, WriteAddr, WriteData                one register write whose bus cycle starts
+                                                on clk_ctl edge WriteCycle (0 for none)
+==============================================  ==========================================
 
-An open-loop run with LoopEn = 0, Integrator = 240.0, IntegratorSecond = 280.0 and SecondCycle = 20 moved the fine code from 240 to 280 on edge 20 (205.04 ns), and the behavioural DCO from 3.200000 to 3.205000 GHz, a step of 4.9998 MHz against 40 × 125 kHz.
+A cold start takes the defaults. A preset start sets the five skip and bypass bits with the coarse, integrator and tail presets and LockWindow = 8. The enables rise, and the divider and PFD leave reset, on the first clk_ctl edge, and the first word is taken on the second. An open-loop step pins the fine code and writes a second INTEGRATOR value; the fine code moves six edges after WriteCycle.
 
-Behavioural loop deck
-~~~~~~~~~~~~~~~~~~~~~
+In a model run with the lock window at 8 and the first phase error 20 ps (about 6 half-steps), lock rose on clk_ctl edge 13 with acquisition gains and on edge 14 without.
 
-benches/loop_behavioural.sp closes the loop with the logic in d_cosim and a behavioural stand-in for each analog block. Every stand-in has the port list of its real block, and a transistor block replaces it by a change of one instance line. The deck sets ``.param vdd=1.2`` itself until the loop runs under sign-off, which supplies vdd.
+tests/cases/cosim_map.sp runs the wrapper in ngspice and rebuilds the codes from the output nodes at two times. tests/test_rtl.py compiles the wrapper with that deck's preset and checks the coarse code and a weighted sum of its lines, the fine code before and after the scheduled write, the debug fine code, the tail code, the word, the enables, the flags and the state, so a wrong order of the lists shows as a wrong code.
 
-- beh_refbuf is a steep threshold on ref_in with clk_ctl its complement.
-- beh_pfd holds two master-slave flip-flops as 4 ps latches on 1 pF, with the reset sent down a 150 ps lossless line.
-- beh_tdc_line integrates up minus dn (1 mV a picosecond), compares the held value with 7 ps steps over 10 stages, and clears itself from 0.5 to 2.5 ns after clk_ctl rises.
-- beh_dco integrates its offset from 3.2 GHz into a phase node and outputs a sine of the total phase. It gives 3.52 GHz at code 0, 10 MHz less for every coarse unit and 125 kHz more for every fine LSB.
-- beh_div_chain counts DCO rising crossings in XSPICE and takes each divided edge from the DCO waveform itself. The edge then carries no time-step error.
-- beh_bias sources the tail and mirror currents when enabled.
+Lessons kept from the first loop: the shim garbles vectors wider than 32 bits; d_cosim outputs default to a 1 ns delay, so the decks give 50 ps; the word register takes the TDC only once the PFD is out of reset.
 
-The run folder must hold pll_ctrl_cosim.vvp, compiled from the project root::
+Benches
+~~~~~~~
 
-    iverilog -g2012 -s pll_ctrl_cosim -P pll_ctrl_cosim.LockWindow=16 \
-        -o RUN_FOLDER/pll_ctrl_cosim.vvp rtl/*.sv tb/pll_ctrl_cosim.sv
+The logic bench (benches/logic_bench.py, signoff bench ``logic``) runs the reset test and the self-checking bench tb/pll_ctrl_tb.sv in Icarus. The bench closes the loops around tb/pll_model.sv, an event-driven model of the analog side:
 
-The presets (coarse 35, integrator 240.0) put the DCO at 3.2 GHz exactly, and ref_delay sets the reference 17.5 ps (5 half-steps) ahead of the first divided edge. The deck runs 64 reference cycles from that edge and writes the edge time, phase error, word and fine code of every cycle to loop_behavioural.dat.
+- a DCO with f = f_top (1 + drift (T − 27)) / sqrt(x), x linear in the coarse and fine codes, at the architecture's step and LSB (9.3 MHz and 125 kHz near 3.2 GHz at typical, LSB ×0.85 at slow and ×1.2 at fast);
+- a divider whose first edge after release falls on the 16th DCO edge, then every 32;
+- a PFD with a 150 ps reset, a TDC of 7 ps (typical), 10 ps (slow) or 4.9 ps (fast) steps over −4 to +5 steps with done low when no stop came, cleared 1 to 3 ns after clk_ctl;
+- a swing detector as a threshold on the tail code, or stuck high or low.
 
-=====================  ================  ================================================
-figure                 behavioural run   note
-=====================  ================  ================================================
-locked                 1                 lock rose at 195 ns (16th word) and stayed high
-cycles_count           32                worst of the first ten divided cycles
-cycles_sign_ok         1                 fine 240 to 243 on the first word, error shrinks
-phase_error_first_ps   17.48             from edge crossings
-phase_error_tenth_ps   9.28
-word_first, word_last  +5, -1            +5, +3, +1, then -1 from cycle 31
-CPU time               about 18 s        41 k time points, one thread
-=====================  ================  ================================================
+Results of the run in /work/runs/logic/so_logic (``signoff sim signoff/pll.toml logic --corner typ``), all from this model:
 
-With the reference 17.5 ps behind instead, the loop corrected the other way (first word -5, fine 237) and locked. With the word sign swapped in a copy of the RTL, the run gave locked = 0 and cycles_sign_ok = 0, and the words ran to -21. Note that the DCO sits exactly on code 240 here. From cycle 31 the phase stands still at -0.2 ps, and the integrator walks down by Ki each cycle until the code steps to 239, after the end of the run.
+======================  =========================================================  =========
+case                    checks                                                     result
+======================  =========================================================  =========
+registers               reset values, write and read back, errors                  54 pass
+decode                  every m with done high, done low with both signs, a        60 pass
+                        bubble, the sign of the fine code's move, the divided
+                        clock late and lost (+11, integrator rises)
+amplitude_search        threshold at 5 and 8, detector stuck high (1) and low       23 pass
+                        (15) with the tail limit event, bypass
+cold_start_low_band     two start phases: lock ≤ 30 µs (20.3, 20.6), band, R       24 pass
+                        within 3%, Kp·g within 25%, then 2100 cycles of lock,
+                        no slip, clk_good, no fault event
+cold_start_middle_band  the same (20.1, 20.3 µs)                                   24 pass
+cold_start_high_band    the same (20.8, 20.6 µs; band 0, band limit event)         24 pass
+calibration_fail        range below and above 3.2 GHz: failure state, no lock,     14 pass
+                        event, irq
+reference_loss          lock falls within 16 divided cycles (16 after the last      18 pass
+                        clk_ctl edge), status read with the reference stopped,
+                        events, relock (74 cycles), no frequency flag over
+                        three windows
+monitor_frequency       fine pinned: no flag without a step; +0.5% raises the      21 pass
+                        flag (count 1029), clk_good falls, relock after
+gain_calibration_slow   cold start at the slow gain (g = 0.066): Kp·g 0.069        15 pass
+gain_calibration_fast   cold start at the fast gain (g = 0.19): Kp·g 0.070         15 pass
+lock_loss               a 40 MHz jump: lock falls, event, rail steps (coarse 30    12 pass
+                        to 33), relock after 808 cycles
+divider_restart         16 returns of the reference at fixed pseudo-random         22 pass
+                        phases: first error in the release cycle (worst 220 ps),
+                        relock (worst 93 cycles)
+drift_ramp              −40 to 125 °C in 1 ms at 250 ppm/°C, coarse step 10%       16 pass
+                        off the learned R: lock held, no slip, 12 steps, first
+                        landing −8.8%, later ≤ 1.5%, R 80.5 against 81.6, peak
+                        phase error 31.5 ps
+======================  =========================================================  =========
 
-Tests
-~~~~~
+The bench printed failures = 0, cases = 14, monitor_freq_flag = 1, monitor_ref_flag = 1 and, from the reset test, reset_unknown = 0. Both simulations took 62 and 79 CPU seconds in two runs on the shared machine.
 
-tests/test_rtl.py compiles each bench in Icarus and requires a final line with zero failures. A missing iverilog fails the tests rather than skipping them.
+The reset test (tb/pll_ctrl_reset_tb.sv) holds rst_n and presetn low with the TDC, swing and bus inputs unknown, keeps the TDC unknown until the PFD leaves reset and the swing detector until the wait ends, and runs 2400 cycles of a cold start with register reads. It counts the output bits that were ever unknown. On a copy that let the word register take the TDC before the release, it counted 5.
 
-====================  =================================================================
-bench                 checks
-====================  =================================================================
-tdc_decode_tb         every count 0 to 10, both signs, done low, every single bubble
-loop_filter_tb        reset gains, hand-worked steps, 1000 words against a real-valued
-                      model with literal gains, both rails, acquisition, hold, open loop
-pll_ctrl_tb           known outputs in reset with unknown TDC inputs, the sequence,
-                      first word, lock, loss on saturated and on wide words, open loop
-pll_ctrl_cosim_tb     every output position of the wrapper and the second-preset edge
-====================  =================================================================
+The fault tests/faults/drift_sign.patch applies the tracker's fine offset with the wrong sign. In a signoff fault run the logic bench gave 21 failures, the ramp case among them (lock lost, peak phase error 2701 ps).
 
-We checked once, on a copy of the RTL outside the project, that the tests fail on a swapped sign of the word, of either filter path, on a doubled Kp or Ki, on wrong acquisition shifts, on a missing reset, on an off-by-one lock window or fine thermometer, and on a wrong wrapper bit map.
+tests/test_rtl.py runs every unit bench in Icarus, the Verilator lint, the synthesis checks and the ngspice deck of the wrapper. A missing tool fails the tests.
+
+==================  ===================================================================
+unit bench          checks
+==================  ===================================================================
+tdc_decode_tb       every m with both done and up, every single wrong bit, every pattern
+loop_filter_tb      hand-worked steps, both rails, then 3000 random cycles against the
+                    law written directly
+lock_detector_tb    window, invalid cycles, enable, window 0, 16 in 32, the history,
+                    the asynchronous clear
+band_search_tb      22 targets over the bank, both range faults, abort
+gain_cal_tb         three gains at seven start phases, flat and inverted response, abort
+drift_tracker_tb    learning both ways, at code 63, rail rejection, three tracking
+                    steps with R refined, limit at code 0, rail step and stuck rail
+clock_monitor_tb    windows of 1021 to 1027 counts, the timeout edge, return, peak,
+                    headroom
+pll_regs_tb         crossings both ways, one restart per write, events, mask, irq,
+                    status with clk_ctl stopped, errors
+pll_ctrl_cosim_tb   every output position against pll_ctrl, reset codes, first-edge
+                    release, the scheduled write
+pll_ctrl_reset_tb   the reset test above
+==================  ===================================================================
+
+Synthesis and timing
+~~~~~~~~~~~~~~~~~~~~
+
+``yosys -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl -flatten"`` gives 9567 generic cells, of which 1035 are flip-flops, with no latch and no logic loop (``check -assert``). Mapped to the kit's slow library (1.08 V, 125 °C) with the flow's Kogge-Stone adder map, it is 9105 cells and 0.132 mm², 38% of it flip-flops. OpenSTA on that netlist, with ideal clocks and no wires, gives a worst path of 9.04 ns between registers (0.76 ns of slack at 10 ns) and 1.06 ns of slack on the TDC inputs taken 0.5 ns after clk_ctl falls. The flow will give the real figures.
 
 Failures met
 ~~~~~~~~~~~~
 
-- **Outputs of d_cosim garbled.** A single 104-bit output vector came out wrong bit by bit, because the Icarus shim carries one 32-bit VPI word for each port. The wrapper now has four output vectors of at most 32 bits. The input vector has 14 bits.
-- **Logic outputs 1 ns late.** d_cosim adds a default output delay of 1 ns. The deck gives it 50 ps explicitly, as it gives every bridge and gate its delays.
-- **Unknown word output after reset.** pll_ctrl_tb found the word output unknown on the first edge, because the word register took the TDC inputs while the analog side was still off. The register now captures only once running.
-- **PFD stand-in left a residue.** The first reset path charged an RC node from up AND dn. The node stalled at its threshold as soon as the outputs began to fall. The reset let go with up to 0.8% left on the latches, and the TDC integrated that residue into conversion errors of up to 5 ps. The reset now goes down a 150 ps lossless line and lasts a full line delay.
-- **Master and slave open together.** On the reference edge both latches of a flip-flop were partly open and 0.2% leaked into the slave, which cost about 3 ps a conversion. The masters now close at 40% of the supply and the slaves open at 50%.
-- **TDC integration error with the time step.** With 10 fF state nodes the charges lay near the default chgtol of 10 fC, and the local truncation error hardly limited the step. At a 40 ps maximum step the held conversion differed from a fine-step run by up to 1.7 ps. The state nodes are now 1 pF (100 pF for the integrator), the clear one-shot is digital, and reltol is 1e-4. The conversion then agrees with a run at a 10 ps maximum step and reltol 1e-6 to within 0.05 ps.
-- **Singular matrix at the operating point.** The stand-ins' state capacitors had no DC path while their gates were off. Each has a 1 TΩ leak to vss.
-- **Measures printed as figures.** Every meas line prints name = value, which would read as 200 figures. The measures inside the loops are sent to /dev/null, and only the figures are echoed.
+- **TDC-to-code path too long.** The first filter formed the product, the sums, the clamps, the rounding and the decode after a count of ones: 21.7 ns from the TDC inputs and 20.6 ns between registers at the slow library, against about 4.5 ns and 10 ns. A latency of 1.5 cycles would have given the whole cycle, but a discrete loop model then overshot by 54% at the fast gain under acquisition gains, against 10% at half a cycle. We kept half a cycle and moved the work ahead of the word: sums for every word formed early, gain terms registered, the integrator stored clamped, the majority decode in place of the count, and the tracker's decisions registered a cycle before their step. The paths are now 9.04 ns and 3.2 ns.
+- **Flop with asynchronous set and reset.** The first reference-loss flag was a flop set by the timeout and reset by rst_n; read_slang refused it ("multiple asynchronous loads"). It is now a flop cleared by the timeout whose input is the synchronised timeout, low by the time the clear ends.
+- **Pinned code moved once.** A run pinned from reset moved the fine code on the first word before the sequencer reached StPinned. The pin now loads the preset on the first edge that sees it.
+- **Icarus limits.** Named assignment patterns of structs, an enum in a conditional without a cast, and ``$urandom`` with an automatic seed (vvp stopped in ``free()``) failed; the code uses concatenations, if-else and a fixed linear congruential sequence. ``design`` and ``before`` are keywords.
+- **Bench checks that were wrong.** The divider restart case first expected 20 ps, but the release falls anywhere in a DCO cycle; it now checks that the first edges are in the same reference cycle. The slip check first allowed one count of range, but the count difference spans two values when the phase crosses zero. A lock detector check passed only because the detector locked again; it now watches lock throughout. The band search check first allowed one band, but a count (12.5 MHz) and a step can put the result two bands off, as the architecture allows.
