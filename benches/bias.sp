@@ -17,10 +17,10 @@ Vsense_tail itail tail_in 0
 Vsense_cml icml cml_in 0
 Vsense_div ibuf_div div_in 0
 Vsense_out ibuf_out out_in 0
-XMtail tail_in tail_in 0 0 sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ DCO tail mirror input estimate
-XMcml cml_in cml_in 0 0 sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ CML divider mirror input estimate
-XMdiv div_in div_in 0 0 sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ divider buffer mirror input estimate
-XMout out_in out_in 0 0 sg13_lv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u      $ output buffer mirror input estimate
+XMtail tail_in tail_in 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u   $ DCO tail diode
+XMcml cml_in cml_in 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ cml_div2 bias diode
+XMdiv div_in div_in 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ cml2cmos bias diode
+XMout out_in out_in 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u         $ cml2cmos bias diode
 Ctail itail 0 20f     $ wire estimate, 150 um to the DCO
 Ccml icml 0 20f       $ wire estimate, 150 um to the divider
 Cdiv ibuf_div 0 20f   $ wire estimate, 150 um to the divider buffer
@@ -43,6 +43,13 @@ let icml_ua = i_cml*1e6
 let ibuf_div_ua = i_div*1e6
 let ibuf_out_ua = i_out*1e6
 let power_uw = -i_supply*supply*1e6
+let outputs = vector(4)
+let outputs[0] = itail_ua
+let outputs[1] = icml_ua
+let outputs[2] = ibuf_div_ua
+let outputs[3] = ibuf_out_ua
+let i_min_ua = vecmin(outputs)
+let i_max_ua = vecmax(outputs)
 
 * SETTLING TO 2 PERCENT
 * The error is masked after 2.19 us so that the shutdown at 2.2 us is not taken as a crossing.
@@ -86,6 +93,8 @@ echo "itail_ua = $&itail_ua"
 echo "icml_ua = $&icml_ua"
 echo "ibuf_div_ua = $&ibuf_div_ua"
 echo "ibuf_out_ua = $&ibuf_out_ua"
+echo "i_min_ua = $&i_min_ua"
+echo "i_max_ua = $&i_max_ua"
 echo "settle_ns = $&settle_ns"
 echo "off_na = $&off_na"
 echo "shutdown_na = $&shutdown_na"

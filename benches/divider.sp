@@ -2,6 +2,7 @@ divider chain and clock output buffer driven as by the DCO
 .include circuits/div_chain.sp
 .options method=trap
 .param fin=3.2e9
+.param swing=0.30
 .param t_rst=4.2n
 
 * SUPPLIES
@@ -12,16 +13,18 @@ Vbias vdd_bias 0 {vdd}
 Vhalf half 0 {vdd/2}
 
 * DCO OUTPUT
-* 0.9 V differential peak at vdd/2, 50 ohm a side
-Vdcop dcop 0 sin({vdd/2} 0.45 {fin} 0 0 0)
-Vdcon dcon 0 sin({vdd/2} 0.45 {fin} 0 0 180)
+* Least DCO swing a side that the buffers are designed for, at vdd/2, 50 ohm a side
+Vdcop dcop 0 sin({vdd/2} {swing} {fin} 0 0 0)
+Vdcon dcon 0 sin({vdd/2} {swing} {fin} 0 0 180)
 Rdcop dcop inp 50
 Rdcon dcon inn 50
+Cwinp inp 0 15f   $ wire estimate, 60 um of Metal5 from the DCO
+Cwinn inn 0 15f   $ wire estimate
 
-* BIAS BLOCK OUTPUTS
-Ibdiv vdd_bias ibias_div 100u
-Ibbuf vdd_bias ibias_buf 100u
-Ibout vdd_bias ibias_out 100u
+* BIAS
+Xbias vdd_bias 0 bias_en itail ibias_div ibias_buf ibias_out bias
+Xbuf_bias_en bias_en vdd_log vdd_log 0 sg13g2_buf_1   $ enable held high from the logic
+XMtail itail itail 0 0 sg13_lv_nmos w=8u l=0.26u ng=2 as=2.32p ad=2.32p ps=16.58u pd=16.58u   $ DCO tail diode
 
 * RESET FROM THE LOGIC
 Vrst rst_logic 0 pwl(0 {vdd} {t_rst} {vdd} {t_rst+100p} 0)

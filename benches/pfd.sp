@@ -31,16 +31,21 @@ Xbuf_rst rst_n rst_drv vdrv 0 sg13g2_buf_1
 
 Xdut vdd 0 ref div rst_n up dn pfd
 
-* TDC INPUT
-Xstart start up dn vdrv 0 sg13g2_or2_1     $ TDC start gate
-Xstop stop up dn vdrv 0 sg13g2_and2_1      $ TDC stop gate
+* TDC INPUTS AND THE LOGIC
+* up starts the TDC line and dn stops it through identical input latches, each estimated here
+* as a 1 um / 2 um gate pair. The logic samples up through one kit buffer.
+XMup_n up_tdc up 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u          $ TDC start latch input estimate
+XMup_p up_tdc up vdrv vdrv sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMdn_n dn_tdc dn 0 0 sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u          $ TDC stop latch input estimate
+XMdn_p dn_tdc dn vdrv vdrv sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+Xup_s up_s up vdrv 0 sg13g2_buf_1          $ up to the logic
 Cup up 0 3f                                $ wire estimate, 20 um to the TDC
 Cdn dn 0 3f                                $ wire estimate, 20 um to the TDC
 
 .csparam half={vdd/2} supply={vdd}
 
 .control
-tran 1p 70n 0 1p
+tran 1p 70n 0 5p
 let both = (v(up) + v(dn) - abs(v(up) - v(dn)))/2
 
 * OVERLAP IN CYCLES 1 TO 5

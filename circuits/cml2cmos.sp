@@ -1,13 +1,33 @@
 .subckt cml2cmos vdd vss inp inn out ibias
 
-* BIAS TERMINATION
-* The inverters bias themselves, so the bias line only ends in the usual diode. Every
-* output of the bias block then sees the same load.
+* BIAS MIRROR
 XMB ibias ibias vss vss sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ same diode as in cml_div2
+XMM pbias ibias vss vss sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ 1:1, 100 uA into the PMOS diode
+XMD pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ half of each input PMOS, so about 200 uA a side
 
-* INPUT COUPLING
-XCP inp ap cap_cmim w=8u l=8u   $ 97 fF, about 10x the first inverter input
-XCN inn an cap_cmim w=8u l=8u
+* CURRENT-BIASED INPUT STAGE
+* At ss, 1.14 V and -40 C a self-biased inverter carries only 8 uA at its trip point and has no
+* gain at 3.2 GHz. This stage is a push-pull pair whose current comes from the bias block, so
+* its gm does not collapse at low supply and cold. The NMOS gate is held by feedback from the
+* output and the PMOS gate by the mirror, each through its own coupling capacitor.
+XCNP inp gnp cap_cmim w=5u l=5u   $ about 40 fF, small because the tank sees this input
+XCNN inn gnn cap_cmim w=5u l=5u
+XCPP inp gpp cap_cmim w=5u l=5u
+XCPN inn gpn cap_cmim w=5u l=5u
+XRSP sp gnp vss rppd w=0.5u l=80u   $ 41 kohm self-bias, long so that its Miller load on the tank stays small
+XRSN sn gnn vss rppd w=0.5u l=80u
+XRPP gpp pbias vss rppd w=0.5u l=80u   $ 41 kohm from the mirror gate line
+XRPN gpn pbias vss rppd w=0.5u l=80u
+XMPSP sp gpp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u   $ 150 to 220 uA over the corners, driven as well as biased, so both edges are alike
+XMNSP sp gnp vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.74p ad=1.74p ps=12.58u pd=12.58u   $ 1.3 to 1.9 mS in every corner, with the PMOS about 3 mS together
+XMPSN sn gpn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMNSN sn gnn vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+
+* INTERSTAGE COUPLING
+* The input stage output sits at the NMOS Vgs, not at the inverter trip point, so it is coupled
+* again and the next inverter finds its own trip point. This keeps the duty near 50%.
+XCP sp ap cap_cmim w=8u l=8u   $ 97 fF, about 10x the first inverter input
+XCN sn an cap_cmim w=8u l=8u
 
 * SELF-BIASED INVERTERS
 XMP1 bp ap vdd vdd sg13_lv_pmos w=3.8u l=0.13u ng=2 as=1.1p ad=1.1p ps=8.18u pd=8.18u   $ 1.9x NMOS, trip point near vdd/2
@@ -42,6 +62,8 @@ XMP4 out dp vdd vdd sg13_lv_pmos w=26.6u l=0.13u ng=13 as=7.71p ad=7.71p ps=53.7
 XMN4 out dp vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=4.06p ad=4.06p ps=28.58u pd=28.58u
 
 * WIRE
+Cwsp sp vss 1f   $ wire estimate
+Cwsn sn vss 1f   $ wire estimate
 Cwap ap vss 1f   $ wire estimate
 Cwan an vss 1f   $ wire estimate
 Cwbp bp vss 1f   $ wire estimate

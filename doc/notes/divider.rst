@@ -19,8 +19,9 @@ tspc_div2      ``vdd vss clk rst q qb``                               leaf, ``rs
 div_chain      ``vdd vss inp inn rst div ibias_div ibias_buf``        assembly, ``.include`` it
 =============  =====================================================  ==================================
 
-Every ``ibias`` port ends in a diode-connected NMOS (4 um, L = 0.4 um, two fingers) and expects
-100 uA from the bias block. The port sits at 0.49 to 0.61 V over the corners (0.55 V at typical).
+Every ``ibias`` port ends in a diode-connected NMOS (4 um, L = 0.4 um, two fingers) and takes
+100 uA from one output of the bias block. In ``cml_div2`` the diode sets both latch tails, and in
+``cml2cmos`` it sets the current of the input stage.
 
 CML halver
 ----------
@@ -32,9 +33,9 @@ rppd divider, so the DCO common mode does not set the tail headroom. Every wide 
 into fingers of about 2 um.
 
 The output swing is about 0.55 V a side. We raised it from 0.4 V because the buffer behind it
-lost its gain at ss and -40 C (see below). In a standalone run with 15 fF on each output and
-0.45 V peak a side at its input, the halver divides 2.8 to 4.5 GHz at every corner and crossing
-in the results table.
+lost its gain at ss and -40 C (see below). The swing is the tail current times an rppd load, and
+the bias current goes as the inverse of an rppd resistor, so the swing does not follow the
+resistor corner.
 
 Note that an exactly symmetric netlist can stay in its balanced state (``outp = outn``) for the
 whole transient, because nothing in the simulator breaks the tie. One wire estimate on the master
@@ -43,16 +44,35 @@ output is therefore 0.5 fF larger than its partner. No initial condition is need
 CML-to-CMOS buffer
 ------------------
 
-Each input is AC coupled (97 fF) into an inverter held at its own trip point by a 31 kOhm rppd
-from output to input. A second inverter of the same P/N ratio (1.9) follows, so the signal stays
-centred on the same threshold. A weak cross-coupled pair, 1/8 of the second stage, keeps the two
-paths in antiphase. The true path then drives a 5 um / 9.5 um stage and the 14 um / 26.6 um
-output stage, and the complementary path ends in a dummy of the first of these to load ``cn``
-like ``cp``.
+The buffer has a current-biased input stage, then the self-biased inverter chain of the first
+design.
+
+Each side of the input stage is a push-pull pair, an 8 um PMOS over a 6 um NMOS, both at minimum
+length. Each gate is AC coupled from the input through about 40 fF. The NMOS gate is held by a
+41 kOhm rppd from the stage output, and the PMOS gate by a 41 kOhm rppd from a PMOS diode that
+takes a 1:1 copy of the ``ibias`` current. The PMOS then mirrors twice that current, so the stage
+runs at 150 to 220 uA a side over the corners, and its NMOS gm stays at 1.3 to 1.9 mS. Because
+both gates are driven, the rising and falling edges are alike.
+
+A self-biased inverter cannot do this job at the slow cold crossing. At ss, 1.14 V and -40 °C the
+inverter at its trip point carries 8 uA, and an AC analysis at that point gives a gain of 0.7 to
+0.9 per stage at 3.2 GHz. The first buffer worked there only because a 0.45 V input overdrove it.
+
+The input stage output sits at the NMOS Vgs, which is not the trip point of the inverters, so it
+is AC coupled again (97 fF) into an inverter held at its own trip point by a 31 kOhm rppd from
+output to input. A second inverter of the same P/N ratio (1.9) follows, so the signal stays
+centred on the same threshold and the duty stays near 50%. A weak cross-coupled pair, 1/8 of
+the second stage, keeps the two paths in antiphase. The true path then drives a 5 um / 9.5 um
+stage and the 14 um / 26.6 um output stage, and the complementary path ends in a dummy of the
+first of these to load ``cn`` like ``cp``.
 
 The same block serves the 1.6 GHz path, where its output stage is larger than the halvers need.
-We kept one design because the 200 fF case sets every size. Its bias port only terminates the
-bias line.
+We kept one design because the 200 fF case sets every size.
+
+The small-signal load on each DCO output at 3.2 GHz, from the halver and the output buffer
+together, is 63 fF in parallel with 2.9 kOhm (typical, AC analysis at the operating point, run by
+hand). The first buffer gave 45 fF and 4.6 kOhm in the same deck. The real part comes mostly from
+the Miller conductance of the input stage near its own bandwidth.
 
 TSPC halvers
 ------------
@@ -62,8 +82,7 @@ path and pulls the precharged node low, which holds ``qb`` high and ``q`` low wh
 runs. The ``qb`` port is the dynamic output node itself and clocks the next halver. With
 buffered outputs the four carries took 0.87 ns at slow, longer than one ``clk16`` period, and the
 restart count read 9. With ``qb`` taken directly the ripple from a ``clk16`` edge to ``div`` is
-0.52 ns at slow and 0.37 ns at typical. A halver clocked from a kit inverter chain toggles at
-4.0 GHz at slow and at ss, 1.14 V, -40 C (standalone run, not part of the bench).
+0.52 ns at slow and 0.37 ns at typical.
 
 Each halver is clocked by the ``qb`` of the one before, so the chain counts up from zero after
 reset. The first rising edge of ``div`` follows the 8th rising edge of ``clk16``, 5 ns after
@@ -74,13 +93,15 @@ Bench
 -----
 
 ``benches/divider.sp`` drives ``div_chain`` and the output ``cml2cmos`` from two sine sources
-through 50 Ohm each (0.9 V differential peak at vdd/2). Ideal 100 uA sources stand for the bias
-block, and their supply is not counted. ``rst`` comes from a PWL source with 100 ps edges through
-``sg13g2_buf_1``. ``div`` clocks two ``sg13g2_dfrbp_1`` (the PFD and the logic) and ``clk_out``
-drives 200 fF. A first 4 ns run finds the phase of ``clk16``, so that the release falls half a
-period after a rising edge. The nominal run then lasts 32 ns at 3.2 GHz, and two shorter runs
-check the division at 3.8 and 2.8 GHz. Every run uses trap with a 5 ps step limit, which is 52
-steps a cycle at 3.8 GHz.
+through 50 Ohm each, at vdd/2 with 0.30 V peak a side (``swing``), which is the least DCO swing
+that the buffers are designed for at any corner. Each DCO line carries the 15 fF wire estimate
+of the analog top. The bias block itself feeds the three ``ibias`` ports, with its fourth output
+loaded by a copy of the DCO tail diode, and its supply is not counted in the power figures. ``rst``
+comes from a PWL source with 100 ps edges through ``sg13g2_buf_1``. ``div`` clocks two
+``sg13g2_dfrbp_1`` (the PFD and the logic) and ``clk_out`` drives 200 fF. A first 4 ns run finds
+the phase of ``clk16``, so that the release falls half a period after a rising edge. The nominal
+run then lasts 32 ns at 3.2 GHz, and two shorter runs check the division at 3.8 and 2.8 GHz.
+Every run uses trap with a 5 ps step limit, which is 52 steps a cycle at 3.8 GHz.
 
 =================  =====================================================================================
 Figure             Definition
@@ -96,37 +117,51 @@ fmax_ok, fmin_ok   1 when ``div`` has 32 input cycles at 3.8 and 2.8 GHz
 =================  =====================================================================================
 
 ``restart_cycles`` counts up to the ``div`` edge itself, so it reads correctly while the ripple
-stays under one ``clk16`` period (625 ps).
+stays under one ``clk16`` period (625 ps). The row ``clk_out_duty_slow_cold`` holds the duty at
+the slow corner at -40 °C, where the first buffer failed.
 
 Results
 -------
 
-All runs below are schematic. The first five ran through ``signoff sim`` (the crossings with
-``--at temp=-40`` on slow and ``--at temp=125 --at vdd=1.14`` on fast). The last two ran by hand
-in ngspice with the same deck and the kit's MOS, resistor and capacitor libraries, with the
-passives at the opposite corner to the transistors.
+All runs below are schematic, at 0.30 V peak a side unless the run says otherwise. The first
+five ran through ``signoff sim`` with one thread (the crossings with ``--at temp=-40`` on slow and
+``--at temp=125 --at vdd=1.14`` on fast). The others ran by hand in ngspice from the same decks,
+with the resistor and capacitor libraries at the opposite corner to the transistors, or with the
+``swing`` parameter lowered.
 
-=========================  ========  ========  ========  ========  ========  ========  =========
-Run                        div       restart   duty      duty      power     power     fmax_ok,
-                           period    cycles    out       clk16     div       out       fmin_ok
-                           (ns)                (%)       (%)       (mW)      (mW)
-=========================  ========  ========  ========  ========  ========  ========  =========
-typ                        10.00     8         50.56     50.00     2.02      2.12      1, 1
-slow                       10.00     8         50.48     49.94     1.69      1.72      1, 1
-fast                       10.00     8         50.46     49.37     2.32      2.43      1, 1
-ss, 1.14 V, -40 C          10.00     8         50.60     48.19     1.66      1.74      1, 1
-ff, 1.14 V, 125 C          10.00     8         50.84     49.86     2.02      2.00      1, 1
-ss, passives bcs, -40 C    10.00     8         50.65     47.58     1.65      1.73      1, 1
-ff, passives wcs, 125 C    10.00     8         50.84     49.76     1.99      2.00      1, 1
-=========================  ========  ========  ========  ========  ========  ========  =========
+=============================  ========  ========  ========  ========  ========  ========  =========
+Run                            div       restart   duty      duty      power     power     fmax_ok,
+                               period    cycles    out       clk16     div       out       fmin_ok
+                               (ns)                (%)       (%)       (mW)      (mW)
+=============================  ========  ========  ========  ========  ========  ========  =========
+typ                            10.00     8         50.26     50.92     2.41      2.63      1, 1
+slow                           10.00     8         49.84     51.30     1.98      2.16      1, 1
+fast                           10.00     8         50.01     50.09     2.88      3.04      1, 1
+ss, 1.14 V, -40 C              10.00     8         48.98     51.95     1.90      2.17      1, 1
+ff, 1.14 V, 125 C              10.00     8         50.38     49.90     2.49      2.54      1, 1
+ss, bcs, 1.14 V, 125 C         10.00     8         50.04     51.46     2.20      2.23      1, 1
+ff, wcs, 1.26 V, -40 C         10.00     8         49.73     49.87     2.53      2.96      1, 1
+ss, bcs, 1.14 V, -40 C         10.00     8         48.60     51.90     2.08      2.22      1, 1
+ff, wcs, 1.14 V, 125 C         10.00     8         50.04     49.53     2.18      2.45      1, 1
+ss, 1.14 V, -40 C, 0.20 V      10.00     8         48.48     51.66     1.81      2.16      1, 1
+ss, 1.14 V, -40 C, 0.15 V      10.00     8         47.62     51.28     1.76      2.13      1, 1
+=============================  ========  ========  ========  ========  ========  ========  =========
 
-The deck takes 48 to 72 s of CPU at one corner on this machine under load (about 16,000 time
-points over the four transients). The divider path takes 2.0 mW at typical against its budget of
-3.5 mW. The output buffer takes 2.1 mW against about 2.0 mW, of which 0.9 mW charges the 200 fF
-load itself.
+In the runs with the passives against the transistors the bias block gives 79 to 121 uA instead
+of 93 to 110 uA, and the chain still divides from 2.8 to 3.8 GHz with ``clk_out`` within 48.6 to
+50.0% duty.
 
-The small-signal load that both blocks put on each DCO output is about 40 fF in parallel with
-3.7 kOhm at 3.2 GHz (typical, AC analysis at the operating point).
+The deck takes 53 to 71 s of CPU at one corner on one thread on the shared machine, with about
+16,000 time points over the four transients, nearly all at the 5 ps step limit. The slow corner
+runs it twice in CI, once more for the slow cold row. Run back to back at typical by hand, the
+deck of the first design (ideal bias sources, first buffer, 0.45 V a side) took 44 s twice, and
+this deck 56 to 71 s in three runs. The bias block and the two input stages add 50 MOS (263 to
+313) and 34 passives to the deck. The time step is the same, so the cost follows the device
+count and the load of the machine.
+
+At typical the divider path takes 2.4 mW against its budget of 3.5 mW, and the output buffer
+2.6 mW against about 2.0 mW, of which 0.9 mW charges the 200 fF load itself. The input stages add
+about 0.5 mW to each buffer.
 
 Failures and fixes
 ------------------
@@ -146,11 +181,30 @@ Failures and fixes
   clocking each halver from the dynamic ``qb`` node.
 - A fixed release time fell within 4 ps of a ``clk16`` edge at ss, -40 C, and the count read 9.
   The bench now places the release from the measured ``clk16`` phase.
+- Driven at 0.30 V a side with the bias block's own current, the first output buffer gave
+  ``clk_out`` 69.7% duty at ss, 1.14 V, -40 °C, with a high level of 1.06 V (signoff run at the
+  slow cold crossing). The self-biased inverters have no small-signal gain at 3.2 GHz there. Three
+  designs were tried in a standalone deck of the buffer at that crossing:
+
+  * a resistor-loaded CML preamplifier with a 0.4 to 0.6 mA tail ahead of the inverters. At
+    1.14 V its output is limited to about 0.56 V peak to peak a side, no more than the DCO swing
+    itself, and the cross-coupled pair then latched with ``clk_out`` stuck low;
+  * an NMOS common-source stage with a PMOS current-source load from ``ibias``. It reached full
+    swing, but its current-limited rising edge gave 43.7% duty;
+  * the push-pull stage with both gates driven, now in the design, which gave 49.4% duty.
+
+- The first push-pull stage had 97 fF couplings and 20 kOhm bias resistors, and loaded each DCO
+  output with 30 fF in parallel with 1.9 kOhm at 3.2 GHz. Couplings of about 40 fF and 41 kOhm
+  resistors bring it to 28 fF and 3.7 kOhm, and the buffer alone still gave 47.7% duty at
+  0.15 V a side at ss, 1.14 V, -40 °C.
 
 Not covered yet
 ---------------
 
-- Mismatch. No mismatch run was made, and the duty of ``clk16`` is the figure most exposed to it.
-- Divider noise. No ``.noise`` or jitter estimate of the chain exists yet.
-- The input amplitude was held at 0.9 V differential peak. Sensitivity to a smaller DCO swing
-  was not swept.
+- Mismatch. No mismatch run was made, and the duty of ``clk16`` and ``clk_out`` is the figure
+  most exposed to it.
+- Divider and buffer noise. No ``.noise`` or jitter estimate of the chain exists yet.
+- The bench drives a sine. The DCO waveform at its least swing, and the swing the amplitude
+  calibration sets at each corner, are not yet in the bench.
+- ``clk_out`` is held to its duty at 3.2 GHz only. At the ends of the tuning range it was not
+  checked.

@@ -58,7 +58,7 @@ pfd uses two kit flip-flops (``sg13g2_dfrbp_1``) with D tied high through ``sg13
 Two choices differ from the textbook PFD:
 
 - The kit flip-flop takes about 290 ps at typical from RESET_B to Q, because the reset travels through the master latch and the pass gate while the clock is high. Taking the outputs straight from Q gave an overlap of about 380 ps at typical with no delay cell at all. The output AND2 cells cut the pulses as soon as ``clear_n`` falls, and the flip-flops finish their reset behind them. ``clear_n`` is released only after both Q_N outputs have risen, so a flip-flop is never released half reset.
-- Both-high is detected on Q_N rather than Q. The input capacitance of a two-input gate depends on the state of its other input, so a gate on the Q nodes slowed the second Q edge and stretched a 50 ps phase difference to 58 ps at the outputs. On Q_N the effect stays off the Q path. The remaining stretch (about 3 ps at 50 ps) comes from the TDC start and stop gates in the bench, which is why the output gates are x2 cells.
+- Both-high is detected on Q_N rather than Q. The input capacitance of a two-input gate depends on the state of its other input, so a gate on the Q nodes slowed the second Q edge and stretched a 50 ps phase difference to 58 ps at the outputs. On Q_N the effect stays off the Q path. The output gates are x2 cells so that the load behind them moves the edges as little as possible.
 
 The overlap is 278 ps at typical, which is above the 150 to 250 ps we aimed for. We tried the shorter kit delays in place of the delay cell:
 
@@ -80,19 +80,27 @@ The overlap is 278 ps at typical, which is above the 150 to 250 ps we aimed for.
 
 One buffer misses the 150 ps floor at the fast corner, and two buffers gain only 15 ps, so we kept the delay cell. The TDC arbiters latch their result, and a longer stop pulse costs nothing in the loop.
 
-The up and dn paths are not loaded identically, since the reset OR2 and both TDC gates take ``up`` on pin A and ``dn`` on pin B. The PFD has a static offset of 0.26 to 0.64 ps over the runs below, which the loop sees as a fixed phase offset.
+The up and dn paths are not loaded identically. The reset OR2 takes ``up_qn`` on pin A and ``dn_qn`` on pin B, and in the loop ``up`` also drives the kit buffer that carries it to the logic. The PFD has a static offset of -0.26 to -0.40 ps over the runs below (``dn`` slightly wider at equal inputs), which the loop sees as a fixed phase offset. A dummy kit buffer on ``dn`` would balance the second cause.
 
 Bias
 ----
 
-bias is a beta multiplier referenced to one rppd resistor. The NMOS pair has a 1:4 width ratio with 2 um fingers at 2 um length, both in weak to moderate inversion, and the resistor (w=1u, l=15.1u) sits under the wide device. A PMOS pair mirrors 25 uA between the two branches, and four output PMOS of eight 8 um units each give 100 uA at typical. The current follows nVT ln(K)/R, so it is close to constant gm. A CML stage with rppd loads then keeps its gain over process and temperature, while the current itself moves with temperature and with the rppd corner.
+bias sums two currents referenced to one rppd resistor each, so that its output stays flat over temperature:
 
-The kit NMOS has a high output conductance even at 2 um length (about 2.5% per 100 mV of Vds in moderate inversion). Without a cascode the drain of the wide NMOS followed vdd and the output moved about 5.5% over the ±5% supply range. A cascode on that drain is biased by a stacked replica of the NMOS diode and the cascode at the same current density. It keeps the drain within about 20 mV of the diode voltage, and the drain moves by 10 mV over the supply range. The output now moves 2.3% over the supply range, mostly through the PMOS output conductance. The outputs have no cascode of their own, because the receiving diode sits near 0.85 V in the fast hot crossing and leaves only about 0.3 V for the PMOS.
+- A beta multiplier gives a PTAT share. The NMOS pair has a 1:4 width ratio with 2 um fingers at 2 um length, in weak to moderate inversion, with R1 (w=1u, l=15.1u) under the wide device. A PMOS pair mirrors about 25 uA between the two branches. One finger of the diode MN1 is copied into the summing line, which gives 6.8 uA at typical.
+- A Vgs/R2 share falls with temperature. A PMOS copy of the summed line feeds about 6 uA into a stack of two NMOS diodes, and a follower at three times their width and three times their current drops one Vgs from the top of the stack. R2 (w=1u, l=65u) then carries about one Vgs, 17.7 uA at typical. The stack is fed from the summed current, which is flat, so its Vgs falls about 0.45 mV/K.
+- Both shares flow into one PMOS diode (``pout``), and four output PMOS of eight 8 um units each mirror it four times to the outputs.
+
+In a by-hand operating-point run at tt and 1.2 V, the PTAT share goes from 5.1 to 6.8 to 9.9 uA at -40, 27 and 125 °C, the Vgs share from 19.7 to 17.7 to 14.9 uA, and ``itail`` reads 100.6, 99.1 and 100.4 uA.
+
+The resistor sets the corner spread. The kit's rppd sheet resistance is 260 ohm at typical and 234 and 286 ohm at bcs and wcs, so any current of the form V/R moves by -9% and +11% with the resistor alone. The Vgs share adds the MOS corner: ss raises Vgs by about 45 mV and ff lowers it by about as much. In the slow and fast corners of the specification this offsets the resistor (ss with wcs, ff with bcs), and every corner and crossing lands within 93 to 110 uA. With the passives against the transistors the two add, and the output reaches 79 to 121 uA. No source referenced to rppd alone can hold ±10% there, because the resistor spans ±10% by itself. The consumers tolerate it. The DCO tail is set at start-up by the amplitude calibration, the CML halver swing goes as the current times its rppd load, which moves by only -13% to +9% there, and the divider and output buffer pass their bench at these four crossings (see the divider and clock buffer notes).
+
+The kit NMOS has a high output conductance even at 2 um length (about 2.5% per 100 mV of Vds in moderate inversion). A cascode on the drain of the wide core NMOS is biased by a stacked replica of the diode and the cascode at the same current density. It keeps that drain within about 20 mV of the diode voltage over the supply range. The output moves about 3.5% between 1.14 and 1.26 V, through the output conductance of the PMOS mirrors, of the PTAT copy and of the follower. The outputs have no cascode of their own, because the receiving diode leaves too little headroom at 1.14 V.
 
 Start-up and power-down:
 
-- A weak long PMOS holds node ``st`` high while the NMOS diode voltage ``nb`` is low, and ``st`` opens an NMOS path from the PMOS gate line ``pb`` to ``nb``. Once ``nb`` reaches its operating level, a wider NMOS pulls ``st`` to about 10 mV and the path closes.
-- With ``en`` low, ``pb`` is pulled to vdd, ``nb`` is pulled to vss, and the start-up path is opened by a series switch on ``en``, so the block draws only leakage.
+- A weak long PMOS holds node ``st`` high while the NMOS diode voltage ``nb`` is low, and ``st`` opens an NMOS path from the PMOS gate line ``pb`` to ``nb``. Once ``nb`` reaches its operating level, a wider NMOS pulls ``st`` to about 10 mV and the path closes. The Vgs share needs no start-up of its own, because it is fed from the summed line, which carries the PTAT share as soon as the core runs.
+- With ``en`` low, ``pb`` and ``pout`` are pulled to vdd, ``nb`` is pulled to vss, and the start-up path is opened by a series switch on ``en``, so the block draws only leakage.
 
 .. list-table::
    :header-rows: 1
@@ -119,21 +127,21 @@ Start-up and power-down:
      - out
      - 100 uA into the CML-to-CMOS output buffer
 
-Every output sources current into a diode-connected NMOS of the receiving block. The bench loads each one with w=2u l=0.5u, which is our estimate of that mirror input.
+Every output sources current into a diode-connected NMOS of the receiving block. The bench loads each one with a copy of that diode: 8 um / 0.26 um in two fingers for the DCO tail, 4 um / 0.4 um in two fingers for the CML halver and the two buffers.
 
 Benches
 -------
 
-Every bench drives its inputs from a PWL or pulse source through 50 ohm, through a kit buffer where the signal comes from the logic. The PFD bench runs seven 10 ns cycles with the divided edge at +50 ps, +50 ps, -50 ps, +1 ps, -1 ps, +3 ns and -1 ns from the reference, and ``rst_n`` is low in the first and the last cycle. Its outputs are loaded by a kit OR2 and AND2 (the TDC start and stop gates) and 3 fF of wire. The bias bench raises ``en`` at 200 ns and drops it at 2.2 us.
+Every bench drives its inputs from a PWL or pulse source through 50 ohm, through a kit buffer where the signal comes from the logic. The PFD bench runs seven 10 ns cycles with the divided edge at +50 ps, +50 ps, -50 ps, +1 ps, -1 ps, +3 ns and -1 ns from the reference, and ``rst_n`` is low in the first and the last cycle. Each PFD output is loaded by an estimate of the TDC input latch (a 1 um / 2 um gate pair) and 3 fF of wire, and ``up`` also drives the kit buffer to the logic. The bias bench raises ``en`` at 200 ns and drops it at 2.2 us.
 
-The PFD bench prints ``lead_plus_1ps_ps`` (``up`` width minus ``dn`` width at +1 ps) and ``lead_minus_1ps_ps`` (the reverse at -1 ps). ``dead_zone_ok`` is 1 when both are positive and all four pulses reach 0.9 vdd. ``offset_ps`` is half their difference. ``rst_ok`` is 1 when neither output rises above 0.1 vdd while ``rst_n`` is low, including the release of ``rst_n`` after edges that arrived during reset.
+The PFD bench prints ``lead_plus_1ps_ps`` (``up`` width minus ``dn`` width at +1 ps) and ``lead_minus_1ps_ps`` (the reverse at -1 ps). ``dead_zone_ok`` is 1 when both are positive and all four pulses reach 0.9 vdd. ``offset_ps`` is half their difference. ``rst_ok`` is 1 when neither output rises above 0.1 vdd while ``rst_n`` is low, including the release of ``rst_n`` after edges that arrived during reset. Its transient runs with a 5 ps step limit. Against a 1 ps limit the figures moved by at most 0.03 ps at typical and fast (the +1 ps lead by 0.008 and 0.024 ps), and the run takes 18 s instead of 81 s.
 
-The bias bench takes the currents at 2.19 us. ``settle_ns`` runs from ``en`` crossing vdd/2 to the last time any output is more than 2% from its final value. ``off_na`` is the largest output current while ``en`` has been low since power-up. ``shutdown_na`` is taken 1.7 us after ``en`` falls, where the receiving diodes are still discharging.
+The bias bench takes the currents at 2.19 us. ``i_min_ua`` and ``i_max_ua`` are the least and largest of the four outputs. ``settle_ns`` runs from ``en`` crossing vdd/2 to the last time any output is more than 2% from its final value. ``off_na`` is the largest output current while ``en`` has been low since power-up. ``shutdown_na`` is taken 1.7 us after ``en`` falls, where the receiving diodes are still discharging. The rows on the output current and the settling are held at -40, 27 and 125 °C and at 1.14 and 1.26 V in every corner, which takes in both crossings of supply and temperature.
 
 Results
 -------
 
-The corners are those of ``signoff/pll.limits.toml``. The two crossings were run outside CI from hand-made run folders built from the signoff decks: slow cold is ss, res and cap wcs, 1.14 V, -40 °C, and fast hot is ff, res and cap bcs, 1.14 V, 125 °C. All figures are from schematics with junction areas and estimated wire loads.
+The corners are those of ``signoff/pll.limits.toml``. All figures are from schematics with junction areas and estimated wire loads. The typ, slow and fast columns, and the crossings slow cold (ss, res and cap wcs, 1.14 V, -40 °C) and fast hot (ff, res and cap bcs, 1.14 V, 125 °C), ran through ``signoff sim`` with one thread (``--at temp=-40`` on slow, ``--at temp=125 --at vdd=1.14`` on fast). The passives against the transistors ran by hand from the slow and fast decks with the resistor and capacitor libraries swapped: ss with res and cap bcs at 1.14 V and 125 °C, and ff with res and cap wcs at 1.26 V and -40 °C. refbuf and pfd contain no kit resistor or capacitor, and their figures there are those of the slow and fast columns.
 
 .. list-table:: refbuf
    :header-rows: 1
@@ -185,41 +193,47 @@ The corners are those of ``signoff/pll.limits.toml``. The two crossings were run
      - slow cold
      - fast hot
    * - reset_pulse_ps
-     - 277.7
-     - 390.6
-     - 196.9
-     - 384.3
-     - 245.2
+     - 279.8
+     - 390.4
+     - 198.5
+     - 383.6
+     - 247.3
    * - up_width_ps (+50 ps)
-     - 330.6
-     - 443.4
-     - 248.6
-     - 436.8
-     - 298.1
+     - 330.2
+     - 442.7
+     - 248.5
+     - 436.5
+     - 297.7
    * - dn_width_ps (-50 ps)
-     - 333.4
-     - 445.6
-     - 251.9
-     - 438.2
-     - 301.1
+     - 333.8
+     - 445.9
+     - 252.5
+     - 438.6
+     - 301.8
    * - lead_plus_50ps_ps
-     - 52.9
-     - 52.9
-     - 51.8
-     - 52.5
-     - 52.9
+     - 49.7
+     - 49.8
+     - 49.8
+     - 50.0
+     - 49.7
    * - lead_plus_1ps_ps
-     - 1.38
-     - 1.41
-     - 1.39
-     - 1.21
-     - 1.66
+     - 0.66
+     - 0.60
+     - 0.76
+     - 0.70
+     - 0.71
    * - lead_minus_1ps_ps
-     - 0.58
-     - 0.56
-     - 0.59
-     - 0.69
-     - 0.38
+     - 1.36
+     - 1.40
+     - 1.28
+     - 1.33
+     - 1.32
+   * - offset_ps
+     - -0.35
+     - -0.40
+     - -0.26
+     - -0.32
+     - -0.30
    * - dead_zone_ok
      - 1
      - 1
@@ -233,13 +247,13 @@ The corners are those of ``signoff/pll.limits.toml``. The two crossings were run
      - 1
      - 1
    * - power_uw
-     - 31.1
-     - 27.5
-     - 35.4
-     - 27.3
-     - 30.0
+     - 31.7
+     - 28.0
+     - 36.1
+     - 27.9
+     - 30.6
 
-.. list-table:: bias (the four outputs agree to the printed digits)
+.. list-table:: bias (the four outputs agree within 0.7 uA, range shown)
    :header-rows: 1
 
    * - figure
@@ -248,39 +262,48 @@ The corners are those of ``signoff/pll.limits.toml``. The two crossings were run
      - fast
      - slow cold
      - fast hot
-   * - itail_ua
-     - 100.2
-     - 124.6
-     - 88.6
-     - 64.0
-     - 169.8
+     - ss, bcs, 125 °C
+     - ff, wcs, -40 °C
+   * - output (uA)
+     - 98.6 to 99.1
+     - 93.1 to 93.8
+     - 105.9 to 106.3
+     - 95.5 to 96.1
+     - 104.7 to 105.3
+     - 120.4 to 121.4
+     - 83.8 to 84.1
    * - settle_ns
-     - 264
-     - 319
-     - 208
-     - 289
-     - 256
-   * - off_na
-     - 0.18
-     - 10.7
-     - 0.13
-     - 0.007
-     - 47.9
+     - 149
+     - 154
+     - 136
+     - 197
+     - 121
+     - 134
+     - 160
    * - power_uw
-     - 559
-     - 661
-     - 520
-     - 340
-     - 900
+     - 589
+     - 551
+     - 649
+     - 517
+     - 642
+     - 715
+     - 512
 
-We also ran the bias bench with the passives against the transistors. With ss devices, bcs resistors, 1.14 V and 125 °C the outputs gave 158.6 uA and settled in 300 ns. With ff devices, wcs resistors, 1.26 V and -40 °C they gave 66.2 uA and settled in 214 ns.
+Over -40, 27 and 125 °C and 1.14 and 1.26 V at each corner (the rows' own grid), the outputs stay within 96.8 to 102.2 uA at typ, 93.1 to 99.4 uA at slow and 101.5 to 109.2 uA at fast, and every run settles within 198 ns. Two more runs by hand with the passives against the transistors at the other end of the temperature range gave 119.9 to 120.7 uA (ss, bcs, 1.14 V, -40 °C) and 79.3 to 79.7 uA (ff, wcs, 1.14 V, 125 °C), settling in 166 and 138 ns.
 
-The output current spreads from 88.6 to 124.6 uA over the three corners and from 64 to 170 uA over every run above. Temperature accounts for most of it (75 to 147 uA from -40 to 125 °C at tt and 1.2 V), and the rppd corner adds -13% at wcs and +17% at bcs. The MOS corner alone moves it by less than 1%. Each receiving block must work over 0.64 to 1.7 times its nominal current, and the loop calibrates its own gain.
+CPU time of one run on one thread, on the shared machine: refbuf 11 to 14 s, pfd 18 to 22 s, bias 1 to 3 s. The bias rows add six runs a corner, so the bias bench takes about 8 s a corner in all.
+
+Failures and fixes
+------------------
+
+- The first bias was a beta multiplier alone. Its output followed nVT ln(K)/R and gave 64 uA at ss, 1.14 V, -40 °C and 170 uA at ff, 1.14 V, 125 °C (64 to 170 uA over every run). Starved of current at the slow cold crossing, the DCO tail went to triode and the output buffer stopped. Fix: a Vgs/R2 share summed with the PTAT share, which holds 93 to 110 uA over the corners and both crossings.
+- With the PFD outputs loaded by the OR2 and AND2 start and stop gates of the first TDC, a 50 ps input came out as about 53 ps. The TDC now takes ``up`` and ``dn`` through identical latches, and with that load the PFD passes 50 ps as 49.7 to 51.1 ps.
 
 Open points
 -----------
 
 - No mismatch run has been made on any of the three blocks. The PFD offset and the match between the bias outputs are nominal figures.
 - The refbuf jitter is a static ``.noise`` estimate. No transient noise run was made.
-- The PFD overlap at typical is 278 ps, above the 150 to 250 ps target.
-- Single-thread run time for each corner is about 16 s for refbuf, 85 s for pfd and 2 s for bias.
+- The PFD overlap at typical is 280 ps, above the 150 to 250 ps target.
+- The bias output noise, which the DCO tail turns into phase noise, has not been estimated.
+- The TDC latch input in the PFD bench is an estimate until the line is settled.
