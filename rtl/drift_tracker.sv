@@ -333,12 +333,14 @@ module drift_tracker #(
   end
 
   // OFFSET
-  // Coarse up lowers the frequency, so the fine code must rise by R.
+  // Coarse up lowers the frequency, so the fine code must rise by R. The offset is not
+  // gated by a coarse load, to keep the state decode off the filter's sums. The sequencer
+  // loads the coarse code only with a filter preset, which the filter takes first.
   logic signed [13:0] step_offset;
 
   assign step_offset = $signed({1'b0, pending_ratio_q});
 
-  assign offset_load  = pending_q && !coarse_load;
+  assign offset_load  = pending_q;
   assign offset       = pending_up_q ? step_offset : -step_offset;
 
   assign coarse       = coarse_q;

@@ -12,11 +12,12 @@ module loop_filter #(
   input  logic               acquire,         // 4x kp, 8x ki and the acquisition weight
   input  logic [10:0]        position,        // one-hot m; the word is 2m - 9 half-steps
   input  logic               done,
-  input  logic               up,
+  input  logic               up_hold,
   input  logic [5:0]         sat_weight,      // half-steps given to a saturated word
   input  logic [5:0]         sat_weight_acq,  // the same, integrator during acquisition
 
   input  logic               preset_load,
+  input  logic               preset_mid,      // load 256.0 in place of the preset
   input  logic [20:0]        preset,          // fine LSB, 12 fraction bits
   input  logic               gain_load,
   input  logic [7:0]         kp_in,           // fine LSB per half-step, 6 fraction bits
@@ -44,6 +45,7 @@ module loop_filter #(
   localparam logic signed [25:0] Half        = 26'sd2048;
   localparam logic [13:0]        SatPReset   = 14'(KpReset * SatWeightReset);
   localparam logic [13:0]        SatIReset   = 14'(KiReset * SatWeightReset);
+  localparam logic [20:0]        Middle      = 21'(256 << 12);
 
   // The sum carries its rounding half already.
   function automatic logic [8:0] fine_of(input logic signed [25:0] rounded);
@@ -143,8 +145,8 @@ module loop_filter #(
     assign select[k] = done && position[k+1];
   end
 
-  assign select[9]  = done ? position[0] : !up;
-  assign select[10] = done ? position[10] : up;
+  assign select[9]  = done ? position[0] : !up_hold;
+  assign select[10] = done ? position[10] : up_hold;
 
   always_comb begin
     integral_run = '0;
@@ -155,6 +157,16 @@ module loop_filter #(
     end
   end
 
+  // PRESET
+  // The rounding of the preset depends on the register alone, and the sequencer's choice
+  // only selects, so that the state decode stays off the adder.
+  logic [20:0] preset_clamped, preset_integral;
+  logic [8:0]  preset_fine;
+
+  assign preset_clamped  = clamp_field($signed({5'd0, preset}));
+  assign preset_integral = preset_mid ? Middle : preset_clamped;
+  assign preset_fine     = preset_mid ? 9'd256 : fine_of($signed({5'd0, preset_clamped}) + Half);
+
   // NEXT STATE
   logic [20:0] integral_d;
   logic [8:0]  fine_q, fine_d;
@@ -164,8 +176,8 @@ module loop_filter #(
     fine_d     = fine_q;
 
     if (preset_load) begin
-      integral_d = clamp_field($signed({5'd0, preset}));
-      fine_d     = fine_of($signed({5'd0, integral_d}) + Half);
+      integral_d = preset_integral;
+      fine_d     = preset_fine;
     end else if (open_loop) begin
       fine_d = fine_of(integral_now + (26'(open_offset) <<< 12) + Half);
     end else if (update) begin

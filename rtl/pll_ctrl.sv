@@ -10,7 +10,7 @@ module pll_ctrl #(
   parameter logic [5:0]  SatWeightAcqReset = 6'd42,
   parameter logic [7:0]  LockWindowReset   = 8'd64,
   parameter logic [3:0]  TailReset         = 4'd8,
-  parameter logic [8:0]  IrqEnableReset    = 9'h00f
+  parameter logic [9:0]  IrqEnableReset    = 10'h00f
 ) (
   input  logic        clk_ctl,
   input  logic        clk_div,
@@ -19,7 +19,7 @@ module pll_ctrl #(
   // TDC and swing detector
   input  logic [9:0]  tdc_therm,
   input  logic        tdc_done,
-  input  logic        tdc_up,
+  input  logic        tdc_up,           // up_hold of the TDC line
   input  logic        swing_high,
 
   // DCO codes
@@ -65,7 +65,6 @@ module pll_ctrl #(
 
   localparam logic [62:0] CoarseLinesReset = coarse_lines(CoarseReset);
   localparam logic [19:0] FineLinesReset   = fine_lines(IntegratorReset);
-  localparam logic [20:0] Middle           = 21'(256 << 12);
 
   // REGISTERS
   logic        pin, skip_wait, amp_bypass, band_bypass, ratio_bypass, gain_bypass, track_off;
@@ -86,7 +85,8 @@ module pll_ctrl #(
   logic [7:0]  kp, ki;
   logic [11:0] window_count;
   logic [4:0]  peak;
-  logic        fail, freq_flag, headroom, track_limit, learn_reject, gain_reject, tail_limit;
+  logic        fail, freq_flag, headroom, track_limit, learn_reject, gain_reject;
+  logic        amp_high_at_zero, amp_never_reached;
   logic        band_low, band_high;
   logic        lock_q, clk_good_q, ref_timeout;
   logic signed [4:0] word_q;
@@ -154,7 +154,8 @@ module pll_ctrl #(
     .headroom          (headroom || track_limit),
     .ratio_reject      (learn_reject),
     .gain_reject       (gain_reject),
-    .tail_limit        (tail_limit),
+    .amp_high_at_zero  (amp_high_at_zero),
+    .amp_never_reached (amp_never_reached),
     .band_limit        (band_low || band_high)
   );
 
@@ -163,7 +164,8 @@ module pll_ctrl #(
   logic       filter_update, filter_acquire, preset_load, preset_mid, gain_preset_load;
   logic       coarse_load, ratio_load;
   logic [5:0] coarse_value;
-  logic       band_start, band_abort, band_done, learn_start, learn_done, gain_start, gain_done;
+  logic       band_start, band_check, band_abort, band_done;
+  logic       learn_start, learn_done, gain_start, gain_done;
   logic       calibration_abort, rail_enable, track_enable, rail_stuck, ref_lost;
   logic [5:0] band_coarse;
   logic [7:0] run;
@@ -208,6 +210,7 @@ module pll_ctrl #(
     .coarse_value      (coarse_value),
     .ratio_load        (ratio_load),
     .band_start        (band_start),
+    .band_check        (band_check),
     .band_abort        (band_abort),
     .learn_start       (learn_start),
     .gain_start        (gain_start),
@@ -219,7 +222,8 @@ module pll_ctrl #(
     .monitor_arm       (monitor_arm),
     .state             (state),
     .fail              (fail),
-    .tail_limit        (tail_limit)
+    .amp_high_at_zero  (amp_high_at_zero),
+    .amp_never_reached (amp_never_reached)
   );
 
   // TDC WORD
@@ -234,7 +238,7 @@ module pll_ctrl #(
   tdc_decode u_tdc_decode (
     .therm     (tdc_therm),
     .done      (tdc_done),
-    .up        (tdc_up),
+    .up_hold   (tdc_up),
     .position  (position),
     .word      (word),
     .saturated (saturated)
@@ -280,11 +284,12 @@ module pll_ctrl #(
     .acquire        (filter_acquire),
     .position       (position),
     .done           (tdc_done),
-    .up             (tdc_up),
+    .up_hold        (tdc_up),
     .sat_weight     (sat_weight),
     .sat_weight_acq (sat_weight_acq),
     .preset_load    (preset_load),
-    .preset         (preset_mid ? Middle : integrator_preset),
+    .preset_mid     (preset_mid),
+    .preset         (integrator_preset),
     .gain_load      (gain_load),
     .kp_in          (gain_preset_load ? kp_preset : cal_kp),
     .ki_in          (gain_preset_load ? ki_preset : cal_ki),
@@ -327,6 +332,7 @@ module pll_ctrl #(
     .clk       (clk_ctl),
     .rst_n     (rst_n),
     .start     (band_start),
+    .check     (band_check),
     .abort     (band_abort),
     .div_count (div_count),
     .coarse    (band_coarse),

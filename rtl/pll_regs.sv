@@ -10,7 +10,7 @@ module pll_regs #(
   parameter logic [5:0]  SatWeightAcqReset = 6'd42,
   parameter logic [7:0]  LockWindowReset   = 8'd64,
   parameter logic [3:0]  TailReset         = 4'd8,
-  parameter logic [8:0]  IrqEnableReset    = 9'h00f
+  parameter logic [9:0]  IrqEnableReset    = 10'h00f
 ) (
   // APB
   input  logic              pclk,
@@ -69,7 +69,8 @@ module pll_regs #(
   input  logic              headroom,
   input  logic              ratio_reject,
   input  logic              gain_reject,
-  input  logic              tail_limit,
+  input  logic              amp_high_at_zero,
+  input  logic              amp_never_reached,
   input  logic              band_limit
 );
 
@@ -111,16 +112,19 @@ module pll_regs #(
     logic [3:0]  tail;
     logic [11:0] window_count;
     logic [4:0]  peak;
-    logic [6:0]  flags;      // band_limit, tail_limit, gain_reject, ratio_reject, headroom, freq, fail
+    logic [7:0]  flags;      // band limit, amp never reached, amp high at zero, gain reject,
+                             // ratio reject, headroom, freq, fail
   } status_t;
 
   localparam config_t ConfigReset = {CtrlReset[9:1], CoarseReset, IntegratorReset, RatioReset,
                                       KpReset, KiReset, SatWeightReset, SatWeightAcqReset,
                                       LockWindowReset, TailReset};
 
+  localparam logic [7:0] WaitLimit = 8'd255;   // bus cycles a setting write may wait
+
   // APB DECODE
   logic setup, access_write;
-  logic known, read_only;
+  logic known, read_only, crosses;
 
   assign setup        = psel && !penable;
   assign access_write = psel && penable && pwrite && pready && !pslverr;
@@ -128,103 +132,106 @@ module pll_regs #(
   always_comb begin
     known     = 1'b1;
     read_only = 1'b0;
+    crosses   = 1'b1;
     unique case (paddr)
-      AddrCtrl, AddrEvents, AddrIrqEnable, AddrCoarse, AddrIntegrator, AddrRatio,
-      AddrGain, AddrSaturation, AddrLockWindow, AddrTail, AddrMonitor: ;
-      AddrStatus, AddrFine: read_only = 1'b1;
-      default: known = 1'b0;
+      AddrCtrl, AddrCoarse, AddrIntegrator, AddrRatio, AddrGain, AddrSaturation,
+      AddrLockWindow, AddrTail, AddrMonitor: ;
+      AddrEvents, AddrIrqEnable: crosses = 1'b0;
+      AddrStatus, AddrFine: begin
+        read_only = 1'b1;
+        crosses   = 1'b0;
+      end
+      default: begin
+        known   = 1'b0;
+        crosses = 1'b0;
+      end
     endcase
   end
 
   // SETTINGS, PCLK DOMAIN
-  config_t     config_q;
-  logic [8:0]  irq_enable_q;
-  logic        config_toggle_q, restart_toggle_q, peak_toggle_q;
+  // Every write of a setting flips the toggle, and its commands (restart, peak clear) ride
+  // with the bundle.
+  config_t    config_q;
+  logic [1:0] command_q;      // peak clear, restart
+  logic [9:0] irq_enable_q;
+  logic       write_toggle_q;
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      config_q         <= ConfigReset;
-      irq_enable_q     <= IrqEnableReset;
-      config_toggle_q  <= 1'b0;
-      restart_toggle_q <= 1'b0;
-      peak_toggle_q    <= 1'b0;
+      config_q       <= ConfigReset;
+      command_q      <= 2'b00;
+      irq_enable_q   <= IrqEnableReset;
+      write_toggle_q <= 1'b0;
     end else if (access_write) begin
+      if (crosses) begin
+        write_toggle_q <= !write_toggle_q;
+        command_q      <= {paddr == AddrMonitor, paddr == AddrCtrl && pwdata[0]};
+      end
       unique case (paddr)
-        AddrCtrl: begin
-          config_q.ctrl    <= pwdata[9:1];
-          config_toggle_q  <= !config_toggle_q;
-          restart_toggle_q <= restart_toggle_q ^ pwdata[0];
-        end
-        AddrIrqEnable:  irq_enable_q <= pwdata[8:0];
-        AddrCoarse: begin
-          config_q.coarse <= pwdata[5:0];
-          config_toggle_q <= !config_toggle_q;
-        end
-        AddrIntegrator: begin
-          config_q.integrator <= pwdata[20:0];
-          config_toggle_q     <= !config_toggle_q;
-        end
-        AddrRatio: begin
-          config_q.ratio  <= pwdata[12:0];
-          config_toggle_q <= !config_toggle_q;
-        end
+        AddrCtrl:       config_q.ctrl       <= pwdata[9:1];
+        AddrIrqEnable:  irq_enable_q        <= pwdata[9:0];
+        AddrCoarse:     config_q.coarse     <= pwdata[5:0];
+        AddrIntegrator: config_q.integrator <= pwdata[20:0];
+        AddrRatio:      config_q.ratio      <= pwdata[12:0];
         AddrGain: begin
-          config_q.kp     <= pwdata[7:0];
-          config_q.ki     <= pwdata[15:8];
-          config_toggle_q <= !config_toggle_q;
+          config_q.kp <= pwdata[7:0];
+          config_q.ki <= pwdata[15:8];
         end
         AddrSaturation: begin
           config_q.sat_weight     <= pwdata[5:0];
           config_q.sat_weight_acq <= pwdata[13:8];
-          config_toggle_q         <= !config_toggle_q;
         end
-        AddrLockWindow: begin
-          config_q.lock_window <= pwdata[7:0];
-          config_toggle_q      <= !config_toggle_q;
-        end
-        AddrTail: begin
-          config_q.tail   <= pwdata[3:0];
-          config_toggle_q <= !config_toggle_q;
-        end
-        AddrMonitor: peak_toggle_q <= !peak_toggle_q;
+        AddrLockWindow: config_q.lock_window <= pwdata[7:0];
+        AddrTail:       config_q.tail        <= pwdata[3:0];
         default: ;
       endcase
     end
   end
 
   // SETTINGS, CLK_CTL DOMAIN
-  // The bundle is copied once its toggle has crossed, by which time the bundle has been
-  // still for two clk_ctl cycles. Writes closer together than that can tear a copy.
-  logic    config_sync, config_seen_q;
-  logic    restart_sync, restart_seen_q;
-  logic    peak_sync, peak_seen_q;
+  // The bundle is copied once its toggle has crossed, and the copy answers with the
+  // toggle's level. The bus holds the next setting write until the answer is back, so the
+  // bundle is still whenever clk_ctl copies it. Restart and peak clear follow the copy by
+  // one cycle, from flops, because take fans out to the whole bundle.
+  logic    write_sync, copied_q, copied_sync, take, crossing;
+  logic    restart_q, peak_clear_q;
   config_t config_ctl_q;
 
-  pll_sync #(.Width(3)) u_setting_sync (
+  pll_sync u_write_sync (
     .clk   (clk_ctl),
     .rst_n (rst_n),
-    .d     ({config_toggle_q, restart_toggle_q, peak_toggle_q}),
-    .q     ({config_sync, restart_sync, peak_sync})
+    .d     (write_toggle_q),
+    .q     (write_sync)
   );
+
+  assign take = write_sync != copied_q;
 
   always_ff @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
-      config_seen_q  <= 1'b0;
-      restart_seen_q <= 1'b0;
-      peak_seen_q    <= 1'b0;
-      config_ctl_q   <= ConfigReset;
+      copied_q     <= 1'b0;
+      restart_q    <= 1'b0;
+      peak_clear_q <= 1'b0;
+      config_ctl_q <= ConfigReset;
     end else begin
-      config_seen_q  <= config_sync;
-      restart_seen_q <= restart_sync;
-      peak_seen_q    <= peak_sync;
-      if (config_sync != config_seen_q) begin
+      copied_q     <= write_sync;
+      restart_q    <= take && command_q[0];
+      peak_clear_q <= take && command_q[1];
+      if (take) begin
         config_ctl_q <= config_q;
       end
     end
   end
 
-  assign restart           = restart_sync != restart_seen_q;
-  assign peak_clear        = peak_sync != peak_seen_q;
+  pll_sync u_copied_sync (
+    .clk   (pclk),
+    .rst_n (presetn),
+    .d     (copied_q),
+    .q     (copied_sync)
+  );
+
+  assign crossing          = write_toggle_q != copied_sync;
+  assign restart           = restart_q;
+  assign peak_clear        = peak_clear_q;
   assign pin               = config_ctl_q.ctrl[1];
   assign skip_wait         = config_ctl_q.ctrl[2];
   assign amp_bypass        = config_ctl_q.ctrl[3];
@@ -251,10 +258,11 @@ module pll_regs #(
   logic    request_q, request_sync;
   logic    answer_q, answer_sync;
   status_t snapshot_q, status_live, copy_q;
-  logic [6:0] flags_rose_q;
+  logic [7:0] flags_rose_q;
 
   assign status_live = {state, coarse, fine, word, ratio, kp, ki, tail, window_count, peak,
-                        band_limit, tail_limit, gain_reject, ratio_reject, headroom, freq_flag, fail};
+                        band_limit, amp_never_reached, amp_high_at_zero, gain_reject, ratio_reject,
+                        headroom, freq_flag, fail};
 
   pll_sync u_request_sync (
     .clk   (clk_ctl),
@@ -306,16 +314,16 @@ module pll_regs #(
   );
 
   // EVENTS
-  logic [8:0] events_q, events_d, raised;
+  logic [9:0] events_q, events_d, raised;
   logic       irq_q;
 
-  assign raised = {flags_rose_q[6:2], flags_rose_q[0], flags_rose_q[1],
+  assign raised = {flags_rose_q[7:2], flags_rose_q[0], flags_rose_q[1],
                    timeout_sync && !timeout_prev_q, lock_prev_q && !lock_sync};
 
   always_comb begin
     events_d = events_q;
     if (access_write && paddr == AddrEvents) begin
-      events_d = events_q & ~pwdata[8:0];
+      events_d = events_q & ~pwdata[9:0];
     end
     events_d = events_d | raised;
   end
@@ -348,10 +356,12 @@ module pll_regs #(
         read_value[3]    = copy_q.flags[1];
         read_value[4]    = copy_q.flags[0];
         read_value[5]    = copy_q.flags[2];
+        read_value[6]    = copy_q.flags[5];
+        read_value[7]    = copy_q.flags[6];
         read_value[11:8] = copy_q.state;
       end
-      AddrEvents:     read_value[8:0]   = events_q;
-      AddrIrqEnable:  read_value[8:0]   = irq_enable_q;
+      AddrEvents:     read_value[9:0]   = events_q;
+      AddrIrqEnable:  read_value[9:0]   = irq_enable_q;
       AddrCoarse: begin
         read_value[5:0]   = config_q.coarse;
         read_value[21:16] = copy_q.coarse;
@@ -394,21 +404,46 @@ module pll_regs #(
   assign unused_pwdata = ^pwdata[31:21];
 
   // APB RESPONSE
-  // The response is registered in the setup phase, so the access phase has no wait state
-  // and every bus output comes from a flop.
+  // The response is registered in the setup phase, so every bus output comes from a flop
+  // and an access that need not wait has no wait state. A setting write waits while the
+  // one before it is crossing. After WaitLimit bus cycles it ends with pslverr and is
+  // dropped, so that a stopped reference cannot hang the bus.
   logic [31:0] prdata_q;
   logic        pready_q, pslverr_q;
+  logic        holding_q;
+  logic [7:0]  wait_count_q;
+  logic        fault;
+
+  assign fault = !known || (pwrite && read_only);
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      prdata_q  <= '0;
+      prdata_q     <= '0;
+      pready_q     <= 1'b0;
+      pslverr_q    <= 1'b0;
+      holding_q    <= 1'b0;
+      wait_count_q <= 8'd0;
+    end else begin
       pready_q  <= 1'b0;
       pslverr_q <= 1'b0;
-    end else begin
-      pready_q  <= setup;
-      pslverr_q <= setup && (!known || (pwrite && read_only));
-      if (setup && !pwrite) begin
-        prdata_q <= read_value;
+      if (setup) begin
+        if (pwrite && crosses && crossing) begin
+          holding_q    <= 1'b1;
+          wait_count_q <= 8'd0;
+        end else begin
+          pready_q  <= 1'b1;
+          pslverr_q <= fault;
+        end
+        if (!pwrite) begin
+          prdata_q <= read_value;
+        end
+      end else if (holding_q) begin
+        wait_count_q <= wait_count_q + 8'd1;
+        if (!crossing || wait_count_q == WaitLimit) begin
+          holding_q <= 1'b0;
+          pready_q  <= 1'b1;
+          pslverr_q <= crossing;
+        end
       end
     end
   end

@@ -47,6 +47,7 @@ module sequencer #(
   output logic [5:0]  coarse_value,
   output logic        ratio_load,
   output logic        band_start,
+  output logic        band_check,
   output logic        band_abort,
   output logic        learn_start,
   output logic        gain_start,
@@ -60,7 +61,8 @@ module sequencer #(
   // Status
   output logic [3:0]  state,
   output logic        fail,
-  output logic        tail_limit
+  output logic        amp_high_at_zero,   // every trial high, code 0
+  output logic        amp_never_reached   // no trial high, code 15
 );
 
   typedef enum logic [3:0] {
@@ -76,15 +78,17 @@ module sequencer #(
     StTrack    = 4'd9,
     StPinned   = 4'd10,
     StRefLost  = 4'd11,
-    StFail     = 4'd12
+    StFail     = 4'd12,
+    StCheck    = 4'd13
   } state_e;
 
-  localparam logic [11:0] WaitCycles    = 12'd100;
-  localparam logic [11:0] TrialCycles   = 12'd8;
-  localparam logic [11:0] DiscardWords  = 12'd2;
-  localparam logic [11:0] AcquireLimit  = 12'd4095;
-  localparam logic [7:0]  SettleWords   = 8'd16;
-  localparam logic [5:0]  SearchCoarse  = 6'd32;
+  localparam logic [11:0] WaitCycles     = 12'd100;
+  localparam logic [11:0] TrialCycles    = 12'd8;
+  localparam logic [11:0] DiscardWords   = 12'd2;
+  localparam logic [11:0] AcquireLimit   = 12'd4095;
+  localparam logic [7:0]  SettleWords    = 8'd16;
+  localparam logic [3:0]  TailFull       = 4'd15;
+  localparam logic [3:0]  TailFirstTrial = 4'd8;
 
   state_e      state_q, state_d;
   logic [11:0] count_q, count_d;
@@ -94,7 +98,9 @@ module sequencer #(
   logic [3:0]  tail_q, tail_d;
   logic [3:0]  amp_result_q, amp_result_d;
   logic [1:0]  amp_bit_q, amp_bit_d;
-  logic        tail_limit_q, tail_limit_d;
+  logic        amp_zero_q, amp_zero_d;           // code 0 on trial after four high trials
+  logic        high_at_zero_q, high_at_zero_d;
+  logic        never_reached_q, never_reached_d;
   logic        ratio_known_q, ratio_known_d;
   logic        gain_done_q, gain_done_d;
   logic        searched_q, searched_d;
@@ -125,21 +131,27 @@ module sequencer #(
   assign closed       = running || (state_q == StPinned);
 
   // NEXT STATE
-  always_comb begin
-    state_d       = state_q;
-    count_d       = count_q;
-    enable_d      = enable_q;
-    div_rst_d     = div_rst_q;
-    pfd_rst_n_d   = pfd_rst_n_q;
-    tail_d        = tail_q;
-    amp_result_d  = amp_result_q;
-    amp_bit_d     = amp_bit_q;
-    tail_limit_d  = tail_limit_q;
-    ratio_known_d = ratio_known_q;
-    gain_done_d   = gain_done_q;
-    searched_d    = searched_q;
-    armed_d       = armed_q;
+  logic wait_over, amp_over;
 
+  always_comb begin
+    state_d         = state_q;
+    count_d         = count_q;
+    enable_d        = enable_q;
+    div_rst_d       = div_rst_q;
+    pfd_rst_n_d     = pfd_rst_n_q;
+    tail_d          = tail_q;
+    amp_result_d    = amp_result_q;
+    amp_bit_d       = amp_bit_q;
+    amp_zero_d      = amp_zero_q;
+    high_at_zero_d  = high_at_zero_q;
+    never_reached_d = never_reached_q;
+    ratio_known_d   = ratio_known_q;
+    gain_done_d     = gain_done_q;
+    searched_d      = searched_q;
+    armed_d         = armed_q;
+
+    wait_over         = 1'b0;
+    amp_over          = 1'b0;
     preset_load       = 1'b0;
     preset_mid        = 1'b0;
     gain_preset_load  = 1'b0;
@@ -147,6 +159,7 @@ module sequencer #(
     coarse_value      = coarse_preset;
     ratio_load        = 1'b0;
     band_start        = 1'b0;
+    band_check        = 1'b0;
     band_abort        = 1'b0;
     learn_start       = 1'b0;
     gain_start        = 1'b0;
@@ -164,81 +177,83 @@ module sequencer #(
         ratio_known_d    = ratio_bypass;
         gain_done_d      = gain_bypass;
         searched_d       = band_bypass;
-        tail_limit_d     = 1'b0;
+        high_at_zero_d   = 1'b0;
+        never_reached_d  = 1'b0;
         count_d          = 12'd0;
-        if (amp_bypass) begin
-          tail_d = tail_force;
-        end
-        if (!skip_wait) begin
-          state_d = StWait;
-        end else if (!amp_bypass) begin
-          state_d = StAmp;
-          tail_d  = 4'd8;
-        end else if (!band_bypass) begin
-          state_d    = StBand;
-          band_start = 1'b1;
-          div_rst_d  = 1'b0;
-        end else begin
-          state_d     = StAcquire;
-          div_rst_d   = 1'b0;
-          pfd_rst_n_d = 1'b1;
-        end
+        tail_d           = amp_bypass ? tail_force : TailFull;
+        state_d          = StWait;
+        wait_over        = skip_wait;
       end
 
       StWait: begin
-        count_d = count_q + 12'd1;
-        if (count_q == WaitCycles - 12'd1) begin
-          count_d = 12'd0;
-          if (!amp_bypass) begin
-            state_d = StAmp;
-            tail_d  = 4'd8;
-          end else if (!band_bypass) begin
-            state_d    = StBand;
-            band_start = 1'b1;
-            div_rst_d  = 1'b0;
-          end else begin
-            state_d     = StAcquire;
-            div_rst_d   = 1'b0;
-            pfd_rst_n_d = 1'b1;
-          end
-        end
+        count_d   = count_q + 12'd1;
+        wait_over = (count_q == WaitCycles - 12'd1);
       end
 
-      // Successive approximation of the tail code, MSB first. A trial bit stays when the
-      // swing is still below the threshold, and the result is one unit above the search.
-      StAmp: begin
+      // The band search runs with the full tail, or with the forced code when the amplitude
+      // search is bypassed.
+      StBand: begin
         coarse_load  = 1'b1;
-        coarse_value = SearchCoarse;
+        coarse_value = band_coarse;
         preset_load  = 1'b1;
         preset_mid   = 1'b1;
-        count_d      = count_q + 12'd1;
-        if (count_q == TrialCycles - 12'd1) begin
+        if (ref_lost) begin
+          state_d    = StRefLost;
+          band_abort = 1'b1;
+          count_d    = 12'd0;
+        end else if (band_done && !amp_bypass) begin
+          state_d = StAmp;
+          tail_d  = TailFirstTrial;
+          count_d = 12'd0;
+        end else if (band_done) begin
+          searched_d = 1'b1;
+          state_d    = StRestart;
+          div_rst_d  = 1'b1;
+        end
+      end
+
+      // Successive approximation of the tail code, MSB first, at the band found and fine
+      // code 256. A trial bit stays when the swing is still below the threshold. When
+      // every trial was high, code 0 is tried as well, so that the result is the first
+      // code whose swing reaches the threshold.
+      StAmp: begin
+        if (!band_bypass) begin
+          coarse_load  = 1'b1;
+          coarse_value = band_coarse;
+          preset_load  = 1'b1;
+          preset_mid   = 1'b1;
+        end
+        count_d = count_q + 12'd1;
+        if (!band_bypass && ref_lost) begin
+          state_d      = StRefLost;
+          band_abort   = 1'b1;
+          count_d      = 12'd0;
+          amp_result_d = 4'd0;
+          amp_bit_d    = 2'd3;
+          amp_zero_d   = 1'b0;
+        end else if (count_q == TrialCycles - 12'd1) begin
           count_d      = 12'd0;
           amp_result_d = amp_kept;
-          if (amp_bit_q != 2'd0) begin
+          if (amp_zero_q) begin
+            tail_d         = swing_sync ? 4'd0 : 4'd1;
+            high_at_zero_d = swing_sync;
+            amp_over       = 1'b1;
+          end else if (amp_bit_q != 2'd0) begin
             amp_bit_d = amp_bit_q - 2'd1;
             tail_d    = amp_kept | (amp_trial_bit >> 1);
+          end else if (amp_kept == 4'd0) begin
+            amp_zero_d = 1'b1;
+            tail_d     = 4'd0;
           end else begin
-            amp_result_d = 4'd0;
-            amp_bit_d    = 2'd3;
-            tail_d       = (amp_kept == 4'd15) ? 4'd15 : amp_kept + 4'd1;
-            tail_limit_d = (amp_kept == 4'd0) || (amp_kept == 4'd15);
-            if (!band_bypass) begin
-              state_d    = StBand;
-              band_start = 1'b1;
-              div_rst_d  = 1'b0;
-            end else begin
-              coarse_value = coarse_preset;
-              preset_mid   = 1'b0;
-              state_d      = StAcquire;
-              div_rst_d    = 1'b0;
-              pfd_rst_n_d  = 1'b1;
-            end
+            tail_d          = (amp_kept == 4'd15) ? 4'd15 : amp_kept + 4'd1;
+            never_reached_d = (amp_kept == 4'd15);
+            amp_over        = 1'b1;
           end
         end
       end
 
-      StBand: begin
+      // One more count at the band found, with the searched tail code in place.
+      StCheck: begin
         coarse_load  = 1'b1;
         coarse_value = band_coarse;
         preset_load  = 1'b1;
@@ -335,6 +350,8 @@ module sequencer #(
 
       // Words are dropped while the reference is away and for two cycles after it returns.
       // The divider keeps running, because the timeout can only clear on divided edges.
+      // A loss before the check count has ended starts the band search again, with the
+      // full tail.
       StRefLost: begin
         if (ref_lost) begin
           count_d = 12'd0;
@@ -348,6 +365,7 @@ module sequencer #(
             end else begin
               state_d    = StBand;
               band_start = 1'b1;
+              tail_d     = amp_bypass ? tail_q : TailFull;
             end
           end
         end
@@ -357,6 +375,39 @@ module sequencer #(
 
       default: state_d = StFail;
     endcase
+
+    // END OF THE WAIT
+    if (wait_over) begin
+      count_d = 12'd0;
+      if (!band_bypass) begin
+        state_d    = StBand;
+        band_start = 1'b1;
+        div_rst_d  = 1'b0;
+      end else if (!amp_bypass) begin
+        state_d = StAmp;
+        tail_d  = TailFirstTrial;
+      end else begin
+        state_d     = StAcquire;
+        div_rst_d   = 1'b0;
+        pfd_rst_n_d = 1'b1;
+      end
+    end
+
+    // END OF THE AMPLITUDE SEARCH
+    // Without the band search the divider is still held, and it is released with the PFD.
+    if (amp_over) begin
+      amp_result_d = 4'd0;
+      amp_bit_d    = 2'd3;
+      amp_zero_d   = 1'b0;
+      if (band_bypass) begin
+        state_d     = StAcquire;
+        div_rst_d   = 1'b0;
+        pfd_rst_n_d = 1'b1;
+      end else begin
+        state_d    = StCheck;
+        band_check = 1'b1;
+      end
+    end
 
     // A lost reference, a pinned fine code and a restart take over from any state.
     if (ref_lost && closed) begin
@@ -396,39 +447,44 @@ module sequencer #(
       lock_clear        = 1'b1;
       amp_result_d      = 4'd0;
       amp_bit_d         = 2'd3;
+      amp_zero_d        = 1'b0;
       count_d           = 12'd0;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state_q       <= StOff;
-      count_q       <= 12'd0;
-      enable_q      <= 1'b0;
-      div_rst_q     <= 1'b1;
-      pfd_rst_n_q   <= 1'b0;
-      tail_q        <= TailReset;
-      amp_result_q  <= 4'd0;
-      amp_bit_q     <= 2'd3;
-      tail_limit_q  <= 1'b0;
-      ratio_known_q <= 1'b0;
-      gain_done_q   <= 1'b0;
-      searched_q    <= 1'b0;
-      armed_q       <= 1'b0;
+      state_q         <= StOff;
+      count_q         <= 12'd0;
+      enable_q        <= 1'b0;
+      div_rst_q       <= 1'b1;
+      pfd_rst_n_q     <= 1'b0;
+      tail_q          <= TailReset;
+      amp_result_q    <= 4'd0;
+      amp_bit_q       <= 2'd3;
+      amp_zero_q      <= 1'b0;
+      high_at_zero_q  <= 1'b0;
+      never_reached_q <= 1'b0;
+      ratio_known_q   <= 1'b0;
+      gain_done_q     <= 1'b0;
+      searched_q      <= 1'b0;
+      armed_q         <= 1'b0;
     end else begin
-      state_q       <= state_d;
-      count_q       <= count_d;
-      enable_q      <= enable_d;
-      div_rst_q     <= div_rst_d;
-      pfd_rst_n_q   <= pfd_rst_n_d;
-      tail_q        <= tail_d;
-      amp_result_q  <= amp_result_d;
-      amp_bit_q     <= amp_bit_d;
-      tail_limit_q  <= tail_limit_d;
-      ratio_known_q <= ratio_known_d;
-      gain_done_q   <= gain_done_d;
-      searched_q    <= searched_d;
-      armed_q       <= armed_d;
+      state_q         <= state_d;
+      count_q         <= count_d;
+      enable_q        <= enable_d;
+      div_rst_q       <= div_rst_d;
+      pfd_rst_n_q     <= pfd_rst_n_d;
+      tail_q          <= tail_d;
+      amp_result_q    <= amp_result_d;
+      amp_bit_q       <= amp_bit_d;
+      amp_zero_q      <= amp_zero_d;
+      high_at_zero_q  <= high_at_zero_d;
+      never_reached_q <= never_reached_d;
+      ratio_known_q   <= ratio_known_d;
+      gain_done_q     <= gain_done_d;
+      searched_q      <= searched_d;
+      armed_q         <= armed_d;
     end
   end
 
@@ -437,21 +493,22 @@ module sequencer #(
 
   assign acquiring = (state_q == StAcquire) || (state_q == StLearn);
 
-  assign enable         = enable_q;
-  assign div_rst        = div_rst_q;
-  assign pfd_rst_n      = pfd_rst_n_q;
-  assign tail_code      = tail_q;
-  assign capture        = closed && pfd_rst_n_q;
-  assign filter_update  = running && !pin;
-  assign filter_acquire = (acq_mode == 2'd0) ? acquiring : acq_mode[1];
-  assign rail_enable    = (state_q == StAcquire);
-  assign track_enable   = (state_q == StTrack) && !track_off;
-  assign lock_enable    = (ratio_known_q && state_q == StAcquire) || (state_q == StWaitLock)
-                          || (state_q == StGainCal) || (state_q == StTrack)
-                          || (state_q == StPinned);
-  assign monitor_arm    = armed_q;
-  assign state          = state_q;
-  assign fail           = (state_q == StFail);
-  assign tail_limit     = tail_limit_q;
+  assign enable            = enable_q;
+  assign div_rst           = div_rst_q;
+  assign pfd_rst_n         = pfd_rst_n_q;
+  assign tail_code         = tail_q;
+  assign capture           = closed && pfd_rst_n_q;
+  assign filter_update     = running && !pin;
+  assign filter_acquire    = (acq_mode == 2'd0) ? acquiring : acq_mode[1];
+  assign rail_enable       = (state_q == StAcquire);
+  assign track_enable      = (state_q == StTrack) && !track_off;
+  assign lock_enable       = (ratio_known_q && state_q == StAcquire) || (state_q == StWaitLock)
+                              || (state_q == StGainCal) || (state_q == StTrack)
+                              || (state_q == StPinned);
+  assign monitor_arm       = armed_q;
+  assign state             = state_q;
+  assign fail              = (state_q == StFail);
+  assign amp_high_at_zero  = high_at_zero_q;
+  assign amp_never_reached = never_reached_q;
 
 endmodule

@@ -1,8 +1,8 @@
-// Turns the TDC thermometer, done and the sampled PFD up into the signed mid-rise word.
+// Turns the TDC thermometer, done and the sampled up_hold into the signed mid-rise word.
 module tdc_decode (
   input  logic [9:0]        therm,
   input  logic              done,
-  input  logic              up,
+  input  logic              up_hold,    // PFD up with its fall stretched past done
   output logic [10:0]       position,   // one-hot m, arbiters that saw the start first
   output logic signed [4:0] word,       // half-steps, -9 to +11
   output logic              saturated   // m = 0, m = 10 or done low
@@ -43,11 +43,11 @@ module tdc_decode (
     end
   end
 
-  // A word captured with done low had no stop edge in time, so up gives its sign.
+  // A word captured with done low had no stop edge in time, so up_hold gives its sign.
   logic [4:0] mid_rise;   // 2m - 9 half-steps
 
   assign mid_rise  = {count, 1'b0} - 5'd9;
-  assign word      = !done ? (up ? 5'sd11 : -5'sd9) : $signed(mid_rise);
+  assign word      = !done ? (up_hold ? 5'sd11 : -5'sd9) : $signed(mid_rise);
   assign saturated = !done || position[0] || position[10];
 
 endmodule

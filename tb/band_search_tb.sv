@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Runs the band search against divided-cycle counts from a tank model, over every band and both ends.
+// Runs the band search and its check count against divided-cycle counts from a tank model, over the whole bank.
 module band_search_tb;
 
   localparam real Unit = 7.133e-3;
@@ -8,6 +8,7 @@ module band_search_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
+  logic        check = 1'b0;
   logic        abort = 1'b0;
   logic [11:0] div_count = '0;
   logic [5:0]  coarse;
@@ -20,6 +21,7 @@ module band_search_tb;
     .clk       (clk),
     .rst_n     (rst_n),
     .start     (start),
+    .check     (check),
     .abort     (abort),
     .div_count (div_count),
     .coarse    (coarse),
@@ -42,6 +44,7 @@ module band_search_tb;
   // Divided cycles per reference cycle are f/3.2 GHz at the code on the bank. The count
   // reaches the search two cycles late, as through the Gray synchroniser.
   real f_top = 3.55;
+  real push  = 0.0;      // relative frequency change once the search has ended
   real phase = 0.0;
   int  delayed [2];
 
@@ -50,7 +53,7 @@ module band_search_tb;
   endfunction
 
   always @(posedge clk) begin
-    phase      = phase + frequency(coarse) / 3.2;
+    phase      = phase + frequency(coarse) * (1.0 + push) / 3.2;
     div_count <= 12'(delayed[1]);
     delayed[1] = delayed[0];
     delayed[0] = int'($floor(phase)) % 4096;
@@ -80,7 +83,34 @@ module band_search_tb;
     result = coarse;
   endtask
 
-  int result, cycles, ideal;
+  // The check count: one step of 264 cycles at the result, then the result moves one
+  // unit when the count is more than one off 256.
+  task automatic check_count(output int result, output int cycles, output int counted,
+                             output bit moved);
+    int held;
+    @(negedge clk);
+    check = 1'b1;
+    held  = coarse;
+    @(negedge clk);
+    check   = 1'b0;
+    cycles  = -1;
+    counted = -1;
+    moved   = 1'b0;
+    for (int k = 0; k < 400; k++) begin
+      @(posedge clk);
+      if (dut.checking_q && dut.cycle_q == 9'd263) counted = int'(dut.counted);
+      #1;
+      if (done) begin
+        cycles = k + 2;
+        break;
+      end
+      moved |= (coarse != held);
+    end
+    result = coarse;
+  endtask
+
+  int result, cycles, ideal, band, counted, expected;
+  bit moved;
 
   initial begin
     #12 rst_n = 1'b1;
@@ -103,6 +133,39 @@ module band_search_tb;
       expect_value($sformatf("no edge flag at target %0d", target), edge_low || edge_high,
                    result == 0 || result == 63);
     end
+
+    // Check counts after a push of the frequency, both ways and none. The band is held
+    // while the check counts.
+    for (int target = 5; target < 64; target += 13) begin
+      for (int way = -1; way <= 1; way++) begin
+        f_top = 3.2 * $sqrt(1.0 + Unit * (target + 0.37) + Lsb * 255.0);
+        phase = 0.13 * target;
+        push  = 0.0;
+        search(band, cycles);
+        push = 0.015 * way;
+        check_count(result, cycles, counted, moved);
+        expected = counted > 257 ? band + 1 : (counted < 255 ? band - 1 : band);
+        expect_value($sformatf("check cycles at %0d, push %0d", target, way), cycles, 264 + 1);
+        expect_value($sformatf("band held in the check at %0d, push %0d", target, way), moved, 0);
+        expect_value($sformatf("check result at %0d, push %0d, count %0d", target, way, counted),
+                     result, expected);
+        if (way != 0) begin
+          expect_value($sformatf("push %0d at %0d steps towards 3.2 GHz", way, target), result - band, way);
+        end
+      end
+    end
+    push = 0.0;
+
+    // The check stops at either end of the bank.
+    f_top = 4.3;
+    search(band, cycles);
+    check_count(result, cycles, counted, moved);
+    expect_value("check at code 63 stays", result, 63);
+    expect_value("check keeps the high edge flag", edge_high, 1);
+    f_top = 3.1;
+    search(band, cycles);
+    check_count(result, cycles, counted, moved);
+    expect_value("check at code 0 stays", result, 0);
 
     // A range wholly above and wholly below 3.2 GHz.
     f_top = 4.3;

@@ -11,10 +11,11 @@ module loop_filter_tb;
   logic               acquire = 1'b0;
   logic [10:0]        position = 11'd1 << 5;
   logic               done = 1'b1;
-  logic               up = 1'b0;
+  logic               up_hold = 1'b0;
   logic [5:0]         sat_weight = 6'd21;
   logic [5:0]         sat_weight_acq = 6'd42;
   logic               preset_load = 1'b0;
+  logic               preset_mid = 1'b0;
   logic [20:0]        preset = 21'h100000;
   logic               gain_load = 1'b0;
   logic [7:0]         kp_in = 8'd40;
@@ -37,10 +38,11 @@ module loop_filter_tb;
     .acquire        (acquire),
     .position       (position),
     .done           (done),
-    .up             (up),
+    .up_hold        (up_hold),
     .sat_weight     (sat_weight),
     .sat_weight_acq (sat_weight_acq),
     .preset_load    (preset_load),
+    .preset_mid     (preset_mid),
     .preset         (preset),
     .gain_load      (gain_load),
     .kp_in          (kp_in),
@@ -101,14 +103,14 @@ module loop_filter_tb;
         increment_i = term_i * (2 * m - 9);
         increment_c = term_c * (2 * m - 9);
       end else begin
-        sign        = done ? (m == 10 ? 1 : -1) : (up ? 1 : -1);
+        sign        = done ? (m == 10 ? 1 : -1) : (up_hold ? 1 : -1);
         increment_i = sign * term_si;
         increment_c = sign * term_sc;
       end
       shift = offset_load ? longint'(offset) * 256 : 0;
 
       if (preset_load) begin
-        model_integral = clamp(preset);
+        model_integral = preset_mid ? 256 * Scale : clamp(preset);
         model_fine     = rounded(model_integral);
       end else if (open_loop) begin
         model_fine = rounded(model_integral + longint'(open_offset) * Scale);
@@ -140,7 +142,7 @@ module loop_filter_tb;
   task automatic set_word(input int m, input bit done_bit, input bit up_bit);
     position = 11'd1 << m;
     done     = done_bit;
-    up       = up_bit;
+    up_hold  = up_bit;
   endtask
 
   task automatic cycle();
@@ -181,7 +183,7 @@ module loop_filter_tb;
     expect_value("integrator after +21", integrator, 256 * Scale + 40 + 840);
     expect_value("fine after +21", fine, 269);
 
-    // Acquisition takes one cycle to reach the terms. Done low with up low is then -42 to
+    // Acquisition takes one cycle to reach the terms. Done low with up_hold low is then -42 to
     // the integrator at 8 Ki and -21 to the proportional path at 4 Kp:
     // I = 256.2148 - 13440/4096 = 252.9336, fine = round(I - 52.5) = 200.
     @(negedge clk);
@@ -260,6 +262,7 @@ module loop_filter_tb;
       open_offset = ((seed >> 20) % 2) ? 5'sd8 : -5'sd8;
       seed = next_random(seed);
       preset_load = (seed % 211) == 0;
+      preset_mid  = ((seed >> 2) % 3) == 0;
       preset      = 21'((seed >> 4) % (520 * Scale));
       gain_load   = ((seed >> 8) % 127) == 0;
       kp_in       = 8'(10 + (seed >> 12) % 200);

@@ -13,7 +13,7 @@
 // | in 2        | in_vec[13]         | rst_n                       |
 // | in 3..12    | in_vec[12:3]       | tdc_therm[0..9] (q0..q9)    |
 // | in 13       | in_vec[2]          | tdc_done                    |
-// | in 14       | in_vec[1]          | tdc_up                      |
+// | in 14       | in_vec[1]          | up_hold (into tdc_up)       |
 // | in 15       | in_vec[0]          | swing_high                  |
 // | out 0..31   | coarse_low[31:0]   | coarse_th[0..31] (c0..c31)  |
 // | out 32..62  | coarse_high[30:0]  | coarse_th[32..62] (c32..c62)|
@@ -70,14 +70,14 @@ module pll_ctrl_cosim #(
                                  1'(BandBypass), 1'(AmpBypass), 1'(SkipWait), 1'(Pin), 1'b0};
 
   // INPUTS
-  logic       clk_ctl, clk_div, rst_n, tdc_done, tdc_up, swing_high;
+  logic       clk_ctl, clk_div, rst_n, tdc_done, up_hold, swing_high;
   logic [9:0] tdc_therm;
 
   assign clk_ctl    = in_vec[15];
   assign clk_div    = in_vec[14];
   assign rst_n      = in_vec[13];
   assign tdc_done   = in_vec[2];
-  assign tdc_up     = in_vec[1];
+  assign up_hold    = in_vec[1];
   assign swing_high = in_vec[0];
 
   for (genvar k = 0; k < 10; k++) begin : g_therm
@@ -126,7 +126,7 @@ module pll_ctrl_cosim #(
     .rst_n      (rst_n),
     .tdc_therm  (tdc_therm),
     .tdc_done   (tdc_done),
-    .tdc_up     (tdc_up),
+    .tdc_up     (up_hold),
     .swing_high (swing_high),
     .coarse_th  (coarse_th),
     .fine_dec   (fine_dec),

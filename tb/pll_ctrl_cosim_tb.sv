@@ -14,7 +14,7 @@ module pll_ctrl_cosim_tb;
   logic       rst_n = 1'bx;
   logic [9:0] tdc_therm = '0;
   logic       tdc_done = 1'b0;
-  logic       tdc_up = 1'b0;
+  logic       up_hold = 1'b0;
   logic       swing_high = 1'b0;
 
   int failures = 0;
@@ -37,7 +37,7 @@ module pll_ctrl_cosim_tb;
     in_vec[15 - 2] = rst_n;
     for (int k = 0; k < 10; k++) in_vec[15 - (3 + k)] = tdc_therm[k];
     in_vec[15 - 13] = tdc_done;
-    in_vec[15 - 14] = tdc_up;
+    in_vec[15 - 14] = up_hold;
     in_vec[15 - 15] = swing_high;
   end
 
@@ -98,7 +98,7 @@ module pll_ctrl_cosim_tb;
     .rst_n      (rst_n),
     .tdc_therm  (tdc_therm),
     .tdc_done   (tdc_done),
-    .tdc_up     (tdc_up),
+    .tdc_up     (up_hold),
     .swing_high (swing_high),
     .coarse_th  (coarse_th),
     .fine_dec   (fine_dec),
@@ -179,7 +179,7 @@ module pll_ctrl_cosim_tb;
     step = step + 1;
     tdc_therm  <= 10'((1 << ((step * 7) % 11)) - 1);
     tdc_done   <= (step % 13) != 0;
-    tdc_up     <= (step % 3) == 0;
+    up_hold    <= (step % 3) == 0;
     swing_high <= (step % 5) < 2;
   end
 

@@ -9,7 +9,7 @@ module pll_ctrl_reset_tb;
   logic        presetn = 1'bx;
   logic [9:0]  tdc_therm = 'x;
   logic        tdc_done = 1'bx;
-  logic        tdc_up = 1'bx;
+  logic        up_hold = 1'bx;
   logic        swing_high = 1'bx;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -30,7 +30,7 @@ module pll_ctrl_reset_tb;
     .rst_n      (rst_n),
     .tdc_therm  (tdc_therm),
     .tdc_done   (tdc_done),
-    .tdc_up     (tdc_up),
+    .tdc_up     (up_hold),
     .swing_high (swing_high),
     .coarse_th  (coarse_th),
     .fine_dec   (fine_dec),
@@ -89,7 +89,7 @@ module pll_ctrl_reset_tb;
     if (pfd_rst_n === 1'b1) begin
       tdc_therm <= 10'((1 << ((step * 7) % 11)) - 1);
       tdc_done  <= (step % 17) != 0;
-      tdc_up    <= (step % 3) == 0;
+      up_hold   <= (step % 3) == 0;
     end
     if (int'(dut.state) >= 2) swing_high <= (step % 9) < 4;
   end
@@ -126,7 +126,7 @@ module pll_ctrl_reset_tb;
     presetn = 1'b1;
 
     // A cold start through the band search and on, with reads of every register.
-    for (int k = 0; k < 40; k++) begin
+    for (int k = 0; k < 45; k++) begin
       repeat (60) @(posedge clk_ctl);
       apb_read(8'(4 * (k % 13)));
     end

@@ -20,14 +20,21 @@ module pll_ctrl_tb;
   localparam logic [31:0] CtrlPreset = 32'h7c;   // wait, searches and calibrations skipped
   localparam logic [31:0] CtrlPin    = 32'h02;
 
-  localparam int EventLockLost  = 0;
-  localparam int EventRefLost   = 1;
-  localparam int EventFreqFault = 2;
-  localparam int EventCalFail   = 3;
-  localparam int EventTailLimit = 7;
+  localparam int EventLockLost     = 0;
+  localparam int EventRefLost      = 1;
+  localparam int EventFreqFault    = 2;
+  localparam int EventCalFail      = 3;
+  localparam int EventHighAtZero   = 7;
+  localparam int EventNeverReached = 8;
+  localparam logic [31:0] EventsAll = 32'h3ff;
 
-  localparam int StateTrack = 9;
-  localparam int StateFail  = 12;
+  localparam int StateWait    = 1;
+  localparam int StateAmp     = 2;
+  localparam int StateBand    = 3;
+  localparam int StateAcquire = 5;
+  localparam int StateTrack   = 9;
+  localparam int StateFail    = 12;
+  localparam int StateCheck   = 13;
 
   localparam real TargetGhz = 3.2;
 
@@ -53,7 +60,7 @@ module pll_ctrl_tb;
     .clk_div    (clk_div),
     .tdc_therm  (tdc_therm),
     .tdc_done   (tdc_done),
-    .tdc_up     (tdc_up),
+    .up_hold    (tdc_up),
     .swing_high (swing_high),
     .coarse_th  (coarse_th),
     .fine_dec   (fine_dec),
@@ -97,8 +104,10 @@ module pll_ctrl_tb;
   );
 
   // The bus clock is unrelated to the reference and keeps running when it stops.
+  real pclk_half = 8.5;
+
   initial begin
-    while (!model.finished) #8.5 pclk = !pclk;
+    while (!model.finished) #(pclk_half) pclk = !pclk;
   end
 
   // RESULTS
@@ -173,29 +182,40 @@ module pll_ctrl_tb;
   endtask
 
   // APB
-  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
+  // A write of a setting can wait for the one before it to cross, so the access phase is
+  // bounded by more bus cycles than the register block's own limit.
+  localparam int AccessLimit = 300;
+
+  int wait_states;
+
+  task automatic apb_write_cycle(input logic [7:0] address, input logic [31:0] data, output bit error);
     @(posedge pclk);
-    #1;
+    #0.2;
     psel    = 1'b1;
     penable = 1'b0;
     pwrite  = 1'b1;
     paddr   = address;
     pwdata  = data;
     @(posedge pclk);
-    #1;
+    #0.2;
     penable = 1'b1;
     error   = 1'b1;
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < AccessLimit; k++) begin
       @(posedge pclk);
       if (pready) begin
         error = pslverr;
         break;
       end
+      wait_states++;
     end
-    #1;
+    #0.2;
     psel    = 1'b0;
     penable = 1'b0;
     pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output bit error);
+    apb_write_cycle(address, data, error);
     repeat (2) @(posedge pclk);
   endtask
 
@@ -211,7 +231,7 @@ module pll_ctrl_tb;
     penable = 1'b1;
     error   = 1'b1;
     data    = 'x;
-    for (int k = 0; k < 8; k++) begin
+    for (int k = 0; k < AccessLimit; k++) begin
       @(posedge pclk);
       if (pready) begin
         error = pslverr;
@@ -261,6 +281,9 @@ module pll_ctrl_tb;
     model.dco_free    = 1'b0;
     model.div_lost    = 1'b0;
     model.override    = 1'b0;
+    model.push        = 0.0;
+    model.convert_ps  = 400.0;
+    model.stretch_ps  = 600.0;
     model.tdc_offset_ps = 0.0;
     if (corner == "slow") begin
       model.lsb         = 9.615e-5 * 0.85;
@@ -354,7 +377,7 @@ module pll_ctrl_tb;
       check(model.offset_high - model.offset_low <= 2, "no cycle slip while locked");
       // The band limit event only says that the search ended at code 0 or 63.
       read(AddrEvents, value);
-      check(value[6:0] == 7'd0, $sformatf("no fault event raised (0x%03h)", value[8:0]));
+      check(value[8:0] == 9'd0, $sformatf("no fault event raised (0x%03h)", value[9:0]));
       check(!irq, "no interrupt");
     end
   endtask
@@ -380,9 +403,13 @@ module pll_ctrl_tb;
       // Every band below 3.2 GHz, then every band above it.
       model.f_top_ghz = side == 0 ? 3.10 : 4.30;
       reset_all(2.0, 0.0);
-      wait_state(StateFail, 6000, cycles);
+      // With the range far above, the integrator need not reach a rail, so the failure
+      // may only come from the acquisition limit, 4095 cycles after the divider restart.
+      wait_state(StateFail, 6600, cycles);
       check(cycles >= 0, $sformatf("failure status with the range %s 3.2 GHz",
                                    side == 0 ? "below" : "above"));
+      $display("  range %s 3.2 GHz: failure %0d cycles after reset", side == 0 ? "below" : "above",
+               cycles);
       wait_ctl(200);
       check(lock_rises == 0 && !lock, "lock never rises");
       settle_status();
@@ -438,7 +465,7 @@ module pll_ctrl_tb;
     monitor_ref_flag = value[EventRefLost];
 
     // Return with the phase well away from the old one.
-    write(AddrEvents, 32'h1ff);
+    write(AddrEvents, EventsAll);
     model.start_reference(3.7);
     wait_lock(600, cycles);
     check(cycles >= 0, $sformatf("relock after the reference returns (%0d cycles)", cycles));
@@ -627,9 +654,25 @@ module pll_ctrl_tb;
   endtask
 
   // DECODE OF EVERY CODE
+  // Moves the divided edge to a lag behind the reference edge, read after both edges of
+  // the cycle. The lag only grows here, so the divider is only delayed.
+  task automatic set_lag(input real lag_ns);
+    @(posedge clk_ctl);
+    #3.0;
+    model.delay_divider(lag_ns - (model.last_div_rise - model.last_ref_rise));
+  endtask
+
+  // Moves the next divided edge ahead of the next reference edge, from lock.
+  task automatic set_lead(input real lead_ns);
+    @(negedge clk_ctl);
+    #1.0;
+    model.delay_divider(-lead_ns - (model.last_div_rise - model.last_ref_rise));
+  endtask
+
   task automatic case_decode();
     logic [31:0] value;
     int          expected, cycles, fine_before;
+    real         lag;
 
     begin_case("decode");
     model_corner("typ");
@@ -639,17 +682,17 @@ module pll_ctrl_tb;
     write(AddrCtrl, CtrlPreset | CtrlPin);
     model.override = 1'b1;
     for (int done = 0; done < 2; done++) begin
-      for (int up = 0; up < 2; up++) begin
+      for (int hold = 0; hold < 2; hold++) begin
         for (int m = 0; m <= 10; m++) begin
-          model.override_therm = 10'((1 << m) - 1);
-          model.override_done  = done[0];
-          model.override_up    = up[0];
+          model.override_therm   = 10'((1 << m) - 1);
+          model.override_done    = done[0];
+          model.override_up_hold = hold[0];
           wait_ctl(4);
           settle_status();
           read(AddrFine, value);
-          expected = done ? 2 * m - 9 : (up ? 11 : -9);
+          expected = done ? 2 * m - 9 : (hold ? 11 : -9);
           check($signed(value[20:16]) == expected,
-                $sformatf("m %0d done %0d up %0d reads %0d, expected %0d", m, done, up,
+                $sformatf("m %0d done %0d up_hold %0d reads %0d, expected %0d", m, done, hold,
                           $signed(value[20:16]), expected));
           if (!done) break;
         end
@@ -680,7 +723,7 @@ module pll_ctrl_tb;
     model.override = 1'b0;
     wait_lock(600, cycles);
 
-    // The divided clock late past the capture, then lost: done low with up high, +11.
+    // The divided clock late past the capture, then lost: done low with up_hold high, +11.
     model.delay_divider(6.0);
     wait_ctl(2);
     check(dut.word_q == 5'sd11, "divided clock late: word +11");
@@ -691,39 +734,161 @@ module pll_ctrl_tb;
           $sformatf("divided clock lost: word %0d, integrator %0d from %0d", dut.word_q,
                     dut.integrator >> 12, fine_before));
     model.div_lost = 1'b0;
+    wait_lock(600, cycles);
+
+    // LAGS AROUND THE CAPTURE
+    // With the fine code pinned, lags of 4.0 to 5.2 ns must all read +11. Just under 5 ns
+    // the PFD's up has already fallen and done is not yet high at the capture, and only
+    // up_hold gives the sign.
+    settle_status();
+    read(AddrFine, value);
+    write(AddrIntegrator, {11'd0, value[8:0], 12'd0});
+    write(AddrCtrl, CtrlPreset | CtrlPin);
+    wait_ctl(4);
+    for (int step = 0; step <= 12; step++) begin
+      lag = 4.0 + 0.1 * step;
+      set_lag(lag);
+      wait_ctl(3);
+      check(dut.word_q == 5'sd11, $sformatf("lag %0.1f ns reads %0d, expected +11", lag, dut.word_q));
+    end
+
+    // A divided edge 3.8 to 2.2 ns ahead of the reference falls in the TDC clear and is
+    // lost. The inputs are then those of the lag just under 5 ns less up_hold, and the word
+    // must read -9.
+    write(AddrCtrl, CtrlPreset);
+    wait_lock(600, cycles);
+    check(cycles >= 0, "relock after the lags");
+    write(AddrCtrl, CtrlPreset | CtrlPin);
+    wait_ctl(4);
+    set_lead(3.8);
+    for (int step = 0; step < 3; step++) begin
+      if (step > 0) set_lag(6.2 + 0.8 * step);
+      wait_ctl(3);
+      check(dut.word_q == -5'sd9 && !tdc_done && !tdc_up,
+            $sformatf("edge %0.1f ns ahead, lost in the clear, reads %0d, expected -9",
+                      3.8 - 0.8 * step, dut.word_q));
+    end
     end_case();
   endtask
 
   // AMPLITUDE SEARCH
-  task automatic case_amplitude();
+  // The modelled detector is high from swing_code up. The band search runs first with the
+  // full tail, then the search at the band found and fine code 256, then the check count.
+  task automatic amplitude_run(input string label, input int swing_code, input int stuck,
+                               input int expected, input bit high_at_zero, input bit never_reached);
+    int          cycles, band;
     logic [31:0] value;
-    int          expected;
+
+    model_corner("typ");
+    model_band(30.5);
+    model.swing_code  = swing_code;
+    model.swing_stuck = stuck;
+    reset_all(2.0, 0.0);
+    wait_state(StateWait, 4, cycles);
+    check(cycles >= 0 && int'(tail_code) == 15, $sformatf("%s: tail code 15 in the wait", label));
+    wait_state(StateBand, 200, cycles);
+    check(cycles >= 0, $sformatf("%s: band search after the wait", label));
+    wait_ctl(800);
+    check(int'(tail_code) == 15, $sformatf("%s: tail code 15 in the band search", label));
+    wait_state(StateAmp, 1000, cycles);
+    check(cycles >= 0, $sformatf("%s: amplitude search after the band search", label));
+    band = int'(dut.u_band_search.coarse);
+    wait_ctl(2);
+    check(int'(dut.coarse) == band && int'(dut.fine) == 256,
+          $sformatf("%s: search at band %0d and fine 256 (coarse %0d, fine %0d)", label, band,
+                    dut.coarse, dut.fine));
+    wait_state(StateCheck, 60, cycles);
+    check(cycles >= 0, $sformatf("%s: check count after the search", label));
+    check(int'(tail_code) == expected, $sformatf("%s: tail code %0d, expected %0d", label, tail_code,
+                                                 expected));
+    settle_status();
+    read(AddrStatus, value);
+    check(value[6] == high_at_zero && value[7] == never_reached,
+          $sformatf("%s: status bits %b%b, expected %b%b", label, value[7], value[6], never_reached,
+                    high_at_zero));
+    read(AddrEvents, value);
+    check(value[EventHighAtZero] == high_at_zero && value[EventNeverReached] == never_reached,
+          $sformatf("%s: events", label));
+    read(AddrTail, value);
+    check(int'(value[11:8]) == expected, $sformatf("%s: TAIL reads the code", label));
+    $display("  %s: tail code %0d, high at zero %0d, never reached %0d", label, tail_code,
+             dut.amp_high_at_zero, dut.amp_never_reached);
+  endtask
+
+  task automatic case_amplitude();
+    int cycles;
+    bit amp_seen;
 
     begin_case("amplitude_search");
-    for (int run = 0; run < 4; run++) begin
-      model_corner("typ");
-      model_band(30.5);
-      model.swing_code  = 5 + 3 * run;
-      model.swing_stuck = run == 2 ? 1 : (run == 3 ? 0 : -1);
-      reset_all(2.0, 0.0);
-      wait_ctl(160);
-      expected = run == 2 ? 1 : (run == 3 ? 15 : model.swing_code);
-      check(int'(tail_code) == expected, $sformatf("tail code %0d, expected %0d (%s)", tail_code,
-            expected, run == 2 ? "detector stuck high" : (run == 3 ? "detector stuck low" : "threshold")));
-      settle_status();
-      read(AddrEvents, value);
-      check(value[EventTailLimit] == (run >= 2), "tail limit event only with a stuck detector");
-      read(AddrTail, value);
-      check(int'(value[11:8]) == expected, "tail register reads the code");
-    end
+    amplitude_run("threshold below code 0", 0, -1, 0, 1'b1, 1'b0);
+    amplitude_run("threshold between 0 and 1", 1, -1, 1, 1'b0, 1'b0);
+    amplitude_run("threshold between 4 and 5", 5, -1, 5, 1'b0, 1'b0);
+    amplitude_run("threshold between 7 and 8", 8, -1, 8, 1'b0, 1'b0);
+    amplitude_run("threshold between 14 and 15", 15, -1, 15, 1'b0, 1'b0);
+    amplitude_run("threshold above code 15", 16, -1, 15, 1'b0, 1'b1);
+    amplitude_run("detector stuck high", 7, 1, 0, 1'b1, 1'b0);
+    amplitude_run("detector stuck low", 7, 0, 15, 1'b0, 1'b1);
 
-    // Bypass: the code comes from the register.
-    model.swing_stuck = -1;
+    // Bypass: the code comes from the register, also in the band search.
+    model_corner("typ");
+    model_band(30.5);
     reset_all(2.0, 0.0);
     write(AddrTail, 32'd11);
     write(AddrCtrl, 32'h08 | 32'h1);
-    wait_ctl(160);
-    check(int'(tail_code) == 11, "bypass forces the register code");
+    wait_state(StateBand, 200, cycles);
+    check(cycles >= 0 && int'(tail_code) == 11, "bypass: register code in the band search");
+    amp_seen = 1'b0;
+    for (int k = 0; k < 2000 && int'(dut.state) != StateAcquire; k++) begin
+      @(posedge clk_ctl);
+      amp_seen |= (int'(dut.state) == StateAmp) || (int'(dut.state) == StateCheck);
+    end
+    check(int'(dut.state) == StateAcquire && !amp_seen, "bypass: no search and no check count");
+    check(int'(tail_code) == 11 && !dut.amp_high_at_zero && !dut.amp_never_reached,
+          "bypass forces the register code with no flag");
+    end_case();
+  endtask
+
+  // CHECK COUNT AFTER THE AMPLITUDE SEARCH
+  // The model pushes the frequency by 0.2% per tail unit below 15, so 1.6% at the searched
+  // code 7. That is over two counts either way whatever band the search found, and the
+  // check must step the band one unit towards 3.2 GHz. Without a push the step must follow
+  // the count.
+  int check_count;
+
+  always @(posedge clk_ctl) begin
+    if (dut.u_band_search.checking_q && dut.u_band_search.cycle_q == 9'd263) begin
+      check_count = int'(dut.u_band_search.counted);
+    end
+  end
+
+  task automatic case_band_check();
+    int    cycles, band, length, expected;
+    string label;
+
+    begin_case("band_check");
+    for (int run = 0; run < 3; run++) begin
+      label = run == 0 ? "no push" : (run == 1 ? "push up" : "push down");
+      model_corner("typ");
+      model_band(30.5);
+      model.push = run == 0 ? 0.0 : (run == 1 ? 0.002 : -0.002);
+      check_count = -1;
+      reset_all(2.0, 0.0);
+      wait_state(StateCheck, 2000, cycles);
+      check(cycles >= 0, $sformatf("%s: check count reached", label));
+      band = int'(dut.coarse);
+      for (length = 0; length < 400 && int'(dut.state) == StateCheck; length++) @(posedge clk_ctl);
+      wait_ctl(1);
+      expected = (check_count > 257 && band < 63) ? band + 1
+                 : ((check_count < 255 && band > 0) ? band - 1 : band);
+      check(length == 265, $sformatf("%s: check count of %0d cycles", label, length));
+      check(int'(dut.coarse) == expected,
+            $sformatf("%s: count %0d moves band %0d to %0d, expected %0d", label, check_count, band,
+                      dut.coarse, expected));
+      if (run == 1) check(check_count > 257 && int'(dut.coarse) == band + 1, "push up: one unit up");
+      if (run == 2) check(check_count < 255 && int'(dut.coarse) == band - 1, "push down: one unit down");
+      $display("  %s: band %0d, check count %0d, band after the check %0d", label, band, check_count,
+               dut.coarse);
+    end
     end_case();
   endtask
 
@@ -740,7 +905,7 @@ module pll_ctrl_tb;
     wait_state(StateTrack, 100, cycles);
     wait_ctl(200);
     coarse_before = int'(dut.coarse);
-    write(AddrEvents, 32'h1ff);
+    write(AddrEvents, EventsAll);
 
     // A jump of 40 MHz, beyond what the fine bank holds from here.
     model.f_step = 0.0125;
@@ -775,7 +940,7 @@ module pll_ctrl_tb;
 
     writable = '{AddrCtrl, AddrIrqEnable, AddrCoarse, AddrIntegrator, AddrRatio, AddrGain,
                  AddrSaturation, AddrLockWindow, AddrTail, AddrEvents};
-    masks    = '{32'h3fe, 32'h1ff, 32'h3f, 32'h1fffff, 32'h1fff, 32'hffff, 32'h3f3f, 32'hff,
+    masks    = '{32'h3fe, 32'h3ff, 32'h3f, 32'h1fffff, 32'h1fff, 32'hffff, 32'h3f3f, 32'hff,
                  32'hf, 32'h0};
     resets   = '{32'h0, 32'h00f, 32'd32, 32'h100000, 32'd1096, 32'h2828, 32'h2a15, 32'd64,
                  32'd8, 32'h0};
@@ -805,6 +970,119 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  // BACK-TO-BACK REGISTER WRITES
+  // A 250 MHz bus writes settings with no idle cycle between transfers, far faster than the
+  // crossing to clk_ctl. Every write must arrive whole and in order, with each restart and
+  // peak clear once, and clk_ctl must only copy a bundle that has been still for a clk_ctl
+  // cycle.
+  localparam int BurstLength = 12;
+
+  logic [7:0]  burst_address [BurstLength];
+  logic [31:0] burst_data [BurstLength];
+  realtime     bundle_changed = 0;
+  int          copies, torn_copies, restarts, peak_clears;
+
+  always @(dut.u_pll_regs.config_q) bundle_changed = $realtime;
+
+  always @(posedge clk_ctl) begin
+    if (dut.u_pll_regs.take) begin
+      copies++;
+      if ($realtime - bundle_changed < 10.0) torn_copies++;
+    end
+    if (dut.restart) restarts++;
+    if (dut.peak_clear) peak_clears++;
+  end
+
+  task automatic apb_burst(output int errors);
+    errors = 0;
+    @(posedge pclk);
+    for (int n = 0; n < BurstLength; n++) begin
+      #0.2;
+      psel    = 1'b1;
+      penable = 1'b0;
+      pwrite  = 1'b1;
+      paddr   = burst_address[n];
+      pwdata  = burst_data[n];
+      @(posedge pclk);
+      #0.2;
+      penable = 1'b1;
+      for (int k = 0; k < AccessLimit; k++) begin
+        @(posedge pclk);
+        if (pready) begin
+          errors += pslverr;
+          break;
+        end
+        wait_states++;
+        if (k == AccessLimit - 1) errors++;
+      end
+    end
+    #0.2;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic case_register_writes();
+    int          cycles, errors, waited;
+    logic [31:0] value;
+    bit          error;
+
+    begin_case("register_writes");
+    model_corner("typ");
+    model_band(30.4);
+    preset_start(30);
+    wait_lock(400, cycles);
+    pclk_half = 2.0;
+
+    burst_address = '{AddrCtrl, AddrCtrl, AddrMonitor, AddrCoarse, AddrIntegrator, AddrRatio,
+                      AddrGain, AddrMonitor, AddrSaturation, AddrLockWindow, AddrTail, AddrCtrl};
+    burst_data    = '{CtrlPreset | 32'h1, CtrlPreset | 32'h1, 32'h0, 32'd21, 32'h0aaaaa, 32'd1365,
+                      32'h33cc, 32'h0, 32'h1e0f, 32'd24, 32'd9, CtrlPreset | 32'h100};
+    wait_states = 0;
+    copies      = 0;
+    torn_copies = 0;
+    restarts    = 0;
+    peak_clears = 0;
+    apb_burst(errors);
+    wait_ctl(8);
+    check(errors == 0, $sformatf("%0d of %0d writes refused", errors, BurstLength));
+    check(wait_states > 0, "the bus holds a write while the one before it crosses");
+    check(copies == BurstLength, $sformatf("%0d copies for %0d writes", copies, BurstLength));
+    check(torn_copies == 0, $sformatf("%0d copies of a bundle that had just changed", torn_copies));
+    check(restarts == 2 && peak_clears == 2,
+          $sformatf("restarts %0d and peak clears %0d, expected 2 each", restarts, peak_clears));
+    check(int'(dut.coarse_preset) == 21 && int'(dut.integrator_preset) == 32'h0aaaaa
+          && int'(dut.ratio_preset) == 1365 && int'(dut.kp_preset) == 8'hcc
+          && int'(dut.ki_preset) == 8'h33 && int'(dut.sat_weight) == 15
+          && int'(dut.sat_weight_acq) == 30 && int'(dut.lock_window) == 24
+          && int'(dut.tail_force) == 9 && int'(dut.acq_mode) == 1,
+          "every setting of the burst reaches clk_ctl");
+    $display("  burst of %0d writes: %0d wait states, %0d copies, %0d restarts, %0d peak clears",
+             BurstLength, wait_states, copies, restarts, peak_clears);
+
+    // With the reference stopped, one write is taken and waits to cross. The next one is
+    // held until the limit and refused, and pclk alone still serves reads and events.
+    wait_ctl(50);
+    model.stop_reference();
+    wait_div(40);
+    apb_write_cycle(AddrLockWindow, 32'd16, error);
+    check(!error, "first write with the reference stopped is taken");
+    wait_states = 0;
+    apb_write_cycle(AddrLockWindow, 32'd32, error);
+    waited = wait_states;
+    check(error && waited >= 255, $sformatf("second write refused after %0d wait states", waited));
+    read(AddrStatus, value);
+    check(value[2] && !value[0], "status reads with the reference stopped");
+    write(AddrEvents, EventsAll);
+    read(AddrLockWindow, value);
+    check(value[7:0] == 8'd16, "LOCK_WINDOW keeps the write that was taken");
+    model.start_reference(2.0);
+    wait_ctl(10);
+    check(int'(dut.lock_window) == 16, "the held write crosses when the reference returns");
+    pclk_half = 8.5;
+    end_case();
+  endtask
+
   // MAIN
   string only;
 
@@ -816,8 +1094,10 @@ module pll_ctrl_tb;
     // +case=NAME runs one case while debugging.
     if (!$value$plusargs("case=%s", only)) only = "";
     if (only == "" || only == "registers") case_registers();
+    if (only == "" || only == "writes") case_register_writes();
     if (only == "" || only == "decode") case_decode();
     if (only == "" || only == "amplitude") case_amplitude();
+    if (only == "" || only == "band_check") case_band_check();
     if (only == "" || only == "cold_low") case_cold_start("cold_start_low_band", 61.3);
     if (only == "" || only == "cold_middle") case_cold_start("cold_start_middle_band", 31.6);
     if (only == "" || only == "cold_high") case_cold_start("cold_start_high_band", 1.6);

@@ -5,7 +5,7 @@ module pll_model (
   output logic        clk_div,
   output logic [9:0]  tdc_therm,
   output logic        tdc_done,
-  output logic        tdc_up,
+  output logic        up_hold,
   output logic        swing_high,
 
   input  logic [62:0] coarse_th,
@@ -22,7 +22,7 @@ module pll_model (
 
   // SETTINGS
   // The DCO is a tank of fixed, coarse and fine capacitance, x = C / C(code 0, fine 511):
-  //   f = f_top (1 + drift (T - 27)) (1 + f_step) / sqrt(x),
+  //   f = f_top (1 + drift (T - 27)) (1 + f_step) (1 + push (15 - tail)) / sqrt(x),
   //   x = 1 + unit c + unit_extra (c - c_pivot) + lsb (511 - F).
   // unit_extra changes the coarse step about c_pivot without moving the frequency there.
   real f_top_ghz     = 3.55;
@@ -32,6 +32,7 @@ module pll_model (
   real c_pivot       = 0.0;
   real drift_per_c   = 0.0;
   real f_step        = 0.0;
+  real push          = 0.0;        // frequency pushing per tail unit below code 15
   real temp_start    = 27.0;
   real temp_end      = 27.0;
   real ramp_start_ns = Never;
@@ -44,6 +45,8 @@ module pll_model (
 
   real tdc_step_ps   = 7.0;
   real tdc_offset_ps = 0.0;        // added to T before the arbiters
+  real convert_ps    = 400.0;      // stop edge to done
+  real stretch_ps    = 600.0;      // up fall to up_hold fall
   real pfd_reset_ps  = 150.0;
 
   int  swing_code    = 7;          // least tail code whose swing passes the threshold
@@ -56,7 +59,7 @@ module pll_model (
   bit  override      = 1'b0;       // TDC outputs from the override fields below
   logic [9:0] override_therm;
   logic       override_done;
-  logic       override_up;
+  logic       override_up_hold;
 
   // STATE
   real now;
@@ -67,9 +70,10 @@ module pll_model (
   real div_next, div_fall_next;
   bit  div_counting;
   real ref_next_rise, ref_next_fall;
-  real capture_next, clear_start, clear_end, eval_next, code_next, pfd_reset_at, swing_at;
+  real capture_next, clear_start, clear_end, done_at, code_next, pfd_reset_at, swing_at;
+  real hold_end_at;
   bit  ref_level, up_state, dn_state, clearing;
-  real up_rise, stop_time;
+  real up_rise, up_fall, stop_time;
   bit  start_in, start_seen, stop_seen;
   int  tail_seen;
 
@@ -106,7 +110,8 @@ module pll_model (
   function automatic real frequency(input int coarse, input int fine, input real t);
     real x;
     x = 1.0 + unit * coarse + unit_extra * (coarse - c_pivot) + lsb * (511 - fine);
-    return f_top_ghz * (1.0 + drift_per_c * (temperature(t) - 27.0)) * (1.0 + f_step) / $sqrt(x);
+    return f_top_ghz * (1.0 + drift_per_c * (temperature(t) - 27.0)) * (1.0 + f_step)
+           * (1.0 + push * (15 - int'(tail_code))) / $sqrt(x);
   endfunction
 
   // Fine LSB that hold the frequency across one coarse unit, from the tank model.
@@ -144,11 +149,6 @@ module pll_model (
   task automatic tdc_outputs();
     real t_diff;
     int  count;
-    if (override) begin
-      tdc_therm = override_therm;
-      tdc_done  = override_done;
-      return;
-    end
     if (!tdc_en) begin
       tdc_therm = '0;
       tdc_done  = 1'b0;
@@ -165,6 +165,14 @@ module pll_model (
     end
     for (int k = 0; k < 10; k++) tdc_therm[k] = (k < count);
     tdc_done = stop_seen;
+  endtask
+
+  task automatic fall_of_up();
+    if (up_state) begin
+      up_fall     = now;
+      hold_end_at = now + stretch_ps * 1.0e-3;
+    end
+    up_state = 1'b0;
   endtask
 
   task automatic clear_statistics();
@@ -220,7 +228,8 @@ module pll_model (
     capture_next   = Never;
     clear_start    = Never;
     clear_end      = Never;
-    eval_next      = Never;
+    done_at        = Never;
+    hold_end_at    = Never;
     code_next      = Never;
     pfd_reset_at   = Never;
     swing_at       = now;
@@ -229,6 +238,7 @@ module pll_model (
     dn_state       = 1'b0;
     clearing       = 1'b0;
     up_rise        = -Never;
+    up_fall        = -Never;
     stop_time      = 0.0;
     start_in       = 1'b0;
     start_seen     = 1'b0;
@@ -250,7 +260,7 @@ module pll_model (
     clk_div        = 1'b0;
     tdc_therm      = '0;
     tdc_done       = 1'b0;
-    tdc_up         = 1'b0;
+    up_hold        = 1'b0;
     swing_high     = 1'b0;
   endtask
 
@@ -265,7 +275,8 @@ module pll_model (
     if (div_fall_next < t) t = div_fall_next;
     if (clear_start < t) t = clear_start;
     if (clear_end < t) t = clear_end;
-    if (eval_next < t) t = eval_next;
+    if (done_at < t) t = done_at;
+    if (hold_end_at < t) t = hold_end_at;
     if (code_next < t) t = code_next;
     if (pfd_reset_at < t) t = pfd_reset_at;
     if (dco_on_at < t) t = dco_on_at;
@@ -295,7 +306,6 @@ module pll_model (
       ref_edges++;
       note_offset();
       if (now - last_div_rise < ref_period / 2.0) note_phase(last_div_rise - now);
-      eval_next      = now + ref_period / 2.0 - 0.5;
       if (pfd_rst_n && !up_state) begin
         up_state = 1'b1;
         if (!clearing) begin
@@ -327,6 +337,7 @@ module pll_model (
           if (!clearing && !stop_seen) begin
             stop_seen = 1'b1;
             stop_time = now;
+            done_at   = now + convert_ps * 1.0e-3;
           end
           if (up_state) pfd_reset_at = now + pfd_reset_ps * 1.0e-3;
         end
@@ -343,31 +354,35 @@ module pll_model (
     // PFD RESET
     if (pfd_reset_at <= now) begin
       pfd_reset_at = Never;
-      up_state     = 1'b0;
       dn_state     = 1'b0;
+      fall_of_up();
     end
 
     // TDC CLEAR AND OUTPUTS
+    // The arbiters have decided by the time done rises, and a start still missing then
+    // lies far outside the line.
     if (clear_start <= now) begin
       clear_start = Never;
       clearing    = 1'b1;
       clear_end   = now + 2.0;
+      done_at     = Never;
       stop_seen   = 1'b0;
       start_in    = 1'b0;
       start_seen  = 1'b0;
-      if (!override) begin
-        tdc_therm = '0;
-        tdc_done  = 1'b0;
-      end
+      tdc_therm   = '0;
+      tdc_done    = 1'b0;
     end
     if (clear_end <= now) begin
       clear_end = Never;
       clearing  = 1'b0;
       start_in  = up_state;
     end
-    if (eval_next <= now) begin
-      eval_next = Never;
+    if (done_at <= now) begin
+      done_at = Never;
       tdc_outputs();
+    end
+    if (hold_end_at <= now) begin
+      hold_end_at = Never;
     end
 
     // CODES FROM THE LOGIC
@@ -384,7 +399,12 @@ module pll_model (
       else swing_high = dco_running && (int'(tail_code) >= swing_code);
     end
 
-    tdc_up = override ? override_up : up_state;
+    up_hold = up_state || (now < up_fall + stretch_ps * 1.0e-3);
+    if (override) begin
+      tdc_therm = override_therm;
+      tdc_done  = override_done;
+      up_hold   = override_up_hold;
+    end
   endtask
 
   task automatic update_from_logic();
@@ -418,9 +438,9 @@ module pll_model (
 
     // PFD RESET
     if (!pfd_rst_n) begin
-      up_state     = 1'b0;
       dn_state     = 1'b0;
       pfd_reset_at = Never;
+      fall_of_up();
     end
 
     if (int'(tail_code) != tail_seen) begin

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
-// Decodes every thermometer pattern with done high and low and both signs of up.
+// Decodes every thermometer pattern with done high and low and both levels of up_hold.
 module tdc_decode_tb;
 
   logic [9:0]        therm;
-  logic              done, up;
+  logic              done, up_hold;
   logic [10:0]       position;
   logic signed [4:0] word;
   logic              saturated;
@@ -14,7 +14,7 @@ module tdc_decode_tb;
   tdc_decode dut (
     .therm     (therm),
     .done      (done),
-    .up        (up),
+    .up_hold   (up_hold),
     .position  (position),
     .word      (word),
     .saturated (saturated)
@@ -41,16 +41,16 @@ module tdc_decode_tb;
     for (int d = 0; d < 2; d++) begin
       for (int u = 0; u < 2; u++) begin
         for (int m = 0; m <= 10; m++) begin
-          therm = 10'((1 << m) - 1);
-          done  = d[0];
-          up    = u[0];
+          therm   = 10'((1 << m) - 1);
+          done    = d[0];
+          up_hold = u[0];
           #1;
           expect_value($sformatf("position of m = %0d", m), position_index(position), m);
           if (d) begin
             expect_value($sformatf("word of m = %0d", m), word, 2 * m - 9);
             expect_value($sformatf("saturated at m = %0d", m), saturated, m == 0 || m == 10);
           end else begin
-            expect_value($sformatf("word with done low, up %0d, m %0d", u, m), word, u ? 11 : -9);
+            expect_value($sformatf("word with done low, up_hold %0d, m %0d", u, m), word, u ? 11 : -9);
             expect_value("saturated with done low", saturated, 1);
           end
         end
@@ -60,8 +60,8 @@ module tdc_decode_tb;
     // SINGLE WRONG BITS
     // One flipped bit of a clean thermometer moves the word by one step at most, and not at
     // all two or more places from the transition.
-    done = 1'b1;
-    up   = 1'b0;
+    done    = 1'b1;
+    up_hold = 1'b0;
     for (int m = 0; m <= 10; m++) begin
       for (int flip = 0; flip < 10; flip++) begin
         int distance, found;

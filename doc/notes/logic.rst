@@ -10,8 +10,9 @@ module              function
 ==================  ===================================================================
 sequencer           start-up, amplitude search, divider and PFD release, states of the
                     loop, reference loss and return, calibration failure
-band_search         6-step binary search of the coarse code on divided-cycle counts
-tdc_decode          mid-rise word from the thermometer, done and the sampled PFD up
+band_search         6-step binary search of the coarse code on divided-cycle counts, and
+                    the check count after the amplitude search
+tdc_decode          mid-rise word from the thermometer, done and the sampled up_hold
 loop_filter         PI filter from the word to the 9-bit fine code
 lock_detector       lock flag and loss of lock
 gain_cal            loop gain in lock and Kp for Kp·g = 0.07
@@ -27,15 +28,20 @@ pll_sync            two-flop synchroniser
 Sequence
 ~~~~~~~~
 
-Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the last column is from the logic bench (model of the analog side, typical), where the whole sequence took 20.1 to 20.8 µs against the 30 µs of the specification.
+Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the logic bench (model of the analog side, typical, run in /work/runs/logic2/so_logic) was 22.78 to 23.32 µs over the typical cold starts, and 23.41 µs at the slow loop gain, against the 30 µs of the specification.
 
 =================  ==========================  ===========================================
 state              cycles                      action
 =================  ==========================  ===========================================
-StOff              1                           enables rise, presets and gains loaded
+StOff              1                           enables rise, presets and gains loaded,
+                                               tail code 15
 StWait             100                         bias and DCO start
-StAmp              4 × 8                       tail code search at coarse 32, fine 256
-StBand             6 × 264                     band search, divider running, PFD held
+StBand             6 × 264 + 1                 band search at tail code 15 and fine 256,
+                                               divider running, PFD held
+StAmp              4 × 8 (5 × 8 when every     tail code search at the band found and
+                   trial reads high)           fine 256
+StCheck            264 + 1                     one more count at the band found, coarse
+                                               stepped one unit if more than one count off
 StRestart          1                           divider in reset for one cycle, then the
                                                divider and PFD released on one edge
 StAcquire          until 16 in-band words      acquisition gains, rail steps
@@ -45,18 +51,38 @@ StGainCal          65                          8 open-loop steps and the divisio
 StTrack            -                           tracking, monitor armed
 =================  ==========================  ===========================================
 
+The state codes (STATUS bits 11:8) are StOff 0, StWait 1, StAmp 2, StBand 3, StRestart 4, StAcquire 5, StLearn 6, StWaitLock 7, StGainCal 8, StTrack 9, StPinned 10, StRefLost 11, StFail 12 and StCheck 13.
+
 The divider and the PFD leave reset together on a clk_ctl edge, 5 ns after a reference edge, so their first edges belong to the same reference cycle. The first divided edge comes on the 16th DCO edge after the release, so the first phase error is the release delay plus up to one DCO cycle.
 
 With R known (ratio learning bypassed, or on a re-acquisition), lock may rise in StAcquire and the acquisition gains end with it. StAcquire fails after 4095 cycles, or when a rail step is needed past code 0 or 63, and StWaitLock fails after 4095 cycles. StFail holds the codes and enables until a restart. A lost lock in StGainCal or StTrack returns to StAcquire with the integrator kept.
 
 With the fine code pinned (CTRL.pin), the sequencer holds StPinned, the integrator loads the INTEGRATOR register every cycle, and the lock detector and an armed monitor keep running. Releasing the pin returns to StAcquire.
 
-The amplitude search is a successive approximation of tail_code, MSB first. Each trial code is held for 8 cycles, swing_high passes a two-flop synchroniser, and a trial bit stays when swing_high is low. The result is the search plus one (at most 15), and a result of 0 or 15 before the addition raises the tail limit event. The code is not changed again until a restart.
+Amplitude search
+~~~~~~~~~~~~~~~~
+
+The tail code is 15 from the first edge until the band search has ended, so the band search runs with full current. The amplitude search then runs at the band found with the fine code at 256, which is where the loop will run, because the swing grows with the tank's parallel resistance and so with frequency.
+
+The search is a successive approximation of tail_code, MSB first. Each trial code is held for 8 cycles, swing_high passes a two-flop synchroniser, and a trial bit stays when swing_high is low. The result is the search plus one (at most 15), so the tail sits at the first code whose swing reaches the threshold. The search alone cannot tell code 0 from code 1 when every trial reads high, so in that case code 0 is tried as well, and the result is 1 if it reads low and 0 if it reads high. The +1 applies only when at least one trial read low.
+
+Two sticky status bits record a search that ended at either end of the range, each with its own event:
+
+- amp_high_at_zero: every trial read high, code 0 included, and the code is 0.
+- amp_never_reached: no trial read high, and the code is 15.
+
+Both clear on a restart. The tail code is not changed again until a restart.
+
+The change of tail current pushes the frequency. After the search, the band search counts once more for 264 cycles (8 settling cycles and a 256-cycle count) at the band found. A count more than one off 256 steps the coarse code one unit towards 3.2 GHz, so a count above 257 adds a unit and a count below 255 removes one, within 0 to 63. The divider and PFD restart follows.
+
+With the amplitude search bypassed, the band search runs at the TAIL register's code, and no check count is made. With the band search bypassed, the amplitude search runs at the coarse and integrator presets with the divider held, and the divider and PFD are released when it ends. A reference loss during the band search, the amplitude search or the check count starts the band search again with tail code 15.
 
 TDC word
 ~~~~~~~~
 
-The word is 2m − 9 half-steps, m = 0 to 10, so no word is zero. A word captured with done low is +11 when up is high and −9 when it is low. Words with m = 0 or 10, or with done low, are saturated.
+The word is 2m − 9 half-steps, m = 0 to 10, so no word is zero. A word captured with done low is +11 when up_hold is high and −9 when it is low. Words with m = 0 or 10, or with done low, are saturated.
+
+The input tdc_up takes up_hold from the TDC line, the PFD's up with its fall stretched beyond the line's conversion time. The PFD's up itself could not be used. For a lag just under 5 ns, up has already fallen at the capture edge and done has not yet risen, and the word would read −9 for a divided clock that is late. A divided edge that falls in the TDC clear leaves the same inputs, up, done and up_hold all low, and −9 is then right, because that edge leads the next reference edge.
 
 m is the position of the first zero after a 3-input majority on the thermometer. One wrong bit moves m by one step at most, and not at all two or more places from the transition. We chose this over a count of ones because it is shorter on the path from the TDC to the code (below).
 
@@ -122,7 +148,13 @@ The peak word is the largest magnitude of a word while armed, cleared by a write
 Registers
 ~~~~~~~~~
 
-Byte addresses on a 32-bit APB bus with no wait state. An unmapped address or a write to a read-only register returns pslverr. Settings cross to clk_ctl as a bundle that is copied when the toggle of a write has crossed, so writes closer than about four clk_ctl cycles can tear a copy. Status values cross back as a snapshot that clk_ctl takes on request from pclk, which keeps the last snapshot while the reference is stopped. lock, clk_good and the timeout cross as levels.
+Byte addresses on a 32-bit APB bus. An unmapped address or a write to a read-only register returns pslverr.
+
+Settings cross to clk_ctl as a bundle. Every write of a setting (all writable registers but EVENTS and IRQ_ENABLE) flips a toggle, clk_ctl copies the bundle once the toggle has passed its synchroniser, and the copy answers with the toggle's level. A setting write that comes while the one before it is still crossing waits with pready low until the answer is back in pclk, so the bundle never changes while clk_ctl copies it and firmware can write back to back. The crossing takes about three clk_ctl cycles and three pclk cycles. The restart bit of CTRL and a write to MONITOR ride with the bundle as commands and give one pulse each per write, one clk_ctl cycle after the copy.
+
+With the reference stopped, one setting write is still taken and crosses when the reference returns. A second one waits for 255 pclk cycles and then ends with pslverr and is dropped, so that the bus cannot hang. Reads, and writes of EVENTS and IRQ_ENABLE, never wait.
+
+Status values cross back as a snapshot that clk_ctl takes on request from pclk, which keeps the last snapshot while the reference is stopped. lock, clk_good and the timeout cross as levels, so STATUS and EVENTS read correctly with pclk alone.
 
 =========  ============  ====  ================================================  ========
 address    name          bits  fields                                            reset
@@ -133,12 +165,13 @@ address    name          bits  fields                                           
                                9:8 acquisition mode (0 until learning ends,
                                1 never, 2 always)
 0x04       STATUS        ro    0 lock, 1 clk_good, 2 timeout, 3 frequency        -
-                               flag, 4 failure, 5 headroom, 11:8 state
+                               flag, 4 failure, 5 headroom, 6 amp_high_at_zero,
+                               7 amp_never_reached, 11:8 state
 0x08       EVENTS        w1c   0 lock loss, 1 reference loss, 2 frequency,       0
                                3 calibration failure, 4 headroom, 5 ratio
-                               rejected, 6 gain rejected, 7 tail limit,
-                               8 band limit
-0x0c       IRQ_ENABLE    rw    8:0 mask of EVENTS for irq                        0x00f
+                               rejected, 6 gain rejected, 7 amp_high_at_zero,
+                               8 amp_never_reached, 9 band limit
+0x0c       IRQ_ENABLE    rw    9:0 mask of EVENTS for irq                        0x00f
 0x10       COARSE        rw    5:0 preset; 21:16 active code (ro)                32
 0x14       INTEGRATOR    rw    20:0 preset, fine LSB with 12 fraction bits       0x100000
 0x18       FINE          ro    8:0 fine code, 20:16 last word                    -
@@ -156,7 +189,7 @@ The reset values are parameters of pll_ctrl, and the coarse, fine and tail outpu
 d_cosim wrapper
 ~~~~~~~~~~~~~~~
 
-tb/pll_ctrl_cosim.sv wraps pll_ctrl for ngspice d_cosim with one 16-bit input vector and four output vectors of at most 32 bits, because the Icarus shim carries one 32-bit word a port. Its header gives the position of every bit. The register block runs on clk_ctl with presetn tied to rst_n, and every register setting is a compile-time parameter (``iverilog -P pll_ctrl_cosim.NAME=VALUE``) that becomes a reset value, so a run needs no bus cycle.
+tb/pll_ctrl_cosim.sv wraps pll_ctrl for ngspice d_cosim with one 16-bit input vector and four output vectors of at most 32 bits, because the Icarus shim carries one 32-bit word a port. Its header gives the position of every bit. Input 14 is up_hold from the TDC line, which drives tdc_up. The register block runs on clk_ctl with presetn tied to rst_n, and every register setting is a compile-time parameter (``iverilog -P pll_ctrl_cosim.NAME=VALUE``) that becomes a reset value, so a run needs no bus cycle.
 
 ==============================================  ==========================================
 parameter                                       meaning
@@ -182,72 +215,100 @@ Benches
 
 The logic bench (benches/logic_bench.py, signoff bench ``logic``) runs the reset test and the self-checking bench tb/pll_ctrl_tb.sv in Icarus. The bench closes the loops around tb/pll_model.sv, an event-driven model of the analog side:
 
-- a DCO with f = f_top (1 + drift (T − 27)) / sqrt(x), x linear in the coarse and fine codes, at the architecture's step and LSB (9.3 MHz and 125 kHz near 3.2 GHz at typical, LSB ×0.85 at slow and ×1.2 at fast);
+- a DCO with f = f_top (1 + drift (T − 27)) (1 + push (15 − tail)) / sqrt(x), x linear in the coarse and fine codes, at the architecture's step and LSB (9.3 MHz and 125 kHz near 3.2 GHz at typical, LSB ×0.85 at slow and ×1.2 at fast), and push 0 unless a case sets it;
 - a divider whose first edge after release falls on the 16th DCO edge, then every 32;
-- a PFD with a 150 ps reset, a TDC of 7 ps (typical), 10 ps (slow) or 4.9 ps (fast) steps over −4 to +5 steps with done low when no stop came, cleared 1 to 3 ns after clk_ctl;
+- a PFD with a 150 ps reset, a TDC of 7 ps (typical), 10 ps (slow) or 4.9 ps (fast) steps over −4 to +5 steps, whose word and done appear 0.4 ns after the stop edge, with done low when no stop came, cleared 1 to 3 ns after clk_ctl;
+- up_hold as the PFD's up with its fall delayed by 0.6 ns;
 - a swing detector as a threshold on the tail code, or stuck high or low.
 
-Results of the run in /work/runs/logic/so_logic (``signoff sim signoff/pll.toml logic --corner typ``), all from this model:
+Results of the run in /work/runs/logic2/so_logic (``signoff sim signoff/pll.toml logic --corner typ -j 1``), all from this model:
 
 ======================  =========================================================  =========
 case                    checks                                                     result
 ======================  =========================================================  =========
 registers               reset values, write and read back, errors                  54 pass
-decode                  every m with done high, done low with both signs, a        60 pass
-                        bubble, the sign of the fine code's move, the divided
-                        clock late and lost (+11, integrator rises)
-amplitude_search        threshold at 5 and 8, detector stuck high (1) and low       23 pass
-                        (15) with the tail limit event, bypass
-cold_start_low_band     two start phases: lock ≤ 30 µs (20.3, 20.6), band, R       24 pass
+register_writes         12 writes back to back on a 250 MHz bus: 87 wait states,   18 pass
+                        12 copies, none of a bundle changed within a clk_ctl
+                        cycle, 2 restarts and 2 peak clears for 2 each, every
+                        setting in clk_ctl; reference stopped: first write
+                        taken, second refused after 255 wait states, STATUS
+                        and EVENTS served, the held write crosses on return
+decode                  every m with done high, done low with both up_hold         82 pass
+                        levels, a bubble, the sign of the fine code's move, the
+                        divided clock late and lost (+11, integrator rises),
+                        lags of 4.0 to 5.2 ns in 0.1 ns steps (all +11), a
+                        divided edge 3.8, 3.0 and 2.2 ns ahead lost in the TDC
+                        clear (−9)
+amplitude_search        thresholds below code 0 (code 0, amp_high_at_zero),        109 pass
+                        between 0 and 1, 4 and 5, 7 and 8, 14 and 15 (codes 1,
+                        5, 8, 15, no flag), above 15 (15, amp_never_reached),
+                        detector stuck high (0, amp_high_at_zero) and low (15,
+                        amp_never_reached), status bits and events, tail 15 in
+                        the wait and the band search, search at the band found
+                        and fine 256, bypass (register code, no search, no
+                        check count)
+band_check              check count of 265 cycles at the band found, step by       11 pass
+                        the count: no push (count 257, band 29 kept), 1.6% up
+                        (count 261, 29 to 30), 1.6% down (count 253, 29 to 28)
+cold_start_low_band     two start phases: lock ≤ 30 µs (22.97, 23.32), band, R     24 pass
                         within 3%, Kp·g within 25%, then 2100 cycles of lock,
                         no slip, clk_good, no fault event
-cold_start_middle_band  the same (20.1, 20.3 µs)                                   24 pass
-cold_start_high_band    the same (20.8, 20.6 µs; band 0, band limit event)         24 pass
-calibration_fail        range below and above 3.2 GHz: failure state, no lock,     14 pass
-                        event, irq
+cold_start_middle_band  the same (22.96, 22.78 µs)                                 24 pass
+cold_start_high_band    the same (22.87, 22.79 µs; band 1 after the check count)   24 pass
+calibration_fail        range below and above 3.2 GHz: failure state (2128 and     14 pass
+                        6080 cycles after reset), no lock, event, irq
 reference_loss          lock falls within 16 divided cycles (16 after the last      18 pass
                         clk_ctl edge), status read with the reference stopped,
                         events, relock (74 cycles), no frequency flag over
                         three windows
 monitor_frequency       fine pinned: no flag without a step; +0.5% raises the      21 pass
                         flag (count 1029), clk_good falls, relock after
-gain_calibration_slow   cold start at the slow gain (g = 0.066): Kp·g 0.069        15 pass
-gain_calibration_fast   cold start at the fast gain (g = 0.19): Kp·g 0.070         15 pass
+gain_calibration_slow   cold start at the slow gain (g = 0.066): lock 23.41 µs,    15 pass
+                        Kp·g 0.066
+gain_calibration_fast   cold start at the fast gain (g = 0.19): lock 22.90 µs,     15 pass
+                        Kp·g 0.070
 lock_loss               a 40 MHz jump: lock falls, event, rail steps (coarse 30    12 pass
-                        to 33), relock after 808 cycles
+                        to 33), relock after 790 cycles
 divider_restart         16 returns of the reference at fixed pseudo-random         22 pass
                         phases: first error in the release cycle (worst 220 ps),
                         relock (worst 93 cycles)
 drift_ramp              −40 to 125 °C in 1 ms at 250 ppm/°C, coarse step 10%       16 pass
                         off the learned R: lock held, no slip, 12 steps, first
-                        landing −8.8%, later ≤ 1.5%, R 80.5 against 81.6, peak
-                        phase error 31.5 ps
+                        landing −8.8%, later ≤ 1.51%, R 80.5 against 81.6, peak
+                        phase error 29.9 ps
 ======================  =========================================================  =========
 
-The bench printed failures = 0, cases = 14, monitor_freq_flag = 1, monitor_ref_flag = 1 and, from the reset test, reset_unknown = 0. Both simulations took 62 and 79 CPU seconds in two runs on the shared machine.
+The bench printed failures = 0, cases = 16, monitor_freq_flag = 1, monitor_ref_flag = 1 and, from the reset test, reset_unknown = 0. Both simulations took 73.1 CPU seconds in that run, and 62.3 and 64.6 s in two earlier runs of the same bench on the shared machine.
 
-The reset test (tb/pll_ctrl_reset_tb.sv) holds rst_n and presetn low with the TDC, swing and bus inputs unknown, keeps the TDC unknown until the PFD leaves reset and the swing detector until the wait ends, and runs 2400 cycles of a cold start with register reads. It counts the output bits that were ever unknown. On a copy that let the word register take the TDC before the release, it counted 5.
+The decode case was also run on a copy of the bench with the up_hold stretch at 0. Lags of 4.6, 4.7 and 4.8 ns then read −9, and the loop did not lock again from the 5.2 ns lag within 600 cycles, because the wrong sign near 4.8 ns holds the phase there. The register_writes case, run on a copy with the previous register block, gave 7 failures (4 copies for 12 writes, 2 copies of a bundle that had just changed, no restart for two restart writes, and no wait state).
 
-The fault tests/faults/drift_sign.patch applies the tracker's fine offset with the wrong sign. In a signoff fault run the logic bench gave 21 failures, the ramp case among them (lock lost, peak phase error 2701 ps).
+The reset test (tb/pll_ctrl_reset_tb.sv) holds rst_n and presetn low with the TDC, swing and bus inputs unknown, keeps the TDC unknown until the PFD leaves reset and the swing detector until the wait ends, and runs 2700 cycles of a cold start with register reads. It counts the output bits that were ever unknown. On a copy that let the word register take the TDC before the release, it counted 5.
+
+The fault tests/faults/drift_sign.patch applies the tracker's fine offset with the wrong sign. On a copy of rtl/ with the patch applied, the logic bench gave 20 failures, the ramp case among them (lock lost, peak phase error 2761 ps, landing error 73.9%).
 
 tests/test_rtl.py runs every unit bench in Icarus, the Verilator lint, the synthesis checks and the ngspice deck of the wrapper. A missing tool fails the tests.
 
 ==================  ===================================================================
 unit bench          checks
 ==================  ===================================================================
-tdc_decode_tb       every m with both done and up, every single wrong bit, every pattern
+tdc_decode_tb       every m with both done and up_hold, every single wrong bit, every
+                    pattern
 loop_filter_tb      hand-worked steps, both rails, then 3000 random cycles against the
-                    law written directly
+                    law written directly, presets of the register and of 256.0 included
 lock_detector_tb    window, invalid cycles, enable, window 0, 16 in 32, the history,
                     the asynchronous clear
-band_search_tb      22 targets over the bank, both range faults, abort
+band_search_tb      22 targets over the bank, check counts after pushes of −1.5%, 0 and
+                    +1.5% at five targets (265 cycles, band held, step by the count),
+                    checks at codes 0 and 63, both range faults, abort
 gain_cal_tb         three gains at seven start phases, flat and inverted response, abort
 drift_tracker_tb    learning both ways, at code 63, rail rejection, three tracking
                     steps with R refined, limit at code 0, rail step and stuck rail
 clock_monitor_tb    windows of 1021 to 1027 counts, the timeout edge, return, peak,
                     headroom
-pll_regs_tb         crossings both ways, one restart per write, events, mask, irq,
-                    status with clk_ctl stopped, errors
+pll_regs_tb         crossings both ways, one restart per write, 10 writes back to back
+                    on a 333 MHz bus, events and status bits of both amplitude flags,
+                    mask, irq, status with clk_ctl stopped, a held write refused after
+                    255 wait states, errors
 pll_ctrl_cosim_tb   every output position against pll_ctrl, reset codes, first-edge
                     release, the scheduled write
 pll_ctrl_reset_tb   the reset test above
@@ -256,7 +317,7 @@ pll_ctrl_reset_tb   the reset test above
 Synthesis and timing
 ~~~~~~~~~~~~~~~~~~~~
 
-``yosys -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl -flatten"`` gives 9567 generic cells, of which 1035 are flip-flops, with no latch and no logic loop (``check -assert``). Mapped to the kit's slow library (1.08 V, 125 °C) with the flow's Kogge-Stone adder map, it is 9105 cells and 0.132 mm², 38% of it flip-flops. OpenSTA on that netlist, with ideal clocks and no wires, gives a worst path of 9.04 ns between registers (0.76 ns of slack at 10 ns) and 1.06 ns of slack on the TDC inputs taken 0.5 ns after clk_ctl falls. The flow will give the real figures.
+``yosys -p "read_slang rtl/*.sv --top pll_ctrl; synth -top pll_ctrl -flatten"`` gives 9765 generic cells, of which 1062 are flip-flops, with no latch and no logic loop (``check -assert``). Mapped to the kit's slow library (1.08 V, 125 °C) with the flow's Kogge-Stone adder map, it is 9268 cells and 0.135 mm², 38.5% of it flip-flops. OpenSTA on that netlist, with ideal clocks, no wires and no buffering, gives a worst path of 8.55 ns between registers (1.22 ns of slack at 10 ns) and 1.12 ns of slack on the TDC inputs taken 0.5 ns after clk_ctl falls. The flow will give the real figures.
 
 Failures met
 ~~~~~~~~~~~~
@@ -265,4 +326,7 @@ Failures met
 - **Flop with asynchronous set and reset.** The first reference-loss flag was a flop set by the timeout and reset by rst_n; read_slang refused it ("multiple asynchronous loads"). It is now a flop cleared by the timeout whose input is the synchronised timeout, low by the time the clear ends.
 - **Pinned code moved once.** A run pinned from reset moved the fine code on the first word before the sequencer reached StPinned. The pin now loads the preset on the first edge that sees it.
 - **Icarus limits.** Named assignment patterns of structs, an enum in a conditional without a cast, and ``$urandom`` with an automatic seed (vvp stopped in ``free()``) failed; the code uses concatenations, if-else and a fixed linear congruential sequence. ``design`` and ``before`` are keywords.
-- **Bench checks that were wrong.** The divider restart case first expected 20 ps, but the release falls anywhere in a DCO cycle; it now checks that the first edges are in the same reference cycle. The slip check first allowed one count of range, but the count difference spans two values when the phase crosses zero. A lock detector check passed only because the detector locked again; it now watches lock throughout. The band search check first allowed one band, but a count (12.5 MHz) and a step can put the result two bands off, as the architecture allows.
+- **Long paths after the amplitude change.** The first netlist of this version gave 12.17 ns between registers. The state decode drove 41 loads and reached the fine code through the rounding of the preset; the rounding now depends on the register alone and the sequencer's choice only selects. The next path, 12.57 ns, ran from the state decode through the coarse load that gated the tracker's offset into the filter's sums; the gate went, because every coarse load comes with a filter preset, which the filter takes first. Then take, the copy enable of the settings, drove 117 loads into the sequencer's restart; restart and peak clear now come from flops one cycle later. Last, the Gray decode of the divided count reached the check count's step at 9.69 ns; the band search now registers the count first. The worst path is 8.55 ns.
+- **Calibration failure case timed out.** With the range above 3.2 GHz (about 10% fast at code 63) the integrator did not reach a rail (it stood at 206.0 when the limit came), so the failure comes from the acquisition limit, 4095 cycles after the divider restart. The longer start put that at 6080 cycles after reset, past the case's wait of 6000. The wait is now 6600 cycles.
+- **Lost divided edge never lost.** The first version of the decode case moved the divided edge on to 6.2 ns behind the reference. The PFD's up was then still high, so the edge reset it and the words stayed +11. The case now moves the edge ahead of the next reference edge from lock, so that it meets the PFD with up low.
+- **Bench checks that were wrong.** The first check-count length in the bench counted one edge too many (266 for 265). The divider restart case first expected 20 ps, but the release falls anywhere in a DCO cycle; it now checks that the first edges are in the same reference cycle. The slip check first allowed one count of range, but the count difference spans two values when the phase crosses zero. A lock detector check passed only because the detector locked again; it now watches lock throughout. The band search check first allowed one band, but a count (12.5 MHz) and a step can put the result two bands off, as the architecture allows. The first push in the band search bench's check counts (0.6%) left the count below 255 only at some start phases; it is now 1.5%.

@@ -20,17 +20,17 @@ vq7 q7 0 0
 vq8 q8 0 0
 vq9 q9 0 0
 vdone done 0 1.2
-vup up 0 0
+vup_hold up_hold 0 0
 vswing swing_high 0 0
 
-ain [ clk_ctl clk_div rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done up swing_high ] [ d_clk_ctl
-+ d_clk_div d_rst_n d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_done d_up
-+ d_swing_high ] to_digital
+ain [ clk_ctl clk_div rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done up_hold swing_high ] [
++ d_clk_ctl d_clk_div d_rst_n d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_done
++ d_up_hold d_swing_high ] to_digital
 .model to_digital adc_bridge (in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 
 * LOGIC
 alogic [ d_clk_ctl d_clk_div d_rst_n d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9
-+ d_done d_up d_swing_high ] [ d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10
++ d_done d_up_hold d_swing_high ] [ d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_c8 d_c9 d_c10
 + d_c11 d_c12 d_c13 d_c14 d_c15 d_c16 d_c17 d_c18 d_c19 d_c20 d_c21 d_c22 d_c23 d_c24 d_c25
 + d_c26 d_c27 d_c28 d_c29 d_c30 d_c31 d_c32 d_c33 d_c34 d_c35 d_c36 d_c37 d_c38 d_c39 d_c40
 + d_c41 d_c42 d_c43 d_c44 d_c45 d_c46 d_c47 d_c48 d_c49 d_c50 d_c51 d_c52 d_c53 d_c54 d_c55
