@@ -1,15 +1,46 @@
 CORNER ?= typ
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := dco isf spur refbuf pfd divider bias loop
+BENCHES := loop model dco isf spur swing_det tdc refbuf pfd divider bias logic
+CROSSING_BENCHES := dco isf swing_det tdc refbuf pfd divider bias
 
-.PHONY: all loop swaps test unit signoff pending plots clean $(BENCHES)
+.PHONY: all setup cold loop swaps crossings test unit signoff pending plots clean $(BENCHES)
 
-all: loop
+all: cold
 
-# CLOSED LOOP AT ONE CORNER
+# PYTHON PACKAGES
+# The simulators, the kit and signoff come with the machine image.
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+# MODEL COLD START, TYPICAL CORNER
+# Band search to lock in the loop model, from two DCO runs at the corner's temperature. The
+# bench's own log decides, because no row reads the quick figures.
+cold:
+	python3 model/quick.py build/cold
+
+# CLOSED LOOP ON TRANSISTORS AT ONE CORNER
+# With the transistor step run, which CI leaves out for its cost: about two hours at typical.
 loop:
-	signoff sim signoff/pll.toml loop --corner $(CORNER)
+	LOOP_STEP_RUN=1 signoff sim signoff/pll.toml loop --corner $(CORNER) -j 1 --out build/loop_$(CORNER)
+
+# ONE BENCH AT ONE CORNER
+$(filter-out loop,$(BENCHES)):
+	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
+
+# CROSSINGS, OUTSIDE CI
+# Each block's shortest bench at slow and cold, and at fast and hot at the low supply. The logs
+# stay in build/crossings, failures too.
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/pll.toml $$bench --corner slow --at temp=-40 -j 1 \
+	    --out build/crossings/$${bench}_slow_cold > build/crossings/$${bench}_slow_cold.log 2>&1; \
+	  echo "$$bench slow_cold exit $$?"; \
+	  signoff sim signoff/pll.toml $$bench --corner fast --at temp=125 --at vdd=1.14 -j 1 \
+	    --out build/crossings/$${bench}_fast_hot > build/crossings/$${bench}_fast_hot.log 2>&1; \
+	  echo "$$bench fast_hot exit $$?"; \
+	done
 
 # BLOCK SWAPS INTO THE BEHAVIOURAL LOOP, TYPICAL CORNER
 # Stage N has the first N blocks on transistors; stage 5 takes about an hour of one thread.
@@ -17,10 +48,6 @@ swaps:
 	@for stage in 0 1 2 3 4 5; do \
 	  python3 benches/loop_swap.py $$stage build/swaps/stage$$stage || exit 1; \
 	done
-
-# ONE BENCH AT ONE CORNER
-$(filter-out loop,$(BENCHES)):
-	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 # UNIT TESTS AND SIGN-OFF
 test: unit signoff

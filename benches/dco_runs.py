@@ -167,7 +167,9 @@ xbias vdd 0 bias_en itail icml ibuf_div ibuf_out bias
 * START
 * 0.09 V across the coil puts about the peak cycle current in it.
 .ic v(outp)={middle + 0.045:.4f} v(outn)={middle - 0.045:.4f}
-* Without the 1 Tohm shunts the operating point failed at a fine line in one band at slow.
+* Without the 1 Tohm shunts the operating point failed at a fine line in one band at slow. With
+* KLU the operating point failed or stalled at -40 C in some bands (typ band 31, fast band 47), so
+* these short runs use the default solver.
 .options method=trap rshunt=1e12
 .control
 set num_threads=1

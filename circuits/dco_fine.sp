@@ -1,54 +1,60 @@
 .subckt dco_fine vdd vss outp outn f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-* Every varactor is one finger of the same size, repeated with m, so all bits track over corners.
-* One finger on one tank node is one LSB, which is why f0 sits on outp alone.
+* Every varactor finger is 1 um wide, so the capacitance step follows the drawn width and not
+* the fringe term that the kit model adds to narrow fingers. One finger on one tank node is two
+* LSBs, and f0 is the difference of a wider and a narrower finger switched in opposite senses.
 * Control high depletes the channel and lowers C, so a higher code raises the frequency.
-* BINARY LSBS
-XF0P f0 outp f0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=1   $ minimum finger, 0.92 fF of swing per finger for a 120 kHz LSB
-XF1P f1 outp f1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=1
-XF1N f1 outn f1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=1
-XF2P f2 outp f2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=2
-XF2N f2 outn f2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=2
-XF3P f3 outp f3 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=4
-XF3N f3 outn f3 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=4
-XF4P f4 outp f4 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=8
-XF4N f4 outn f4 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=8
 
-* THERMOMETER MSBS
-XT0P t0 outp t0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16   $ 32 LSB
-XT0N t0 outn t0 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT1P t1 outp t1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT1N t1 outn t1 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT2P t2 outp t2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT2N t2 outn t2 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT3P t3 outp t3 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT3N t3 outn t3 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT4P t4 outp t4 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT4N t4 outn t4 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT5P t5 outp t5 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT5N t5 outn t5 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT6P t6 outp t6 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT6N t6 outn t6 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT7P t7 outp t7 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT7N t7 outn t7 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT8P t8 outp t8 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT8N t8 outn t8 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT9P t9 outp t9 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT9N t9 outn t9 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT10P t10 outp t10 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT10N t10 outn t10 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT11P t11 outp t11 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT11N t11 outn t11 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT12P t12 outp t12 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT12N t12 outn t12 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT13P t13 outp t13 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT13N t13 outn t13 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT14P t14 outp t14 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
-XT14N t14 outn t14 vss sg13_lv_nmos w=0.15u l=0.18u ng=1 rfmode=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u m=16
+* LSB DIFFERENCE PAIR
+XF0A f0 outn f0 vss sg13_lv_nmos w=1.7u l=0.16u ng=1 rfmode=1 as=0.493p ad=0.493p ps=3.98u pd=3.98u m=1   $ 0.7 um wider than its partner, half a finger of step
+XF0B f0b outn f0b vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=1   $ switched against F0A, cancels its width offset
+XMF0P f0b f0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XMF0N f0b f0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* BINARY BITS
+XF1P f1 outp f1 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=1   $ 1 um finger, two LSBs on one node
+XF2P f2 outp f2 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=1
+XF2N f2 outn f2 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=1
+XF3P f3 outp f3 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2
+XF3N f3 outn f3 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=2
+XF4P f4 outp f4 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=4
+XF4N f4 outn f4 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=4
+
+* THERMOMETER UNITS
+XT0P t0 outp t0 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8   $ 32 LSB
+XT0N t0 outn t0 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT1P t1 outp t1 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT1N t1 outn t1 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT2P t2 outp t2 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT2N t2 outn t2 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT3P t3 outp t3 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT3N t3 outn t3 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT4P t4 outp t4 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT4N t4 outn t4 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT5P t5 outp t5 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT5N t5 outn t5 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT6P t6 outp t6 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT6N t6 outn t6 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT7P t7 outp t7 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT7N t7 outn t7 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT8P t8 outp t8 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT8N t8 outn t8 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT9P t9 outp t9 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT9N t9 outn t9 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT10P t10 outp t10 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT10N t10 outn t10 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT11P t11 outp t11 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT11N t11 outn t11 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT12P t12 outp t12 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT12N t12 outn t12 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT13P t13 outp t13 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT13N t13 outn t13 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT14P t14 outp t14 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
+XT14N t14 outn t14 vss sg13_lv_nmos w=1u l=0.16u ng=1 rfmode=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u m=8
 
 * WIRE
-Cwp outp vss 5f   $ wire estimate, 50 um tank bus
-Cwn outn vss 5f   $ wire estimate
-* At 2 fF the fast buffer edge on the one-finger f0 node stalled the transient step in some bands.
+Cwp outp vss 8f   $ wire estimate, 80 um tank bus
+Cwn outn vss 8f   $ wire estimate
+Cwf0b f0b vss 2f   $ wire estimate, local inverter to F0B
 Cwf0 f0 vss 10f   $ wire estimate, 80 um control line from its buffer
 Cwf1 f1 vss 10f   $ wire estimate
 Cwf2 f2 vss 10f   $ wire estimate

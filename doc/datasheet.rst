@@ -1,14 +1,14 @@
 backbeat-tank datasheet
 =======================
 
-backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 that makes 3.2 GHz from a 100 MHz reference (N = 32) with sg13_lv devices at 1.2 V ±5% from −40 to 125 °C. Every figure below names the run that made it and its source. In this release every figure is a schematic figure: no block is drawn yet, so there is no extracted figure and no area. Figures that no run has made yet are listed in ``signoff/pending`` and marked "not measured" here.
+backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 that makes 3.2 GHz from a 100 MHz reference (N = 32) with sg13_lv devices at 1.2 V ±5% from −40 to 125 °C. Every figure below names the bench that made it and its source. No block is drawn yet, so every circuit figure is a schematic figure, there is no extracted figure and no area. Model figures come from the loop model fitted to the schematic block runs at each corner. Figures not met and parts not built are listed in ``signoff/pending``.
 
-The corners are those of the specification: typ (tt, 1.2 V, 27 °C, coil 1.0 nH), slow (ss, 1.14 V, 125 °C, wcs passives, coil ×1.02) and fast (ff, 1.26 V, −40 °C, bcs passives, coil ×0.98).
+The corners are those of the specification: typ (tt, 1.2 V, 27 °C, coil 1.0 nH), slow (ss, 1.14 V, 125 °C, wcs passives, coil ×1.02) and fast (ff, 1.26 V, −40 °C, bcs passives, coil ×0.98). The figures come from ``signoff sim signoff/pll.toml BENCH --corner C`` runs of this release, one thread each; the run folders are named in the design notes.
 
 Oscillator
 ----------
 
-From the dco bench (``signoff sim signoff/pll.toml dco --corner CORNER``), schematic.
+From the dco bench. Each run finds the band and the tail code as the sequencer does (band probes at tail code 15, then the amplitude search at that band) and measures every band at that tail code.
 
 .. list-table::
    :header-rows: 1
@@ -20,36 +20,41 @@ From the dco bench (``signoff sim signoff/pll.toml dco --corner CORNER``), schem
      - fast
    * - lowest frequency (GHz)
      - ≤ 3.12
-     - 2.909
-     - 2.777
-     - 3.047
+     - 2.920
+     - 2.790
+     - 3.056
    * - highest frequency (GHz)
      - ≥ 3.28
-     - 3.531
-     - 3.386
-     - 3.684
+     - 3.544
+     - 3.397
+     - 3.696
    * - least overlap of adjacent bands (MHz)
      - ≥ 0
-     - 45.9
-     - 31.1
-     - 66.6
+     - 45.7
+     - 28.2
+     - 68.1
    * - least fine span (%)
      - ≥ 1
-     - 1.79
-     - 1.35
-     - 2.38
-   * - fine LSB near 3.2 GHz (kHz)
+     - 1.78
+     - 1.25
+     - 2.42
+   * - tail code from the amplitude search
+     - 1 to 14
+     - 6
+     - 10
+     - 4
+   * - least swing a side over the bands (V)
+     - ≥ 0.30
+     - 0.352
+     - 0.317
+     - 0.381
+   * - core current (mA)
      -
-     - 126.9
-     - 104.0
-     - 157.6
-   * - core power (mW)
-     -
-     - 4.38
-     - 3.74
-     - 4.75
+     - 2.94
+     - 3.01
+     - 2.92
 
-From the isf bench (``model/isf_bench.py``), an estimate from simulated sensitivities and ngspice ``.noise`` densities, schematic. ngspice has no periodic noise analysis, so these are not simulated phase noise.
+From the isf bench, an estimate from simulated sensitivities (kicks of both signs) and ngspice ``.noise`` densities. ngspice has no periodic noise analysis, so this is not a simulated phase noise.
 
 .. list-table::
    :header-rows: 1
@@ -59,33 +64,122 @@ From the isf bench (``model/isf_bench.py``), an estimate from simulated sensitiv
      - typ
      - slow
      - fast
-   * - phase noise at 1 MHz, white part (dBc/Hz)
+   * - phase noise at 1 MHz, 1/f³ part included (dBc/Hz)
      - ≤ −110
-     - −123.2
-     - −122.5
-     - −123.4
-   * - phase noise at 1 MHz with the 1/f³ part (dBc/Hz)
-     -
-     - −117.6
-     - −121.9
-     - −115.1
+     - −115.4
+     - −118.3
+     - −114.2
    * - \|Γdc\| / Γrms
      - ≤ 0.2
-     - 0.080
-     - 0.030
-     - 0.111
-   * - 1/f³ corner (kHz)
+     - 0.163
+     - 0.105
+     - 0.210 (unmet, pending)
+
+The reference spur from the spur bench (the fine code toggled across its largest carry every 10 ns) is −64.0 dBc at typ, −63.6 dBc at slow and −63.0 dBc at fast, against a limit of −40 dBc and a stretch goal of −45 dBc.
+
+The swing detector trips at 0.744, 0.713 and 0.769 of the headroom above the tank's common mode at typ, slow and fast (swing_det bench, limits 0.68 to 0.82).
+
+TDC
+---
+
+From the tdc bench: one run of the whole line a corner, driven through the PFD, with every code edge bisected to 0.625 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typ
+     - slow
+     - fast
+   * - widest bin (ps)
+     - ≤ 15
+     - 6.25
+     - 9.38
+     - 5.00
+   * - narrowest bin (ps)
+     - ≥ 2
+     - 5.00
+     - 7.50
+     - 4.38
+   * - mean step (ps)
      -
-     - 2620
-     - 133
-     - 5870
+     - 5.83
+     - 8.33
+     - 4.51
+   * - zero, edge of q4 (ps)
+     -
+     - 2.19
+     - 2.81
+     - 2.19
+   * - clear hold after clk_ctl (ns)
+     - ≥ 1
+     - 2.04
+     - 2.91
+     - 1.49
+   * - clear end to the next reference edge (ns)
+     - ≥ 1
+     - 2.49
+     - 1.41
+     - 3.17
 
-The reference spur comes from the spur bench (DCO with the fine code toggled across its largest carry every 10 ns), schematic: −64.2 dBc at typ, −64.6 dBc at slow and −62.1 dBc at fast, against a limit of −40 dBc and a stretch goal of −45 dBc. The bench keeps the band nearest 3.2 GHz at typical (band 30) at every corner, so the carrier moves with the corner.
+Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Five mismatch samples at slow gave a widest bin of 9.7 to 13.1 ps on the schematic. The specification's row is for the extracted line with 20 samples, which is not drawn yet.
 
-Loop
-----
+Loop model
+----------
 
-From the loop bench (``benches/loop.py``), every analog block as transistors and the controller RTL in d_cosim, schematic, from ``signoff sim signoff/pll.toml loop --corner C`` runs of this release. The step run starts in lock with a 17.5 ps phase error and runs 22 reference cycles at typ and 10 at slow and fast.
+From the model bench: the Verilog-A DCO and TDC fitted at each corner to that corner's block runs, the controller RTL in d_cosim, the loop equations and the noise budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typ
+     - slow
+     - fast
+   * - jitter, 10 kHz to 40 MHz (ps rms)
+     - ≤ 1.5
+     - 0.509
+     - 0.600
+     - not run by hand
+   * - closed-loop bandwidth (MHz)
+     - 0.8 to 3.2
+     - 1.46
+     - 1.46
+     - not run by hand
+   * - phase margin (°)
+     - ≥ 45
+     - 73.7
+     - 68.9
+     - not run by hand
+   * - lock time, worst of 16 phases in 3 bands (µs)
+     - ≤ 30
+     - 23.3
+     - 23.1
+     - not run by hand
+   * - ramp −40 to 125 °C in 1 ms, slips
+     - 0
+     - 0
+     - 0
+     - not run by hand
+   * - ramp, lock held
+     - 1
+     - 1
+     - 1
+     - not run by hand
+   * - ramp, peak phase error (ps)
+     - ≤ 40
+     - 2.49
+     - 3.39
+     - not run by hand
+
+The jitter is the larger of the linear budget and a run with seeded noise (seed 1). The fast corner's model bench stopped in its detector noise deck in the run by hand (an operating point that now starts with gmin stepping), so its figures come only from CI's run.
+
+Closed loop
+-----------
+
+The settling run (loop bench, every corner in CI) has the DCO and dividers behavioural and fitted at the corner, and the refbuf, PFD and TDC line as transistors with the controller in d_cosim. It starts twelve half-steps and four fine LSBs off and must hold the lock flag for 64 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -94,47 +188,45 @@ From the loop bench (``benches/loop.py``), every analog block as transistors and
      - typ
      - slow
      - fast
-   * - preset coarse code
-     - 30
-     - 14
-     - 47
-   * - preset fine code for 3.2 GHz
-     - 346.0
-     - 248.3
-     - 274.1
-   * - fine LSB near the preset (kHz)
-     - 125.8
-     - 104.5
-     - 156.3
+   * - lock flag raised and held 64 cycles
+     - 1
+     - not run by hand
+     - 1
+   * - lock after the divider release (µs)
+     - 0.205
+     -
+     - 0.215
+
+The transistor step run (loop bench with ``LOOP_STEP_RUN=1``, ``make loop``) has every analog block as transistors. It costs about 50 CPU s a simulated nanosecond and runs outside CI; its rows are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (typ, hand run, 13 cycles, lock window 8)
+     - limit
+     - value
    * - DCO cycles in each of the first ten reference cycles
      - 32
      - 32
-     - 32
-   * - phase error, first cycle to cycle 10 (ps)
-     - 17.4 to 10.3
-     - 17.5 to 7.8
-     - 17.5 to 9.0
    * - first corrections reduce the phase error
      - 1
      - 1
-     - 1
    * - lock flag raised and held
-     - 1, at 167 ns
-     - not run
-     - not run
+     - 1
+     - 1, at 127 ns
    * - total power of the analog blocks (mW)
-     - 9.8
-     - not run
-     - not run
+     - ≤ 90
+     - 10.5
+   * - model against transistors, rms difference (% of the step)
+     - ≤ 20
+     - 43.3 (unmet, see the design notes)
 
-At typ the phase error falls by about 0.8 ps a cycle to 0.6 ps at cycle 22, while the fine code sits 2 LSB above its preset. This is the proportional path at its reset gain (word 3 times 5/8). The integral path adds about 0.03 LSB a cycle and moves the code by one step at cycle 21. The lock flag rises after the 16-cycle window fills and stays up to the end of the run.
-
-The model figures (jitter, bandwidth, phase margin, lock time and the temperature ramp) are not measured yet, because the loop model is not built. The linear budget of the architecture gives 0.75 ps rms of jitter inside the IP at the worst corner, against a limit of 1.5 ps, but that is a plan figure and no run has made it.
+The phase error falls from 17.7 ps to −8.8 ps in five cycles and stays there; the words go from +9 half-steps to −1.
 
 Blocks
 ------
 
-Schematic figures from the block benches at typ, slow and fast.
+From the block benches at typ, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -149,36 +241,43 @@ Schematic figures from the block benches at typ, slow and fast.
      - 39.6
      - 32.6
      - 54.4
+   * - refbuf
+     - delay ref_in to ref (ps)
+     - 83
+     - 102
+     - 68
    * - pfd
      - reset pulse (ps), at least 150
-     - 278
-     - 391
-     - 197
+     - 280
+     - 390
+     - 198
    * - divider
-     - clk_out duty (%), 45 to 55
-     - 50.56
-     - 50.48
-     - 50.46
+     - clk_out duty into 200 fF (%), 45 to 55
+     - 50.26
+     - 49.84
+     - 50.01
    * - divider
      - divider and buffer power (mW)
-     - 2.02
-     - 1.69
-     - 2.32
+     - 2.41
+     - 1.98
+     - 2.88
    * - divider
      - clk_out buffer power into 200 fF (mW)
-     - 2.12
-     - 1.72
-     - 2.43
+     - 2.63
+     - 2.16
+     - 3.04
    * - bias
-     - output current (µA)
-     - 100.2
-     - 124.6
-     - 88.6
+     - least and largest output over −40 to 125 °C and 1.14 to 1.26 V (µA), 90 to 110
+     - 96.8 to 102.2
+     - 93.1 to 99.4
+     - 101.5 to 109.2
    * - bias
      - settling after enable (ns), at most 1000
-     - 264
-     - 319
-     - 208
+     - 149
+     - 154
+     - 136
+
+At the crossings (slow at −40 °C, and fast at 125 °C and 1.14 V) every row of the refbuf, pfd, divider and swing_det benches holds: clk_out duty 48.98% and 50.38%, PFD reset pulse 384 and 247 ps, detector threshold 0.730 and 0.749 of the headroom.
 
 Area
 ----

@@ -12,5 +12,6 @@ These notes keep what each block's first cut taught us: every design failure met
 .. include:: notes/divider.rst
 .. include:: notes/small_blocks.rst
 .. include:: notes/logic.rst
+.. include:: notes/model.rst
 .. include:: notes/loop.rst
 .. include:: notes/swaps.rst

@@ -15,10 +15,13 @@ import analysis  # noqa: E402
 import dco_fit  # noqa: E402
 import dco_runs  # noqa: E402
 import deck  # noqa: E402
+from controller import model_logic  # noqa: E402
 import linear_loop as loop  # noqa: E402
 
 F_TARGET = 3.2e9
 FIT_CODES = (0, 128, 256, 384, 511)
+END_CODES = (0, 256, 511)             # away from the operating band at 27 C the bend comes from that band
+FAR_CODES = (256,)
 FIT_TEMPERATURES = (-40.0, 27.0, 125.0)
 FIT_STEP = 1 / (50 * F_TARGET)          # 50 points a cycle, as the dco bench and the loop decks
 FIRST_BANDS = (32, 16, 48)              # a guess, then the far band on the side of the target
@@ -51,7 +54,8 @@ class Clock:
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER",
+             "SIGNOFF_COIL_SCALE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
@@ -62,6 +66,7 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "temperature": float(os.environ["SIGNOFF_TEMP"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "coil_scale": float(os.environ["SIGNOFF_COIL_SCALE"]),
     }
 
 
@@ -73,25 +78,59 @@ def tail_code(setup):
     folder = setup["folder"] / "amplitude"
     folder.mkdir(exist_ok=True)
     result = amplitude.search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setup["vdd"])
+    amplitude.report(result, sys.stdout)
     return int(result.code)
 
 
 # DCO FIT
+
+SHUNT = "rshunt=1e12"
+RETRY_SHUNT = "rshunt=1e10"
+
+
+def run_codes(folder, name, band, codes, temperature, step, tail):
+    """dco_runs.run_codes, repeated once with a lower shunt when the operating point fails."""
+    try:
+        return dco_runs.run_codes(folder, name, band, codes, temperature, step, tail)
+    except dco_runs.DcoRunError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "initial timepoint" not in log.read_text(errors="replace"):
+            raise
+
+    # At -40 C every method of the operating point failed on the DCO deck with 1 Tohm shunts,
+    # with and without KLU and the .ic. With 10 Gohm it converges; 0.1 nA a node moves no
+    # frequency that the windows can see.
+    original = dco_runs.deck_text
+
+    def shunted(*args):
+        text = original(*args)
+        if text.count(SHUNT) != 1:
+            raise BenchError(f"the DCO deck no longer sets {SHUNT} on its options line")
+        return text.replace(SHUNT, RETRY_SHUNT)
+
+    dco_runs.deck_text = shunted
+    try:
+        print(f"DCO run {name}: operating point failed, repeated with {RETRY_SHUNT}")
+        return dco_runs.run_codes(folder, f"{name}_shunt", band, codes, temperature, step, tail)
+    finally:
+        dco_runs.deck_text = original
+
 
 def measure_dco(setup, tail):
     folder = setup["folder"] / "dco"
     folder.mkdir(exist_ok=True)
     samples, runs, cpu = [], [], 0.0
 
-    def run(band, temperature, codes=FIT_CODES, step=FIT_STEP, keep=True):
+    def run(band, temperature, codes, step=FIT_STEP):
         nonlocal cpu
         band = int(np.clip(round(band), 0, dco_runs.COARSE_UNITS))
-        name = f"c{band}_t{temperature:+.0f}_h{step * 1e12:.3g}".replace("+", "p").replace("-", "m").replace(".", "_")
-        frequencies, seconds = dco_runs.run_codes(folder, name, band, codes, temperature, step, tail)
+        name = (f"c{band}_t{temperature:+.0f}_h{step * 1e12:.3g}_n{len(codes)}"
+                .replace("+", "p").replace("-", "m").replace(".", "_"))
+        frequencies, seconds = run_codes(folder, name, band, codes, temperature, step, tail)
         cpu += seconds
-        runs.append((band, temperature, step, seconds))
-        if keep:
-            samples.extend((band, code, temperature, f) for code, f in zip(codes, frequencies))
+        runs.append((band, temperature, len(codes), step, seconds))
+        if step == FIT_STEP:
+            samples.extend((band, code, temperature, f, len(runs)) for code, f in zip(codes, frequencies))
         return frequencies
 
     def fit_at(temperature):
@@ -108,28 +147,36 @@ def measure_dco(setup, tail):
         return ((F_TARGET / 1e9) ** -2 - a - c * 256) / b
 
     # TWO BANDS AT 27 C
-    first = run(FIRST_BANDS[0], 27.0)
-    far = FIRST_BANDS[2] if first[2] > F_TARGET else FIRST_BANDS[1]
-    run(far, 27.0)
-    middle = target_band(*fit_at(27.0))
+    first = run(FIRST_BANDS[0], 27.0, END_CODES)
+    far = FIRST_BANDS[2] if first[1] > F_TARGET else FIRST_BANDS[1]
+    run(far, 27.0, END_CODES)
+    a27, b27, c27 = fit_at(27.0)
+    middle = int(np.clip(round(target_band(a27, b27, c27)), 0, dco_runs.COARSE_UNITS))
 
-    # THE SAME BAND AT THE ENDS, THEN THE BAND OF THE TARGET THERE
+    # THE OPERATING BAND AT 27 C
+    # Every fine code runs here, where the loop works, and a fit made without this run predicts it
+    # as a check.
+    operating = run(middle, 27.0, FIT_CODES)
+    check_run = len(runs)
+
+    # THE SAME BAND AT THE ENDS, AND ONE CODE OF A BAND FURTHER OFF
+    # The far band only sets how the coarse step moves with temperature, so its mid code is enough.
+    ends = {}
     for temperature in (-40.0, 125.0):
-        f_middle = run(middle, temperature)
-        a27, b27, c27 = fit_at(27.0)
-        shift = (f_middle[2] / 1e9) ** -2 - (a27 + b27 * round(middle) + c27 * 256)
+        ends[temperature] = run(middle, temperature, END_CODES)
+        shift = (ends[temperature][1] / 1e9) ** -2 - (a27 + b27 * middle + c27 * 256)
         band = target_band(a27 + shift, b27, c27)
-        if abs(band - round(middle)) < 4:
+        if abs(band - middle) < 4:
             band = middle + (8 if band >= middle else -8)
-        run(band, temperature)
+        run(band, temperature, FAR_CODES)
 
-    # TRAPEZOIDAL OFFSET AND A CHECK BAND
-    # Both runs start alike, so their first windows share the settling from the start.
-    check = run(middle, 27.0, keep=False)
-    half = run(middle, 27.0, codes=FIT_CODES[:1], step=FIT_STEP / 2, keep=False)
+    # TRAPEZOIDAL OFFSET
+    # The half-step run starts as the operating band's run at 27 C, so the first windows of the
+    # two share the settling from the start.
+    half = run(middle, 27.0, FIT_CODES[:1], step=FIT_STEP / 2)
     # The loads' edges hold the solver below the largest step for part of each cycle, so the
     # coefficient comes out under the 1/12 of a run held at that step.
-    coefficient = dco_fit.trap_coefficient(check[0], half[0], FIT_STEP)
+    coefficient = dco_fit.trap_coefficient(operating[0], half[0], FIT_STEP)
     if not 0 < coefficient < 0.2:
         raise BenchError(f"trapezoidal coefficient {coefficient:.4f}: the shorter step did not raise the frequency")
 
@@ -138,13 +185,17 @@ def measure_dco(setup, tail):
     model = dco_fit.fit(table[:, 0], table[:, 1], table[:, 2], true)
     lsb = dco_fit.fine_lsb(model, middle, 256, 27.0)
     residual = dco_fit.residuals(model, table[:, 0], table[:, 1], table[:, 2], true) / lsb
-    check_true = dco_fit.trap_corrected(check, coefficient, FIT_STEP)
-    check_residual = dco_fit.residuals(model, np.full(5, round(middle)), FIT_CODES, np.full(5, 27.0), check_true) / lsb
-    np.savetxt(folder / "samples.csv", np.column_stack([table[:, :3], table[:, 3], true]), delimiter=",",
-               header="coarse,fine,temperature_c,f_hz_at_step,f_hz_corrected", fmt="%.9g")
+
+    # The operating band at 27 C is predicted by a fit made without it, as a check.
+    check = table[:, 4] == check_run
+    without = dco_fit.fit(table[~check, 0], table[~check, 1], table[~check, 2], true[~check])
+    check_residual = dco_fit.residuals(without, table[check, 0], table[check, 1], table[check, 2], true[check]) / lsb
+    np.savetxt(folder / "samples.csv", np.column_stack([table[:, :4], true, table[:, 4]]), delimiter=",",
+               header="coarse,fine,temperature_c,f_hz_at_step,f_hz_corrected,run", fmt="%.9g")
     return {
         "fit": model,
         "trap": coefficient,
+        "middle": middle,
         "residual_rms_lsb": float(np.sqrt(np.mean(residual ** 2))),
         "residual_max_lsb": float(np.max(np.abs(residual))),
         "check_max_lsb": float(np.max(np.abs(check_residual))),
@@ -156,35 +207,34 @@ def measure_dco(setup, tail):
 # TDC
 
 def measure_tdc(setup):
+    """Code edges of the TDC line at this corner, from the TDC bench's mismatch-sample run: a
+    short grid and a parallel bisection to 1.25 ps, without the hold and clear timing that the
+    model does not use."""
     import tdc_transfer
     folder = setup["folder"] / "tdc"
     folder.mkdir(exist_ok=True)
-    result = tdc_transfer.transfer(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setup["vdd"])
+    result = tdc_transfer.sample(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setup["vdd"])
     edges = np.asarray(result.edges, dtype=float)
     if edges.shape != (10,) or np.any(np.diff(edges) <= 0):
-        raise BenchError(f"the TDC transfer gave {edges.size} code edges, not ten rising ones")
-    return {"edges": edges, "step": float((edges[-1] - edges[0]) / 9), "widest": float(np.max(np.diff(edges)))}
+        raise BenchError(f"the TDC run gave {edges.size} code edges, not ten rising ones")
+    return {"edges": edges, "step": float((edges[-1] - edges[0]) / 9), "widest": float(np.max(np.diff(edges))),
+            "conversions": result.conversions, "resolution": float(result.resolution)}
 
 
 # DCO NOISE
 
-def measure_isf(setup):
-    """Runs the isf bench in a folder of its own and reads its figures."""
+def measure_isf(setup, tail, band):
+    """Phase noise of the DCO at the operating band, by the isf bench's runs with a lighter kick set."""
+    import dco_noise
     folder = setup["folder"] / "isf"
     folder.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "isf_bench.py")], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
-    (folder / "isf.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"the isf bench failed: {result.stderr.strip()[-300:]}")
-    values = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    names = ("pn_1mhz_white_dbc", "corner_1f3_khz", "f0_ghz")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"the isf bench printed no {missing}")
-    white, corner = float(values["pn_1mhz_white_dbc"]), float(values["corner_1f3_khz"]) * 1e3
-    return {"pn_white_dbc": white, "pn_total_dbc": white + 10 * np.log10(1 + corner / 1e6),
-            "corner_1f3": corner, "f0": float(values["f0_ghz"]) * 1e9}
+    isf_setup = {"header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                 "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                 "folder": folder, "vdd": setup["vdd"], "coil_scale": setup["coil_scale"], "tail_code": tail}
+    result = dco_noise.phase_noise(isf_setup, band)
+    return {"pn_white_dbc": result.pn_white_dbc, "pn_total_dbc": result.pn_total_dbc,
+            "corner_1f3": result.corner_1f3, "f0": result.f0, "gamma_dc_ratio": result.gamma_dc_ratio,
+            "swing": result.swing}
 
 
 # LINEAR LOOP
@@ -221,6 +271,7 @@ def linear(fit, tdc, isf, block_rms, temperature):
 # MODEL RUNS
 
 COLD_CYCLES = 3500                      # 35 us, past the 30 us lock limit
+LOCK_HOLD = 300                         # cycles after the lock flag rises, past gain calibration
 START_PHASES = 16
 JITTER_RECORD = 20480                   # 205 us of edges, two periods of 10 kHz
 JITTER_SETTLE = 2000                    # cycles after lock before the record starts
@@ -229,10 +280,11 @@ RAMP_TIME = 1e-3
 RAMP_SETTLE = 5e-6                      # after the ramp, before the end of the run
 
 
-def cold_run(setup, logic, fit, tdc, name, temperature, phase, stop, noise=None):
+def cold_run(setup, logic, fit, tdc, name, temperature, phase, stop, noise=None, hold_cycles=0):
     temperatures = temperature if isinstance(temperature, tuple) else ((0.0, temperature),)
     run = deck.Run(name=name, stop=stop, tdc_edges=list(tdc["edges"]), fit=fit, logic=logic,
-                   temperature=temperatures, start_phase=phase, noise=noise or deck.Noise())
+                   temperature=temperatures, start_phase=phase, noise=noise or deck.Noise(),
+                   hold_cycles=hold_cycles)
     wave, cpu, points = deck.run_deck(setup["folder"] / "runs", run, setup["vdd"])
     cycles = deck.cycles(wave, run)
     cycles["lock"] = cycles["lock"] / setup["vdd"]
@@ -246,7 +298,8 @@ def lock_sweep(setup, logic, fit, tdc):
         for k in range(START_PHASES):
             phase = k / START_PHASES
             name = f"cold_t{temperature:+.0f}_p{k}".replace("+", "p").replace("-", "m")
-            cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, temperature, phase, COLD_CYCLES * deck.PERIOD)
+            cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, temperature, phase, COLD_CYCLES * deck.PERIOD,
+                                           hold_cycles=LOCK_HOLD)
             locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
             results.append({"temperature": temperature, "phase": phase, "lock": locked_at, "cpu": cpu,
                             "coarse": cycles["coarse"][-1], "fine": cycles["fine"][-1]})
@@ -293,11 +346,8 @@ def jitter_run(setup, logic, fit, tdc, isf, block_rms):
 
 # OTHER BLOCKS
 
-def measure_blocks(setup):
-    """Edge jitter of the blocks in the detector path, from .noise at their switching points (s rms)."""
-    folder = setup["folder"] / "blocks"
-    folder.mkdir(exist_ok=True)
-    dco_runs.spice_init(folder)
+def refbuf_bench(folder):
+    """The refbuf bench's own .noise estimate of its edge jitter, s rms."""
     from kit_cells import write_kit_cells
     cells = write_kit_cells(folder, ["sg13g2_dfrbp_1", "sg13g2_inv_1"], Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     body = (ROOT / "benches" / "refbuf.sp").read_text().split("\n", 1)[1]
@@ -310,55 +360,21 @@ def measure_blocks(setup):
     found = re.search(r"^jitter_fs = (\S+)", result.stdout, re.M)
     if result.returncode != 0 or not found:
         raise BenchError("the refbuf noise run failed or printed no jitter_fs")
-    return {"refbuf": float(found.group(1)) * 1e-15}
+    return float(found.group(1)) * 1e-15
 
 
-# LOGIC
-
-INPUTS = ("clk_ctl", "rst_n", "div", *deck.THERM_NODES, "done", "up")
-OUTPUTS = (*deck.COARSE_BITS, *deck.FINE_BITS, "tdc_en", "div_rst", "pfd_rst_n", "lock")
-
-
-def model_top(parameters, swing_code):
-    """pll_ctrl_cosim with the swing detector as a threshold on the tail code, and the codes in
-    binary, which needs 15 bridges where the bank lines need 83."""
-    overrides = ", ".join(f".{key}({value})" for key, value in parameters.items())
-    return f"""`timescale 1ns/1ps
-// Loop-model top: the d_cosim wrapper with a threshold swing detector and binary DCO codes.
-module model_cosim (
-  input  logic [{len(INPUTS) - 1}:0] in_vec,
-  output logic [{len(OUTPUTS) - 1}:0] out_vec
-);
-  logic [31:0] coarse_low;
-  logic [30:0] coarse_high;
-  logic [19:0] fine_vec;
-  logic [29:0] status_vec;
-  logic [3:0] tail_code;
-  logic [8:0] fine;
-  logic swing_high;
-
-  // in_vec: clk_ctl, rst_n, clk_div, q0..q9, done, up; the wrapper takes clk_div before rst_n
-  pll_ctrl_cosim #({overrides}) u_wrapper (
-    .in_vec({{in_vec[14], in_vec[12], in_vec[13], in_vec[11:0], swing_high}}),
-    .coarse_low, .coarse_high, .fine_vec, .status_vec
-  );
-
-  for (genvar k = 0; k < 4; k++) begin : g_tail
-    assign tail_code[k] = status_vec[21 - k];
-  end
-  for (genvar k = 0; k < 9; k++) begin : g_fine
-    assign fine[k] = status_vec[17 - k];
-  end
-  assign swing_high = (tail_code >= 4'd{swing_code});
-  assign out_vec = {{6'($countones({{coarse_low, coarse_high}})), fine, status_vec[27], status_vec[26],
-                    status_vec[25], status_vec[24]}};
-endmodule
-"""
-
-
-def model_logic(swing_code, parameters=None):
-    return deck.Logic(parameters=parameters or {}, top=model_top(parameters or {}, swing_code),
-                      wrapper=ROOT / "tb" / "pll_ctrl_cosim.sv", inputs=INPUTS, outputs=OUTPUTS)
+def measure_blocks(setup, swing):
+    """Edge jitter of the refbuf, PFD, TDC line and divider chain (s rms), from .noise at their
+    switching points, and the jitter of each stage."""
+    import block_noise
+    folder = setup["folder"] / "blocks"
+    folder.mkdir(exist_ok=True)
+    dco_runs.spice_init(folder)
+    refbuf = refbuf_bench(folder)
+    paths = block_noise.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setup["vdd"],
+                                swing)
+    rms = {"refbuf": refbuf, "pfd": paths["pfd"], "tdc": paths["tdc"], "divider": paths["divider"]}
+    return {"rms": rms, "refbuf_stages": paths["refbuf"], "stages": paths["stages"]}
 
 
 # QUICK COLD START
@@ -376,7 +392,7 @@ def quick(setup, clock):
     temperature = setup["temperature"]
     rows = []
     for band in FIRST_BANDS[:2]:
-        frequencies, seconds = dco_runs.run_codes(folder, f"c{band}", band, FIT_CODES, temperature, FIT_STEP, tail)
+        frequencies, seconds = run_codes(folder, f"c{band}", band, FIT_CODES, temperature, FIT_STEP, tail)
         rows += [(band, code, f) for code, f in zip(FIT_CODES, frequencies)]
     rows = np.array(rows)
     matrix = np.column_stack([np.ones(len(rows)), rows[:, 0], rows[:, 1], rows[:, 1] ** 2, rows[:, 0] * rows[:, 1]])
@@ -388,7 +404,7 @@ def quick(setup, clock):
     print(f"quick run: tail code {tail} and TDC code edges at the design step of {QUICK_STEP * 1e12:.0f} ps, "
           "DCO fit at one temperature without the trapezoidal correction")
     cycles, cpu, points = cold_run(setup, model_logic(tail), fit, tdc, "cold", temperature, 0.0,
-                                   COLD_CYCLES * deck.PERIOD)
+                                   COLD_CYCLES * deck.PERIOD, hold_cycles=LOCK_HOLD)
     clock.lap("cold_start")
     locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
     band, fine, lsb = operating_point(fit, temperature)
@@ -433,13 +449,14 @@ def main():
     clock.lap("dco_fit")
     tdc = measure_tdc(setup)
     clock.lap("tdc")
-    isf = measure_isf(setup)
+    band = int(round(dco_fit.coarse_for(dco["fit"], F_TARGET, setup["temperature"])))
+    isf = measure_isf(setup, tail, band)
     clock.lap("isf")
-    blocks = measure_blocks(setup)
+    blocks = measure_blocks(setup, isf["swing"])
     clock.lap("blocks")
 
     # LINEAR LOOP
-    line = linear(dco["fit"], tdc, isf, blocks, setup["temperature"])
+    line = linear(dco["fit"], tdc, isf, blocks["rms"], setup["temperature"])
     clock.lap("linear")
 
     # MODEL RUNS
@@ -452,7 +469,7 @@ def main():
     cold_worst = worst_lock([result for result in sweep if result["temperature"] == FIT_TEMPERATURES[0]])
     ramp = ramp_run(setup, logic, dco["fit"], tdc, cold_worst["phase"])
     clock.lap("ramp")
-    jitter = jitter_run(setup, logic, dco["fit"], tdc, isf, blocks)
+    jitter = jitter_run(setup, logic, dco["fit"], tdc, isf, blocks["rms"])
     clock.lap("jitter")
 
     # REPORT
@@ -463,6 +480,7 @@ def main():
     print(f"lock sweep (C, phase, us): " + "; ".join(
         f"{r['temperature']:.0f} {r['phase']:.3f} {r['lock'] * 1e6:.2f}" for r in sweep))
     print(f"budget (ps rms): " + ", ".join(f"{k} {v * 1e12:.3f}" for k, v in line["budget"].items()))
+    print("stage jitter (fs): " + "; ".join(f"{k} {v * 1e15:.1f}" for k, v in blocks["stages"].items()))
     lock_us = worst["lock"] * 1e6 if failures == 0 else COLD_CYCLES * deck.PERIOD * 1e6
     figures = {
         "jitter_ps": max(line["budget"]["total"], jitter["jitter"]) * 1e12,
@@ -487,9 +505,17 @@ def main():
         "fit_check_max_lsb": dco["check_max_lsb"],
         "trap_coefficient": dco["trap"],
         "pn_1mhz_total_dbc": isf["pn_total_dbc"],
-        "refbuf_jitter_fs": blocks["refbuf"] * 1e15,
+        "isf_band": band,
+        "refbuf_jitter_fs": blocks["rms"]["refbuf"] * 1e15,
+        "refbuf_stage_jitter_fs": blocks["refbuf_stages"] * 1e15,
+        "pfd_jitter_fs": blocks["rms"]["pfd"] * 1e15,
+        "tdc_line_jitter_fs": blocks["rms"]["tdc"] * 1e15,
+        "divider_jitter_fs": blocks["rms"]["divider"] * 1e15,
+        "tdc_conversions": tdc["conversions"],
     }
+    figures.update({f"budget_{name}_ps": value * 1e12 for name, value in line["budget"].items()})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in clock.parts.items()})
+    figures["cpu_total_s"] = sum(clock.parts.values())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

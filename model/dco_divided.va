@@ -25,6 +25,7 @@ module dco_divided(coarse, fine, temp, rst, fnoise, tnoise, x, r, freq, div);
   parameter real trap_step = 0.0;       // time step whose trapezoidal error the frequency copies, s
   parameter real vhigh = 1.2;
   parameter real width = 0.01;          // 2.2 width / (2 pi) of a divided cycle is the 10-90% edge
+  parameter real level = 0.05;          // the edges cross where the sine passes this level
   parameter real track = 1e-15;         // time constant of the release phase tracker, s
   parameter real rout = 1e3;            // output resistance, ohm
   parameter real cout = 10e-15;         // output capacitance, F
@@ -49,7 +50,9 @@ module dco_divided(coarse, fine, temp, rst, fnoise, tnoise, x, r, freq, div);
     I(x) <+ 1e-12 * ddt(V(x)) - 1e-3 * (f - f_nominal) / f_nominal;
 
     // The tracker follows the DCO time while the divider is held and freezes at the release.
-    s_rst = min(max(V(rst) / vhigh, 0), 1);
+    // The reset reads as exactly 0 below a quarter of the supply, because a gate's low level of a
+    // few microvolts still drives a 1 fs tracker with a time constant of nanoseconds.
+    s_rst = min(max(2 * V(rst) / vhigh - 0.5, 0), 1);
     t_ns = $abstime * 1e9;
     I(r) <+ 1e-12 * ddt(V(r)) - 1e-12 / track * (t_ns + V(x) - V(r)) * s_rst;
 
@@ -57,7 +60,10 @@ module dco_divided(coarse, fine, temp, rst, fnoise, tnoise, x, r, freq, div);
     cycles = (t_ns - delay * 1e9 + V(x) - V(r)) * 1e-9 * f_nominal / ratio + start
              + V(tnoise) * 1e-12 * f_nominal / ratio;
     sine = sin(2 * `M_PI * cycles);
-    // The output is a driven RC, so the step control of the simulator resolves every edge.
-    I(div) <+ (V(div) - vhigh * 0.5 * (1 + tanh(sine / width)) * (1 - s_rst)) / rout + ddt(cout * V(div));
+    // The output is a driven RC, so the step control of the simulator resolves every edge. The
+    // edges sit a little above the zero of the sine, because a release at half a cycle (start 0.5)
+    // otherwise lifts the output to half the supply for a few tens of picoseconds.
+    I(div) <+ (V(div) - vhigh * 0.5 * (1 + tanh((sine - level) / width)) * (1 - s_rst)) / rout
+              + ddt(cout * V(div));
   end
 endmodule

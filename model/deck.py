@@ -13,7 +13,7 @@ N_DIV = 32
 THERM_NODES = [f"q{k}" for k in range(10)]
 COARSE_BITS = [f"coarse{k}" for k in range(5, -1, -1)]
 FINE_BITS = [f"fine{k}" for k in range(8, -1, -1)]
-SAVES = ("err", "x", "freq", "lock", "coarse", "fine")
+SAVES = ("err", "x", "release", "freq", "lock", "coarse", "fine")
 
 
 class DeckError(RuntimeError):
@@ -88,6 +88,7 @@ class Run:
     bridge_edge: float = 1e-12      # logic output edges; slower ones only add time points
     reset_release: float = 1e-9
     start_phase: float = 0.0        # DCO cycles already run at each divider release, 0 to 1
+    hold_cycles: int = 0            # end this many reference cycles after the lock flag rises, 0 to run to stop
 
     @property
     def start(self):
@@ -195,6 +196,23 @@ def tdc_line(run, vdd):
             f"ref_first={PERIOD + run.ref_delay:.9e} ref_period={PERIOD:.6e} vhigh={vdd})")
 
 
+def transient(run, vdd):
+    """The transient to run.stop, or to hold_cycles after the lock flag rises when that comes first."""
+    command = f"tran 1n {run.stop:.6e} 0 {run.max_step:.4e}"
+    if not run.hold_cycles:
+        return command
+    return "\n".join([
+        f"stop when v(lock) > {vdd / 2:.4f}",
+        command,
+        "let t_rise = time[length(time) - 1]",
+        f"if t_rise < {run.stop - 1e-9:.6e}",
+        "  delete all",
+        f"  let t_end = t_rise + {run.hold_cycles * PERIOD:.6e}",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end"])
+
+
 def deck_text(run, vvp, clocks, vdd):
     logic = run.logic
     coarse_sum = " + ".join(f"{2 ** k}*v(coarse{k})" for k in range(6))
@@ -238,7 +256,7 @@ set num_threads=1
 pre_osdi dco_divided.osdi
 pre_osdi tdc_phase.osdi
 save {' '.join(SAVES)}
-tran 1n {run.stop:.6e} 0 {run.max_step:.4e}
+{transient(run, vdd)}
 rusage trantime tranpoints
 set filetype=binary
 write {run.name}.raw {' '.join(SAVES)}
@@ -303,7 +321,7 @@ def cycles(wave, run):
     the sample of that edge and the codes have not yet moved.
     """
     time = wave["time"]
-    count = int((run.stop - PERIOD) / PERIOD)
+    count = int((min(run.stop, time[-1]) - PERIOD) / PERIOD)
     edges = PERIOD * np.arange(1, count + 1) + run.ref_delay
     captures = PERIOD * np.arange(1, count + 1) + PERIOD / 2
     index = np.searchsorted(time, captures, side="right") - 1

@@ -163,11 +163,33 @@ def phase_steps(crossings, kick_times, settle_cycles, reference=None):
 # IMPULSE SENSITIVITY FUNCTION
 
 def isf_samples(delta_phi, delta_q, qmax):
-    """Gamma at each kick: phase step per charge, normalised to the tank's qmax."""
+    """Gamma at each kick: phase step per charge, normalised to the tank's qmax.
+
+    delta_q is one charge for every kick or a charge for each kick, so kicks of both signs can
+    share a run.
+    """
     delta_phi = _vector("delta_phi", delta_phi)
-    delta_q = _nonzero("delta_q", delta_q)
     qmax = _positive("qmax", qmax)
+    if np.ndim(delta_q) == 0:
+        delta_q = np.full(delta_phi.size, _nonzero("delta_q", delta_q))
+    else:
+        delta_q = _vector("delta_q", delta_q, size=delta_phi.size)
+        if np.any(delta_q == 0):
+            raise IsfInputError("delta_q must not hold a zero charge")
     return delta_phi * qmax / delta_q
+
+
+def alternating_charges(charge, count):
+    """Kick charges of alternating sign, +charge first.
+
+    With neighbouring phases kicked in opposite senses, an error of the step that does not
+    change sign with the charge (second order in the kick, or from the time steps around it)
+    alternates in Gamma and drops out of its cycle mean.
+    """
+    charge = _nonzero("charge", charge)
+    if not isinstance(count, (int, np.integer)) or count < 2 or count % 2:
+        raise IsfInputError(f"count must be an even number of kicks, got {count!r}")
+    return charge * (1 - 2 * (np.arange(count) % 2))
 
 
 def resample_periodic(x, values, bins=BINS):
@@ -234,6 +256,16 @@ def phase_noise_dbc(gamma, noise_density, qmax, offset):
     if sideband <= 0:
         raise IsfInputError("phase noise is zero: gamma or noise_density holds only zeros")
     return float(10 * np.log10(sideband))
+
+
+def total_phase_noise_dbc(white_dbc, corner_1f3_hz, offset):
+    """L(dw) with its 1/f^3 part: the white term, given at the same offset, times (1 + f_1/f^3 / offset)."""
+    white_dbc = _scalar("white_dbc", white_dbc)
+    corner_1f3_hz = _scalar("corner_1f3_hz", corner_1f3_hz)
+    if corner_1f3_hz < 0:
+        raise IsfInputError(f"corner_1f3_hz must not be negative, got {corner_1f3_hz!r}")
+    offset = _positive("offset", offset)
+    return float(white_dbc + 10 * np.log10(1 + corner_1f3_hz / offset))
 
 
 def flicker_corner(frequency, density, white_density):

@@ -1,30 +1,26 @@
 #!/usr/bin/env python3
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import amplitude  # noqa: E402
 import isf  # noqa: E402
 
 TARGET_HZ = 3.2e9
 OFFSET_HZ = 1e6
 COIL_HENRY = 1.0e-9             # differential, before coil_scale
-COARSE_UNITS = 63
-FINE_THERMOMETER_ON = 8         # mid fine code 256: MSB nibble 8, binary LSBs 0
-LOAD_FARAD = 10e-15             # divider and output buffer inputs, each side
+FINE_CODE = 256
 
 # RUN LENGTHS IN CYCLES
-BAND_LOW, BAND_HIGH = 16, 48
-BAND_CYCLES = 40
-PRE_CYCLES = 48
+PRE_CYCLES = 32
 KICK_SPACING = 12
 SETTLE_CYCLES = 6
 BIAS_CYCLES = 8
-BAND_STEPS_PER_CYCLE = 50
 STEPS_PER_CYCLE = 100
 
 # KICKS
@@ -49,44 +45,25 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     setup = {
         "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-        "assembly": Path("circuits/dco.sp").resolve(),
-        "cells": pdk / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-        "spiceinit": pdk / "libs.tech/ngspice/.spiceinit",
         "folder": Path(os.environ["SIGNOFF_DIR"]).resolve(),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "coil_scale": float(os.environ["SIGNOFF_COIL_SCALE"]),
     }
-    for key in ("header", "netlist", "assembly", "cells"):
+    for key in ("header", "netlist"):
         if not setup[key].is_file():
             raise BenchError(f"no such file: {setup[key]}")
     setup["folder"].mkdir(parents=True, exist_ok=True)
-
-    init = setup["folder"] / ".spiceinit"
-    if not init.is_file():
-        if not setup["spiceinit"].is_file():
-            raise BenchError(f"no such file: {setup['spiceinit']}")
-        init.write_text(setup["spiceinit"].read_text() + "\nset num_threads=1\n")
-    elif "num_threads" not in init.read_text():
-        init.write_text(init.read_text() + "\nset num_threads=1\n")
     return setup
 
 
 def ngspice(setup, name, deck):
-    path = setup["folder"] / f"{name}.sp"
-    path.write_text(deck)
-    log = setup["folder"] / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=setup["folder"], stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines()
-              if line.lstrip().lower().startswith("error") or "aborted" in line]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {name} (exit {result.returncode}): " + " | ".join(errors[:5]))
+    try:
+        amplitude.ngspice(setup["folder"], name, deck)
+    except amplitude.AmplitudeError as error:
+        raise BenchError(str(error)) from None
 
 
 def cpu_seconds():
@@ -98,61 +75,29 @@ def cpu_seconds():
 # DECKS
 
 def fixture(setup, title, units_on):
-    coarse = ["high" if k < units_on else "low" for k in range(COARSE_UNITS)]
-    fine = ["low"] * 5 + ["high" if k < FINE_THERMOMETER_ON else "low" for k in range(15)]
-    return [
-        f"* isf bench: {title}",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {setup['assembly']}",
-        f".include {setup['cells']}",
-        "",
-        "* SUPPLIES",
-        "* The DCO alone is on vdd, so its supply current is the core power.",
-        "Vdd vdd 0 {vdd}",
-        "Vaux vaux 0 {vdd}",
-        "",
-        "* ENABLE AND BIAS",
-        "Xben en vaux vaux 0 sg13g2_buf_1",
-        "Xbias vaux 0 en itail icml ibuf_div ibuf_out bias",
-        "XMcml icml icml 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ bias diode of cml_div2",
-        "XMdiv ibuf_div ibuf_div 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ bias diode of the divider-path cml2cmos",
-        "XMout ibuf_out ibuf_out 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ bias diode of the output cml2cmos",
-        "",
-        "* STATIC CODES",
-        "* Every line at one level shares a kit buffer, since no code moves during the run.",
-        "Xbhigh high vaux vaux 0 sg13g2_buf_1",
-        "Xblow low 0 vaux 0 sg13g2_buf_1",
-        "",
-        "* DCO AND ITS LOAD",
-        "Xdco vdd 0 outp outn itail en " + " ".join(coarse + fine) + " dco",
-        f"Cloadp outp 0 {LOAD_FARAD:.3e}   $ estimate of the cml_div2 and cml2cmos inputs",
-        f"Cloadn outn 0 {LOAD_FARAD:.3e}   $ estimate of the cml_div2 and cml2cmos inputs",
-    ]
+    lines = amplitude.fixture(setup["folder"], f"isf bench: {title}", setup["header"], setup["netlist"])
+    lines += amplitude.dco_instance(amplitude.tail_levels(setup["tail_code"]), amplitude.coarse_levels(units_on),
+                                    amplitude.fine_levels(FINE_CODE))
+    return lines
 
 
-def kick_source(kick_times, current):
+def kick_source(kick_times, currents):
     points = ["0 0"]
-    for centre in kick_times:
+    for centre, current in zip(kick_times, currents):
         start = centre - KICK_EDGE - KICK_FLAT / 2
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
                    f"{start + KICK_EDGE + KICK_FLAT:.6e} {current:.6e}",
                    f"{start + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
-    return ["", "* CHARGE KICKS INTO OUTP", "Ikick 0 outp PWL(" + " ".join(points) + ")"]
+    return ["", "* CHARGE KICKS INTO OUTP, ALTERNATING IN SIGN", "Ikick 0 outp PWL(" + " ".join(points) + ")"]
 
 
 def tran_deck(setup, title, units_on, stop, step, kicks=None):
     lines = fixture(setup, title, units_on)
     if kicks is not None:
         lines += kick_source(*kicks)
-    middle = 0.567 * setup["vdd"]
+    lines += amplitude.start_lines(0.09)
     lines += [
-        "",
-        "* START",
-        "* 0.09 V across the coil at the operating point puts about the peak cycle current in it,",
-        "* so the oscillation starts near its final amplitude.",
-        f".ic v(outp)={middle + 0.045:.4f} v(outn)={middle - 0.045:.4f}",
-        ".option method=trap klu",
+        ".save v(outp) v(outn) i(vdd)",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control",
         "run",
@@ -252,22 +197,6 @@ def at_frequency(frequency, density, target):
 
 # OPERATING POINT
 
-def choose_band(setup):
-    period = 1 / TARGET_HZ
-    frequencies = []
-    for units_on in (BAND_LOW, BAND_HIGH):
-        *_, crossings = run_tran(setup, f"band{units_on}", units_on, BAND_CYCLES * period,
-                                 period / BAND_STEPS_PER_CYCLE)
-        frequencies.append(1 / isf.mean_period(crossings[crossings.size // 2:]))
-
-    # 1/f^2 grows linearly with the switched capacitance
-    slope = (frequencies[1] ** -2 - frequencies[0] ** -2) / (BAND_HIGH - BAND_LOW)
-    if slope <= 0:
-        raise BenchError("the coarse bank does not lower the frequency")
-    units_on = BAND_LOW + (TARGET_HZ ** -2 - frequencies[0] ** -2) / slope
-    return int(np.clip(np.round(units_on), 0, COARSE_UNITS))
-
-
 def bias_points(time, outp, outn, crossings):
     phases = np.arange(isf.BINS) / isf.BINS
     vp, vn = np.zeros(isf.BINS), np.zeros(isf.BINS)
@@ -280,7 +209,13 @@ def bias_points(time, outp, outn, crossings):
 
 def main():
     setup = environment()
-    units_on = choose_band(setup)
+    try:
+        units_on, _ = amplitude.sequencer_band(setup["folder"], setup["header"], setup["netlist"])
+        search = amplitude.search(setup["folder"], setup["header"], setup["netlist"], setup["vdd"], band=units_on)
+    except amplitude.AmplitudeError as error:
+        raise BenchError(f"band or amplitude search: {error}") from None
+    amplitude.report(search, sys.stderr)
+    setup["tail_code"] = search.code
 
     # SETTLED CYCLE
     guess = 1 / TARGET_HZ
@@ -296,16 +231,17 @@ def main():
 
     # ISF FROM ONE KICKED RUN
     # The kicked run follows the settled run up to its end, so the kicks are placed from its
-    # last crossing, each a 32nd of a cycle later in phase than the one before.
+    # last crossing, each a 32nd of a cycle later in phase than the one before. Neighbouring
+    # kicks have opposite signs, so the part of a step that keeps its sign leaves Gamma_dc.
     count = np.arange(isf.BINS)
     kick_times = crossings[-1] + period * (1 + KICK_SPACING * count + count / isf.BINS)
-    charge = KICK_FRACTION * qmax
-    current = charge / (KICK_FLAT + KICK_EDGE)
+    charges = isf.alternating_charges(KICK_FRACTION * qmax, isf.BINS)
+    currents = charges / (KICK_FLAT + KICK_EDGE)
     stop = kick_times[-1] + KICK_SPACING * period
-    *_, kicked = run_tran(setup, "kicked", units_on, stop, period / STEPS_PER_CYCLE, (kick_times, current))
+    *_, kicked = run_tran(setup, "kicked", units_on, stop, period / STEPS_PER_CYCLE, (kick_times, currents))
     steps = isf.phase_steps(kicked, kick_times, SETTLE_CYCLES)
     x = isf.kick_phases(kick_times, kicked)
-    grid, gamma = isf.resample_periodic(x, isf.isf_samples(steps, charge, qmax))
+    grid, gamma = isf.resample_periodic(x, isf.isf_samples(steps, charges, qmax))
 
     # Charge into outp as it rises must advance the phase, whatever the waveform.
     if gamma[0] <= 0:
@@ -320,9 +256,9 @@ def main():
     corner_1f = isf.flicker_corner(noise_frequency, devices, np.mean(in2))
 
     # FIGURES
-    pn = isf.phase_noise_dbc(gamma, in2, qmax, OFFSET_HZ)
+    pn_white = isf.phase_noise_dbc(gamma, in2, qmax, OFFSET_HZ)
     corner = isf.corner_1f3(corner_1f, isf.gamma_dc(gamma_eff), isf.gamma_rms(gamma_eff))
-    pn_total = pn + 10 * np.log10(1 + corner / OFFSET_HZ)
+    pn_total = isf.total_phase_noise_dbc(pn_white, corner, OFFSET_HZ)
 
     table = np.column_stack((grid, gamma, gamma_eff, [p[0] for p in points], [p[1] for p in points], in2))
     np.savetxt(setup["folder"] / "isf.csv", table, delimiter=",", fmt="%.6e",
@@ -331,8 +267,8 @@ def main():
                delimiter=",", fmt="%.6e")
 
     figures = {
-        "pn_1mhz_dbc": pn,
-        "pn_1mhz_total_dbc": pn_total,
+        "pn_1mhz_dbc": pn_total,
+        "pn_1mhz_white_dbc": pn_white,
         "gamma_dc_ratio": abs(isf.gamma_dc(gamma)) / isf.gamma_rms(gamma),
         "gamma_rms": isf.gamma_rms(gamma),
         "gamma_eff_rms": isf.gamma_rms(gamma_eff),
@@ -344,6 +280,7 @@ def main():
         "swing_v": swing_peak,
         "power_mw": power * 1e3,
         "coarse_units": units_on,
+        "tail_code": search.code,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

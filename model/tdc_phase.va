@@ -48,8 +48,8 @@ module tdc_phase(x, r, freq, tnoise, pfd_rst_n, en, q0, q1, q2, q3, q4, q5, q6, 
   analog begin
     t_ns = $abstime * 1e9;
     frequency = max(V(freq), 0.1);   // GHz, kept away from zero in the first Newton steps
-    s_pfd = min(max(V(pfd_rst_n) / vhigh, 0), 1);
-    s_en = min(max(V(en) / vhigh, 0), 1);
+    s_pfd = min(max(2 * V(pfd_rst_n) / vhigh - 0.5, 0), 1);
+    s_en = min(max(2 * V(en) / vhigh - 0.5, 0), 1);
 
     // PHASES IN CYCLES, EDGES AT WHOLE NUMBERS
     ref_phase = (t_ns - ref_first * 1e9) / (ref_period * 1e9);

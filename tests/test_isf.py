@@ -55,19 +55,22 @@ def lc_waveform(kick_times, charge):
     return voltage
 
 
-def prescribed_waveform(kick_times, charge, gamma_of, chirp=0.0):
+def prescribed_waveform(kick_times, charge, gamma_of, chirp=0.0, even=0.0):
     """Sine whose phase steps by Gamma(x) * charge / qmax at each kick.
 
-    chirp (rad/s^2) lengthens the period steadily through the run.
+    charge is one value or one for each kick. chirp (rad/s^2) lengthens the period steadily
+    through the run, and even adds a step even * |charge| / qmax that keeps its sign when the
+    charge changes sign.
     """
     def smooth_phase(time):
         return OMEGA * time - chirp * time ** 2
 
+    charges = np.broadcast_to(np.asarray(charge, dtype=float), kick_times.shape)
     phase = 0.0
     steps = []
-    for tau in kick_times:
+    for tau, q in zip(kick_times, charges):
         x = np.mod(smooth_phase(tau) + phase, 2 * math.pi)
-        phase += gamma_of(x) * charge / QMAX
+        phase += gamma_of(x) * q / QMAX + even * abs(q) / QMAX
         steps.append(phase)
     steps = np.array(steps)
 
@@ -188,6 +191,49 @@ def test_prescribed_isf_with_dc():
     assert isf.gamma_rms(uniform) == pytest.approx(math.sqrt(0.2 ** 2 + 0.5 ** 2 / 2), rel=0.01)
 
 
+# KICKS OF BOTH SIGNS
+
+def single_run_isf(charges, even):
+    kick_times = kick_schedule()
+    stop = kick_times[-1] + SPACING * PERIOD
+    time, voltage = sampled(stop, prescribed_waveform(kick_times, charges, shifted_gamma, even=even))
+    crossings = isf.crossing_times(time, voltage)
+    steps = isf.phase_steps(crossings, kick_times, SETTLE)
+    x = isf.kick_phases(kick_times, crossings)
+    return isf.resample_periodic(x, isf.isf_samples(steps, charges, QMAX))
+
+
+def test_alternating_kicks_take_an_even_error_out_of_gamma_dc():
+    charge = 0.01 * QMAX
+    grid, plus_only = single_run_isf(charge, even=0.03)
+    assert isf.gamma_dc(plus_only) == pytest.approx(0.23, abs=0.005)
+
+    grid, both = single_run_isf(isf.alternating_charges(charge, isf.BINS), even=0.03)
+    assert isf.gamma_dc(both) == pytest.approx(0.2, abs=0.005)
+    assert isf.gamma_rms(both) == pytest.approx(math.sqrt(0.2 ** 2 + 0.5 ** 2 / 2), rel=0.01)
+
+
+def test_alternating_charges_start_positive_and_alternate():
+    charges = isf.alternating_charges(2e-15, 6)
+    assert np.array_equal(np.sign(charges), [1, -1, 1, -1, 1, -1])
+    assert np.all(np.abs(charges) == 2e-15)
+    with pytest.raises(isf.IsfInputError):
+        isf.alternating_charges(2e-15, 7)
+    with pytest.raises(isf.IsfInputError):
+        isf.alternating_charges(0.0, 6)
+
+
+def test_signed_charges_give_the_same_isf_as_one_charge():
+    steps = np.array([0.01, -0.02, 0.03, -0.04])
+    same = isf.isf_samples(steps, 0.5, 1.0)
+    signed = isf.isf_samples(steps * np.array([1, -1, 1, -1]), np.array([0.5, -0.5, 0.5, -0.5]), 1.0)
+    assert np.allclose(same, signed)
+    with pytest.raises(isf.IsfInputError):
+        isf.isf_samples(steps, np.array([0.5, 0.0, 0.5, 0.5]), 1.0)
+    with pytest.raises(isf.IsfInputError):
+        isf.isf_samples(steps, np.array([0.5, 0.5]), 1.0)
+
+
 def test_resample_keeps_uniform_samples():
     grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
     values = np.sin(grid) + 0.1
@@ -213,11 +259,30 @@ def test_effective_isf_scales_by_the_largest_density_in_either_order():
     assert np.allclose(isf.effective_isf(gamma[::-1], rising[::-1]), expected[::-1])
 
 
-def test_white_phase_noise_of_a_sinusoid():
-    # 0.5 * 1e-22 / (2 * (1e-12)^2 * (2 pi 1e6)^2) = 6.3326e-13, or -121.98 dBc/Hz
+@pytest.mark.parametrize("offset, expected", [(1e5, -101.984), (1e6, -121.984), (1e7, -141.984)])
+def test_white_phase_noise_of_a_sinusoid(offset, expected):
+    # 0.5 * 1e-22 / (2 * (1e-12)^2 * (2 pi 1e6)^2) = 6.3326e-13, or -121.98 dBc/Hz, and 20 dB a decade
     grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
     density = np.full(isf.BINS, 1e-22)
-    assert isf.phase_noise_dbc(np.cos(grid), density, 1e-12, 1e6) == pytest.approx(-121.984, abs=0.02)
+    assert isf.phase_noise_dbc(np.cos(grid), density, 1e-12, offset) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("offset, expected", [(2e5, -108.006 + 7.782), (1e6, -121.984 + 3.010),
+                                              (5e6, -135.963 + 0.792)])
+def test_total_phase_noise_adds_the_1f3_part_at_its_offset(offset, expected):
+    # a 1 MHz 1/f^3 corner adds 10 log10(1 + 1 MHz / offset) to the white term at that offset
+    grid = 2 * np.pi * np.arange(isf.BINS) / isf.BINS
+    white = isf.phase_noise_dbc(np.cos(grid), np.full(isf.BINS, 1e-22), 1e-12, offset)
+    assert isf.total_phase_noise_dbc(white, 1e6, offset) == pytest.approx(expected, abs=0.02)
+
+
+def test_total_phase_noise_rejects_bad_input():
+    with pytest.raises(isf.IsfInputError):
+        isf.total_phase_noise_dbc(-120.0, -1e5, 1e6)
+    with pytest.raises(isf.IsfInputError):
+        isf.total_phase_noise_dbc(None, 1e5, 1e6)
+    with pytest.raises(isf.IsfInputError):
+        isf.total_phase_noise_dbc(-120.0, 1e5, 0.0)
 
 
 def test_cyclostationary_phase_noise_takes_the_cycle_mean():
@@ -265,17 +330,21 @@ def test_phase_noise_rejects_bad_input():
 
 def test_extraction_rejects_bad_input():
     kick_times = kick_schedule()
-    reference = np.arange(0, SPACING * (isf.BINS + 2)) * PERIOD
-    with pytest.raises(isf.IsfInputError):
-        isf.phase_steps(reference, reference, kick_times, None)
-    with pytest.raises(isf.IsfInputError):
-        isf.phase_steps(reference[::-1], reference, kick_times, SETTLE)
-    with pytest.raises(isf.IsfInputError):
-        isf.phase_steps(reference + 0.5 * PERIOD, reference, kick_times, SETTLE)
-    with pytest.raises(isf.IsfInputError):
-        isf.phase_steps(reference[:40], reference[:40], kick_times, SETTLE)
-    with pytest.raises(isf.IsfInputError):
-        isf.kick_phases(kick_times + 1.0, reference)
+    crossings = np.arange(0, SPACING * (isf.BINS + 2)) * PERIOD
+    with pytest.raises(isf.IsfInputError, match="settle_cycles is missing"):
+        isf.phase_steps(crossings, kick_times, None)
+    with pytest.raises(isf.IsfInputError, match="crossings must be strictly increasing"):
+        isf.phase_steps(crossings[::-1], kick_times, SETTLE)
+    with pytest.raises(isf.IsfInputError, match="do not pair up"):
+        isf.phase_steps(crossings + 0.5 * PERIOD, kick_times, SETTLE, crossings)
+    with pytest.raises(isf.IsfInputError, match="reference needs at least 3 values"):
+        isf.phase_steps(crossings, kick_times, SETTLE, [])
+    with pytest.raises(isf.IsfInputError, match="reference holds NaN"):
+        isf.phase_steps(crossings, kick_times, SETTLE, np.where(crossings > 5 * PERIOD, np.nan, crossings))
+    with pytest.raises(isf.IsfInputError, match="fewer than 3 settled crossings"):
+        isf.phase_steps(crossings[:40], kick_times, SETTLE)
+    with pytest.raises(isf.IsfInputError, match="between two crossings"):
+        isf.kick_phases(kick_times + 1.0, crossings)
     with pytest.raises(isf.IsfInputError):
         isf.isf_samples(np.ones(4), 0.0, QMAX)
     with pytest.raises(isf.IsfInputError):
@@ -288,3 +357,10 @@ def test_extraction_rejects_bad_input():
         isf.corner_1f3(2e5, float("nan"), 0.5)
     with pytest.raises(isf.IsfInputError):
         isf.effective_isf(np.ones(4), np.zeros(4))
+
+
+def test_a_clean_reference_passes_the_checks_above():
+    kick_times = kick_schedule()
+    crossings = np.arange(0, SPACING * (isf.BINS + 2)) * PERIOD
+    steps = isf.phase_steps(crossings, kick_times, SETTLE, crossings)
+    assert np.allclose(steps, 0.0, atol=1e-9)

@@ -33,3 +33,54 @@ def test_worst_lock_in_both_orders_and_with_a_failure():
     assert bench.worst_lock([early, never, late]) is never
     with pytest.raises(bench.BenchError):
         bench.worst_lock([])
+
+
+def test_measure_dco_recovers_a_known_tank(tmp_path, monkeypatch):
+    truth = DcoFit(a0=0.0816, a1=2.0e-6, a2=1.0e-9, b0=6.0e-4, b1=1.0e-8, c0=-7.5e-6, c1=-1.0e-10, d0=2.0e-9,
+                   e0=-2.0e-8)
+    coefficient = 0.06
+    calls = []
+
+    def run_codes(folder, name, band, codes, temperature, step, tail):
+        calls.append((band, temperature, tuple(codes), step))
+        true = truth.frequency(band, np.asarray(codes, dtype=float), temperature)
+        return true * (1 - coefficient * (2 * np.pi * true * step) ** 2), 1.0
+
+    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
+    result = bench.measure_dco({"folder": tmp_path}, 8)
+    assert result["trap"] == pytest.approx(coefficient, rel=1e-2)
+    assert result["residual_max_lsb"] < 1e-3
+    assert result["check_max_lsb"] < 1e-3
+    assert bench.FIT_CODES in [codes for _, temperature, codes, _ in calls if temperature == 27.0]
+    assert {temperature for _, temperature, _, _ in calls} == {-40.0, 27.0, 125.0}
+    band, fine, _ = bench.operating_point(result["fit"], 27.0)
+    assert abs(band - result["middle"]) <= 1
+
+
+def test_a_failed_operating_point_is_repeated_once_with_a_lower_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def run_codes(folder, name, band, codes, temperature, step, tail):
+        text = bench.dco_runs.deck_text(name)
+        decks.append(text)
+        if "rshunt=1e12" in text:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise bench.dco_runs.DcoRunError("ngspice failed")
+        return np.array([3.2e9]), 1.0
+
+    monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12 klu\n.end\n")
+    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
+    frequencies, _ = bench.run_codes(tmp_path, "c31", 31, (0,), -40.0, 1e-12, 6)
+    assert frequencies[0] == 3.2e9
+    assert len(decks) == 2 and "rshunt=1e10 klu" in decks[1]
+    assert "rshunt=1e12" in bench.dco_runs.deck_text("again")
+
+
+def test_another_dco_failure_is_not_repeated(tmp_path, monkeypatch):
+    def run_codes(folder, name, band, codes, temperature, step, tail):
+        (tmp_path / f"{name}.log").write_text("only 3 crossings\n")
+        raise bench.dco_runs.DcoRunError("ngspice failed")
+
+    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
+    with pytest.raises(bench.dco_runs.DcoRunError):
+        bench.run_codes(tmp_path, "c31", 31, (0,), -40.0, 1e-12, 6)

@@ -16,26 +16,30 @@ Operating point
 ==================  ==============================================================================
 Item                Setting
 ==================  ==============================================================================
-band                the coarse code nearest 3.2 GHz, from two 40-cycle runs at 16 and 48 units
-                    (1/f² is taken as linear in the number of units)
+band                the band that the sequencer's band search picks, nearest 3.2 GHz at tail
+                    code 15 and fine code 256, from two probe runs at 16 and 48 units (1/f² is
+                    taken as linear in the number of units)
+tail code           the amplitude search at that band, as the sequencer runs it
 fine code           256 (thermometer lines ``t0`` to ``t7`` high, binary lines low)
 codes and enable    kit buffers (``sg13g2_buf_1``), one for every line that is high and one for
                     every line that is low, since no code moves during the run
-bias                the ``bias`` block on its own supply, its other three outputs into the
-                    diodes of ``cml_div2`` and ``cml2cmos``
-load                10 fF on each of ``outp`` and ``outn``, an estimate of the divider and
-                    buffer inputs
-supply              the DCO alone on ``vdd``, so the supply current is the core power
+bias                the ``bias`` block on its own supply, feeding the DCO, the CML halver and both
+                    ``cml2cmos``
+load                15 fF of wire on each tank node, the ``cml_div2`` halver with its own
+                    ``cml2cmos``, the ``clk_out`` ``cml2cmos`` into 200 fF, and the swing detector
+supply              the DCO alone on ``vdd``, so the supply current is the core current
 ==================  ==============================================================================
 
 Method
 ------
 
-A settled run of 48 cycles gives the frequency f0, the peak swing of ``outp`` and the core
+A settled run of 32 cycles gives the frequency f0, the peak swing of ``outp`` and the core
 power. A second run repeats it and then kicks ``outp`` 32 times, 12 cycles apart, each kick a
 32nd of a cycle later in phase than the one before. A kick is a current pulse of 4 ps (1 ps
-edges) that carries 1% of qmax. The amplitude error halves every cycle after a kick, so 6
-cycles of settling leave about 2% of it.
+edges) that carries 1% of qmax, and neighbouring kicks have opposite signs. An error of the
+step that keeps its sign when the charge changes sign (second order in the kick, or from the
+time steps around it) then alternates in Γ and drops out of Γdc. The amplitude error halves
+every cycle after a kick, so 6 cycles of settling leave about 2% of it.
 
 * The phase x is zero at the rising zero crossing of ``outp - outn``.
 * Around each kick, a line with one common slope and a step at the kick is fitted to the
@@ -74,71 +78,60 @@ own operating point at each phase.
   in²_white the cycle mean of in² at f0, which sets the 1/f² part of the spectrum.
 * 1/f³ corner: f_1/f³ = f_1/f · (Γeff,dc / Γeff,rms)².
 
-The row figure ``pn_1mhz_dbc`` is the white term. ``pn_1mhz_total_dbc`` adds the 1/f³ part,
-L · (1 + f_1/f³ / 1 MHz), and is printed for information.
+The row figure ``pn_1mhz_dbc`` is the total at 1 MHz, the white term with the 1/f³ part added,
+L · (1 + f_1/f³ / 1 MHz). ``pn_1mhz_white_dbc`` is the white term alone.
 
-Results at typical
-------------------
+Results
+-------
 
-Run: schematic, typical corner (tt, 1.2 V, 27 C, coil_scale 1.0), ``signoff sim
-signoff/pll.toml isf --corner typ``, with the core as it stands (WP/WN = 2.0,
-``tail_ratio`` = 46).
+Runs: schematic, ``signoff sim signoff/pll.toml isf --corner CORNER -j 1``, run folders
+``isf_typ``, ``isf_slow`` and ``isf_fast``. The crossings are the same bench with ``--at
+temp=-40`` at slow (``isf_slow_cold``, ss, 1.14 V, -40 C) and ``--at temp=125 --at vdd=1.14`` at
+fast (``isf_fast_hot``, ff, 1.14 V, 125 C). The core is the present one (100 um pairs, WP/WN =
+1.0, switched tail). The supply current is the core power over vdd.
 
-=======================  ============  =============================================
-Figure                   Value         Meaning
-=======================  ============  =============================================
-``pn_1mhz_dbc``          -123.2        white L at 1 MHz, dBc/Hz (row: at most -110)
-``pn_1mhz_total_dbc``    -117.6        with the 1/f³ part added, dBc/Hz
-``gamma_dc_ratio``       0.080         abs(Γdc) / Γrms of ``outp`` (row: at most 0.2)
-``gamma_rms``            0.364         Γrms of ``outp``
-``gamma_eff_rms``        0.291         Γeff,rms
-``gamma_eff_dc_ratio``   0.108         abs(Γeff,dc) / Γeff,rms
-``qmax_fc``              2286          qmax of one node, fC
-``corner_1f_khz``        224000        1/f corner of the device noise against in²_white
-``corner_1f3_khz``       2620          1/f³ corner of the phase noise
-``f0_ghz``               3.203         frequency on 30 coarse units
-``swing_v``              0.463         peak swing of ``outp``
-``power_mw``             4.29          DCO supply power
-=======================  ============  =============================================
+=======================  ========  ========  ========  =========  =========  ================
+Figure                   typ       slow      fast      slow-cold  fast-hot   row
+=======================  ========  ========  ========  =========  =========  ================
+``pn_1mhz_dbc``          -115.4    -118.3    -114.2    -118.4     -114.7     at most -110
+``pn_1mhz_white_dbc``    -122.2    -121.8    -122.6    -124.4     -119.6
+``gamma_dc_ratio``       0.163     0.105     0.210     0.139      0.149      at most 0.2
+``gamma_rms``            0.367     0.362     0.374     0.364      0.365
+``corner_1f3_khz``       3827      1206      6038      2996       2087
+``qmax_fc``              1898      1941      1865      2056       1543
+``swing_v``              0.389     0.402     0.378     0.426      0.312
+supply current (mA)      2.85      2.98      2.79      2.92       2.54
+``power_mw``             3.42      3.40      3.52      3.33       2.89
+``coarse_units``         28        15        44        16         44
+``tail_code``            6         10        4         11         3
+``f0_ghz``               3.224     3.208     3.236     3.206      3.233
+CPU seconds              527       466       545       540        526
+=======================  ========  ========  ========  =========  =========  ================
 
-Γ(x) peaks at +0.50 just before the rising crossing of ``outp`` and at -0.55 at its falling
-crossing, and is near zero at the top and bottom of the swing. The cycle mean of in² at f0 is
-about 1.8e-21 A²/Hz, of which the coil gives 3.3e-22. The devices dominate below about
-10 MHz with a flicker density that is 40 times higher at the phases where one side of the
-pair is off than at the two crossings. That part is the tail current, which the mirror
-multiplies by 46 together with the noise of the bias block and the mirror diode. It sets the
-1/f corner of 224 MHz against the white density at f0, and so the 1/f³ corner.
+The phase-noise row holds at every corner and at both crossings, with the 1/f³ part included.
+The symmetry row misses at the fast corner (ff, 1.26 V, -40 C) by 5%. Γ(x) there has the same
+shape as at the other corners, but its positive lobe around the rising crossing of ``outp`` is
+wider. The tank common mode (mean of the 32 bias points) sits at 0.62 vdd at fast and fast-hot,
+0.57 vdd at typical, and 0.50 to 0.51 vdd at slow and slow-cold. We read this as the PMOS pair
+being strong at ff while the search picks a small tail code (4 and 3), so the NMOS side, limited
+by its tail, pulls down more slowly than the PMOS side pulls up. The common mode does not order
+every run, though, since slow-cold has a lower common mode than slow and a larger Γdc.
 
-The same bench at the other two corners (``signoff sim signoff/pll.toml isf --corner slow``
-and ``--corner fast``) gives the following, again with WP/WN = 2.0.
-
-=====================  ==========  ==========  ==========
-Figure                 typ         slow        fast
-=====================  ==========  ==========  ==========
-pn_1mhz_dbc            -123.2      -122.5      -123.4
-pn_1mhz_total_dbc      -117.6      -121.9      -115.1
-gamma_dc_ratio         0.080       0.030       0.111
-corner_1f3_khz         2620        133         5870
-qmax_fc                2286        2109        2301
-swing_v                0.463       0.436       0.457
-power_mw               4.29        3.68        4.56
-coarse_units           30          15          48
-CPU seconds            372         374         349
-=====================  ==========  ==========  ==========
-
-Γdc grows from slow to fast, so the fast corner (ff, 1.26 V, -40 C) is the one to watch for
-the symmetry row and the 1/f³ corner. The kicked run takes about four fifths of the CPU time.
+The 1/f corner of the device noise against its white density at f0 (``corner_1f_khz``) is 78 to
+118 MHz over these runs, and the 1/f³ corners of 1.2 to 6.0 MHz follow from it and Γdc. We did
+not split the flicker density by device in these runs.
 
 Sizing sweep
 ------------
 
-Run: schematic, typical corner, the bench above on copies of ``dco.sp`` with the core's
-``wn``, ``wp`` and ``tail_ratio`` set on its instance. The mirror input is 100 uA, so the
+These sweeps were run in the first loop, on the core of that loop (60 um NMOS pair, a fixed tail
+of ``tail_ratio`` x ``itail``, no tail code), at the typical corner, with the bench of that loop
+(kicks of one sign, 10 fF loads) on copies of ``dco.sp`` with ``wn``, ``wp`` and ``tail_ratio``
+set on the core instance. The mirror input is 100 uA, so the
 nominal tail current is ``tail_ratio`` · 100 uA. Power is the DCO supply alone, and the tail
 delivers less than its nominal current because it runs near triode. Every run lands on the
 band nearest 3.2 GHz (coarse units 28 to 37). The sweep ran with a coarse switch of 14 um and
-2 fF wire estimates on the fine control lines, before they became 16 um and 10 fF. Its
-WP/WN = 2.0 row agrees with the typical run above within 0.002 in Γdc/Γrms and 0.1 dB.
+2 fF wire estimates on the fine control lines, before they became 16 um and 10 fF.
 
 The first sweep holds ``wn`` = 60 um and ``tail_ratio`` = 46 and changes ``wp``.
 
@@ -182,11 +175,28 @@ current buys 10% more swing and 0.7 dB for 35% more tail. Γdc/Γrms stays betwe
 Choice
 ------
 
-We propose WP/WN = 1.0 (``wp`` = ``wn`` = 60 um) with ``tail_ratio`` = 46. It gives the
-smallest Γdc/Γrms of the ratios we ran (0.025, against 0.078 for the present WP/WN = 2.0) and
-cuts the 1/f³ corner from 2.5 MHz to about 0.2 MHz. The tail stays at the knee where the swing
-stops following the nominal tail current. A narrower PMOS would lower Γdc further but also the
-start-up gain, which must hold at the slow corner.
+We took WP/WN = 1.0, which gave the smallest Γdc/Γrms of the ratios we ran (0.025 against 0.078
+for WP/WN = 2.0) and cut the 1/f³ corner from 2.5 MHz to about 0.2 MHz in that sweep. A narrower
+PMOS would lower Γdc further but also the start-up gain and the current that the stack carries
+at ss, 1.14 V and -40 C. The present core keeps the ratio at 100 um each, and its tail current
+comes from the amplitude search instead of a fixed ``tail_ratio``. At this core Γdc/Γrms is 0.105 to 0.210 over the
+corners (see the results above), far above the 0.025 of the sweep, and the fast corner misses
+the symmetry row. We have not found which change moved it (wider pairs, a lower tail current set
+by the detector, the larger tail node, or the kicks of both signs).
+
+One run at the fast corner on a copy of the tree with ``wp`` = 80 um (WP/WN = 0.8) and the fine
+fingers at 0.17 um (run folder ``wp80/isf_fast``) gave Γdc/Γrms = 0.191, -114.8 dBc/Hz in total,
+a swing of 0.397 V and 3.00 mA at tail code 5 on band 46. The narrower PMOS lowers the common
+mode, so the detector lets the swing grow and the search picks one more unit. The same copy at
+the slow-cold crossing (run folder ``wp80/isf_slow_cold``) never raised ``swing_high``. The
+search ran to tail code 15, where the swing was 0.427 V and the current 2.97 mA against 2.92 mA
+at code 14, so the current was set by the headroom again, and its noise deck then failed to find the
+operating point at one of the held bias points, so that run gave no phase noise. A copy with
+``wp`` = 60 um and the same fingers at fast (run folder ``wp60/isf_fast``) gave 0.158, -116.1 dBc/Hz, 0.432 V and
+3.39 mA at tail code 7. WP/WN therefore trades the symmetry row
+at fast against the tail-code row at slow-cold, and neither 1.0 nor 0.8 holds both. We keep 1.0
+and list the fast corner as unmet. A ratio near 0.9, or a tail that needs less headroom, has not
+been run.
 
 Limits of the estimate
 ----------------------
@@ -200,18 +210,20 @@ Limits of the estimate
   current enters ``outp`` in one half of the cycle and ``outn`` in the other, so its low-frequency
   noise reaches the phase with a sign that alternates, and part of it cancels. The 1/f³ corner
   is therefore likely high while the tail dominates the flicker noise.
-* A kick of 1% of qmax leaves a second-order error of up to 2% of the peak of Γ. We measured it
-  once at typical, with an ideal 100 uA source feeding itail, by running the kicks with both
-  signs, and it moved Γdc by about 0.001.
+* A kick of 1% of qmax leaves a second-order error of up to 2% of the peak of Γ. The kicks
+  alternate in sign, so that error leaves Γdc but still adds to Γrms.
 
 Checks of the extraction
 ------------------------
 
 ``tests/test_isf.py`` feeds the same functions with sampled waveforms of known ISF: a lossless
 LC tank whose state jumps by Δq / C at each kick (Γ = cos x), the same tank against a reference
-run and with kicks of both signs, and a sine whose phase steps by a prescribed Γ with a DC part
-and a slow drift of the period. The first kick lands on a crossing, as in the bench. The tests
+run and with kicks of both signs, a sine whose phase steps by a prescribed Γ with a DC part
+and a slow drift of the period, and the same sine with an added step that keeps its sign, which
+alternating kicks must remove from Γdc. The first kick lands on a crossing, as in the bench. The tests
 compare Γ point by point, Γrms, Γdc, qmax, L(Δω) and the corners with closed forms tight
 enough that a factor of 2 in charge or qmax, a reversed phase sign or a falling-edge reference
-fails, and they check that missing, empty, NaN and wrongly shaped inputs raise
-``IsfInputError``.
+fails. The white term is checked at 0.1, 1 and 10 MHz and the total with a 1 MHz 1/f³ corner at
+0.2, 1 and 5 MHz, so a script that ignores the offset fails. Missing, empty, NaN and wrongly
+shaped inputs must raise ``IsfInputError``, and the extraction test reaches the pairing check
+and the missing or NaN reference with the arguments in their right order.

@@ -1,79 +1,126 @@
 Closed loop on transistors
 --------------------------
 
-The loop bench (``benches/loop.py``) joins every analog block as transistors in ``pll_analog`` and runs the controller RTL in XSPICE through d_cosim, compiled by Icarus for each run. Logic outputs reach the blocks through ``sg13g2_buf_1`` cells. The bench makes three runs at each corner, all from the same deck:
+The loop bench (``benches/loop.py``) joins every analog block as transistors in ``pll_analog`` and runs the whole controller RTL (``pll_ctrl``) in XSPICE through d_cosim, compiled by Icarus for each run. Logic outputs reach the blocks through ``sg13g2_buf_1`` cells. Each corner makes these runs, in the order of the sequencer where it has one:
 
-#. A preset run with the loop open, fine code 128 up to the second clk_ctl edge and 384 after it. The two DCO frequencies give the fine code for 3.2 GHz at this corner (linear between the two codes, about 0.5 LSB from the curve). If that code falls outside 64 to 448, the coarse code is moved and the run repeated, at most three times.
-#. An align run with the loop open at the preset, which gives the time of the first divided edge after the divider and PFD release.
-#. The step run, with the loop closed, the reference rising edges moved so that they lead the first divided edge by 17.5 ps (5 half-steps of the 7 ps typical TDC step), and the lock window register set to 16.
+#. A mismatch-free TDC sample (``tdc_transfer.sample``) for this corner's step and code edges, in a side process.
+#. Two DCO runs at fine codes 128 and 384 with the tail at code 15, which give the band for 3.2 GHz (moved and repeated at most three times if the code falls outside 64 to 448).
+#. The amplitude search at that band (``benches/amplitude.py``), as the sequencer makes it, which gives the tail code.
+#. Two DCO runs at the searched tail code, which give the fine code for 3.2 GHz and the fine LSB.
+#. An align run of the whole loop with the loop open at that fine code, to 13.5 ns. It gives the DCO frequency in the loop, which the time step of the whole loop lowers by about 0.13% against the DCO runs, and the time of the first divided edge after the divider and PFD release.
+#. The step run with the loop closed (only with ``LOOP_STEP_RUN=1``, which ``make loop`` sets), the fine preset corrected by the align run's frequency, and the reference edges moved so that they lead the first divided edge by nine TDC half-steps, outside the lock band of five. The lock window register is 8.
+#. The settling run (``model/settling.py``), in a side process beside the step run: the DCO and dividers behavioural and fitted to the align run's frequency and the DCO runs' LSB, the refbuf, PFD and TDC line as transistors, and the controller in d_cosim, from twelve half-steps and four fine LSBs off until the lock flag has been high for 64 cycles (lock window 16).
+#. With the step run, the model's step run (``model/agreement.py``) from the same state, whose phase error cycle by cycle is compared with the transistor run's: ``loop.model_error_pct`` is the rms difference over the run as a share of the first phase error.
 
-The step run is the align run up to its first word, so the phase step is exactly the one asked for. The falling reference edges are not moved, so clk_ctl, the release and the TDC clear keep their times. The reference starts 2 ns into each run, the first clk_ctl edge comes at 7 ns and the first divided edge near 12 ns, by which time the DCO has settled from its start-up kick (it settles in about 6 ns).
+The step run is the align run up to its first word, so the phase step is the one asked for. The falling reference edges are not moved, so clk_ctl, the release and the TDC clear keep their times. The reference starts 2 ns into each run, the first clk_ctl edge comes at 7 ns and the first divided edge near 12 ns. Each run starts from its own operating point, with the bias, DCO and TDC enables tied high by sources and the controller's own enables only watched. Every transistor run keeps KLU and saves only the vectors it reads.
 
-Each run starts from its own operating point. The bias, DCO and TDC enables are tied high by sources, and the controller's enable outputs are only watched: the bench stops with an error if one of them falls after the first 0.5 ns. The d_cosim wrapper drives the preset codes until the first clk_ctl edge (parameter ``HoldPresets``), so the codes are the locked ones from the start.
+In CI the bench makes every run but the step run and the model's step run, and prints ``loop.settle_locked`` at every corner. The step run's rows (lock_transistors_typ, lock_count, lock_correction_sign, power and model_agreement) are listed in ``signoff/pending`` with the hand runs below.
 
-The count of DCO cycles in a reference cycle is the divided period over the DCO period that starts at its edge, as in the behavioural deck. It reads 33 only if the divider passes a whole extra DCO cycle, and the divider's own delay does not move it.
+Cost of the whole loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+One simulated nanosecond of the whole loop costs about 32 CPU s open (the align run) and about 50 CPU s closed (the step run), against about 15 s in the first loop. A 12-cycle step run at typ is then close to two hours of one thread, and CI cannot hold it. Short runs of the first 2 ns of the align deck (``/work/runs/lead/stepx``, typ, eight to twelve other runs on the machine) place the cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck, first 2 ns
+     - time points
+     - CPU s
+   * - whole align deck
+     - 1730
+     - 67.5
+   * - TDC disabled
+     - 1777
+     - 70.5
+   * - every logic input tied
+     - 1725
+     - 185 (machine loaded)
+   * - no dac_bridge outputs, d_cosim kept
+     - 1139
+     - 42.9
+   * - no d_cosim and no bridges
+     - 1139
+     - 34.0
+   * - no d_cosim, no TDC line
+     - 1146
+     - 35.1
+   * - no d_cosim, no refbuf
+     - 1154
+     - 52.0 (machine loaded)
+   * - dac_bridge edges of 10 ps instead of 50 ps
+     - 1702
+     - 66.4
+   * - 30 dac_bridge outputs instead of 113
+     - 1690
+     - 76.2
+
+The dac_bridge outputs alone add half the time points, whatever their number or edge, and d_cosim adds about a quarter to the cost of each point. Without them the loop still takes about 570 points a nanosecond (1.75 ps), against 218 in a DCO run with its dividers, buffer and bias (4.6 ps); the swing detector and the first time step do not change that (DCO runs with and without them, 2913 and 2941 points in 13.2 ns). We have not found a way round the bridge cost that keeps the controller's outputs on the blocks, so the step run stays outside CI.
 
 Failures and fixes
 ~~~~~~~~~~~~~~~~~~
 
-- The first step runs overshot at typ and fast (phase error 17.3 to -109 ps at typ and 17.4 to -251 ps at fast over ten cycles) and counted 33 in one cycle at fast. The DCO was drifting up by 12 MHz at typ and 33 MHz at fast during the run, with its swing falling from 1.14 to 0.93 V. The runs were started with uic from the node voltages of a separate operating point. In a DCO and bias run started the same way, the bias line ``pb`` sat near 0 V at the first time step (0.66 V in the operating point, with an 8 A spike of supply current), so the listed voltages did not hold for every device. The beta multiplier then took some 200 ns to recover, while the tail current and the CML currents moved, so the DCO frequency and the divider's delay drifted. The same DCO and bias run from its own operating point settled in 6 ns. Each run now starts from its own operating point.
-- In that solution the XSPICE bridges have no level, so the enables are tied high by sources. A dac_bridge also starts every output at 0 for its first 50 to 100 ps even when the logic drives 1 (seen in a run of the logic alone), which would pull the bias enable low at the start of every run.
-- The 33 at fast came from counting DCO edges between divided edges, which also counts the change of the divider's delay while its bias settled (22 ps in one cycle). The count is now taken as the divided period over the DCO period, as above.
+- The DCO runs of the bench stalled in their operating point at fast (band 47, -40 °C) with KLU, as the model bench's did at typ at -40 °C (band 31). The short DCO runs (``benches/dco_runs.py``) now use the default solver.
+- The first settling run at typ (``/work/runs/lead/pieces``, a hand fit) locked at cycle 20 and held, but its phase error from edge crossings at the PFD pins settled near -30 ps with the lock flag high, about five TDC steps from the TDC's own zero. The behavioural divider's output edge sets where its crossing falls against the transistor PFD's threshold, so this offset belongs to the settling deck's divider, not to the loop. The settling row reads the lock flag, which this does not move.
+- In earlier loops the runs were started with uic from a separate operating point, which kicked the bias line to near 0 V and drifted the DCO by 10 to 30 MHz over 100 ns. Each run starts from its own operating point, with the enables tied high by sources, because a dac_bridge starts every output at 0 for its first 50 to 100 ps.
 
-CPU time
-~~~~~~~~
+Step run at typical, by hand
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One ngspice thread, typical corner, with a resistor stand-in for the TDC (before the line was ready) and every other block as transistors:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - simulated time
-     - CPU time
-   * - DCO assembly alone, reltol 1e-4
-     - 10 ns
-     - 32.6 s
-   * - DCO assembly alone, reltol 1e-3
-     - 10 ns
-     - 15.5 s
-   * - loop preset run, reltol 1e-3
-     - 38 ns
-     - 402 s
-   * - loop align run
-     - 22 ns
-     - 279 s
-   * - loop step run
-     - 32 ns
-     - 357 s
-
-The whole loop with the TDC line, from the ``signoff sim`` runs of this release, each run on one thread beside two to four other single-thread runs on eight cores:
+One run of the whole bench at typ with the step run (``signoff sim signoff/pll.toml loop --corner typ``, run folder ``/work/runs/lead/loop_typ1``, 13 cycles, lock window 8, schematic), made before the step run left CI:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - preset and align runs
-     - step run
-     - CPU per simulated reference cycle
-   * - typ
-     - 42 ns, 575 s
-     - 234 ns, 3520 s
-     - 150 s
-   * - slow (two preset runs)
-     - 70 ns, 735 s
-     - 114 ns, 1327 s
-     - 116 s
-   * - fast
-     - 42 ns, 594 s
-     - 114 ns, 1751 s
-     - 154 s
+   * - figure
+     - value
+   * - TDC step from the bench's sample, zero
+     - 5.80 ps, 1.88 ps
+   * - band at tail code 15, tail code from the amplitude search
+     - 30, 6
+   * - fine code for 3.2 GHz in the DCO runs, in the loop
+     - 174.4, 207.3 (the loop runs 0.13% slower at the same code)
+   * - first word, phase error at the PFD pins
+     - +9 half-steps, 17.7 ps
+   * - phase error by cycle (ps)
+     - 17.7 16.4 11.8 4.6 −1.5 −4.4 −6.2 −7.9 −8.9 −9.0 −8.9 −8.8 −8.8 −8.8
+   * - word by cycle (half-steps)
+     - 9 7 7 3 1 1 1 −1 −1 −1 −1 −1 −1 −1
+   * - DCO cycles in each of the first ten reference cycles
+     - 32
+   * - first corrections reduce the phase error
+     - 1
+   * - lock flag
+     - rises at 127.2 ns (eleventh cycle after the first divided edge) and holds to the end
+   * - total power of the analog blocks, last four cycles
+     - 10.49 mW
+   * - settling run
+     - locked 0.205 µs after the release and held 64 cycles
+   * - CPU (s): TDC sample, amplitude search, DCO runs, align run, step run, settling run
+     - 627, 70, 77, 486, 7010 (144 ns, 48.7 s a nanosecond), 610, beside seven to eleven other runs on eight cores
 
-One reference cycle of the whole loop on transistors costs 115 to 161 s of CPU (161 s at fast in a clean-clone CI run), about 30 times the architecture's estimate. The time step, not the step limit of 50 points a DCO cycle, sets the cost: the solver takes about 2.3 ps steps, because the rail-to-rail edges of the output buffer at 3.2 GHz and of the halvers need them. Removing the 63 static coarse-line buffers would save about 30%, but they are part of the design, so they stay.
+The word is the TDC's reading and the phase error is taken from edge crossings at vdd/2 on the PFD's input nets, so the two differ by the PFD's own offset (about 8 ps here, from the different edges of the buffered reference and the divided clock). By the end the word is −1, the smallest negative reading, and the phase error −8.8 ps in edge crossings; the integral path then moves the fine code only in its fraction bits within the run. With the 12 cycles that the bench now runs at typ, the run ends 7 ns after the lock flag rises.
 
-A 64-cycle step run would take about three hours a corner. The step run is therefore cut, and the cut is listed in ``signoff/pending``:
+The model's step run from the same state (``model/agreement.py``, TDC edges from the bench's sample) starts at the same 17.7 ps but settles at +1.5 to +2.4 ps, the TDC zero of the tdc bench, while the transistor loop settles at −8.8 ps. The bench gives an rms difference of 43.3% of the step (``loop.model_error_pct``), against the 20% of the model_agreement row. The tdc bench drives the PFD from its own sources, and in the loop the PFD sees the refbuf's and the last halver's edges, which move its decision point by about 10 ps against the vdd/2 crossings from which both errors are taken. The model takes its TDC zero from the tdc bench, so it cannot see this offset. The fix is to measure the offset in the loop (for example from the align run's first word) or to characterise the line behind the real edges; it is not made, and the row is listed.
 
-* at typical, 22 cycles after the release, which lets the 16-cycle lock window fill and the flag stay up for the rest of the run;
-* at slow and fast, 10 cycles, which give the count and the sign of the first corrections.
 
-The loop runs at the ngspice default reltol of 1e-3. At 1e-4 it costs twice as much. The tolerance shifts the simulated DCO frequency by about 750 ppm, but every run of the bench uses the same tolerance, so the preset found in the preset run holds in the step run.
+Settling runs and CPU without the step run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, run folder
+     - settle_locked, lock after the release
+     - CPU (s): TDC sample, amplitude, DCO runs, align, settling
+     - wall
+   * - typ, ``loop_typ1``
+     - 1, 0.205 µs
+     - 627, 70, 77, 486, 610
+     - (with the step run)
+   * - fast, ``loopci_fast``
+     - 1, 0.215 µs (86 cycles)
+     - 654, 111, 104, 409, 705
+     - 27 min
+
+Both ran beside five to eleven other single-thread runs on eight cores.

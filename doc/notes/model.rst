@@ -2,36 +2,43 @@ Loop model
 ==========
 
 The loop model is an ngspice deck in which the oscillator, the dividers, the PFD and the TDC
-work in the phase domain and the controller RTL runs in XSPICE through d_cosim. Two Verilog-A
-modules, compiled by OpenVAF in the run folder, carry the analog side:
+work in the phase domain and the controller RTL runs in XSPICE through d_cosim. Every parameter
+of the model is fitted at each corner to runs of the schematic blocks, which the model bench makes
+itself, and the Python loop equations use the same fitted parameters. No layout exists yet, so
+every figure below is a model figure fitted to schematic runs.
+
+Model deck
+----------
+
+Two Verilog-A modules, compiled by OpenVAF in the run folder, carry the analog side. Both are
+continuous-time only.
 
 - ``dco_divided`` (``model/dco_divided.va``) takes the coarse and fine codes and the
-  temperature, computes the DCO frequency from the fit of this corner, and integrates the excess
-  time of the DCO over a clock at 3.2 GHz, in ns (node ``x``). A tracker holds the DCO time of
-  the last divider release (node ``release``), and the divided phase counts from it, so that the
-  first divided edge comes 16 DCO cycles after the release, as in the divider chain. The divided
-  clock (``div``) is a voltage with edges of about 35 ps behind a 1 kΩ, 10 fF output, which the
-  logic counts during the band search. The model runs set the output capacitance to 0, which
-  makes the edges algebraic and saves time points. The settling run will drive the transistor PFD
-  from it, with the capacitance in place; that run is not built yet.
-- ``tdc_phase`` (``model/tdc_phase.va``) reads the divided phase from ``x`` and ``release`` and
-  gives the word of each reference edge: the time from the reference edge to its divided edge,
-  taken at the reference edge, compared with the ten code edges of the TDC transfer run of the
-  corner. It holds the PFD state through a restart. While ``pfd_rst_n`` is low it tracks the
-  divided phase and the time, and the first reference and divided edges after the release are the
-  first pair it compares, as in the PFD. A divided edge later than the capture gives done low and
-  up high, an earlier one the lowest code, as the line and the decoder give them.
+  temperature, computes the DCO frequency from the fit of the corner, and integrates the excess
+  time of the DCO against a clock at 3.2 GHz, in ns (node ``x``). A tracker holds the DCO time of
+  the last divider release (node ``release``), and the divided phase counts from it, so the first
+  divided edge comes 16 DCO cycles after the release, as in the divider chain. The divided clock
+  (``div``) is a voltage with edges of about 35 ps behind 1 kΩ and an output capacitance. The
+  model runs set that capacitance to 0, which makes the edges algebraic and saves time points. The
+  settling run drives the transistor PFD from it with 10 fF in place.
+- ``tdc_phase`` (``model/tdc_phase.va``) is the PFD and the TDC quantiser. It reads the divided
+  phase from ``x`` and ``release``, takes the time from each reference edge to its divided edge at
+  the reference edge, and compares it with the ten code edges that the TDC bench's sample run gave
+  at the corner. These edges carry the step, offset and range of the measured line, and its
+  unevenness. A divided edge later than the capture gives done low and up high, an earlier one
+  the lowest code, as the line and the decoder give them.
+- The PFD state goes through the divider restart. While ``pfd_rst_n`` is low, ``tdc_phase``
+  tracks the divided phase and the time, and the first reference and divided edges after the
+  release are the first pair it compares, as in the transistor PFD.
 
-The deck (``model/deck.py``) drives the logic clock clk_ctl and rst_n from a digital source, so
-the only analog breakpoints are the code changes. The controller is ``tb/pll_ctrl_cosim.sv`` with
-its register presets as parameters, inside a model top (written by ``model/bench.py``) that
-models the swing detector as a threshold on the tail code and gives the coarse and fine codes in
-binary. That top needs 15 bridges where the bank lines need 83, and the bridges cost about 2.5 µs
-each at every time point. The model runs at 6 to 9 time points a reference cycle.
+The controller is ``tb/pll_ctrl_cosim.sv`` with its register presets as parameters, inside a
+model top (``model/controller.py``) that models the swing detector as a threshold on the tail
+code and gives the coarse and fine codes in binary. That top needs 15 bridges where the bank
+lines need 83, and each bridge costs time at every time point. clk_ctl and rst_n come from a
+digital source, so the only analog breakpoints are the code changes, and a model run takes 6 to 9
+time points a reference cycle.
 
-Scales of the model's nodes:
-
-.. list-table::
+.. list-table:: Scales of the model's nodes
    :header-rows: 1
 
    * - node
@@ -51,12 +58,12 @@ Scales of the model's nodes:
    * - ``err``
      - 1 V for 1 ps of phase error at the last reference edge, positive when the divided edge is late
 
-Equations
----------
+Loop equations
+--------------
 
-The Python side (``model/linear_loop.py``) uses the same fitted parameters. One fine LSB
-(``f_lsb``) held for one reference cycle moves the divided edge by ``T_ref f_lsb / f_dco``, so
-the loop gain in TDC half-steps (``Δ/2``) per cycle per LSB is::
+``model/linear_loop.py`` holds the equations of the loop budget. One fine LSB (``f_lsb``) held
+for one reference cycle moves the divided edge by ``T_ref f_lsb / f_dco``, so the loop gain in
+TDC half-steps (``Δ/2``) per cycle per LSB is::
 
     g = T_ref * f_lsb / f_dco / (Δ / 2)
 
@@ -67,9 +74,11 @@ edge, and the open loop is::
 
     L(z) = g * C(z) * D(z) / (z - 1),    z = exp(j 2 pi f / f_ref)
 
-The bandwidth is the frequency above which the closed loop ``H = L / (1 + L)`` stays under
--3 dB, not the unity-gain frequency of ``L``. The phase margin is 180° plus the phase of ``L``
-where ``|L| = 1``, unwrapped from low frequency.
+The bandwidth is the closed-loop -3 dB point: the frequency above which ``H = L / (1 + L)`` stays
+under -3 dB, not the crossover of ``L``. The phase margin is 180° plus the phase of ``L`` where
+``|L| = 1``, unwrapped from low frequency. The bandwidth row uses the gains that gain calibration
+writes (``Kp = 0.07/g`` in sixty-fourths, ``Ki = Kp/64``), and the phase-margin row is the
+smaller margin of the reset gains (``Kp = 5/8``, ``Ki = Kp/64``) and the calibrated gains.
 
 The linear jitter budget integrates from 10 kHz to 40 MHz the one-sided time-error densities of:
 
@@ -84,50 +93,157 @@ The linear jitter budget integrates from 10 kHz to 40 MHz the one-sided time-err
      - ``2 ((g Δ/2)²/12) / f_ref |D / (z - 1) / (1 + L)|²``
    * - DCO
      - ``2 L_w (1 MHz / f)² (1 + f_1/f³ / f) / (2 π f_dco)² |1 / (1 + L)|²``
-   * - refbuf
-     - ``2 σ² / f_ref |H|²``, σ the edge jitter of the refbuf bench's .noise estimate
+   * - refbuf, PFD, TDC line, divider chain
+     - ``2 σ² / f_ref |H|²`` each, σ the edge jitter of the block
 
-``L_w`` is the white part of the ISF estimate at 1 MHz and ``f_1/f³`` its 1/f³ corner, from the
-isf bench run of the corner. The total is the root sum of squares.
+``L_w`` is the white part of the DCO phase noise at 1 MHz and ``f_1/f³`` its 1/f³ corner. The
+total is the root sum of squares. ``tests/test_model_linear.py`` compares each term with the
+closed form of a first-order loop and checks that missing, signed or garbled inputs are refused.
+
+Block runs
+----------
+
+The bench (``model/bench.py``, the ``model`` command bench of ``signoff/pll.toml``) includes
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` in its own decks and makes every block run that the
+model needs at the corner. It shares no results with the other benches.
+
+Amplitude search
+~~~~~~~~~~~~~~~~
+
+``benches/amplitude.search`` gives the tail code that the sequencer's amplitude search finds at
+band 32. The DCO runs, the phase-noise runs and the swing detector of the model top use it.
 
 DCO fit
--------
+~~~~~~~
 
-``benches/dco_runs.py`` runs the DCO assembly with its loads as in ``pll_analog``: the divider
-chain (running), the clk_out buffer into 200 fF, the bias block and the wire estimates of the DCO
-outputs, with every code line and enable through a kit buffer and the tail code from
-``benches/amplitude.py``. One transient holds one coarse code and steps the fine code through 0,
-128, 256, 384 and 511. The run starts at the operating point with 0.09 V across the coil, the
-bias and swing settle for 6 ns, each code then lasts 3.6 ns, and the frequency is the mean of four
-cycles from 1.8 ns after each step. The header of the corner is used with its temperature
-replaced, so one corner gives runs at -40, 27 and 125 °C.
-
-The fit is linear in the tank's capacitance::
+``benches/dco_runs.run_codes`` runs the DCO assembly with its loads as in ``pll_analog`` at one
+coarse code, stepping the fine code through a list. The header of the corner is used with its
+temperature replaced, so one corner gives runs at -40, 27 and 125 °C, all at the loop decks'
+largest step of 6.25 ps. The fit is linear in the tank's capacitance::
 
     1/f² [1/GHz²] = a0 + a1 dT + a2 dT² + (b0 + b1 dT) n + (c0 + c1 dT) k + d0 k² + e0 n k
 
 with ``n`` coarse units, ``k`` the fine code and ``dT = T - 27 °C``. ``d0`` takes the bend of the
-varactors, and ``e0`` the smaller share of the fine bank at the smaller swing of a higher band.
-The bench picks the bands from its own runs:
+varactors between the fine ends, and ``e0`` the smaller share of the fine bank at the smaller
+swing of a higher band. The bench picks the bands from its own runs:
 
-#. bands 32 and 16 (or 48, on the side of the target) at 27 °C, which give the band of 3.2 GHz at
-   fine code 256;
-#. that band at -40 and at 125 °C, and then at each end the band of the target there, or a band
-   8 units away when the two are closer than 4;
-#. that band at 27 °C again as a check, since it is not among the fitted bands at 27 °C;
-#. the same band at half the time step, code 0, for the trapezoidal offset.
+.. list-table::
+   :header-rows: 1
 
-Every frequency is corrected for the trapezoidal rule before the fit by
+   * - run
+     - temperature
+     - fine codes
+   * - band 32, and band 16 or 48 on the side of the target
+     - 27 °C
+     - 0, 256, 511
+   * - the operating band (3.2 GHz at code 256), also the check
+     - 27 °C
+     - 0, 128, 256, 384, 511
+   * - the operating band
+     - -40 and 125 °C
+     - 0, 256, 511
+   * - the band of the target there, or 8 units off when that is within 4
+     - -40 and 125 °C
+     - 256
+   * - the operating band at half the step
+     - 27 °C
+     - 0
+
+The far bands at the ends only set how the coarse step moves with temperature, so one code each
+is enough. The operating band at 27 °C is predicted by a fit made without it, which gives the
+check residual. Every frequency is corrected for the trapezoidal rule before the fit by
 ``f = f_h / (1 - k (2 π f h)²)``, with ``k`` from the pair of runs at ``h`` = 6.25 ps and
-``h/2``. The Verilog-A DCO therefore gives the true frequency. A deck that must copy a time step
-sets ``trap_step``.
+``h/2``, which share the same start and window. The Verilog-A DCO therefore gives the true
+frequency, and a deck that must copy a time step sets ``trap_step``.
 
-Fits by corner
-~~~~~~~~~~~~~~
+TDC
+~~~
 
-These fits come from ``measure_dco`` of ``model/bench.py`` run at each corner with the tail code
-held at 8 (schematic, model fit). Residuals are measured minus fitted frequency in fine LSB of the
-operating band, over the 30 fitted points, and at the check band.
+``benches/tdc_transfer.sample`` gives the ten code edges of the transistor line at the corner, from
+a short grid and a bisection of the brackets to 1.25 ps. The model uses the edges as they are.
+
+DCO phase noise
+~~~~~~~~~~~~~~~
+
+``model/dco_noise.py`` runs the isf bench's decks at the operating band, fine code 256 and the
+tail code of the search, with a lighter set: 16 kicks, 12 cycles apart, with 6 settling cycles,
+where the isf bench kicks 32 phases. Shorter spacing or settling moved the 1/f³ corner by tens of
+percent. The .noise runs at the 32 bias points sweep only what the result reads, 1 to 10 kHz at
+10 points a decade (the flicker corner) and three points around f0 (the white density), 14
+points where the isf bench sweeps 71. The result is the white phase noise at 1 MHz and the
+1/f³ corner.
+
+Other blocks
+~~~~~~~~~~~~
+
+``model/block_noise.py`` gives the edge jitter of the PFD, the TDC line and the divider chain,
+and the refbuf bench's own deck gives the refbuf's. A transient of each fixture finds the
+crossing of every stage along the path of an edge, then a .noise run holds the stage's nodes at
+their values at that crossing and gives the noise current into its output. The edge jitter of
+a stage is that current integrated over the time the node takes to swing through half its swing,
+white part and flicker part (10 kHz to 50 MHz), over the stage current. The stages of a path add
+in power. The PFD adds both its paths, and the TDC line both lines up to the arbiter of the fifth
+stage, where the word turns.
+
+Model runs
+----------
+
+Every model run is a cold start: reset, the bias and DCO wait, the amplitude search against the
+threshold swing detector, the band search, the divider and PFD restart, acquisition, ratio
+learning, lock and gain calibration, all in the RTL.
+
+- **Lock sweep.** 48 cold starts: 16 start phases (the fraction of a DCO cycle already run at
+  each divider release, 0 to 15/16) at -40, 27 and 125 °C, whose band searches pick the three
+  bands around the target. Each run ends 300 reference cycles after the lock flag rises, past gain
+  calibration, or at 35 µs. ``lock_time_us`` is the worst time from power-up to the lock flag that
+  then stays high, band search included. A run that never locks makes it 35 µs, and
+  ``lock_failures`` counts such runs.
+- **Ramp.** A cold start at -40 °C with the latest-locking start phase of the sweep at -40 °C,
+  so the ramp starts from the ratio R that this cold start learned in that band. The temperature
+  then rises to 125 °C in 1 ms from 40 µs. ``ramp_peak_error_ps`` is the largest phase error at the
+  detector through the ramp, ``ramp_slips`` the whole cycles that the error passed (one as soon as
+  it passes half a cycle), and ``ramp_lock_held`` is 1 when the flag is high at every edge of the
+  ramp.
+- **Noise run.** A cold start at the corner's temperature with seeded noise (``SIGNOFF_SEED``,
+  1 when empty): white and 1/f frequency noise of the DCO from its white phase noise and 1/f³
+  corner, and white edge noise from the refbuf, PFD, TDC line and divider estimates. The noise is
+  a multitone of 160 sines on a logarithmic grid from 2 kHz to 49 MHz, each carrying the density of
+  its bin, with phases from a seeded generator. 20480 edges of the excess time from 20 µs after
+  the 35 µs cold start give the jitter from 10 kHz to 40 MHz (Hann window, straight line removed).
+  The quantisers and the logic's arithmetic act as in every run.
+
+``jitter_ps`` is the larger of the linear budget and the noise run. A noiseless run shows only
+deterministic jitter and is never reported as random jitter.
+
+Quick cold start
+~~~~~~~~~~~~~~~~
+
+``make`` runs ``model/quick.py``, which runs the bench at typical with ``MODEL_QUICK=1``
+(``signoff sim`` passes the environment to the bench). The bench then fits two bands at 27 °C
+only, without the trapezoidal correction, takes the tail code from reset (8) and the TDC line at
+its design step (7 ps) instead of their runs, and makes one cold start, band search to lock. Its
+figures are named with the prefix ``quick_``, so no row reads them, and ``model/quick.py`` fails
+when the cold start does not lock.
+
+Runs for the loop bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/loop.py`` calls two functions of the model at each corner:
+
+- ``settling.settling_run``: the behavioural DCO and dividers with the corner's fit, the refbuf,
+  PFD and TDC line as transistors, and the controller in d_cosim, from a phase error of 12 TDC
+  half-steps and a fine code 4 LSB off, until the lock flag has been high for 64 cycles.
+- ``agreement.model_step``: the model from the start of the transistor step run, with a local
+  DCO through the frequency and fine gain measured in that run, for the model agreement row.
+
+Figures
+-------
+
+The figures come from the model bench at each corner (``signoff sim signoff/pll.toml model
+--corner C -j 1``), fitted to schematic block runs; no layout exists yet. Run folders: typ2
+(typical) and slow2 (slow), both on the tree of 03:32 UTC, seed 1. The fast corner (fast2) had not
+finished when this note was written, and the figures of fast in earlier notes came from an older
+bench, so they are not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -135,213 +251,177 @@ operating band, over the 30 fitted points, and at the check band.
    * - figure
      - typ
      - slow
-     - fast
-   * - bands run (27 °C, -40 °C, 125 °C)
-     - 32 16, 30 38, 30 22
-     - 32 16, 18 26, 18 10
-     - 32 48, 44 52, 44 36
-   * - trapezoidal coefficient k
-     - 0.058
-     - 0.050
-     - 0.061
-   * - offset at 6.25 ps (ppm)
-     - 922
-     - 794
-     - 964
-   * - residual rms / max (LSB)
-     - 0.96 / 1.81
-     - 2.02 / 4.30
-     - 0.94 / 1.91
-   * - check band, max (LSB)
-     - 2.05
-     - 3.91
-     - 1.57
-   * - operating band and fine code at the corner's temperature
-     - 30, 248
-     - 17, 237
-     - 45, 251
-   * - fine LSB (kHz)
-     - 136.0
-     - 117.5
-     - 157.5
-   * - coarse step (MHz) and ratio R (LSB)
-     - 8.59, 63.2
-     - 9.80, 83.4
-     - 7.45, 47.3
-   * - bands of the target at -40 and 125 °C
-     - 31, 29
-     - 19, 17
-     - 45, 43
-   * - drift at fine 256 (ppm/°C)
-     - -26
-     - -25
-     - -24
-   * - CPU of the eight runs (s)
-     - 465
-     - 519
-     - 504
-
-At slow the residuals stay near 0.4 MHz with every extra term tried (fine² with temperature,
-coarse², coarse times fine with temperature, fine³), so they are taken as the scatter of the
-windows there. The drift of the DCO over -40 to 125 °C is about two coarse steps, which the fine
-range covers without a coarse step.
-
-Model runs
-----------
-
-Every model run is a cold start: reset, the bias and DCO wait, the amplitude search (against a
-swing detector that reads high from the tail code that ``benches/amplitude.py`` found), the band
-search, the divider and PFD restart, acquisition, ratio learning, lock and gain calibration, all
-in the RTL. ``model/bench.py`` makes the runs below and prints their figures with the prefix
-``model.``.
-
-- **Lock sweep.** 48 cold starts of 35 µs: 16 start phases (the fraction of a DCO cycle already
-  run at each divider release, 0 to 15/16) in the bands that the search picks at -40, 27 and
-  125 °C. ``lock_time_us`` is the worst time from power-up to the lock flag that then stays high.
-  A run that never locks makes it 35 µs, and ``lock_failures`` counts such runs.
-- **Ramp.** A cold start at -40 °C with the latest-locking start phase of the sweep at -40 °C,
-  so the ramp starts from the ratio R that this cold start learned. The temperature then rises
-  to 125 °C in 1 ms from 40 µs. ``ramp_peak_error_ps`` is the largest phase error at the detector
-  through the ramp, ``ramp_slips`` the whole cycles that the error passed (one as soon as it passes
-  half a cycle), and ``ramp_lock_held`` is 1 when the flag is high at every edge of the ramp. The
-  TDC keeps the code edges of the corner's own temperature through the ramp.
-- **Noise run.** A cold start at the corner's temperature with seeded noise: white and 1/f
-  frequency noise of the DCO from the isf bench's white phase noise and 1/f³ corner, and white
-  edge noise of the detector path from the blocks' .noise estimates. From 55 µs, 20480 edges
-  of the excess time give the jitter from 10 kHz to 40 MHz (Hann window, straight line removed).
-  The quantisers and the logic's arithmetic act as in every run.
-
-``jitter_ps`` is the larger of the linear budget and the noise run. ``bandwidth_mhz`` is the
-closed-loop -3 dB frequency with the gains that gain calibration writes (``Kp = 0.07/g`` in
-sixty-fourths, ``Ki = Kp/64``), and ``phase_margin_deg`` the smaller margin of the reset and the
-calibrated gains. The reset-gain bandwidth and the acquisition margin are printed beside them.
-
-Quick cold start
-~~~~~~~~~~~~~~~~
-
-With ``MODEL_QUICK=1`` in the environment the bench makes one cold start at the corner's own
-temperature and prints its lock time, final codes and reset-gain loop figures, each named with the
-prefix ``quick_`` so that no row reads them. It fits two bands
-at that temperature only, without the trapezoidal correction, and takes the tail code from reset
-(8) and the TDC line at its design step (7 ps, zero between arbiters 4 and 5) instead of their
-runs, so it takes a few minutes and its figures are a quick look, not the row figures.
-
-Figures
--------
-
-Run: ``signoff sim signoff/pll.toml model --corner typ`` (schematic blocks, model loop). The
-bench stopped at the noise run on an empty SIGNOFF_SEED, which is fixed. The noise run was then
-made alone with the inputs of that run (its fit, code edges, isf figures and refbuf estimate),
-seed 1. Slow and fast have not been run through the bench yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - typ
      - limit
-   * - ``jitter_ps`` (linear budget, the larger)
-     - 0.507
+   * - ``jitter_ps`` (the larger of the two below)
+     - 0.509
+     - 0.600
      - 1.5 (stretch 1.2)
-   * - noise run, 10 kHz to 40 MHz (ps)
-     - 0.274
+   * - linear budget (ps)
+     - 0.509
+     - 0.600
      -
-   * - ``bandwidth_mhz`` (calibrated gains, Kp = 33/64)
-     - 1.45
+   * - noise run, 10 kHz to 40 MHz (ps)
+     - 0.402
+     - 0.578
+     -
+   * - ``bandwidth_mhz`` (calibrated gains)
+     - 1.46 (Kp = 33/64)
+     - 1.46 (Kp = 64/64)
      - 0.8 to 3.2
    * - bandwidth with the reset gains (MHz)
-     - 1.73
+     - 1.75
+     - 0.97
      -
-   * - ``phase_margin_deg`` (reset 74.8, calibrated 73.7)
+   * - ``phase_margin_deg``
      - 73.7
+     - 68.9
      - 45
    * - phase margin with the acquisition gains (°)
-     - 65.4
+     - 65.3
+     - 70.0
      -
-   * - ``lock_time_us`` (worst of 48: -40 °C, phase 8/16)
-     - 23.0
+   * - ``lock_time_us`` (worst of 48, none unlocked)
+     - 23.32
+     - 23.06
      - 30
    * - ``ramp_slips``, ``ramp_lock_held``
      - 0, 1
      - 0, 1
+     - 0, 1
    * - ``ramp_peak_error_ps``
-     - 2.80
+     - 2.49
+     - 3.39
      - 40
 
-Inputs of that run:
+Both corners meet every model row. The inputs behind them:
 
-- tail code 7 from the amplitude search;
-- fit residuals 1.07 LSB rms and 2.49 LSB at most, trapezoidal offset 937 ppm at 6.25 ps,
-  operating band 31 at fine code 261, fine LSB 125.2 kHz, coarse step 8.52 MHz (R = 68.0 LSB);
-- TDC code edges -20.3, -15.3, -9.06, -2.81, 2.19, 8.44, 14.7, 20.3, 25.9 and 32.2 ps, so a mean
-  step of 5.83 ps and g = 0.134;
-- white phase noise -121.3 dBc/Hz at 1 MHz with a 1/f³ corner of 4.50 MHz (-113.9 dBc/Hz in
-  all at 1 MHz), and a refbuf edge jitter of 52 fs.
+.. list-table::
+   :header-rows: 1
 
-The budget at typical is 0.355 ps from the TDC, 0.310 ps from the fine code, 0.186 ps from the
-DCO and 0.011 ps from the refbuf. The cold starts lock between 22.7 and 23.0 µs in bands 30,
-30 and 29 (-40, 27 and 125 °C), with fine codes 160 to 216 after the search. Through the ramp the
-fine code moves from 160 to 281 and the coarse code stays put.
+   * - input
+     - typ
+     - slow
+   * - tail code of the amplitude search
+     - 6
+     - 15
+   * - bands run at 27 °C, operating band
+     - 32, 16, 31
+     - 32, 16, 16
+   * - far bands at -40 and 125 °C
+     - 39, 23
+     - 24, 8
+   * - fit residual rms / max (LSB)
+     - 0.90 / 1.80
+     - 1.56 / 3.02
+   * - check band, max (LSB)
+     - 2.02
+     - 3.56
+   * - trapezoidal coefficient k
+     - 0.067
+     - 0.036
+   * - fine LSB at the operating point (kHz)
+     - 125.7
+     - 92.7
+   * - TDC mean step (ps), 43 and 45 conversions
+     - 5.80
+     - 8.30
+   * - TDC code edges (ps)
+     - -20.6 to 31.6
+     - -30.3 to 44.4
+   * - loop gain g
+     - 0.136
+     - 0.070
+   * - DCO phase noise at 1 MHz, all of it (dBc/Hz)
+     - -116.0
+     - -120.9
+   * - edge jitter of refbuf, PFD, TDC line, divider (fs)
+     - 52, 515, 220, 242
+     - 72, 846, 379, 357
+
+The budget at typical is 0.354 ps from the TDC, 0.310 ps from the fine code, 0.145 ps from the
+DCO and 0.109, 0.047, 0.051 and 0.011 ps from the PFD, TDC line, divider and refbuf. At slow the
+TDC gives 0.507 ps and the PFD 0.179 ps. The cold starts lock between 22.8 and 23.3 µs at typical
+and between 22.9 and 23.1 µs at slow, in every band and start phase, and no coarse step falls in
+either ramp. At slow the operating band at 27 °C is also band 16 of the first pair, so its check
+is predicted by a fit that holds the same band at three codes. The residual of the previous fit,
+with every band at five codes, was 3.91 LSB there, and the fewer codes at the ends did not raise
+it.
 
 CPU time
 --------
 
-One ngspice thread, typical corner, beside three to five other single-thread runs on eight
-cores:
+CPU seconds of one thread, from the bench's own count of each part, with eight to twelve other
+single-thread simulations on eight cores, so the figures run high against an idle machine.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - runs
-     - CPU (s)
+     - typ
+     - slow
    * - amplitude search
-     - 4 DCO runs
-     - about 280
+     - 4 DCO trials
+     - 85
+     - 83
    * - DCO fit
-     - 8 runs of 24 ns (the last at half step)
-     - 687
-   * - TDC transfer
-     - grid and bisection passes
-     - 551 (1315 in an earlier run of the same bench)
-   * - isf bench
-     - its own amplitude search, kicks and .noise
-     - 602
-   * - refbuf noise
-     - one deck
-     - a few
+     - 8 runs, two repeated at -40 °C at typical
+     - 458
+     - 457
+   * - TDC code edges
+     - ``tdc_transfer.sample``
+     - 739
+     - 686
+   * - DCO phase noise
+     - settled run, 16 kicks, .noise at 32 points
+     - 319
+     - 329
+   * - other blocks
+     - refbuf deck, detector and divider fixtures
+     - 204
+     - 213
    * - lock sweep
-     - 48 cold starts of 35 µs
-     - 152
+     - 48 cold starts to 300 cycles after lock
+     - 100
+     - 103
    * - ramp
      - 1.045 ms
-     - 101
+     - 108
+     - 105
    * - noise run
      - 260 µs
-     - 71
+     - 67
+     - 67
+   * - total
+     -
+     - 2079
+     - 2044
 
-The bench takes about 41 CPU minutes at typical, twice the 20 minutes planned. The model runs
-themselves take 5.4 minutes. The block runs that the bench must repeat on its own (amplitude,
-DCO, TDC, ISF) take the rest.
+The bench takes about 34 CPU minutes a corner on this machine. The TDC sample takes a third of
+it, and without it the bench takes 22 minutes, above the 20 minutes planned. The wall time was
+37 minutes at both corners, so the bench's time-out is 60 minutes.
+
+Of the calls that the loop bench makes, ``model_step`` took 0.06 CPU seconds of transient for
+64 cycles, and ``settling_run`` 610 CPU seconds (7.0 s a cycle) for 85 cycles, with a fit from
+the quick cold start and the code edges of the typical TDC. That settling run locked after
+0.21 µs, and its phase error from edge crossings settled near -29 ps while the flag was high.
 
 Limits of the model
 -------------------
 
-- The other blocks enter the budget and the noise run through the refbuf alone, from the .noise
-  estimate of its own bench. The PFD, the TDC arbiters and the divider chain are clocked circuits
-  with no estimate yet.
-- The TDC keeps the code edges of the corner's temperature through the ramp.
 - The DCO's frequency depends on the codes and the temperature only. The tail code, dco_en and
   the supply do not move it, and the swing detector is a threshold at the tail code that the
   amplitude search found.
+- The TDC keeps the code edges of the corner's own temperature through the ramp.
 - The PFD counts the unwrapped phase from its release. Past a whole cycle it does not slip as the
   transistor PFD would, so the ramp counts a slip as soon as the error passes half a cycle.
 - The divider release lands within a few ps of the reset edge, where the tracker freezes inside
   the time step of the reset ramp. The model runs do not depend on it. A comparison with
-  transistors from one start must take the first phase error from both runs.
-- The three bands of the lock sweep are the bands of the target at -40, 27 and 125 °C. The DCO
-  drifts by about two coarse steps over that range, so they are neighbouring bands, and the
-  fine code after the search spans about 80 LSB over them.
+  transistors from one start takes the first phase error from both runs, as ``model_step`` does.
+- The three bands of the lock sweep are the bands that the search picks at -40, 27 and 125 °C.
+  The DCO drifts by about two coarse steps over that range, so they are neighbouring bands.
+- The block noise treats each stage's noise as white over its switching window, plus the flicker
+  part from 10 kHz to 50 MHz, and adds the stages in power.
 
 Failures and fixes
 ------------------
@@ -355,9 +435,8 @@ Failures and fixes
   step from about 1 ps, which cost some 11 points a corner. clk_ctl and rst_n now come from a
   digital source, which sets no analog breakpoint.
 - **Seeded noise sources set breakpoints.** trrandom with a 1 ns hold adds a breakpoint at every
-  sample. The seeded noise is a multitone instead: 160 sines on a logarithmic grid from 2 kHz to
-  49 MHz, each carrying the density of its bin, with phases from a seeded generator. In a free-running
-  check the excess time of the model matched the sum of the same tones to 0.005 ps.
+  sample, so the seeded noise is the multitone described above. In a free-running check the
+  excess time of the model matched the sum of the same tones to 0.005 ps.
 - **OpenVAF limits.** ``floor`` and ``ceil`` crash OpenVAF 23.5 (no LLVM intrinsic), so the
   detector rounds through an integer variable. Internal nodes with ``ddt`` gave NaN in the
   operating point, so the PFD state nodes are ports. A division by the frequency node gave NaN
@@ -372,22 +451,38 @@ Failures and fixes
   where the measure needs five.
 - **Fit without a cross term.** A tank linear in coarse units and fine LSB left residuals of up to
   6.6 LSB (0.9 MHz) at typical, and the fine step at band 16 was 3% smaller in 1/f² than at band
-  32. A coarse-times-fine term, which follows the smaller swing share of the varactors, brought the
-  residuals to 1.3 LSB rms and 2.6 LSB at most with the same runs.
-- **Frequencies still settling.** Cycle by cycle, the frequency rose by 0.35 MHz (typical) and
-  0.5 MHz (slow) through the first window after the start, and overshot by 0.3 to 0.7 MHz after
-  each fine step, decaying over about 2 ns. The first runs started the windows 2.5 ns after the
-  start and 1.3 ns after each step, which left residuals of 2.7 LSB rms at slow. The bias and swing
-  now settle for 6 ns and each step for 1.8 ns.
+  32. The coarse-times-fine term brought the residuals to 1.3 LSB rms and 2.6 LSB at most with
+  the same runs.
+- **Frequencies still settling.** The frequency rose by 0.35 to 0.5 MHz through the first window
+  after the start and overshot by 0.3 to 0.7 MHz after each fine step, decaying over about 2 ns.
+  The bias and swing now settle for 6 ns and each step for 1.8 ns.
 - **Trapezoidal offset from unlike windows.** The first pair of runs compared code 256 after two
-  steps at ``h`` with code 256 from the start at ``h/2``. The settling of the two windows differed
-  by more than the offset, and the coefficient came out at 0.012 at typical and -0.004 at slow.
-  The pair now compares code 0 in the first window of both runs, after the same start, and gives
-  0.058 at typical (920 ppm at 6.25 ps, against 1/12 for a run held at that step).
-- **Operating point at slow.** One band at slow failed its operating point at a fine line. 1 TΩ
-  shunts (``rshunt``) fixed it and move no frequency that the runs can see.
+  steps at ``h`` with code 256 from the start at ``h/2``, and the settling of the two windows
+  differed by more than the offset. The pair now compares code 0 in the first window of both runs,
+  after the same start.
+- **Operating point of the DCO runs at -40 °C.** At typical every DCO run at -40 °C failed its
+  operating point ("initial timepoint", at a fine line or a code buffer) with the 1 TΩ shunts. The
+  sparse solver rescued one band and not the next, and dropping the ``.ic``, more iterations or
+  gmin stepping first did not help. With 10 GΩ shunts it converges. The bench repeats such a run
+  once with 10 GΩ, and moved the trapezoidal pair to 27 °C. At 27 °C the two shunts gave
+  frequencies within the scatter of the windows (-103 to +89 kHz over five codes, mean -10 kHz).
 - **Empty seed.** signoff sets SIGNOFF_SEED to an empty string in a corner run, and reading it as
   a number stopped the bench at its last part. An empty seed now means seed 1.
-- **Phase-noise names.** The isf bench now prints the total at 1 MHz as ``pn_1mhz_dbc`` and the
-  white part as ``pn_1mhz_white_dbc``. The model reads the white part and the 1/f³ corner, and
-  builds the total from them.
+- **Kit models not found.** The block-noise and settling decks ran ngspice without
+  ``PDK=ihp-sg13g2``, so the kit's ``.spiceinit`` looked for its OSDI models in another kit and
+  every transistor model was missing. Both now set it, as the other benches do.
+- **Divider fixture.** The divider deck lacked ``circuits/div_chain.sp``, and the last halver's
+  ``qb`` is the port net ``xdiv.qb4``, not an internal node of the halver.
+- **Slow operating points in .noise.** Newton from zero failed on every held stage only after its
+  full iteration count, before gmin stepping found the point, so two stages took 56 s. With
+  ``noopiter`` each operating point starts with gmin stepping, and two stages take 5 s with the
+  same currents and spectra within 1e-4. The DCO noise decks set it too.
+- **The bench over its budget.** The previous full bench took about 45 CPU minutes a corner. The
+  cold starts of the lock sweep now end 300 cycles after the lock flag rises, the DCO fit takes
+  fewer runs and codes away from the operating band, the DCO noise kicks 16 phases and sweeps 14
+  frequencies, and the TDC edges come from the TDC bench's sample run.
+- **Detector operating point at fast.** In a run of the whole bench at fast (run folder
+  ``/work/runs/lead/model_fast``) the detector's transient deck for the block noise failed its
+  operating point at ff and -40 °C ("trouble with node ctl_in"), with the 1 TΩ shunts as well. Its
+  operating point now starts with gmin stepping (``noopiter``), with which the same deck runs. That
+  run then stopped, so the fast figures of this release come from CI's run alone.

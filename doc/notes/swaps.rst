@@ -1,6 +1,9 @@
 Block swaps in the behavioural loop
 -----------------------------------
 
+This record is of the first loop. The swap bench still drives the first-stage controller and the sign-magnitude TDC line with its ``lead`` port, so it fails on this release's ``tdc_line``, and it has not been brought up to date (listed in ``signoff/pending``). The figures below are those of the first loop.
+
+
 The behavioural loop (``benches/loop_behavioural.sp``) was brought to transistors one block at a time, with the loop kept closed after each swap. ``benches/loop_swap.py`` reads the behavioural deck, replaces the instance lines of the first N blocks of the order below with their transistor subcircuits from ``circuits/``, and runs the result with the deck's own measurement block. The stand-ins stay defined in the behavioural deck only. The DCO stays behavioural in every stage, because the loop with the DCO on transistors as well is the whole transistor loop of ``benches/loop.py``.
 
 #. refbuf

@@ -1,301 +1,0 @@
-dco reference spur with the fine code toggled across its largest carry every 10 ns
-.include circuits/dco.sp
-
-* SUPPLIES
-vdd vdd 0 {vdd}
-vaux vaux 0 {vdd}   $ buffers, next stages and bias, kept off the DCO supply
-
-* ENABLE AND BIAS
-ven en_src 0 {vdd}
-ren en_src en_in 50
-xben en en_in vaux 0 sg13g2_buf_1
-xbbias bias_en en_in vaux 0 sg13g2_buf_1
-xbias vaux 0 bias_en itail icml ibuf_div ibuf_out bias
-xdbuf ibuf_div ibuf_div 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u   $ bias diode of the divider-path cml2cmos, which is not instantiated
-
-* COARSE CODE
-.param code_coarse=30   $ band whose fine midpoint is nearest 3.2 GHz at typical
-vc0 cs0 0 {vdd*(code_coarse > 0)}
-rc0 cs0 ci0 50
-xbc0 c0 ci0 vaux 0 sg13g2_buf_1
-vc1 cs1 0 {vdd*(code_coarse > 1)}
-rc1 cs1 ci1 50
-xbc1 c1 ci1 vaux 0 sg13g2_buf_1
-vc2 cs2 0 {vdd*(code_coarse > 2)}
-rc2 cs2 ci2 50
-xbc2 c2 ci2 vaux 0 sg13g2_buf_1
-vc3 cs3 0 {vdd*(code_coarse > 3)}
-rc3 cs3 ci3 50
-xbc3 c3 ci3 vaux 0 sg13g2_buf_1
-vc4 cs4 0 {vdd*(code_coarse > 4)}
-rc4 cs4 ci4 50
-xbc4 c4 ci4 vaux 0 sg13g2_buf_1
-vc5 cs5 0 {vdd*(code_coarse > 5)}
-rc5 cs5 ci5 50
-xbc5 c5 ci5 vaux 0 sg13g2_buf_1
-vc6 cs6 0 {vdd*(code_coarse > 6)}
-rc6 cs6 ci6 50
-xbc6 c6 ci6 vaux 0 sg13g2_buf_1
-vc7 cs7 0 {vdd*(code_coarse > 7)}
-rc7 cs7 ci7 50
-xbc7 c7 ci7 vaux 0 sg13g2_buf_1
-vc8 cs8 0 {vdd*(code_coarse > 8)}
-rc8 cs8 ci8 50
-xbc8 c8 ci8 vaux 0 sg13g2_buf_1
-vc9 cs9 0 {vdd*(code_coarse > 9)}
-rc9 cs9 ci9 50
-xbc9 c9 ci9 vaux 0 sg13g2_buf_1
-vc10 cs10 0 {vdd*(code_coarse > 10)}
-rc10 cs10 ci10 50
-xbc10 c10 ci10 vaux 0 sg13g2_buf_1
-vc11 cs11 0 {vdd*(code_coarse > 11)}
-rc11 cs11 ci11 50
-xbc11 c11 ci11 vaux 0 sg13g2_buf_1
-vc12 cs12 0 {vdd*(code_coarse > 12)}
-rc12 cs12 ci12 50
-xbc12 c12 ci12 vaux 0 sg13g2_buf_1
-vc13 cs13 0 {vdd*(code_coarse > 13)}
-rc13 cs13 ci13 50
-xbc13 c13 ci13 vaux 0 sg13g2_buf_1
-vc14 cs14 0 {vdd*(code_coarse > 14)}
-rc14 cs14 ci14 50
-xbc14 c14 ci14 vaux 0 sg13g2_buf_1
-vc15 cs15 0 {vdd*(code_coarse > 15)}
-rc15 cs15 ci15 50
-xbc15 c15 ci15 vaux 0 sg13g2_buf_1
-vc16 cs16 0 {vdd*(code_coarse > 16)}
-rc16 cs16 ci16 50
-xbc16 c16 ci16 vaux 0 sg13g2_buf_1
-vc17 cs17 0 {vdd*(code_coarse > 17)}
-rc17 cs17 ci17 50
-xbc17 c17 ci17 vaux 0 sg13g2_buf_1
-vc18 cs18 0 {vdd*(code_coarse > 18)}
-rc18 cs18 ci18 50
-xbc18 c18 ci18 vaux 0 sg13g2_buf_1
-vc19 cs19 0 {vdd*(code_coarse > 19)}
-rc19 cs19 ci19 50
-xbc19 c19 ci19 vaux 0 sg13g2_buf_1
-vc20 cs20 0 {vdd*(code_coarse > 20)}
-rc20 cs20 ci20 50
-xbc20 c20 ci20 vaux 0 sg13g2_buf_1
-vc21 cs21 0 {vdd*(code_coarse > 21)}
-rc21 cs21 ci21 50
-xbc21 c21 ci21 vaux 0 sg13g2_buf_1
-vc22 cs22 0 {vdd*(code_coarse > 22)}
-rc22 cs22 ci22 50
-xbc22 c22 ci22 vaux 0 sg13g2_buf_1
-vc23 cs23 0 {vdd*(code_coarse > 23)}
-rc23 cs23 ci23 50
-xbc23 c23 ci23 vaux 0 sg13g2_buf_1
-vc24 cs24 0 {vdd*(code_coarse > 24)}
-rc24 cs24 ci24 50
-xbc24 c24 ci24 vaux 0 sg13g2_buf_1
-vc25 cs25 0 {vdd*(code_coarse > 25)}
-rc25 cs25 ci25 50
-xbc25 c25 ci25 vaux 0 sg13g2_buf_1
-vc26 cs26 0 {vdd*(code_coarse > 26)}
-rc26 cs26 ci26 50
-xbc26 c26 ci26 vaux 0 sg13g2_buf_1
-vc27 cs27 0 {vdd*(code_coarse > 27)}
-rc27 cs27 ci27 50
-xbc27 c27 ci27 vaux 0 sg13g2_buf_1
-vc28 cs28 0 {vdd*(code_coarse > 28)}
-rc28 cs28 ci28 50
-xbc28 c28 ci28 vaux 0 sg13g2_buf_1
-vc29 cs29 0 {vdd*(code_coarse > 29)}
-rc29 cs29 ci29 50
-xbc29 c29 ci29 vaux 0 sg13g2_buf_1
-vc30 cs30 0 {vdd*(code_coarse > 30)}
-rc30 cs30 ci30 50
-xbc30 c30 ci30 vaux 0 sg13g2_buf_1
-vc31 cs31 0 {vdd*(code_coarse > 31)}
-rc31 cs31 ci31 50
-xbc31 c31 ci31 vaux 0 sg13g2_buf_1
-vc32 cs32 0 {vdd*(code_coarse > 32)}
-rc32 cs32 ci32 50
-xbc32 c32 ci32 vaux 0 sg13g2_buf_1
-vc33 cs33 0 {vdd*(code_coarse > 33)}
-rc33 cs33 ci33 50
-xbc33 c33 ci33 vaux 0 sg13g2_buf_1
-vc34 cs34 0 {vdd*(code_coarse > 34)}
-rc34 cs34 ci34 50
-xbc34 c34 ci34 vaux 0 sg13g2_buf_1
-vc35 cs35 0 {vdd*(code_coarse > 35)}
-rc35 cs35 ci35 50
-xbc35 c35 ci35 vaux 0 sg13g2_buf_1
-vc36 cs36 0 {vdd*(code_coarse > 36)}
-rc36 cs36 ci36 50
-xbc36 c36 ci36 vaux 0 sg13g2_buf_1
-vc37 cs37 0 {vdd*(code_coarse > 37)}
-rc37 cs37 ci37 50
-xbc37 c37 ci37 vaux 0 sg13g2_buf_1
-vc38 cs38 0 {vdd*(code_coarse > 38)}
-rc38 cs38 ci38 50
-xbc38 c38 ci38 vaux 0 sg13g2_buf_1
-vc39 cs39 0 {vdd*(code_coarse > 39)}
-rc39 cs39 ci39 50
-xbc39 c39 ci39 vaux 0 sg13g2_buf_1
-vc40 cs40 0 {vdd*(code_coarse > 40)}
-rc40 cs40 ci40 50
-xbc40 c40 ci40 vaux 0 sg13g2_buf_1
-vc41 cs41 0 {vdd*(code_coarse > 41)}
-rc41 cs41 ci41 50
-xbc41 c41 ci41 vaux 0 sg13g2_buf_1
-vc42 cs42 0 {vdd*(code_coarse > 42)}
-rc42 cs42 ci42 50
-xbc42 c42 ci42 vaux 0 sg13g2_buf_1
-vc43 cs43 0 {vdd*(code_coarse > 43)}
-rc43 cs43 ci43 50
-xbc43 c43 ci43 vaux 0 sg13g2_buf_1
-vc44 cs44 0 {vdd*(code_coarse > 44)}
-rc44 cs44 ci44 50
-xbc44 c44 ci44 vaux 0 sg13g2_buf_1
-vc45 cs45 0 {vdd*(code_coarse > 45)}
-rc45 cs45 ci45 50
-xbc45 c45 ci45 vaux 0 sg13g2_buf_1
-vc46 cs46 0 {vdd*(code_coarse > 46)}
-rc46 cs46 ci46 50
-xbc46 c46 ci46 vaux 0 sg13g2_buf_1
-vc47 cs47 0 {vdd*(code_coarse > 47)}
-rc47 cs47 ci47 50
-xbc47 c47 ci47 vaux 0 sg13g2_buf_1
-vc48 cs48 0 {vdd*(code_coarse > 48)}
-rc48 cs48 ci48 50
-xbc48 c48 ci48 vaux 0 sg13g2_buf_1
-vc49 cs49 0 {vdd*(code_coarse > 49)}
-rc49 cs49 ci49 50
-xbc49 c49 ci49 vaux 0 sg13g2_buf_1
-vc50 cs50 0 {vdd*(code_coarse > 50)}
-rc50 cs50 ci50 50
-xbc50 c50 ci50 vaux 0 sg13g2_buf_1
-vc51 cs51 0 {vdd*(code_coarse > 51)}
-rc51 cs51 ci51 50
-xbc51 c51 ci51 vaux 0 sg13g2_buf_1
-vc52 cs52 0 {vdd*(code_coarse > 52)}
-rc52 cs52 ci52 50
-xbc52 c52 ci52 vaux 0 sg13g2_buf_1
-vc53 cs53 0 {vdd*(code_coarse > 53)}
-rc53 cs53 ci53 50
-xbc53 c53 ci53 vaux 0 sg13g2_buf_1
-vc54 cs54 0 {vdd*(code_coarse > 54)}
-rc54 cs54 ci54 50
-xbc54 c54 ci54 vaux 0 sg13g2_buf_1
-vc55 cs55 0 {vdd*(code_coarse > 55)}
-rc55 cs55 ci55 50
-xbc55 c55 ci55 vaux 0 sg13g2_buf_1
-vc56 cs56 0 {vdd*(code_coarse > 56)}
-rc56 cs56 ci56 50
-xbc56 c56 ci56 vaux 0 sg13g2_buf_1
-vc57 cs57 0 {vdd*(code_coarse > 57)}
-rc57 cs57 ci57 50
-xbc57 c57 ci57 vaux 0 sg13g2_buf_1
-vc58 cs58 0 {vdd*(code_coarse > 58)}
-rc58 cs58 ci58 50
-xbc58 c58 ci58 vaux 0 sg13g2_buf_1
-vc59 cs59 0 {vdd*(code_coarse > 59)}
-rc59 cs59 ci59 50
-xbc59 c59 ci59 vaux 0 sg13g2_buf_1
-vc60 cs60 0 {vdd*(code_coarse > 60)}
-rc60 cs60 ci60 50
-xbc60 c60 ci60 vaux 0 sg13g2_buf_1
-vc61 cs61 0 {vdd*(code_coarse > 61)}
-rc61 cs61 ci61 50
-xbc61 c61 ci61 vaux 0 sg13g2_buf_1
-vc62 cs62 0 {vdd*(code_coarse > 62)}
-rc62 cs62 ci62 50
-xbc62 c62 ci62 vaux 0 sg13g2_buf_1
-
-* FINE CODE
-* 255 has f0 .. f4 and t0 .. t6 high and 256 has t0 .. t7 high, so every update moves f0 .. f4
-* one way and t7 the other, starting from 255.
-.param t_update=10n t_edge=50p
-vf0 f0s 0 pulse({vdd} 0 {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vf1 f1s 0 pulse({vdd} 0 {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vf2 f2s 0 pulse({vdd} 0 {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vf3 f3s 0 pulse({vdd} 0 {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vf4 f4s 0 pulse({vdd} 0 {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vt0 t0s 0 dc {vdd}
-vt1 t1s 0 dc {vdd}
-vt2 t2s 0 dc {vdd}
-vt3 t3s 0 dc {vdd}
-vt4 t4s 0 dc {vdd}
-vt5 t5s 0 dc {vdd}
-vt6 t6s 0 dc {vdd}
-vt7 t7s 0 pulse(0 {vdd} {t_update} {t_edge} {t_edge} {t_update-t_edge} {2*t_update})
-vt8 t8s 0 dc 0
-vt9 t9s 0 dc 0
-vt10 t10s 0 dc 0
-vt11 t11s 0 dc 0
-vt12 t12s 0 dc 0
-vt13 t13s 0 dc 0
-vt14 t14s 0 dc 0
-rf0 f0s f0i 50
-xbf0 f0 f0i vaux 0 sg13g2_buf_1
-rf1 f1s f1i 50
-xbf1 f1 f1i vaux 0 sg13g2_buf_1
-rf2 f2s f2i 50
-xbf2 f2 f2i vaux 0 sg13g2_buf_1
-rf3 f3s f3i 50
-xbf3 f3 f3i vaux 0 sg13g2_buf_1
-rf4 f4s f4i 50
-xbf4 f4 f4i vaux 0 sg13g2_buf_1
-rt0 t0s t0i 50
-xbt0 t0 t0i vaux 0 sg13g2_buf_1
-rt1 t1s t1i 50
-xbt1 t1 t1i vaux 0 sg13g2_buf_1
-rt2 t2s t2i 50
-xbt2 t2 t2i vaux 0 sg13g2_buf_1
-rt3 t3s t3i 50
-xbt3 t3 t3i vaux 0 sg13g2_buf_1
-rt4 t4s t4i 50
-xbt4 t4 t4i vaux 0 sg13g2_buf_1
-rt5 t5s t5i 50
-xbt5 t5 t5i vaux 0 sg13g2_buf_1
-rt6 t6s t6i 50
-xbt6 t6 t6i vaux 0 sg13g2_buf_1
-rt7 t7s t7i 50
-xbt7 t7 t7i vaux 0 sg13g2_buf_1
-rt8 t8s t8i 50
-xbt8 t8 t8i vaux 0 sg13g2_buf_1
-rt9 t9s t9i 50
-xbt9 t9 t9i vaux 0 sg13g2_buf_1
-rt10 t10s t10i 50
-xbt10 t10 t10i vaux 0 sg13g2_buf_1
-rt11 t11s t11i 50
-xbt11 t11 t11i vaux 0 sg13g2_buf_1
-rt12 t12s t12i 50
-xbt12 t12 t12i vaux 0 sg13g2_buf_1
-rt13 t13s t13i 50
-xbt13 t13 t13i vaux 0 sg13g2_buf_1
-rt14 t14s t14i 50
-xbt14 t14 t14i vaux 0 sg13g2_buf_1
-
-* NEXT STAGES
-xdiv vaux 0 outp outn divp divn icml cml_div2
-cdivp divp 0 10f   $ input of the cml2cmos after the divider, estimate
-cdivn divn 0 10f   $ input of the cml2cmos after the divider, estimate
-xclk vaux 0 outp outn clk_out ibuf_out cml2cmos
-cclk clk_out 0 200f   $ clk_out load
-
-* DCO
-xdco vdd 0 outp outn itail en
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20
-+ c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41
-+ c42 c43 c44 c45 c46 c47 c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59 c60 c61 c62
-+ f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ dco
-
-* 0.09 V across the coil starts it near its peak current, as in the dco bench.
-.ic v(outp)=0.7235 v(outn)=0.6365
-.option method=trap klu
-
-* 200 steps a cycle at 3.2 GHz. spur_fft.py drops the first 5 ns and takes four 20 ns update
-* periods, so the run must reach 85 ns.
-.control
-tran 1.5625p 85n 0 1.5625p
-let vd = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata spur_wave.txt vd
-.endc
-.end

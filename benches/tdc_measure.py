@@ -1,0 +1,224 @@
+import numpy as np
+
+ARBITERS = 10
+CODES = ARBITERS + 1
+ZERO_ARBITER = 4           # q4 rising moves the word from -1 to +1
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file with one real plot, by lower-case name."""
+    data = open(path, "rb").read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                name = parts[1].lower()
+                if name.startswith("v(") and name.endswith(")"):
+                    name = name[2:-1]
+                names.append(name)
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise MeasureError(f"{path}: complex plot")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if count != len(names) or count < 2 or points < 2:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables, {points} points")
+    body = np.frombuffer(data[marker + 8:], dtype="<f8")
+    if body.size != count * points:
+        raise MeasureError(f"{path}: {body.size} values, expected {count * points}")
+    table = body.reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# EDGES
+
+def crossings(time, value, level, rising=True):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    above = value > level
+    if rising is None:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    elif rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, when):
+    time = np.asarray(time, dtype=float)
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the waveform")
+    return float(np.interp(when, time, value))
+
+
+# CONVERSIONS
+
+def conversions(waves, vdd, cycles):
+    """One record a reference cycle: the input, the word at capture and the clear timing.
+
+    waves holds time, ref, div, clk_ctl, clr_b (the TDC's internal clear), done, up_hold and q0..q9.
+    The input is the divided edge less the reference edge at the PFD pins, and the word is read
+    at the rising edge of clk_ctl that follows the reference edge.
+    """
+    needed = ["time", "ref", "div", "clk_ctl", "clr_b", "done", "up_hold"] + [f"q{k}" for k in range(ARBITERS)]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasureError("missing vectors: " + ", ".join(missing))
+    time = waves["time"]
+    half = vdd / 2
+    ref = crossings(time, waves["ref"], half, rising=True)
+    div = crossings(time, waves["div"], half, rising=True)
+    clock = crossings(time, waves["clk_ctl"], half, rising=True)
+    release = crossings(time, waves["clr_b"], half, rising=True)
+    outputs = [f"q{k}" for k in range(ARBITERS)] + ["done", "up_hold"]
+    changes = np.sort(np.concatenate([crossings(time, waves[name], half, rising=None) for name in outputs]))
+    if ref.size < cycles + 1:
+        raise MeasureError(f"{ref.size} reference edges for {cycles} cycles and the next edge")
+    records = []
+    for k in range(cycles):
+        start, end = ref[k], ref[k + 1]
+        period = end - start
+        own_div = div[(div > start - 0.2 * period) & (div < end - 0.2 * period)]
+        own_clock = clock[(clock > start) & (clock < end)]
+        if own_div.size != 1 or own_clock.size != 1:
+            raise MeasureError(f"cycle {k}: {own_div.size} divided edges and {own_clock.size} clk_ctl edges")
+        capture = own_clock[0]
+        later_changes = changes[(changes > capture) & (changes < end)]
+        own_release = release[(release > capture) & (release < end)]
+        levels = np.array([level_at(time, waves[name], capture) for name in outputs])
+        bits = levels[:ARBITERS] > half
+        records.append({
+            "input": own_div[0] - start,
+            "bits": bits,
+            "ones": int(bits.sum()),
+            "done": bool(levels[ARBITERS] > half),
+            "up_hold": bool(levels[ARBITERS + 1] > half),
+            "settled": bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd))),
+            "hold": later_changes[0] - capture if later_changes.size else None,
+            "margin": end - own_release[-1] if own_release.size else None,
+        })
+    return records
+
+
+def word(record):
+    """The logic's word in half-steps: 2m - 9, or +11 and -9 by up_hold when done is low."""
+    if record["done"]:
+        return 2 * record["ones"] - 9
+    return 11 if record["up_hold"] else -9
+
+
+def thermometer(bits):
+    """True when the ones of a word are q0..q(m-1) with no gap."""
+    bits = np.asarray(bits, dtype=bool)
+    ones = int(bits.sum())
+    return bool(np.all(bits[:ones]) and not np.any(bits[ones:]))
+
+
+# BRACKETS
+
+def brackets(inputs, words):
+    """For each arbiter, the largest input that read 0 and the least input that read 1.
+
+    An arbiter that read 1 below an input where it read 0 is not monotonic and raises.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    words = np.asarray(words, dtype=bool)
+    if inputs.ndim != 1 or words.shape != (inputs.size, ARBITERS):
+        raise MeasureError(f"need one {ARBITERS}-bit word for each input")
+    low = np.full(ARBITERS, -np.inf)
+    high = np.full(ARBITERS, np.inf)
+    for k in range(ARBITERS):
+        zeros = inputs[~words[:, k]]
+        ones = inputs[words[:, k]]
+        if zeros.size:
+            low[k] = zeros.max()
+        if ones.size:
+            high[k] = ones.min()
+        if zeros.size and ones.size and low[k] >= high[k]:
+            raise MeasureError(f"arbiter {k} read 1 at {high[k] * 1e12:.2f} ps and 0 at {low[k] * 1e12:.2f} ps")
+    return low, high
+
+
+def next_inputs(low, high, resolution):
+    """Inputs that halve every bracket still wider than the resolution, one for each distinct bracket."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("an arbiter has no bracket yet")
+    wanted = sorted({(a + b) / 2 for a, b in zip(low, high) if b - a > resolution})
+    return wanted
+
+
+# FIGURES
+
+def figures(low, high):
+    """Code edges, bins and the zero from brackets, each edge at its bracket's middle."""
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    if low.shape != (ARBITERS,) or high.shape != (ARBITERS,):
+        raise MeasureError(f"need {ARBITERS} brackets")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("an arbiter was never seen on both sides of its edge")
+    edges = (low + high) / 2
+    bins = np.diff(edges)
+    return {
+        "edges": edges,
+        "bins": bins,
+        "step_max": float(bins.max()),
+        "step_min": float(bins.min()),
+        "step_mean": float((edges[-1] - edges[0]) / (ARBITERS - 1)),
+        "zero": float(edges[ZERO_ARBITER]),
+        "range_low": float(edges[0]),
+        "range_high": float(edges[-1]),
+        "resolution": float((high - low).max()),
+        "monotonic": bool(np.all(bins > 0)),
+    }
+
+
+def codes_seen(records):
+    return sorted({record["ones"] for record in records})
+
+
+def worst_hold(records):
+    holds = [record["hold"] for record in records]
+    if not holds or any(hold is None for hold in holds):
+        raise MeasureError("a conversion has no output change after capture")
+    return float(min(holds))
+
+
+def worst_margin(records):
+    margins = [record["margin"] for record in records]
+    if not margins or any(margin is None for margin in margins):
+        raise MeasureError("a conversion has no clear release before the next reference edge")
+    return float(min(margins))

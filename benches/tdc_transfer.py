@@ -1,0 +1,298 @@
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tdc_measure as tm  # noqa: E402
+from kit_cells import write_kit_cells  # noqa: E402
+
+PERIOD = 10e-9
+FIRST_EDGE = 3e-9
+SOURCE_EDGE = 0.1e-9
+ENABLE_AT = 1e-9
+SUPPLY_RAMP = 0.2e-9
+
+# INPUT GRID
+# The grid brackets every code edge within 10 ps, and the wide inputs show saturation, hold and
+# clear timing to +-200 ps. Divided edges 1 to 6 ns late leave done low at capture, or raise it
+# after the word is read, and must decode as the reference leading.
+GRID = [-200e-12, -100e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
+        5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 100e-12, 200e-12]
+LATE = [1e-9, 4.0e-9, 4.4e-9, 4.8e-9, 5.2e-9, 6e-9]   # must all decode as the reference leading
+SAMPLE_GRID = [-45e-12, -35e-12, -25e-12, -15e-12, -5e-12, 5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 65e-12]
+RESOLUTION = 0.7e-12         # widest edge bracket of the full-line run
+SAMPLE_RESOLUTION = 1.25e-12 # a mismatch sample settles for bins within 1.25 ps, one pass fewer
+MAX_PASSES = 8
+PIN_TOLERANCE = 3e-12       # source delay against the edge seen at the PFD pins
+HOLD_WINDOW = 0.2e-9        # later divided edges may still convert at capture
+
+# TOLERANCES
+# The code edges need the line's delays to 0.05 ps a cell. With the default trtol they moved by up
+# to 1 ps at slow, and with reltol 2e-4 by 0.5 ps at typical; trtol 2 moved none by more than the
+# 0.63 ps bracket at typical and saves 15% of the CPU time. The late inputs are judged by their
+# words alone and run at the default tolerances, which moved the clear by 0.1 ns at typical, so
+# hold and clear timing come from the grid only.
+PRECISE = "method=trap reltol=1e-4 trtol=2"
+COARSE = "method=trap reltol=1e-3 trtol=7"
+
+OUTPUTS = ["done", "up_hold"] + [f"q{k}" for k in range(tm.ARBITERS)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Transfer:
+    edges: np.ndarray                 # s, delay of the divided edge after the reference edge
+    step: float
+    step_max: float
+    step_min: float
+    zero: float
+    range_low: float
+    range_high: float
+    resolution: float
+    monotonic: bool
+    codes: list
+    hold: float = None
+    clear_margin: float = None
+    done_ok: bool = None
+    late_sign_ok: bool = None
+    power: float = None
+    conversions: int = 0
+    cpu: float = 0.0
+    records: list = field(default_factory=list, repr=False)
+
+
+# SETUP
+
+def setup(folder, header=None, netlist=None, vdd=None):
+    header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"no such file: {path} (SIGNOFF_HEADER and SIGNOFF_NETLIST must be set)")
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise BenchError("SIGNOFF_VDD is not set") from None
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    init = folder / ".spiceinit"
+    if not init.is_file():
+        source = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if not source.is_file():
+            raise BenchError(f"no such file: {source}")
+        init.write_text(source.read_text() + "\nset num_threads=1\n")
+    kit = write_kit_cells(folder, ["sg13g2_buf_1"], netlist.read_text())
+    return {"folder": folder, "header": header.resolve(), "netlist": netlist.resolve(), "kit": kit, "vdd": vdd}
+
+
+# DECK
+
+def pwl(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def pulse(points, start, length, vdd):
+    points += [(start - SOURCE_EDGE / 2, 0.0), (start + SOURCE_EDGE / 2, vdd),
+               (start + length - SOURCE_EDGE / 2, vdd), (start + length + SOURCE_EDGE / 2, 0.0)]
+
+
+def stimulus(inputs, vdd):
+    """Sources for ref, div, clk_ctl and en: one reference edge a cycle and one after the last."""
+    ref, div, clock = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    enable = pwl([(0.0, 0.0), (ENABLE_AT - SOURCE_EDGE / 2, 0.0), (ENABLE_AT + SOURCE_EDGE / 2, vdd)])
+    for k, delay in enumerate(list(inputs) + [None]):
+        edge = FIRST_EDGE + k * PERIOD
+        pulse(ref, edge, PERIOD / 2, vdd)
+        if delay is None:
+            break
+        pulse(div, edge + delay, 0.3 * PERIOD, vdd)
+        pulse(clock, edge + PERIOD / 2, PERIOD / 2 - SOURCE_EDGE, vdd)
+    stop = FIRST_EDGE + len(inputs) * PERIOD + 1e-9
+    return {"ref": pwl(ref), "div": pwl(div), "clk": pwl(clock), "en": enable}, stop
+
+
+def deck(setup_, title, inputs, options=PRECISE):
+    vdd = setup_["vdd"]
+    sources, stop = stimulus(inputs, vdd)
+    outputs = " ".join(OUTPUTS)
+    flops = "\n".join(f"Xload_{name} {name} vaux 0 flop_input" for name in OUTPUTS)
+    saved = "ref div clk_ctl xtdc.clr_b " + outputs
+    return f"""tdc bench: {title}
+.include {setup_['header']}
+.include {setup_['netlist']}
+.include {setup_['kit']}
+
+* SUPPLIES
+* The line alone is on vtdc, so its current is the TDC's power. The supplies ramp up and the
+* transient skips the operating point, which the latches and the PFD did not always reach at
+* ss and -40 C; rst_n and en low hold both blocks reset until the first reference edge.
+Vtdc vtdc 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+Vaux vaux 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+
+* REFERENCE AND DIVIDED CLOCK
+Vref ref_src 0 PWL({sources['ref']})
+Rref ref_src ref_in 50
+Xref ref ref_in vaux 0 sg13g2_buf_1
+Vdiv div_src 0 PWL({sources['div']})
+Rdiv div_src div_in 50
+Xdiv div div_in vaux 0 sg13g2_buf_1
+
+* PFD
+Vrst rst_src 0 PWL(0 0 {ENABLE_AT - SOURCE_EDGE / 2:.3e} 0 {ENABLE_AT + SOURCE_EDGE / 2:.3e} {vdd})
+Rrst rst_src rst_in 50
+Xrst rst_n rst_in vaux 0 sg13g2_buf_1
+Xpfd vaux 0 ref div rst_n up dn pfd
+
+* CAPTURE CLOCK AND ENABLE
+Vclk clk_src 0 PWL({sources['clk']})
+Rclk clk_src clk_in 50
+Xclk clk_ctl clk_in vaux 0 sg13g2_buf_1
+Cw_clk clk_ctl 0 10f   $ wire estimate, clock spine to the logic
+Ven en_src 0 PWL({sources['en']})
+Ren en_src en_in 50
+Xen en en_in vaux 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST
+Xtdc vtdc 0 up dn clk_ctl en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done up_hold tdc_line
+
+* LOGIC INPUTS
+.subckt flop_input d vdd vss
+XMn dn d vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u   $ D input pair of sg13g2_dfrbp_1
+XMp dn d vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
+Cw d vss 3f   $ wire estimate, 30 um to the logic
+.ends flop_input
+{flops}
+
+.option {options}
+.control
+set filetype=binary
+save {saved} i(vtdc)
+tran 1p {stop:.6e} 0 100p uic
+write {title}.raw {saved} i(vtdc)
+rusage trantime
+.endc
+.end
+"""
+
+
+# RUNS
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(setup_, title, inputs, options=PRECISE):
+    """Run one transient of conversions, one a reference cycle, from power-up.
+
+    The first conversion matched later ones to 0.2 ps once every mid node recharges fully in a
+    clear, so no cycle is spent on warming up.
+    """
+    folder = setup_["folder"]
+    path = folder / f"{title}.sp"
+    path.write_text(deck(setup_, title, inputs, options))
+    log = folder / f"{title}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines()
+              if line.lstrip().lower().startswith("error") or "aborted" in line or "timestep too small" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {title} (exit {result.returncode}): " + " | ".join(errors[:3]))
+    waves = tm.read_raw(folder / f"{title}.raw")
+    renamed = {name.replace("xtdc.", ""): value for name, value in waves.items()}
+    records = tm.conversions(renamed, setup_["vdd"], len(inputs))
+    for record, programmed in zip(records, inputs):
+        record["programmed"] = programmed
+        if abs(programmed) <= HOLD_WINDOW and not record["settled"]:
+            raise BenchError(f"an output was between levels at capture, input {programmed * 1e12:.2f} ps in {title}")
+    return records, renamed
+
+
+def power(waves, vdd):
+    time = waves["time"]
+    current = waves.get("i(vtdc)")
+    if current is None:
+        raise BenchError("the TDC supply current was not saved")
+    keep = time >= FIRST_EDGE + PERIOD
+    if keep.sum() < 2:
+        raise BenchError("no time after the first cycle")
+    return float(-vdd * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def bisect(setup_, records, name, conversions, resolution=RESOLUTION):
+    """Halve every code-edge bracket until all are within the resolution.
+
+    The input is the delay between the divided and reference source edges, whose paths to the
+    PFD pins are identical. The edges measured at the pins agree with it only to about 0.5 ps,
+    because crossings are interpolated between time steps, so the search runs on the source delay.
+    """
+    for passes in range(MAX_PASSES):
+        programmed = np.array([record["programmed"] for record in records])
+        words = np.array([record["bits"] for record in records])
+        low, high = tm.brackets(programmed, words)
+        if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+            raise BenchError("the grid does not reach both sides of every code edge")
+        wanted = tm.next_inputs(low, high, resolution)
+        if not wanted:
+            # Mismatch in the two source buffers shifts every input alike (3.25 ps in one sample at
+            # slow), so only the spread about the median shift is held to the tolerance.
+            shifts = np.array([record["input"] - record["programmed"] for record in records])
+            spread = np.abs(shifts - np.median(shifts)).max()
+            if spread > PIN_TOLERANCE:
+                raise BenchError(f"the divided edge at the PFD pins strays {spread * 1e12:.2f} ps from its source delay")
+            return low, high, records, conversions
+        new, _ = simulate(setup_, f"{name}_pass{passes + 1}", wanted)
+        records = records + new
+        conversions += len(wanted)
+    raise BenchError(f"brackets still wider than {resolution * 1e12:.2f} ps after {MAX_PASSES} passes")
+
+
+def transfer(folder, header=None, netlist=None, vdd=None):
+    """The full-line transfer at one corner: code edges, step, zero, range, hold and clear timing.
+
+    The runs go in folder, from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD unless given.
+    The edges are the inputs where q0 to q9 turn on; zero is the edge of q4, where the word
+    turns from -1 to +1, and range_low and range_high are the edges of q0 and q9.
+    """
+    start = cpu_seconds()
+    setup_ = setup(folder, header, netlist, vdd)
+    grid, waves = simulate(setup_, "tdc_grid", GRID)
+    late, _ = simulate(setup_, "tdc_late", LATE, COARSE)
+    low, high, records, count = bisect(setup_, grid, "tdc", len(grid) + len(late))
+    result = tm.figures(low, high)
+    bad_words = [record for record in records + late if not tm.thermometer(record["bits"])]
+    if bad_words:
+        raise BenchError(f"word {bad_words[0]['bits'].astype(int)} at {bad_words[0]['input'] * 1e12:.2f} ps is no thermometer code")
+    done_ok = all(record["done"] for record in grid)
+    late_sign_ok = all(tm.word(record) > 0 for record in late)
+    return Transfer(
+        edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
+        zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
+        resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
+        hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok,
+        power=power(waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start, records=records)
+
+
+def sample(folder, header=None, netlist=None, vdd=None):
+    """Code edges of one mismatch sample, from a short grid and parallel bisection."""
+    start = cpu_seconds()
+    setup_ = setup(folder, header, netlist, vdd)
+    grid, _ = simulate(setup_, "tdc_sample_grid", SAMPLE_GRID)
+    low, high, records, count = bisect(setup_, grid, "tdc_sample", len(grid), SAMPLE_RESOLUTION)
+    result = tm.figures(low, high)
+    return Transfer(
+        edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
+        zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
+        resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
+        conversions=count, cpu=cpu_seconds() - start, records=records)

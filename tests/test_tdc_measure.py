@@ -1,0 +1,276 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import tdc_measure as tm
+import tdc_transfer
+
+VDD = 1.2
+STEP = 6e-12
+ZERO = 1.5e-12
+PERIOD = 10e-9
+
+
+def ideal_word(delay, step=STEP, zero=ZERO):
+    """Arbiter k reads 1 when the divided edge is later than zero + (k - 4) steps."""
+    return np.array([delay > zero + (k - tm.ZERO_ARBITER) * step for k in range(tm.ARBITERS)])
+
+
+# RAW FILES
+
+def write_raw(path, names, table, points=None, binary=True):
+    table = np.asarray(table, dtype="<f8")
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else table.shape[0]}",
+              "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    text = "\n".join(header) + "\n" + ("Binary:\n" if binary else "Values:\n")
+    Path(path).write_bytes(text.encode() + table.tobytes())
+
+
+def test_raw_file_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    table = np.column_stack([time, 2 * time, -time])
+    write_raw(tmp_path / "a.raw", ["time", "v(ref)", "xtdc.clr_b"], table)
+    waves = tm.read_raw(tmp_path / "a.raw")
+    assert set(waves) == {"time", "ref", "xtdc.clr_b"}
+    assert np.allclose(waves["ref"], 2 * time)
+    assert np.allclose(waves["xtdc.clr_b"], -time)
+
+
+def test_raw_file_rejects_garbled_input(tmp_path):
+    table = np.column_stack([np.linspace(0, 1, 5), np.ones(5)])
+    write_raw(tmp_path / "ascii.raw", ["time", "v(a)"], table, binary=False)
+    with pytest.raises(tm.MeasureError):
+        tm.read_raw(tmp_path / "ascii.raw")
+    write_raw(tmp_path / "short.raw", ["time", "v(a)"], table, points=6)
+    with pytest.raises(tm.MeasureError):
+        tm.read_raw(tmp_path / "short.raw")
+    with pytest.raises(FileNotFoundError):
+        tm.read_raw(tmp_path / "none.raw")
+
+
+# EDGES
+
+def test_crossings_known_edges_and_direction():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.where((time > 1e-9) & (time < 3e-9), VDD, 0.0)
+    assert np.allclose(tm.crossings(time, wave, VDD / 2, rising=True), [1e-9], atol=2e-12)
+    assert np.allclose(tm.crossings(time, wave, VDD / 2, rising=False), [3e-9], atol=2e-12)
+    assert np.allclose(tm.crossings(time, wave, VDD / 2, rising=None), [1e-9, 3e-9], atol=2e-12)
+
+
+def test_crossings_reject_garbled_waveforms():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(tm.MeasureError):
+        tm.crossings(time, np.full(11, np.nan), 0.6)
+    with pytest.raises(tm.MeasureError):
+        tm.crossings(time[::-1], np.zeros(11), 0.6)
+    with pytest.raises(tm.MeasureError):
+        tm.crossings(time, np.zeros(10), 0.6)
+
+
+# CONVERSIONS
+
+def synthetic_run(delays, hold=1.2e-9, release=3.0e-9, step=STEP):
+    """Waveforms of a line with a known transfer, a clear hold and a clear release after clk_ctl."""
+    edge = 20e-12
+    cycles = len(delays)
+    time = np.arange(0, (cycles + 1) * PERIOD + 3e-9, 5e-12)
+
+    def wave(intervals):
+        points = [(0.0, 0.0)]
+        for start, stop in intervals:
+            points += [(start - edge / 2, 0.0), (start + edge / 2, VDD), (stop - edge / 2, VDD), (stop + edge / 2, 0.0)]
+        points.append((time[-1] + 1e-9, 0.0))
+        t, v = zip(*points)
+        return np.interp(time, t, v)
+
+    refs = 1e-9 + PERIOD * np.arange(cycles + 1)
+    clocks = refs + PERIOD / 2
+    waves = {"time": time}
+    waves["ref"] = wave([(r, r + PERIOD / 2) for r in refs])
+    waves["div"] = wave([(r + d, r + d + 3e-9) for r, d in zip(refs, delays)])
+    waves["clk_ctl"] = wave([(c, c + PERIOD / 2 - 0.1e-9) for c in clocks])
+    waves["clr_b"] = VDD - wave([(c + hold, c + release) for c in clocks[:cycles]])
+    for j in range(tm.ARBITERS):
+        waves[f"q{j}"] = wave([(r + max(d, 0) + 0.5e-9, c + hold) for r, d, c in zip(refs, delays, clocks)
+                               if ideal_word(d, step)[j]])
+    waves["done"] = wave([(r + max(d, 0) + 0.6e-9, c + hold) for r, d, c in zip(refs, delays, clocks)])
+    waves["up_hold"] = wave([(r + 0.3e-9, c + hold) for r, c in zip(refs, clocks)])
+    return waves, refs
+
+
+def test_conversions_read_input_word_hold_and_margin():
+    delays = [-40e-12, -3e-12, 0.0, 2e-12, 9e-12, 40e-12]
+    waves, refs = synthetic_run(delays, hold=1.2e-9, release=3.0e-9)
+    records = tm.conversions(waves, VDD, len(delays))
+    assert [record["input"] for record in records] == pytest.approx(delays, abs=1e-12)
+    assert [record["ones"] for record in records] == [0, 4, 4, 5, 6, 10]
+    assert all(record["done"] for record in records)
+    assert [record["hold"] for record in records] == pytest.approx([1.2e-9] * 6, abs=10e-12)
+    # the clear ends 3 ns after clk_ctl, 2 ns before the next reference edge
+    assert [record["margin"] for record in records] == pytest.approx([2.0e-9] * 6, abs=10e-12)
+
+
+def test_conversions_flag_an_output_between_levels():
+    delays = [-40e-12, 40e-12]
+    waves, refs = synthetic_run(delays)
+    assert all(record["settled"] for record in tm.conversions(waves, VDD, 2))
+    capture = refs[1] + PERIOD / 2
+    late = (waves["time"] > capture - 30e-12) & (waves["time"] < capture + 30e-12)
+    waves["q9"][late] = VDD / 2
+    records = tm.conversions(waves, VDD, 2)
+    assert records[0]["settled"] and not records[1]["settled"]
+
+
+def test_conversions_catch_swapped_edges_and_missing_vectors():
+    delays = [-20e-12, 20e-12]
+    waves, _ = synthetic_run(delays)
+    swapped = dict(waves, ref=waves["div"], div=waves["ref"])
+    with pytest.raises(tm.MeasureError):
+        records = tm.conversions(swapped, VDD, len(delays))
+        assert [record["input"] for record in records] == pytest.approx(delays, abs=1e-12)
+    del waves["clr_b"]
+    with pytest.raises(tm.MeasureError):
+        tm.conversions(waves, VDD, len(delays))
+
+
+def test_bisection_rejects_a_wrong_source_delay(monkeypatch, tmp_path):
+    def fake_simulate(setup_, title, inputs):
+        records = []
+        for programmed in inputs:
+            word = ideal_word(programmed)
+            records.append({"programmed": programmed, "input": 2 * programmed, "bits": word, "ones": int(word.sum())})
+        return records, None
+
+    monkeypatch.setattr(tdc_transfer, "simulate", fake_simulate)
+    grid, _ = fake_simulate(None, "grid", tdc_transfer.SAMPLE_GRID)
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.bisect({"folder": tmp_path}, grid, "t", len(grid))
+
+
+@pytest.mark.parametrize("done, up_hold, ones, expected", [
+    (True, False, 0, -9), (True, True, 5, 1), (True, False, 4, -1), (True, True, 10, 11),
+    (False, True, 0, 11), (False, False, 0, -9), (False, True, 7, 11)])
+def test_word_decodes_like_the_logic(done, up_hold, ones, expected):
+    assert tm.word({"done": done, "up_hold": up_hold, "ones": ones}) == expected
+
+
+def test_thermometer_finds_bubbles():
+    assert tm.thermometer([1, 1, 1, 0, 0, 0, 0, 0, 0, 0])
+    assert tm.thermometer([0] * 10)
+    assert not tm.thermometer([1, 0, 1, 0, 0, 0, 0, 0, 0, 0])
+    assert not tm.thermometer([0, 1, 1, 0, 0, 0, 0, 0, 0, 0])
+
+
+# BRACKETS AND FIGURES
+
+def test_brackets_hold_every_edge():
+    inputs = np.arange(-40, 41, 1.0) * 1e-12
+    words = np.array([ideal_word(x) for x in inputs])
+    low, high = tm.brackets(inputs, words)
+    edges = ZERO + (np.arange(tm.ARBITERS) - tm.ZERO_ARBITER) * STEP
+    assert np.all(low < edges) and np.all(high >= edges)
+    assert np.all(high - low <= 1.001e-12)
+
+
+def test_brackets_reject_non_monotonic_arbiter_and_bad_shape():
+    inputs = np.array([-10e-12, 0.0, 10e-12])
+    words = np.array([ideal_word(x) for x in inputs])
+    words[0, 0] = True
+    words[2, 0] = False
+    with pytest.raises(tm.MeasureError):
+        tm.brackets(inputs, words)
+    with pytest.raises(tm.MeasureError):
+        tm.brackets(inputs, words[:, :9])
+
+
+def test_next_inputs_halve_only_wide_brackets():
+    low = np.array([0, 0, 10, 20, 30, 40, 50, 60, 70, 80]) * 1e-12
+    high = low + np.array([10, 10, 0.4, 10, 10, 10, 10, 10, 10, 10]) * 1e-12
+    wanted = tm.next_inputs(low, high, 0.5e-12)
+    assert len(wanted) == 8          # arbiters 0 and 1 share a bracket, arbiter 2 is done
+    assert wanted[0] == pytest.approx(5e-12)
+    with pytest.raises(tm.MeasureError):
+        tm.next_inputs(np.full(10, -np.inf), high, 0.5e-12)
+
+
+def test_figures_of_a_known_line():
+    edges = ZERO + (np.arange(tm.ARBITERS) - tm.ZERO_ARBITER) * STEP
+    result = tm.figures(edges - 0.1e-12, edges + 0.1e-12)
+    assert result["step_max"] == pytest.approx(STEP)
+    assert result["step_min"] == pytest.approx(STEP)
+    assert result["step_mean"] == pytest.approx(STEP)
+    assert result["zero"] == pytest.approx(ZERO)
+    assert result["range_low"] == pytest.approx(ZERO - 4 * STEP)
+    assert result["range_high"] == pytest.approx(ZERO + 5 * STEP)
+    assert result["resolution"] == pytest.approx(0.2e-12)
+    assert result["monotonic"]
+
+
+@pytest.mark.parametrize("wide", [0, 8])
+def test_figures_pick_the_worst_bins_in_either_order(wide):
+    bins = np.full(tm.ARBITERS - 1, 6e-12)
+    bins[wide] = 14e-12
+    bins[8 - wide] = 2.5e-12
+    edges = np.concatenate([[0.0], np.cumsum(bins)])
+    result = tm.figures(edges, edges)
+    assert result["step_max"] == pytest.approx(14e-12)
+    assert result["step_min"] == pytest.approx(2.5e-12)
+
+
+def test_figures_flag_a_reversed_edge_and_reject_open_brackets():
+    edges = np.arange(tm.ARBITERS) * 6e-12
+    edges[6], edges[7] = edges[7], edges[6]
+    assert not tm.figures(edges, edges)["monotonic"]
+    low = np.arange(tm.ARBITERS) * 6e-12
+    high = low.copy()
+    high[3] = np.inf
+    with pytest.raises(tm.MeasureError):
+        tm.figures(low, high)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_hold_and_margin_pick_the_least(order):
+    records = [{"hold": h, "margin": m} for h, m in zip([1.3e-9, 1.05e-9, 1.2e-9], [2.1e-9, 1.9e-9, 1.4e-9])][::order]
+    assert tm.worst_hold(records) == pytest.approx(1.05e-9)
+    assert tm.worst_margin(records) == pytest.approx(1.4e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.worst_hold(records + [{"hold": None, "margin": 1e-9}])
+    with pytest.raises(tm.MeasureError):
+        tm.worst_margin([])
+
+
+def test_codes_seen():
+    records = [{"ones": m} for m in [0, 5, 5, 10, 3]]
+    assert tm.codes_seen(records) == [0, 3, 5, 10]
+
+
+# BISECTION
+
+def test_bisection_finds_known_edges(monkeypatch, tmp_path):
+    step = 7.3e-12
+    offset = 0.8e-12                 # divided edge at the PFD pins less the source delay
+
+    def fake_simulate(setup_, title, inputs):
+        records = []
+        for programmed in inputs:
+            delay = programmed + offset
+            word = ideal_word(delay, step)
+            records.append({"programmed": programmed, "input": delay, "bits": word, "ones": int(word.sum())})
+        return records, None
+
+    monkeypatch.setattr(tdc_transfer, "simulate", fake_simulate)
+    grid, _ = fake_simulate(None, "grid", tdc_transfer.SAMPLE_GRID)
+    low, high, records, count = tdc_transfer.bisect({"folder": tmp_path}, grid, "t", len(grid))
+    result = tm.figures(low, high)
+    expected = ZERO - offset + (np.arange(tm.ARBITERS) - tm.ZERO_ARBITER) * step
+    assert np.allclose(result["edges"], expected, atol=0.4e-12)
+    assert result["step_max"] == pytest.approx(step, abs=0.5e-12)
+    assert result["zero"] == pytest.approx(ZERO - offset, abs=0.4e-12)
+    assert result["resolution"] <= tdc_transfer.RESOLUTION
+    assert count < 80

@@ -2,56 +2,70 @@
 
 backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, −40 to 125 °C). It clocks the cores of a many-core accelerator at 3.2 GHz from a 100 MHz reference (N = 32), and its controller tells firmware whether the clock is still good.
 
-A complementary LC DCO, sized by its impulse sensitivity function, runs at 3.2 GHz with a 6-bit thermometer coarse bank of cap_cmim units and a 9-bit MOS-varactor fine bank. A CML divide-by-2 and four TSPC halvers give the divided clock, which a PFD compares with the buffered reference. A 10-stage vernier TDC with StrongARM arbiters measures the PFD pulse, and a PI filter in SystemVerilog writes the fine bank every reference cycle.
+A complementary LC DCO runs at 3.2 GHz with a 6-bit thermometer coarse bank of cap_cmim units, a 9-bit MOS-varactor fine bank and a tail of switched current units. At start-up the sequencer sets the tail code from a swing detector, so that the swing is set by the design and not by the supply headroom. A CML divide-by-2 and four TSPC halvers give the divided clock, which a PFD compares with the buffered reference. A 10-stage signed vernier TDC with sense-amplifier arbiters measures the PFD pulse, and the controller in SystemVerilog (sequencer, band search, amplitude search, PI filter, gain calibration, drift tracker, lock detector, clock monitor and APB registers) writes the fine bank every reference cycle.
 
 ```
  ref_in ─ refbuf ─┬─ ref ─────────────┐
-                  └─ clk_ctl ─────────┼───────────────────────────┐
-                                     PFD ─ up/dn ─ TDC ─ word ─ pll_ctrl (SystemVerilog, 100 MHz)
-          ┌──────────── div ─────────┘                           │ coarse_th[62:0], fine, enables
-   TSPC ÷2 ×4 ─ cml2cmos ─ CML ÷2 ─┐                             │
-                                    ├──── DCO core + coarse + fine + coil
-              clk_out ─ cml2cmos ───┘        bias (rppd mirrors) feeds the DCO tail, CML and buffers
+                  └─ clk_ctl ─────────┼──────────────────────────────┐
+                                     PFD ─ up/dn ─ TDC ─ q, done ─ pll_ctrl (SystemVerilog, 100 MHz, APB)
+          ┌──────────── div ─────────┘                              │ coarse[62:0], fine, tail[3:0], enables
+   TSPC ÷2 ×4 ─ cml2cmos ─ CML ÷2 ─┐                  swing_high ───┤
+                                    ├──── DCO core + tail + coarse + fine + coil ── swing_det
+              clk_out ─ cml2cmos ───┘        bias feeds the DCO tail, the CML stages and the buffers
 ```
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic, the model or an extracted layout. Figures not yet measured are listed in `signoff/pending`.
+Every figure comes from the schematic (no block is drawn yet) or from the loop model fitted to schematic runs, and names the bench that made it. The figures are from `signoff sim signoff/pll.toml BENCH --corner C` runs of this release's circuits and benches, one thread each; the run folders are named in the design notes. Figures not yet met are listed in `signoff/pending`.
 
-| figure | limit | typ | slow | fast | run | source |
+| figure | limit | typ | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 3.12 | 2.909 | 2.777 | 3.047 | dco bench | schematic |
-| DCO highest frequency (GHz) | ≥ 3.28 | 3.531 | 3.386 | 3.684 | dco bench | schematic |
-| least band overlap (MHz) | ≥ 0 | 45.9 | 31.1 | 66.6 | dco bench | schematic |
-| least fine span (%) | ≥ 1 | 1.79 | 1.35 | 2.38 | dco bench | schematic |
-| DCO phase noise at 1 MHz (dBc/Hz) | ≤ −110 | −123.2 | −122.5 | −123.4 | isf bench, estimate from .noise | schematic |
-| \|Γdc\| / Γrms | ≤ 0.2 | 0.080 | 0.030 | 0.111 | isf bench | schematic |
-| reference spur (dBc) | ≤ −40 | −64.2 | −64.6 | −62.1 | spur bench | schematic |
-| DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | 32 | loop bench, transistor step run | schematic |
-| first corrections reduce the phase error | 1 | 1 | 1 | 1 | loop bench, transistor step run | schematic |
-| lock flag raised and held, typical | 1 | 1 (at 167 ns) | | | loop bench, 22-cycle transistor step run | schematic |
-| total power, typical (mW) | ≤ 90 | 9.8 | | | loop bench, transistor step run, last 8 cycles | schematic |
-| jitter, bandwidth, phase margin, lock time, ramp | see the specification | not measured | | | loop model, not built yet | model |
-| TDC step at slow, extracted (ps) | ≤ 15 | | not measured | | TDC line not drawn yet | extracted |
+| DCO lowest frequency (GHz) | ≤ 3.12 | 2.920 | 2.790 | 3.056 | dco | schematic |
+| DCO highest frequency (GHz) | ≥ 3.28 | 3.544 | 3.397 | 3.696 | dco | schematic |
+| least band overlap (MHz) | ≥ 0 | 45.7 | 28.2 | 68.1 | dco | schematic |
+| least fine span (%) | ≥ 1 | 1.78 | 1.25 | 2.42 | dco | schematic |
+| tail code from the amplitude search | 1 to 14 | 6 | 10 | 4 | dco | schematic |
+| least DCO swing a side (V) | ≥ 0.30 | 0.352 | 0.317 | 0.381 | dco | schematic |
+| DCO phase noise at 1 MHz, 1/f³ part included (dBc/Hz) | ≤ −110 | −115.4 | −118.3 | −114.2 | isf | schematic, estimate from .noise and the ISF |
+| \|Γdc\| / Γrms | ≤ 0.2 | 0.163 | 0.105 | **0.210, unmet** | isf | schematic |
+| reference spur (dBc) | ≤ −40 | −64.0 | −63.6 | −63.0 | spur | schematic |
+| TDC widest bin (ps) | ≤ 15 | 6.25 | 9.38 | 5.00 | tdc | schematic |
+| TDC narrowest bin (ps) | ≥ 2 | 5.00 | 7.50 | 4.38 | tdc | schematic |
+| TDC clear hold (ns) | ≥ 1 | 2.04 | 2.91 | 1.49 | tdc | schematic |
+| TDC widest bin at slow, extracted, 20 mismatch samples (ps) | ≤ 15 | | not drawn (schematic samples 9.7 to 13.1) | | tdc | extracted |
+| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.600 | see note | model | model |
+| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.46 | see note | model | model |
+| phase margin (°) | ≥ 45 | 73.7 | 68.9 | see note | model | model |
+| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.3 | 23.1 | see note | model | model |
+| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.4 | see note | model | model |
+| settling run locks and holds 64 cycles | 1 | 1 | see note | 1 | loop | schematic with a fitted behavioural DCO and dividers |
+| lock flag raised and held, whole loop on transistors | 1 | 1 (hand run, lock at 127 ns) | | | loop (make loop, outside CI) | schematic |
+| DCO cycles in each of the first ten reference cycles | 32 | 32 (hand run) | | | loop (make loop, outside CI) | schematic |
+| model against transistors, rms phase error difference (% of the step) | ≤ 20 | **43.3, unmet** (hand run) | | | loop (make loop, outside CI) | schematic and model |
+| total power, typical (mW) | ≤ 90 | 10.5 (hand run) | | | loop (make loop, outside CI) | schematic |
+| controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
-The loop figures come from `signoff sim signoff/pll.toml loop --corner C` runs of this release's circuits and loop bench. In the transistor step run at typ the phase error falls from 17.4 ps to 0.6 ps over 22 reference cycles, and the lock flag rises 167 ns into the run (about 15 reference cycles after the first divided edge) and stays up (plot in `doc/lock_transient.png`); at slow and fast it falls from 17.5 ps to 7.8 and 9.0 ps over ten cycles. The behavioural loop with refbuf, pfd, tdc_line, bias and div_chain swapped in one at a time for their transistor blocks locks at every stage, with a count of 32 and the right sign (`make swaps`, typical, schematic, figures in the design notes).
+Figures marked "see note" had no run by hand in this release with the final benches: the model bench at fast stopped in its detector noise deck, whose operating point now starts with gmin stepping, and the settling run at slow had not finished; CI runs both. The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
 
-The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix, and `doc/design_review.rst` the review of the plan.
-
+The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix and the CPU time of each bench, and `doc/design_review.rst` the review of the plan and of its later changes.
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, Icarus Verilog, Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python 3 needs numpy, scipy, pytest and matplotlib.
+The project needs these tools on the PATH, which the machine image provides: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, OpenVAF, Icarus Verilog, Verilator, Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`, with `PDK=ihp-sg13g2`.
 
-| command | what it does |
-|---|---|
-| `make` | simulates the closed loop on transistors at the typical corner and prints its figures |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make BENCH CORNER=slow` | runs one bench (dco, isf, spur, refbuf, pfd, divider, bias, loop) at one corner |
-| `make swaps` | runs the behavioural loop with the transistor blocks swapped in one at a time (typical corner, outside CI) |
-| `make plots` | redraws the plots in `doc/` from fresh runs |
+| command | what it does | time on eight cores |
+|---|---|---|
+| `make setup` | installs the Python packages (numpy, scipy, pytest, matplotlib) | about a minute |
+| `make` | the loop model's cold start at the typical corner, band search to lock, with its figures | 3 to 5 minutes |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` | about 85 minutes, estimated from the bench times in the design notes |
+| `make loop CORNER=typ` | the closed loop on transistors at one corner, with its settling run and the model's step run | about 2.5 hours at typical |
+| `make BENCH CORNER=slow` | one bench at one corner (dco, isf, spur, swing_det, tdc, refbuf, pfd, divider, bias, model, logic) | 1 to 25 minutes |
+| `make crossings` | each block's bench at slow and −40 °C, and at fast, 125 °C and 1.14 V (outside CI) | about an hour |
+| `make plots` | redraws the plots in `doc/` | |
 
-`make test` is the test command that CI runs. `signoff` is the project's sign-off: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints.
+`make test` is the test command that CI runs (`.ci/run` installs what it needs and calls it). `signoff` is the project's sign-off tool: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints first.
+
+`make swaps` is kept from the first loop but still drives the first-stage controller and the old TDC line, so it fails on this release's line (listed in `signoff/pending`).
 
 ## Layout of the repository
 
@@ -59,9 +73,9 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off com
 |---|---|
 | circuits/ | one block a file, hand-written SPICE, and the analog top `pll_analog` |
 | benches/ | ngspice decks and the command benches that drive them |
-| rtl/ | the controller in SystemVerilog |
-| tb/ | SystemVerilog testbenches and the d_cosim wrapper |
-| model/ | the ISF analysis |
+| rtl/ | the controller in SystemVerilog, one module a file |
+| tb/ | SystemVerilog testbenches, the behavioural model of the analog side and the d_cosim wrapper |
+| model/ | the loop model (Verilog-A DCO and TDC, fits, loop equations, noise budget, settling and agreement runs) and the ISF analysis |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest tests |
+| tests/ | pytest tests and the deliberate test bugs (tests/faults) |
 | doc/ | design notes, the design review table, the datasheet and plots |
