@@ -142,39 +142,39 @@ From the model bench: the Verilog-A DCO and TDC fitted at each corner to that co
      - ≤ 1.5
      - 0.509
      - 0.600
-     - not run by hand
+     - no figure
    * - closed-loop bandwidth (MHz)
      - 0.8 to 3.2
      - 1.46
      - 1.46
-     - not run by hand
+     - no figure
    * - phase margin (°)
      - ≥ 45
      - 73.7
      - 68.9
-     - not run by hand
+     - no figure
    * - lock time, worst of 16 phases in 3 bands (µs)
      - ≤ 30
      - 23.3
      - 23.1
-     - not run by hand
+     - no figure
    * - ramp −40 to 125 °C in 1 ms, slips
      - 0
      - 0
      - 0
-     - not run by hand
+     - no figure
    * - ramp, lock held
      - 1
      - 1
      - 1
-     - not run by hand
+     - no figure
    * - ramp, peak phase error (ps)
      - ≤ 40
      - 2.49
      - 3.39
-     - not run by hand
+     - no figure
 
-The jitter is the larger of the linear budget and a run with seeded noise (seed 1). The fast corner's model bench stopped in its detector noise deck in the run by hand (an operating point that now starts with gmin stepping), so its figures come only from CI's run.
+The jitter is the larger of the linear budget and a run with seeded noise (seed 1). At fast the model bench stops in its block-noise detector deck, whose held-stage operating points fail at ff and −40 °C, so the fast column has no figure (listed in ``signoff/pending``).
 
 Closed loop
 -----------
@@ -190,11 +190,11 @@ The settling run (loop bench, every corner in CI) has the DCO and dividers behav
      - fast
    * - lock flag raised and held 64 cycles
      - 1
-     - not run by hand
+     - 1
      - 1
    * - lock after the divider release (µs)
      - 0.205
-     -
+     - 0.225
      - 0.215
 
 The transistor step run (loop bench with ``LOOP_STEP_RUN=1``, ``make loop``) has every analog block as transistors. It costs about 50 CPU s a simulated nanosecond and runs outside CI; its rows are on the pending list.

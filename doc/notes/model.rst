@@ -484,5 +484,7 @@ Failures and fixes
 - **Detector operating point at fast.** In a run of the whole bench at fast (run folder
   ``/work/runs/lead/model_fast``) the detector's transient deck for the block noise failed its
   operating point at ff and -40 °C ("trouble with node ctl_in"), with the 1 TΩ shunts as well. Its
-  operating point now starts with gmin stepping (``noopiter``), with which the same deck runs. That
-  run then stopped, so the fast figures of this release come from CI's run alone.
+  operating point now starts with gmin stepping (``noopiter``), with which the same deck runs. In the
+  clean-clone CI run on that code the detector's noise deck then failed its held-stage operating
+  points at fast ("NOISE operating point failed", gmin and source stepping failing too), so the
+  model rows have no figure at fast in this release. Not fixed; listed in ``signoff/pending``.

@@ -33,19 +33,19 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | TDC narrowest bin (ps) | ≥ 2 | 5.00 | 7.50 | 4.38 | tdc | schematic |
 | TDC clear hold (ns) | ≥ 1 | 2.04 | 2.91 | 1.49 | tdc | schematic |
 | TDC widest bin at slow, extracted, 20 mismatch samples (ps) | ≤ 15 | | not drawn (schematic samples 9.7 to 13.1) | | tdc | extracted |
-| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.600 | see note | model | model |
-| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.46 | see note | model | model |
-| phase margin (°) | ≥ 45 | 73.7 | 68.9 | see note | model | model |
-| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.3 | 23.1 | see note | model | model |
-| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.4 | see note | model | model |
-| settling run locks and holds 64 cycles | 1 | 1 | see note | 1 | loop | schematic with a fitted behavioural DCO and dividers |
+| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.600 | **no figure** | model | model |
+| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.46 | **no figure** | model | model |
+| phase margin (°) | ≥ 45 | 73.7 | 68.9 | **no figure** | model | model |
+| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.3 | 23.1 | **no figure** | model | model |
+| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.4 | **no figure** | model | model |
+| settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | schematic with a fitted behavioural DCO and dividers |
 | lock flag raised and held, whole loop on transistors | 1 | 1 (hand run, lock at 127 ns) | | | loop (make loop, outside CI) | schematic |
 | DCO cycles in each of the first ten reference cycles | 32 | 32 (hand run) | | | loop (make loop, outside CI) | schematic |
 | model against transistors, rms phase error difference (% of the step) | ≤ 20 | **43.3, unmet** (hand run) | | | loop (make loop, outside CI) | schematic and model |
 | total power, typical (mW) | ≤ 90 | 10.5 (hand run) | | | loop (make loop, outside CI) | schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
-Figures marked "see note" had no run by hand in this release with the final benches: the model bench at fast stopped in its detector noise deck, whose operating point now starts with gmin stepping, and the settling run at slow had not finished; CI runs both. The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
+At fast the model bench stops in its block-noise detector deck, whose held-stage operating points fail at ff and −40 °C, so the model rows have no figure there (listed in `signoff/pending`). The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
 
 The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix and the CPU time of each bench, and `doc/design_review.rst` the review of the plan and of its later changes.
 
@@ -57,7 +57,7 @@ The project needs these tools on the PATH, which the machine image provides: `si
 |---|---|---|
 | `make setup` | installs the Python packages (numpy, scipy, pytest, matplotlib) | about a minute |
 | `make` | the loop model's cold start at the typical corner, band search to lock, with its figures | 3 to 5 minutes |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` | about 85 minutes, estimated from the bench times in the design notes |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` | about 85 minutes (the clean-clone run of this release took 82 minutes) |
 | `make loop CORNER=typ` | the closed loop on transistors at one corner, with its settling run and the model's step run | about 2.5 hours at typical |
 | `make BENCH CORNER=slow` | one bench at one corner (dco, isf, spur, swing_det, tdc, refbuf, pfd, divider, bias, model, logic) | 1 to 25 minutes |
 | `make crossings` | each block's bench at slow and −40 °C, and at fast, 125 °C and 1.14 V (outside CI) | about an hour |
