@@ -18,9 +18,12 @@ def _columns(time, value):
 
 
 def crossings(time, value, level, rising=True):
+    """Crossings of level, rising, falling or, with rising=None, both."""
     time, value = _columns(time, value)
     above = value > level
-    if rising:
+    if rising is None:
+        index = np.nonzero(above[:-1] != above[1:])[0]
+    elif rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         index = np.nonzero(above[:-1] & ~above[1:])[0]

@@ -1,5 +1,7 @@
 import numpy as np
 
+import loop_measure
+
 ARBITERS = 10
 CODES = ARBITERS + 1
 ZERO_ARBITER = 4           # q4 rising moves the word from -1 to +1
@@ -55,24 +57,10 @@ def read_raw(path):
 # EDGES
 
 def crossings(time, value, level, rising=True):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds NaN or infinity")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not monotonic")
-    above = value > level
-    if rising is None:
-        index = np.nonzero(above[:-1] != above[1:])[0]
-    elif rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    try:
+        return loop_measure.crossings(time, value, level, rising)
+    except loop_measure.MeasureError as error:
+        raise MeasureError(str(error)) from None
 
 
 def level_at(time, value, when):
