@@ -112,7 +112,7 @@ def write_deck(run_dir, name, vvp, ref_delay, stop):
     cycles = int(stop / PERIOD) + 1
     cells = write_kit_cells(run_dir, ["sg13g2_buf_1"], Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     saved = ["v(xtop.outp)", "v(xtop.outn)", "v(xtop.ref)", "v(div)", "v(lock)", "i(vsupply)",
-             "v(mbias_en)", "v(mdco_en)", "v(mtdc_en)"]
+             "v(mbias_en)", "v(mdco_en)", "v(mtdc_en)", "v(xtop.up)", "v(xtop.dn)"]
     saved += [f"v(fine{k})" for k in range(9)] + [f"v(word{k})" for k in range(5)]
     deck = f"""backbeat-tank transistor loop, {name}
 .include {os.environ['SIGNOFF_HEADER']}
@@ -165,7 +165,7 @@ let supply_current = i(vsupply)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata {name}.dat dco ref v(div) fine_code word_code lock_level supply_current enables
+wrdata {name}.dat dco ref v(div) fine_code word_code lock_level supply_current enables v(xtop.up) v(xtop.dn)
 .endc
 .end
 """
@@ -185,9 +185,9 @@ def run_deck(run_dir, deck):
     if not cpu:
         raise BenchError(f"no transient analysis time in {log}")
     data = np.loadtxt(run_dir / (deck.stem + ".dat"), skiprows=1, ndmin=2)
-    if data.shape[1] != 9:
+    if data.shape[1] != 11:
         raise BenchError(f"unexpected columns in {deck.stem}.dat")
-    columns = ["time", "dco", "ref", "div", "fine", "word", "lock", "current", "enables"]
+    columns = ["time", "dco", "ref", "div", "fine", "word", "lock", "current", "enables", "up", "dn"]
     wave = {key: data[:, k] for k, key in enumerate(columns)}
     return wave, float(cpu.group(1))
 
@@ -236,7 +236,7 @@ def band_and_code(run_dir, corner, temperature, tail, coarse):
     raise BenchError("no coarse band puts 3.2 GHz inside the fine range")
 
 
-def report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align):
+def report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align, skew_shift):
     print(f"corner {corner}: tail code {tail}, coarse {coarse}, fine preset {fine:.2f}, "
           f"lsb {lsb/1e3:.1f} kHz")
     print(f"settling run: lock after {settle.lock_time*1e6:.3f} us, {settle.cycles} cycles, "
@@ -252,6 +252,7 @@ def report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco,
     print(f"cpu_dco_s = {cpu_dco:.1f}")
     print(f"cpu_align_s = {cpu_align:.1f}")
     print(f"cpu_settle_s = {settle.cpu:.1f}")
+    print(f"pfd_skew_shift_ps = {skew_shift*1e12:.2f}")
 
 
 def main():
@@ -298,6 +299,14 @@ def main():
     ref_edges = ref_edges[ref_edges > release]
     if div_edges.size == 0 or ref_edges.size == 0:
         raise BenchError("no divided or reference edge after the release in the align run")
+    # The PFD's skew against its pins at the first edge pair: the loop's refbuf and divider give
+    # edges of their own slews, the tdc bench two identical ones, so the model's quantiser moves by
+    # the difference (design notes, closed loop on transistors).
+    first_ref = ref_edges[np.argmin(np.abs(ref_edges - div_edges[0]))]
+    skew_loop = lm.pfd_skew(wave["time"], wave["up"], wave["dn"], vdd / 2, first_ref, div_edges[0])
+    skew_shift = tdc.pfd_skew - skew_loop
+    print(f"pfd skew: {skew_loop*1e12:.2f} ps in the loop, {tdc.pfd_skew*1e12:.2f} ps in the tdc sample, "
+          f"model TDC edges moved by {skew_shift*1e12:.2f} ps")
     first_div = div_edges[0] + DCO_CYCLES_TO_FIRST_EDGE * (1 / F_TARGET - 1 / f_loop)
     ref_delay = first_div - ref_edges[0] - step_error
     print(f"align run: {f_loop/1e9:.5f} GHz at fine {fine_guess:.2f} in the loop, preset fine {fine:.2f}, "
@@ -313,7 +322,7 @@ def main():
     if not STEP_RUN:
         settle = settle_job.result()
         pool.shutdown()
-        report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align)
+        report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align, skew_shift)
         print("step_run = 0")
         return
 
@@ -347,14 +356,14 @@ def main():
     # The model's DCO passes through the frequency that the align run measured in the loop, with
     # the fine LSB of the DCO runs, and its quantiser has this corner's code edges.
     logic = controller.logic_for(tail)(preset_settings(coarse, tail, fine, True))
-    model = agreement.model_step(run_dir / "agreement", logic, f_loop, fine_guess, lsb, tdc.edges, errors[0],
-                                 errors.size, vdd)
+    model = agreement.model_step(run_dir / "agreement", logic, f_loop, fine_guess, lsb, tdc.edges + skew_shift,
+                                 errors[0], errors.size, vdd)
     model_error = agreement.error_pct(errors, model.errors, errors[0])
 
     settle = settle_job.result()
     pool.shutdown()
 
-    report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align)
+    report_common(corner, tail, coarse, fine, lsb, tdc, search, settle, cpu_dco, cpu_align, skew_shift)
     print("step_run = 1")
     print(f"counts of the first ten cycles: {' '.join(str(c) for c in counts)}")
     print(f"phase error by cycle (ps): {' '.join(f'{e*1e12:.1f}' for e in errors)}")

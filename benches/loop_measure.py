@@ -104,3 +104,21 @@ def mean_power(time, supply_current, supply_voltage, start, stop):
     inside = (time >= start) & (time <= stop)
     charge = np.trapezoid(supply_current[inside], time[inside])
     return abs(charge) * supply_voltage / (time[inside][-1] - time[inside][0])
+
+
+def pfd_skew(time, up, dn, level, ref_edge, div_edge, window=1e-9):
+    """Delay of the PFD's dn edge after the divided edge, less that of its up edge after the
+    reference edge: where the detector's zero sits against crossings at the PFD's input pins.
+
+    A TDC characterised behind two identical input paths and a loop whose reference and divided
+    edges differ in slew see the same up-to-dn time at different pin errors; the difference of
+    their skews is that shift.
+    """
+    up_rises = crossings(time, up, level)
+    dn_rises = crossings(time, dn, level)
+    after_ref = up_rises[(up_rises >= ref_edge) & (up_rises < ref_edge + window)]
+    after_div = dn_rises[(dn_rises >= div_edge) & (dn_rises < div_edge + window)]
+    if after_ref.size == 0 or after_div.size == 0:
+        raise MeasureError(f"no up edge within {window * 1e9:g} ns of the reference edge at {ref_edge:.4e} s "
+                           f"or no dn edge within it of the divided edge at {div_edge:.4e} s")
+    return float((after_div[0] - div_edge) - (after_ref[0] - ref_edge))

@@ -24,12 +24,16 @@ SUPPLY_RAMP = 0.2e-9
 GRID = [-200e-12, -100e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
         5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 100e-12, 200e-12]
 LATE = [1e-9, 4.0e-9, 4.4e-9, 4.8e-9, 5.2e-9, 6e-9]   # must all decode as the reference leading
-SAMPLE_GRID = [-45e-12, -35e-12, -25e-12, -15e-12, -5e-12, 5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 65e-12]
+# A mismatch sample moves the zero as well as the bins: of 20 samples at slow in one CI run four had
+# q0's edge below -45 ps (two ones at -45 ps in one of them), so the sample grid reaches +-85 ps.
+SAMPLE_GRID = [-85e-12, -65e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
+               5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 65e-12, 85e-12]
 RESOLUTION = 0.7e-12         # widest edge bracket of the full-line run
 SAMPLE_RESOLUTION = 1.25e-12 # a mismatch sample settles for bins within 1.25 ps, one pass fewer
 MAX_PASSES = 8
 PIN_TOLERANCE = 3e-12       # source delay against the edge seen at the PFD pins
 HOLD_WINDOW = 0.2e-9        # later divided edges may still convert at capture
+SKEW_INPUTS = 60e-12        # conversions whose PFD skew is taken, within the line's range
 
 # TOLERANCES
 # The code edges need the line's delays to 0.05 ps a cell. With the default trtol they moved by up
@@ -64,6 +68,7 @@ class Transfer:
     done_ok: bool = None
     late_sign_ok: bool = None
     power: float = None
+    pfd_skew: float = None            # s, median PFD skew of the first run's conversions within SKEW_INPUTS
     conversions: int = 0
     cpu: float = 0.0
     records: list = field(default_factory=list, repr=False)
@@ -125,7 +130,7 @@ def deck(setup_, title, inputs, options=PRECISE):
     sources, stop = stimulus(inputs, vdd)
     outputs = " ".join(OUTPUTS)
     flops = "\n".join(f"Xload_{name} {name} vaux 0 flop_input" for name in OUTPUTS)
-    saved = "ref div clk_ctl xtdc.clr_b " + outputs
+    saved = "ref div up dn clk_ctl xtdc.clr_b " + outputs
     return f"""tdc bench: {title}
 .include {setup_['header']}
 .include {setup_['netlist']}
@@ -230,6 +235,15 @@ def power(waves, vdd):
     return float(-vdd * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
+def median_skew(records):
+    """The PFD's skew (loop_measure.pfd_skew) over the conversions near zero: with identical input
+    paths it is the PFD's own, mismatch included."""
+    skews = [record["skew"] for record in records if abs(record["programmed"]) <= SKEW_INPUTS]
+    if not skews or any(skew is None for skew in skews):
+        raise BenchError("no PFD skew near zero: up and dn must be saved")
+    return float(np.median(skews))
+
+
 def bisect(setup_, records, name, conversions, resolution=RESOLUTION):
     """Halve every code-edge bracket until all are within the resolution.
 
@@ -281,7 +295,8 @@ def transfer(folder, header=None, netlist=None, vdd=None):
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
         hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok,
-        power=power(waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start, records=records)
+        power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid), conversions=count, cpu=cpu_seconds() - start,
+        records=records)
 
 
 def sample(folder, header=None, netlist=None, vdd=None):
@@ -295,4 +310,4 @@ def sample(folder, header=None, netlist=None, vdd=None):
         edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
-        conversions=count, cpu=cpu_seconds() - start, records=records)
+        pfd_skew=median_skew(grid), conversions=count, cpu=cpu_seconds() - start, records=records)

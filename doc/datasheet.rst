@@ -141,40 +141,40 @@ From the model bench: the Verilog-A DCO and TDC fitted at each corner to that co
    * - jitter, 10 kHz to 40 MHz (ps rms)
      - ≤ 1.5
      - 0.509
-     - 0.600
-     - no figure
+     - 0.611
+     - 0.503
    * - closed-loop bandwidth (MHz)
      - 0.8 to 3.2
      - 1.46
-     - 1.46
-     - no figure
+     - 1.47
+     - 1.48
    * - phase margin (°)
      - ≥ 45
      - 73.7
-     - 68.9
-     - no figure
+     - 69.7
+     - 73.8
    * - lock time, worst of 16 phases in 3 bands (µs)
      - ≤ 30
-     - 23.3
-     - 23.1
-     - no figure
+     - 23.2
+     - 23.7
+     - 23.0
    * - ramp −40 to 125 °C in 1 ms, slips
      - 0
      - 0
      - 0
-     - no figure
+     - 0
    * - ramp, lock held
      - 1
      - 1
      - 1
-     - no figure
+     - 1
    * - ramp, peak phase error (ps)
      - ≤ 40
      - 2.49
-     - 3.39
-     - no figure
+     - 3.48
+     - 3.62
 
-The jitter is the larger of the linear budget and a run with seeded noise (seed 1). At fast the model bench stops in its block-noise detector deck, whose held-stage operating points fail at ff and −40 °C, so the fast column has no figure (listed in ``signoff/pending``).
+The jitter is the larger of the linear budget and a run with seeded noise (seed 1). The figures are from the model bench runs ``model3_typ``, ``model3_slow`` and ``model3_fast`` (design notes, loop model).
 
 Closed loop
 -----------

@@ -54,7 +54,13 @@ def lock_transient(runs):
     if cycles.ndim != 2 or cycles.shape[1] != 4:
         raise SystemExit("step_cycles.dat has the wrong shape")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    top.plot(cycles[:, 0], cycles[:, 1], "o-", ms=3)
+    top.plot(cycles[:, 0], cycles[:, 1], "o-", ms=3, label="transistors")
+    # The loop bench prints the model's step run from the same state (loop.model_error_pct).
+    found = re.search(r"^model phase error by cycle \(ps\): (.+)$", (run / "command.log").read_text(), re.M)
+    if found:
+        model = np.array([float(x) for x in found.group(1).split()])
+        top.plot(np.arange(model.size), model, "s--", ms=3, label="loop model")
+        top.legend(fontsize=7)
     top.axhline(0, color="0.5", lw=0.8)
     top.set_ylabel("phase error (ps)")
     top.set_title("Transistor step run at typical (loop bench), schematic", fontsize=10)
@@ -74,7 +80,8 @@ def lock_transient(runs):
 
 if __name__ == "__main__":
     # With a folder argument the plots are drawn from the runs under it (for example the
-    # build/signoff of a finished signoff run), else the benches are run first.
+    # build/signoff of a finished signoff run), else the benches are run first; a second argument
+    # "lock" redraws the lock transient alone.
     if len(sys.argv) > 1:
         runs = Path(sys.argv[1]).resolve()
     else:
@@ -82,5 +89,8 @@ if __name__ == "__main__":
         for corner in ("typ", "slow", "fast"):
             simulate("dco", corner)
         simulate("loop", "typ")
-    tuning_curves(runs, ("typ", "slow", "fast"))
-    lock_transient(runs)
+    if len(sys.argv) > 2 and sys.argv[2] == "lock":
+        lock_transient(runs)
+    else:
+        tuning_curves(runs, ("typ", "slow", "fast"))
+        lock_transient(runs)

@@ -77,7 +77,10 @@ def tail_code(setup):
     import amplitude
     folder = setup["folder"] / "amplitude"
     folder.mkdir(exist_ok=True)
-    result = amplitude.search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], setup["vdd"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    # At the band that the sequencer's band search picks, as the sequencer runs it.
+    band, _ = amplitude.sequencer_band(folder, header, netlist)
+    result = amplitude.search(folder, header, netlist, setup["vdd"], band=band)
     amplitude.report(result, sys.stdout)
     return int(result.code)
 

@@ -237,8 +237,19 @@ def hold_lines(nodes):
     return lines
 
 
-def stage_commands(name, index, stage, values, nodes):
-    """op and noise of one stage with its nodes held at their values at its crossing."""
+def stop_if_same(flag, first, second, index):
+    """ngspice lines that end the deck when two strings are the same."""
+    return [f'strcmp {flag} "{first}" "{second}"', f"if ${flag} = 0", f'echo "stage {index} failed"', "quit", "end"]
+
+
+def stop_if_other(flag, first, second, index):
+    """ngspice lines that end the deck when two strings differ."""
+    return [f'strcmp {flag} "{first}" "{second}"', f"if ${flag} <> 0", f'echo "stage {index} failed"', "quit", "end"]
+
+
+def stage_commands(name, index, stage, values, nodes, plot):
+    """op and noise of one stage with its nodes held at their values at its crossing; plot is the
+    number of the stage's spectrum plot in its deck (each noise run adds two plots)."""
     held = [nodes.index(node) for node in stage.nodes]
     lines = [f"* STAGE {index}"]
     for k, node in zip(held, stage.nodes):
@@ -248,9 +259,14 @@ def stage_commands(name, index, stage, values, nodes):
         current, output = f"i(vh{p}) - i(vh{n})", f"v(sense{p}, sense{n})"
     else:
         current, output = f"i(vh{held[0]})", f"v(sense{held[0]})"
-    lines += ["op", f"let current{index} = {current}", f'echo "current{index} = $&current{index}"',
-              f"noise {output} vh{held[0]} dec 10 1e3 1e10",
-              f"setplot noise{2 * index + 1}", f"wrdata {name}_stage{index}.txt onoise_spectrum", "setplot const"]
+    # A failed op leaves no current, and a failed noise run no plot of its number; the deck then
+    # stops, and the caller starts a fresh deck at this stage.
+    lines += ["op", f"let current{index} = {current}", f'set text{index} = "$&current{index}"',
+              *stop_if_same(f"none{index}", f"$text{index}", "", index),
+              f'echo "current{index} = $text{index}"',
+              f"noise {output} vh{held[0]} dec 10 1e3 1e10", f"setplot noise{plot}",
+              *stop_if_other(f"plot{index}", "$curplot", f"noise{plot}", index),
+              f"wrdata {name}_stage{index}.txt onoise_spectrum", "setplot const"]
     lines += [f"alter rh{k} = {OPEN:g}" for k in held]
     return lines
 
@@ -279,7 +295,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, check=True):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     # The kit's .spiceinit finds its OSDI models through PDK, which a corner run need not set.
@@ -287,8 +303,8 @@ def ngspice(folder, name, text):
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
     report = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small|no such vector",
-                                           report, re.M | re.I):
+    if check and (result.returncode != 0 or re.search(
+            r"^\s*Error|simulation\(s\) aborted|timestep too small|no such vector", report, re.M | re.I)):
         raise BlockNoiseError(f"ngspice failed on {name}.sp, see {name}.log")
     return report
 
@@ -321,26 +337,44 @@ def path_jitter(folder, name, header, netlist, cells, fixture, paths):
         for stage, (at, slope, swing) in zip(stages, stage_edges(wave, stages, start, stop)):
             values = {node: float(np.interp(at, wave["time"], wave[node])) for node in stage.nodes}
             plan.append((path, stage, values, slope, swing))
-    commands = []
-    for index, (path, stage, values, *_) in enumerate(plan):
-        commands += stage_commands(name, index, stage, values, nodes)
-    noise = top + [""] + hold_lines(nodes) + [
-        "", "* KLU gives wrong .noise results, so this deck keeps the sparse solver. Newton from zero fails",
-        "* on every held stage after its full iteration count, so each op starts with gmin stepping.",
-        ".options sparse noopiter",
-        ".control"] + commands + [".endc", ".end"]
-    report = ngspice(folder, f"{name}_noise", "\n".join(noise) + "\n")
+    # Each op starts from the solution of the stage before it. At fast and -40 C a few held stages of
+    # the TDC's start side fail to converge from there, gmin and source stepping included, and solve
+    # from a fresh start; so a deck that fails at a stage is run again from that stage in a new deck,
+    # and only a stage that fails as the first of a fresh deck stops the run.
+    for index in range(len(plan)):
+        (Path(folder) / f"{name}_stage{index}.txt").unlink(missing_ok=True)
+    currents = {}
+    first, deck_number = 0, 0
+    while first < len(plan):
+        commands = []
+        for position, index in enumerate(range(first, len(plan))):
+            path, stage, values, *_ = plan[index]
+            commands += stage_commands(name, index, stage, values, nodes, 2 * position + 1)
+        noise = top + [""] + hold_lines(nodes) + [
+            "", "* KLU gives wrong .noise results, so this deck keeps the sparse solver. Newton from zero fails",
+            "* on every held stage after its full iteration count, so each op starts with gmin stepping.",
+            ".options sparse noopiter",
+            ".control"] + commands + [".endc", ".end"]
+        deck_name = f"{name}_noise" if deck_number == 0 else f"{name}_noise_from{first}"
+        report = ngspice(folder, deck_name, "\n".join(noise) + "\n", check=False)
+        solved = first
+        for index in range(first, len(plan)):
+            found = re.search(rf"^current{index} = (\S+)", report, re.M)
+            if not found or not (Path(folder) / f"{name}_stage{index}.txt").is_file():
+                break
+            currents[index] = float(found.group(1))
+            solved = index + 1
+        if solved == first:
+            raise BlockNoiseError(f"{name}: stage {first} ({plan[first][1].output}) gave no current or spectrum "
+                                  f"from a fresh deck, see {deck_name}.log")
+        first, deck_number = solved, deck_number + 1
 
     # JITTER
     result = {path: 0.0 for path in paths}
     stages = {}
     for index, (path, stage, values, slope, swing) in enumerate(plan):
-        found = re.search(rf"^current{index} = (\S+)", report, re.M)
-        table = Path(folder) / f"{name}_stage{index}.txt"
-        if not found or not table.is_file():
-            raise BlockNoiseError(f"{name}: stage {index} ({stage.output}) gave no current or spectrum")
-        data = np.loadtxt(table, ndmin=2)
-        jitter = stage_jitter(data[:, 0], data[:, 1] ** 2, float(found.group(1)), slope, swing)
+        data = np.loadtxt(Path(folder) / f"{name}_stage{index}.txt", ndmin=2)
+        jitter = stage_jitter(data[:, 0], data[:, 1] ** 2, currents[index], slope, swing)
         stages[f"{path} {stage.output}"] = jitter
         result[path] += jitter ** 2
     return {path: float(np.sqrt(value)) for path, value in result.items()}, stages

@@ -92,3 +92,28 @@ def test_garbled_inputs_fail():
         lm.phase_errors([], [1.0], 10e-9)
     with pytest.raises(lm.MeasureError):
         lm.mean_power([0, 1], [1, 1], 1.2, 2, 3)
+
+
+def pulse(time, rise, width=0.2e-9, edge=20e-12):
+    """A PFD output that rises at rise (mid-level) and falls width later."""
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return up - down
+
+
+def test_pfd_skew_known_value_and_sign():
+    time = np.linspace(0, 4e-9, 40001)
+    ref_edge, div_edge = 1.0e-9, 1.03e-9
+    up = pulse(time, ref_edge + 60e-12)          # 60 ps from the reference pin
+    dn = pulse(time, div_edge + 72e-12)          # 72 ps from the divided pin: dn side 12 ps slower
+    assert lm.pfd_skew(time, up, dn, 0.5, ref_edge, div_edge) == pytest.approx(12e-12, abs=0.1e-12)
+    assert lm.pfd_skew(time, dn, up, 0.5, div_edge, ref_edge) == pytest.approx(-12e-12, abs=0.1e-12)
+
+
+def test_pfd_skew_without_an_output_edge_fails():
+    time = np.linspace(0, 4e-9, 40001)
+    up = pulse(time, 1.06e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.pfd_skew(time, up, np.zeros_like(time), 0.5, 1.0e-9, 1.03e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.pfd_skew(time, up, pulse(time, 3.5e-9), 0.5, 1.0e-9, 1.03e-9)   # dn edge outside the window

@@ -111,7 +111,9 @@ Amplitude search
 ~~~~~~~~~~~~~~~~
 
 ``benches/amplitude.search`` gives the tail code that the sequencer's amplitude search finds at
-band 32. The DCO runs, the phase-noise runs and the swing detector of the model top use it.
+the band of the sequencer's band search (``amplitude.sequencer_band``, two probe runs at tail code
+15). The DCO runs, the phase-noise runs and the swing detector of the model top use it. Up to the
+release before this one the model searched at band 32 whatever the corner.
 
 DCO fit
 ~~~~~~~
@@ -240,10 +242,9 @@ Figures
 -------
 
 The figures come from the model bench at each corner (``signoff sim signoff/pll.toml model
---corner C -j 1``), fitted to schematic block runs; no layout exists yet. Run folders: typ2
-(typical) and slow2 (slow), both on the tree of 03:32 UTC, seed 1. The fast corner (fast2) had not
-finished when this note was written, and the figures of fast in earlier notes came from an older
-bench, so they are not repeated here.
+--corner C -j 1``), fitted to schematic block runs; no layout exists yet. Run folders
+``/work/runs/lead/model3_typ``, ``model3_slow`` and ``model3_fast``, one tree, seed 1, run side by
+side.
 
 .. list-table::
    :header-rows: 1
@@ -251,49 +252,60 @@ bench, so they are not repeated here.
    * - figure
      - typ
      - slow
+     - fast
      - limit
    * - ``jitter_ps`` (the larger of the two below)
      - 0.509
-     - 0.600
+     - 0.611
+     - 0.503
      - 1.5 (stretch 1.2)
    * - linear budget (ps)
      - 0.509
-     - 0.600
+     - 0.611
+     - 0.503
      -
    * - noise run, 10 kHz to 40 MHz (ps)
-     - 0.402
-     - 0.578
+     - 0.495
+     - 0.485
+     - 0.429
      -
    * - ``bandwidth_mhz`` (calibrated gains)
      - 1.46 (Kp = 33/64)
-     - 1.46 (Kp = 64/64)
+     - 1.47 (Kp = 60/64)
+     - 1.48 (Kp = 21/64)
      - 0.8 to 3.2
    * - bandwidth with the reset gains (MHz)
      - 1.75
-     - 0.97
+     - 1.03
+     - 2.80
      -
    * - ``phase_margin_deg``
      - 73.7
-     - 68.9
+     - 69.7
+     - 73.8
      - 45
    * - phase margin with the acquisition gains (°)
      - 65.3
-     - 70.0
+     - 69.9
+     - 56.2
      -
    * - ``lock_time_us`` (worst of 48, none unlocked)
-     - 23.32
-     - 23.06
+     - 23.21
+     - 23.71
+     - 22.99
      - 30
    * - ``ramp_slips``, ``ramp_lock_held``
      - 0, 1
      - 0, 1
      - 0, 1
+     - 0, 1
    * - ``ramp_peak_error_ps``
      - 2.49
-     - 3.39
+     - 3.48
+     - 3.62
      - 40
 
-Both corners meet every model row. The inputs behind them:
+Every corner meets every model row. The inputs behind them:
 
 .. list-table::
    :header-rows: 1
@@ -301,57 +313,62 @@ Both corners meet every model row. The inputs behind them:
    * - input
      - typ
      - slow
-   * - tail code of the amplitude search
-     - 6
-     - 15
+     - fast
+   * - band of the sequencer's search, tail code of the amplitude search
+     - 28, 6
+     - 15, 10
+     - 44, 4
    * - bands run at 27 °C, operating band
      - 32, 16, 31
-     - 32, 16, 16
+     - 32, 16, 17
+     - 32, 48, 49
    * - far bands at -40 and 125 °C
      - 39, 23
-     - 24, 8
+     - 25, 9
+     - 57, 41
    * - fit residual rms / max (LSB)
-     - 0.90 / 1.80
-     - 1.56 / 3.02
+     - 0.77 / 1.43
+     - 2.02 / 4.23
+     - 0.70 / 1.54
    * - check band, max (LSB)
-     - 2.02
-     - 3.56
+     - 1.89
+     - 3.67
+     - 1.68
    * - trapezoidal coefficient k
-     - 0.067
-     - 0.036
+     - 0.066
+     - 0.044
+     - 0.065
    * - fine LSB at the operating point (kHz)
-     - 125.7
-     - 92.7
-   * - TDC mean step (ps), 43 and 45 conversions
-     - 5.80
-     - 8.30
-   * - TDC code edges (ps)
-     - -20.6 to 31.6
-     - -30.3 to 44.4
+     - 125.8
+     - 99.2
+     - 154.3
+   * - TDC mean step (ps), conversions
+     - 5.80, 47
+     - 8.30, 49
+     - 4.48, 45
    * - loop gain g
      - 0.136
-     - 0.070
+     - 0.075
+     - 0.215
    * - DCO phase noise at 1 MHz, all of it (dBc/Hz)
      - -116.0
-     - -120.9
+     - -118.4
+     - -114.7
    * - edge jitter of refbuf, PFD, TDC line, divider (fs)
      - 52, 515, 220, 242
-     - 72, 846, 379, 357
+     - 72, 846, 379, 358
+     - 40, 307, 139, 179
 
 The budget at typical is 0.354 ps from the TDC, 0.310 ps from the fine code, 0.145 ps from the
 DCO and 0.109, 0.047, 0.051 and 0.011 ps from the PFD, TDC line, divider and refbuf. At slow the
-TDC gives 0.507 ps and the PFD 0.179 ps. The cold starts lock between 22.8 and 23.3 µs at typical
-and between 22.9 and 23.1 µs at slow, in every band and start phase, and no coarse step falls in
-either ramp. At slow the operating band at 27 °C is also band 16 of the first pair, so its check
-is predicted by a fit that holds the same band at three codes. The residual of the previous fit,
-with every band at five codes, was 3.91 LSB there, and the fewer codes at the ends did not raise
-it.
+TDC gives 0.507 ps and the PFD 0.179 ps; at fast the fine code leads with 0.379 ps, because its
+LSB is the largest there, and the TDC gives 0.275 ps. No coarse step falls in any ramp.
 
 CPU time
 --------
 
-CPU seconds of one thread, from the bench's own count of each part, with eight to twelve other
-single-thread simulations on eight cores, so the figures run high against an idle machine.
+CPU seconds of one thread, from the bench's own count of each part, with three to six other
+single-thread simulations on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -360,46 +377,56 @@ single-thread simulations on eight cores, so the figures run high against an idl
      - runs
      - typ
      - slow
+     - fast
    * - amplitude search
-     - 4 DCO trials
-     - 85
-     - 83
+     - 2 band probes, 4 DCO trials
+     - 165
+     - 137
+     - 161
    * - DCO fit
-     - 8 runs, two repeated at -40 °C at typical
-     - 458
-     - 457
+     - 8 runs
+     - 447
+     - 437
+     - 385
    * - TDC code edges
      - ``tdc_transfer.sample``
-     - 739
-     - 686
+     - 573
+     - 520
+     - 567
    * - DCO phase noise
      - settled run, 16 kicks, .noise at 32 points
-     - 319
-     - 329
+     - 237
+     - 236
+     - 237
    * - other blocks
      - refbuf deck, detector and divider fixtures
-     - 204
-     - 213
+     - 153
+     - 164
+     - 332
    * - lock sweep
      - 48 cold starts to 300 cycles after lock
-     - 100
-     - 103
+     - 89
+     - 84
+     - 81
    * - ramp
      - 1.045 ms
-     - 108
-     - 105
+     - 91
+     - 99
+     - 81
    * - noise run
      - 260 µs
-     - 67
-     - 67
+     - 59
+     - 52
+     - 45
    * - total
      -
-     - 2079
-     - 2044
+     - 1813
+     - 1729
+     - 1890
 
-The bench takes about 34 CPU minutes a corner on this machine. The TDC sample takes a third of
-it, and without it the bench takes 22 minutes, above the 20 minutes planned. The wall time was
-37 minutes at both corners, so the bench's time-out is 60 minutes.
+The bench takes 29 to 32 CPU minutes a corner. The TDC sample takes a third of it, and without
+it the bench takes about 21 minutes, above the 20 minutes planned. At fast the detector's noise
+deck is run again from stage 18 (see the failures below), which doubles the other blocks' time.
 
 Of the calls that the loop bench makes, ``model_step`` took 0.06 CPU seconds of transient for
 64 cycles, and ``settling_run`` 610 CPU seconds (7.0 s a cycle) for 85 cycles, with a fit from
@@ -487,4 +514,13 @@ Failures and fixes
   operating point now starts with gmin stepping (``noopiter``), with which the same deck runs. In the
   clean-clone CI run on that code the detector's noise deck then failed its held-stage operating
   points at fast ("NOISE operating point failed", gmin and source stepping failing too), so the
-  model rows have no figure at fast in this release. Not fixed; listed in ``signoff/pending``.
+  model rows had no figure at fast in that release. The failing stages were 18, 20 and 22 of 48,
+  the held mid nodes of the start side's offset, head and first cells; the same stage alone in a
+  fresh deck solved (-3.19 mA for stage 18), so the cause is the start point that the stage before
+  leaves, not the held point itself. Fix: each stage's op now checks that it left a current and
+  its noise run a plot, and the deck quits at the first failure; the bench then starts a fresh deck
+  at that stage and stops only when a stage fails as the first of a fresh deck. At fast, by hand on
+  the CI run's header (``/work/runs/lead/bn_fast``), only stage 18 failed chained, the deck from 18
+  ran to the end, and the detector and divider decks took 326 CPU s. A failed op with its gmin and
+  source stepping costs about 1.5 CPU minutes, so the first deck now stops instead of running the
+  stages after it.

@@ -160,6 +160,16 @@ when the line is drawn. The zero moved by +2.8 to +6.9 ps in every sample. The e
 referred to the source delay, so the zero includes the mismatch of the two bench buffers. We did
 not separate the two parts.
 
+In the clean-clone CI run on the release before this one (20 samples at slow, on the 12-input
+grid) 4 samples stopped with "the grid does not reach both sides of every code edge". Reading
+their grid words: samples 7, 11, 13 and 16 still had one or two ones at -45 ps, so q0's edge lay
+below the grid; mismatch can move the zero by more than 20 ps the other way as well. Fix: the
+sample grid now runs from -85 to +85 ps (16 inputs). Sample 16 again, by hand on the CI run's
+header (``/work/runs/lead/tdc_s16``): edges from -51.6 to +21.9 ps, zero -19.06 ps, widest bin
+11.88 ps, narrowest 4.06 ps, 48 conversions, 540 CPU s. Its PFD skew (below) was 13.7 ps, so most
+of that zero is the mismatch of the PFD's two flip-flops, which moves the loop's locked phase and
+not its bins.
+
 The edges are the inputs (the divided edge less the reference edge, at the sources) where each
 arbiter turns on, found by bisection to the edge resolution in the table. The bins are the
 differences of adjacent edges, so every bin, the two around zero included, is measured. A
@@ -196,7 +206,13 @@ The bench makes one full-line run a corner and, with ``SIGNOFF_SEED`` set, one m
   passes then halve every bracket, one transient a pass with one conversion for each bracket,
   until all are within 0.7 ps.
 * **Sample** (``tdc_transfer.sample``, also used once a corner by the loop and model benches).
-  A grid of 12 inputs from -45 to +65 ps and bisection to 1.25 ps, with no hold or clear timing.
+  A grid of 16 inputs from -85 to +85 ps and bisection to 1.25 ps, with no hold or clear timing.
+
+Both runs also give the PFD's skew: the delay of ``dn`` after the divided edge less that of ``up``
+after the reference edge, at vdd/2, median over the first run's inputs within 60 ps
+(``loop_measure.pfd_skew``). With the bench's two identical input paths it is the PFD's own
+(0.28 ps at typ in the loop bench's sample); the loop bench compares it with the skew behind the
+loop's own refbuf and divider edges.
 
 The bisection runs on the delay between the two source edges, whose paths to the PFD are
 identical, because the edge seen at the PFD pins is interpolated between time steps and differs
@@ -253,6 +269,21 @@ A sample at typ reads every edge within 0.32 ps of the full run's except edge 3 
 its own 1.25 ps brackets. A sample cannot be brought near 2 CPU minutes by bisection, because
 every edge needs a conversion on each side within the resolution. That is at least 20
 conversions, or 4 to 5 minutes at 12 to 15 s each, and with the grid a sample takes 43 to 48.
+
+Looser tolerances do not buy it either. Sample 16 at slow, by hand on one header, with the
+sample's runs at three tolerances (``/work/runs/lead/tdc_s16``, ``tdc_s16_mid``,
+``tdc_s16_coarse``):
+
+==========================  ============================  =======  ===============================
+tolerances                  edges (ps)                    CPU (s)  result
+==========================  ============================  =======  ===============================
+reltol 1e-4, trtol 2        -51.6 to +21.9, widest 11.88  540      the bench's own
+reltol 3e-4, trtol 4        -49.4 to +19.1, widest 10.94  313      edges moved by up to 6.6 ps
+reltol 1e-3, trtol 7        none                          n/a      arbiter 0 not monotonic
+==========================  ============================  =======  ===============================
+
+Near their thresholds the arbiters decide on sub-picosecond differences, which a looser local
+error bound moves, so the sample keeps the full line's tolerances.
 
 Failures met on the way
 -----------------------

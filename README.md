@@ -33,11 +33,11 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | TDC narrowest bin (ps) | ≥ 2 | 5.00 | 7.50 | 4.38 | tdc | schematic |
 | TDC clear hold (ns) | ≥ 1 | 2.04 | 2.91 | 1.49 | tdc | schematic |
 | TDC widest bin at slow, extracted, 20 mismatch samples (ps) | ≤ 15 | | not drawn (schematic samples 9.7 to 13.1) | | tdc | extracted |
-| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.600 | **no figure** | model | model |
-| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.46 | **no figure** | model | model |
-| phase margin (°) | ≥ 45 | 73.7 | 68.9 | **no figure** | model | model |
-| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.3 | 23.1 | **no figure** | model | model |
-| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.4 | **no figure** | model | model |
+| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.611 | 0.503 | model | model |
+| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.47 | 1.48 | model | model |
+| phase margin (°) | ≥ 45 | 73.7 | 69.7 | 73.8 | model | model |
+| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model | model |
+| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.5 | 0, 1, 3.6 | model | model |
 | settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | schematic with a fitted behavioural DCO and dividers |
 | lock flag raised and held, whole loop on transistors | 1 | 1 (hand run, lock at 127 ns) | | | loop (make loop, outside CI) | schematic |
 | DCO cycles in each of the first ten reference cycles | 32 | 32 (hand run) | | | loop (make loop, outside CI) | schematic |
@@ -45,7 +45,7 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | total power, typical (mW) | ≤ 90 | 10.5 (hand run) | | | loop (make loop, outside CI) | schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
-At fast the model bench stops in its block-noise detector deck, whose held-stage operating points fail at ff and −40 °C, so the model rows have no figure there (listed in `signoff/pending`). The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
+The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
 
 The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending` lists every figure not yet met and every part not yet built. The design notes (`doc/design_notes.rst`) keep each design failure with its cause and fix and the CPU time of each bench, and `doc/design_review.rst` the review of the plan and of its later changes.
 
