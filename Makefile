@@ -21,8 +21,12 @@ cold:
 
 # CLOSED LOOP ON TRANSISTORS AT ONE CORNER
 # With the transistor step run, which CI leaves out for its cost: about two hours at typical.
+# The step run outlasts the loop bench's 60-minute time-out, which CI's run without it keeps, so
+# this target runs it from a configuration that includes the project's and raises the patience.
 loop:
-	LOOP_STEP_RUN=1 signoff sim signoff/pll.toml loop --corner $(CORNER) -j 1 --out build/loop_$(CORNER)
+	mkdir -p build
+	printf 'include = "signoff/pll.toml"\npatience = 4\n' > build/loop_step.toml
+	LOOP_STEP_RUN=1 signoff sim build/loop_step.toml loop --corner $(CORNER) -j 1 --out build/loop_$(CORNER)
 
 # ONE BENCH AT ONE CORNER
 $(filter-out loop,$(BENCHES)):

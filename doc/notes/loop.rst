@@ -101,7 +101,31 @@ One run of the whole bench at typ with the step run (``signoff sim signoff/pll.t
 
 The word is the TDC's reading and the phase error is taken from edge crossings at vdd/2 on the PFD's input nets, so the two differ by the PFD's own offset (about 8 ps here, from the different edges of the buffered reference and the divided clock). By the end the word is −1, the smallest negative reading, and the phase error −8.8 ps in edge crossings; the integral path then moves the fine code only in its fraction bits within the run. With the 12 cycles that the bench now runs at typ, the run ends 7 ns after the lock flag rises.
 
-The model's step run from the same state (``model/agreement.py``, TDC edges from the bench's sample) starts at the same 17.7 ps but settles at +1.5 to +2.4 ps, the TDC zero of the tdc bench, while the transistor loop settles at −8.8 ps. The bench gives an rms difference of 43.3% of the step (``loop.model_error_pct``), against the 20% of the model_agreement row. The tdc bench drives the PFD from its own sources, and in the loop the PFD sees the refbuf's and the last halver's edges, which move its decision point by about 10 ps against the vdd/2 crossings from which both errors are taken. The model takes its TDC zero from the tdc bench, so it cannot see this offset. The fix is to measure the offset in the loop (for example from the align run's first word) or to characterise the line behind the real edges; it is not made, and the row is listed.
+The model's step run from the same state (``model/agreement.py``, TDC edges from the bench's sample) starts at the same 17.7 ps but settles at +1.5 to +2.4 ps, the TDC zero of the tdc bench, while the transistor loop settles at −8.8 ps. The bench gives an rms difference of 43.3% of the step (``loop.model_error_pct``), against the 20% of the model_agreement row. The tdc bench drives the PFD from its own sources, and in the loop the PFD sees the refbuf's and the last halver's edges, which move its decision point by about 10 ps against the vdd/2 crossings from which both errors are taken. The model takes its TDC zero from the tdc bench, so it cannot see this offset.
+
+Fix: the PFD's skew against its pins (the delay of ``dn`` after the divided edge less that of ``up`` after the reference edge, ``loop_measure.pfd_skew``) is now measured twice, in the tdc bench's sample, whose two input paths are identical, and at the first edge pair of the loop's own align run, which is open loop and precedes the step run. The model's code edges move by the first less the second. In the runs of this release the skew was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, run folder
+     - skew in the align run (ps)
+     - skew in the tdc sample (ps)
+     - model code edges moved by (ps)
+   * - typ, ``loop_typ2``
+     - 9.94
+     - 0.28
+     - −9.66
+   * - slow, ``loop3_slow``
+     - 14.99
+     - 0.29
+     - −14.71
+   * - fast, ``loop3_fast``
+     - 5.98
+     - 0.21
+     - −5.77
+
+At typ the shift accounts for 9.7 of the 10.6 ps between the two settled levels of ``loop_typ1``. The step run that gives ``loop.model_error_pct`` with the shift (``loop_typ2``) was stopped by signoff at 87 of 144 ns, because the bench's 60-minute time-out applied to ``make loop`` as well (the first hand run had been made before that time-out was set). ``make loop`` now runs from a configuration that includes the project's and sets patience 4. The run was started again (``loop_typ3``); until it gives a figure the model_agreement row stays listed with the 43.3% of ``loop_typ1``.
 
 
 Settling runs and CPU without the step run
@@ -122,5 +146,13 @@ Settling runs and CPU without the step run
      - 1, 0.215 µs (86 cycles)
      - 654, 111, 104, 409, 705
      - 27 min
+   * - slow, ``loop3_slow`` (this release)
+     - 1, 0.225 µs (87 cycles)
+     - 591, 73, 81, 546, 623
+     - 22 min
+   * - fast, ``loop3_fast`` (this release)
+     - 1, 0.215 µs (86 cycles)
+     - 635, 77, 87, 431, 649
+     - 21 min
 
 Both ran beside five to eleven other single-thread runs on eight cores.

@@ -41,7 +41,7 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | schematic with a fitted behavioural DCO and dividers |
 | lock flag raised and held, whole loop on transistors | 1 | 1 (hand run, lock at 127 ns) | | | loop (make loop, outside CI) | schematic |
 | DCO cycles in each of the first ten reference cycles | 32 | 32 (hand run) | | | loop (make loop, outside CI) | schematic |
-| model against transistors, rms phase error difference (% of the step) | ≤ 20 | **43.3, unmet** (hand run) | | | loop (make loop, outside CI) | schematic and model |
+| model against transistors, rms phase error difference (% of the step) | ≤ 20 | **43.3, unmet** (hand run loop_typ1, before the PFD skew was applied to the model) | | | loop (make loop, outside CI) | schematic and model |
 | total power, typical (mW) | ≤ 90 | 10.5 (hand run) | | | loop (make loop, outside CI) | schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
