@@ -202,7 +202,7 @@ The transistor step run (loop bench with ``LOOP_STEP_RUN=1``, ``make loop``) has
 .. list-table::
    :header-rows: 1
 
-   * - figure (typ, hand run, 13 cycles, lock window 8)
+   * - figure (typ, hand run loop_typ3, 13 cycles, lock window 8)
      - limit
      - value
    * - DCO cycles in each of the first ten reference cycles
@@ -219,9 +219,9 @@ The transistor step run (loop bench with ``LOOP_STEP_RUN=1``, ``make loop``) has
      - 10.5
    * - model against transistors, rms difference (% of the step)
      - ≤ 20
-     - 43.3 (unmet, see the design notes)
+     - 4.9
 
-The phase error falls from 17.7 ps to −8.8 ps in five cycles and stays there; the words go from +9 half-steps to −1.
+The phase error falls from 17.8 ps to −10.6 ps in eight cycles and stays there, and the words go from +9 half-steps to −1. The model's step run from the same state, with its code edges moved by the PFD skew measured in the loop, follows it within 1.5 ps. These rows come from a hand run outside CI (``make loop``), because the whole loop on transistors costs about an hour of one thread at typical.
 
 Blocks
 ------

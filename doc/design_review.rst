@@ -44,7 +44,7 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - A transistor step run gives the count, the sign of the correction and the model agreement at every corner, and at typical the lock flag. A settling run with behavioural oscillator and dividers gives lock at every corner. CPU times are measured.
      - Loop bench at every corner: settling run (lock_settling row, in CI) and transistor step run (12 cycles at typical, 10 at slow and fast, cut from 64 for CPU time, run by make loop outside CI and listed in signoff/pending); CPU times in the design notes.
-     - settling run built; step run outside CI (pending)
+     - settling run built (locks at typ, slow and fast); step run outside CI, every step-run row met at typ in the hand run loop_typ3 (pending)
    * - DR-6
      - A lost reference left the lock flag high, and on return the monitor flagged a frequency error that never happened.
      - serious
@@ -56,7 +56,7 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - Fit through fine codes 0, 128, 256, 384 and 511 on the bands the loop uses, and compare phase errors taken from edge crossings.
      - Model bench DCO fit with its check residual; model_agreement row at every corner.
-     - fit built; agreement row needs the step run (pending)
+     - fit built; agreement 4.89% at typ in the hand step run loop_typ3 (with the PFD skew applied to the model's code edges); the row is outside CI (pending)
    * - DR-8
      - The tuning range missed 3.12 GHz at the fast corner, because cap_cmim at -10% and a 2% smaller coil raise the low edge by 5 to 6%.
      - serious
@@ -122,7 +122,7 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - The model's DCO is fitted with the measured trapezoidal offset removed, and the loop bench's model starts from the frequency measured in the loop.
      - model_agreement row at every corner (needs the step run, pending); the model's DCO fit at every corner.
-     - fit built; row pending
+     - fit built; agreement 4.89% at typ in the hand step run loop_typ3; the row is outside CI (pending)
    * - DR-16
      - At ss, 1.14 V and -40 °C the bias gave 65 µA, the DCO tail was in triode, the core swung 0.497 V differential peak, and cml2cmos latched with no clk_out edges. At ff, 1.26 V and 125 °C the core drew 5.53 mA.
      - serious

@@ -125,7 +125,35 @@ Fix: the PFD's skew against its pins (the delay of ``dn`` after the divided edge
      - 0.21
      - −5.77
 
-At typ the shift accounts for 9.7 of the 10.6 ps between the two settled levels of ``loop_typ1``. The step run that gives ``loop.model_error_pct`` with the shift (``loop_typ2``) was stopped by signoff at 87 of 144 ns, because the bench's 60-minute time-out applied to ``make loop`` as well (the first hand run had been made before that time-out was set). ``make loop`` now runs from a configuration that includes the project's and sets patience 4. The run was started again (``loop_typ3``); until it gives a figure the model_agreement row stays listed with the 43.3% of ``loop_typ1``.
+At typ the shift accounts for 9.7 of the 10.6 ps between the two settled levels of ``loop_typ1``. The step run that gives ``loop.model_error_pct`` with the shift (``loop_typ2``) was stopped by signoff at 87 of 144 ns, because the bench's 60-minute time-out applied to ``make loop`` as well (the first hand run had been made before that time-out was set). ``make loop`` now runs from a configuration that includes the project's and sets patience 4, and the same tree was run again that way (``LOOP_STEP_RUN=1``, run folder ``/work/runs/lead/loop_typ3``, 13 cycles, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - PFD skew shift of the model's code edges (this run's own TDC sample)
+     - −9.79 ps
+   * - phase error by cycle, transistors (ps)
+     - 17.8 16.4 11.6 4.0 −2.0 −4.9 −6.9 −9.1 −10.5 −10.8 −10.7 −10.7 −10.6
+   * - phase error by cycle, model from the same state (ps)
+     - 17.8 16.7 10.9 2.5 −3.1 −5.9 −7.7 −9.5 −10.4 −10.2 −10.0 −9.7 −9.1
+   * - word by cycle (half-steps)
+     - 9 7 7 3 1 1 1 −1 −1 −1 −1 −1 −1
+   * - ``loop.model_error_pct``
+     - 4.89% (row: at most 20%)
+   * - DCO cycles in each of the first ten reference cycles, first corrections reduce the error
+     - 32, 1
+   * - lock flag
+     - rises at 127.2 ns and holds to the end
+   * - total power of the analog blocks, last four cycles
+     - 10.49 mW
+   * - settling run
+     - locked 0.205 µs after the release
+   * - CPU (s): TDC sample, amplitude search, DCO runs, align run, step run, settling run
+     - 507, 71, 77, 361, 3621 (270 a cycle), 476, beside the clean-clone CI run's first minutes and two other runs
+
+Every row of the step run is met at typ in this hand run, model_agreement with 4.89% against 20%. The model now settles within 1.5 ps of the transistors; what remains is the last cycles' drift of the model towards the TDC's zero, about 1 ps a cycle, where the transistor loop holds. The step-run rows stay on the pending list because CI does not run the step run. The lock transient plot (``doc/lock_transient.png``, ``make plots`` with this run folder) shows both runs.
 
 
 Settling runs and CPU without the step run
