@@ -123,7 +123,7 @@ From the tdc bench: one run of the whole line a corner, driven through the PFD, 
      - 1.41
      - 3.17
 
-Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Five mismatch samples at slow gave a widest bin of 9.7 to 13.1 ps on the schematic. The specification's row is for the extracted line with 20 samples, which is not drawn yet.
+Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. The 20 mismatch samples at slow of the clean-clone CI run gave a widest bin of 9.69 to 13.13 ps on the schematic. The specification's row is for the extracted line with 20 samples, which is not drawn yet.
 
 Loop model
 ----------

@@ -160,6 +160,10 @@ when the line is drawn. The zero moved by +2.8 to +6.9 ps in every sample. The e
 referred to the source delay, so the zero includes the mismatch of the two bench buffers. We did
 not separate the two parts.
 
+In the clean-clone CI run on this release (commit d68b44d, 16-input grid) all 20 samples at slow
+gave a figure: widest bin 9.69 to 13.13 ps, every one within the row's 15 ps on the schematic, so
+the row's pending entry was removed and the drawn line stays listed under tdc_line_layout.
+
 In the clean-clone CI run on the release before this one (20 samples at slow, on the 12-input
 grid) 4 samples stopped with "the grid does not reach both sides of every code edge". Reading
 their grid words: samples 7, 11, 13 and 16 still had one or two ones at -45 ps, so q0's edge lay

@@ -32,7 +32,7 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | TDC widest bin (ps) | ≤ 15 | 6.25 | 9.38 | 5.00 | tdc | schematic |
 | TDC narrowest bin (ps) | ≥ 2 | 5.00 | 7.50 | 4.38 | tdc | schematic |
 | TDC clear hold (ns) | ≥ 1 | 2.04 | 2.91 | 1.49 | tdc | schematic |
-| TDC widest bin at slow, extracted, 20 mismatch samples (ps) | ≤ 15 | | not drawn (schematic samples 9.7 to 13.1) | | tdc | extracted |
+| TDC widest bin at slow, 20 mismatch samples (ps) | ≤ 15 | | 13.13 worst of 20 (9.69 to 13.13), schematic; the extracted line is not drawn yet | | tdc | schematic |
 | jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.611 | 0.503 | model | model |
 | closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.47 | 1.48 | model | model |
 | phase margin (°) | ≥ 45 | 73.7 | 69.7 | 73.8 | model | model |
