@@ -106,10 +106,8 @@ def conversions(waves, vdd, cycles):
         own_release = release[(release > capture) & (release < end)]
         levels = np.array([level_at(time, waves[name], capture) for name in outputs])
         bits = levels[:ARBITERS] > half
-        # The PFD's skew against its pins, where the run saved its outputs up and dn.
-        skew = (loop_measure.pfd_skew(time, waves["up"], waves["dn"], half, start, own_div[0])
-                if "up" in waves and "dn" in waves else None)
         records.append({
+            "reference": start,
             "input": own_div[0] - start,
             "bits": bits,
             "ones": int(bits.sum()),
@@ -118,7 +116,6 @@ def conversions(waves, vdd, cycles):
             "settled": bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd))),
             "hold": later_changes[0] - capture if later_changes.size else None,
             "margin": end - own_release[-1] if own_release.size else None,
-            "skew": skew,
         })
     return records
 

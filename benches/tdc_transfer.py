@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_measure as lm  # noqa: E402
 import tdc_measure as tm  # noqa: E402
 from kit_cells import write_kit_cells  # noqa: E402
 
@@ -235,12 +236,14 @@ def power(waves, vdd):
     return float(-vdd * np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-def median_skew(records):
-    """The PFD's skew (loop_measure.pfd_skew) over the conversions near zero: with identical input
-    paths it is the PFD's own, mismatch included."""
-    skews = [record["skew"] for record in records if abs(record["programmed"]) <= SKEW_INPUTS]
-    if not skews or any(skew is None for skew in skews):
-        raise BenchError("no PFD skew near zero: up and dn must be saved")
+def median_skew(records, waves, vdd):
+    """The PFD's skew (loop_measure.pfd_skew) over one run's conversions near zero: with identical
+    input paths it is the PFD's own, mismatch included."""
+    near = [record for record in records if abs(record["programmed"]) <= SKEW_INPUTS]
+    if not near or "up" not in waves or "dn" not in waves:
+        raise BenchError("no PFD skew near zero: the run needs conversions within SKEW_INPUTS and up and dn saved")
+    skews = [lm.pfd_skew(waves["time"], waves["up"], waves["dn"], vdd / 2, record["reference"],
+                         record["reference"] + record["input"]) for record in near]
     return float(np.median(skews))
 
 
@@ -295,7 +298,7 @@ def transfer(folder, header=None, netlist=None, vdd=None):
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
         hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok,
-        power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid), conversions=count, cpu=cpu_seconds() - start,
+        power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start,
         records=records)
 
 
@@ -303,11 +306,11 @@ def sample(folder, header=None, netlist=None, vdd=None):
     """Code edges of one mismatch sample, from a short grid and parallel bisection."""
     start = cpu_seconds()
     setup_ = setup(folder, header, netlist, vdd)
-    grid, _ = simulate(setup_, "tdc_sample_grid", SAMPLE_GRID)
+    grid, waves = simulate(setup_, "tdc_sample_grid", SAMPLE_GRID)
     low, high, records, count = bisect(setup_, grid, "tdc_sample", len(grid), SAMPLE_RESOLUTION)
     result = tm.figures(low, high)
     return Transfer(
         edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
-        pfd_skew=median_skew(grid), conversions=count, cpu=cpu_seconds() - start, records=records)
+        pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start, records=records)

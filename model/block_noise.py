@@ -237,14 +237,10 @@ def hold_lines(nodes):
     return lines
 
 
-def stop_if_same(flag, first, second, index):
-    """ngspice lines that end the deck when two strings are the same."""
-    return [f'strcmp {flag} "{first}" "{second}"', f"if ${flag} = 0", f'echo "stage {index} failed"', "quit", "end"]
-
-
-def stop_if_other(flag, first, second, index):
-    """ngspice lines that end the deck when two strings differ."""
-    return [f'strcmp {flag} "{first}" "{second}"', f"if ${flag} <> 0", f'echo "stage {index} failed"', "quit", "end"]
+def quit_if(flag, first, second, index, same):
+    """ngspice lines that end the deck when two strings are the same (same) or differ (not same)."""
+    return [f'strcmp {flag} "{first}" "{second}"', f"if ${flag} {'=' if same else '<>'} 0",
+            f'echo "stage {index} failed"', "quit", "end"]
 
 
 def stage_commands(name, index, stage, values, nodes, plot):
@@ -262,10 +258,10 @@ def stage_commands(name, index, stage, values, nodes, plot):
     # A failed op leaves no current, and a failed noise run no plot of its number; the deck then
     # stops, and the caller starts a fresh deck at this stage.
     lines += ["op", f"let current{index} = {current}", f'set text{index} = "$&current{index}"',
-              *stop_if_same(f"none{index}", f"$text{index}", "", index),
+              *quit_if(f"none{index}", f"$text{index}", "", index, True),
               f'echo "current{index} = $text{index}"',
               f"noise {output} vh{held[0]} dec 10 1e3 1e10", f"setplot noise{plot}",
-              *stop_if_other(f"plot{index}", "$curplot", f"noise{plot}", index),
+              *quit_if(f"plot{index}", "$curplot", f"noise{plot}", index, False),
               f"wrdata {name}_stage{index}.txt onoise_spectrum", "setplot const"]
     lines += [f"alter rh{k} = {OPEN:g}" for k in held]
     return lines
