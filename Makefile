@@ -1,10 +1,10 @@
 CORNER ?= typ
-CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON_EXE ?= python3
+JOBS ?= $(shell nproc)
 BENCHES := loop model dco isf spur swing_det tdc refbuf pfd divider bias logic
 CROSSING_BENCHES := dco isf swing_det tdc refbuf pfd divider bias
 
-.PHONY: all setup cold loop swaps crossings test unit signoff pending plots clean $(BENCHES)
+.PHONY: all setup cold loop swaps crossings test unit signoff pending plots layout layout-plot clean $(BENCHES)
 
 all: cold
 
@@ -59,11 +59,17 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: pending
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+# The drawn line's configuration (DRC, LVS, its fault and one run at slow) takes one core beside
+# pll.toml, whose benches share the rest.
+signoff: pending layout
+	@mkdir -p build
+	@signoff run signoff/tdc_line.toml -j 1 > build/signoff_tdc_line.log 2>&1 & drawn=$$!; \
+	echo "== signoff run signoff/pll.toml"; \
+	signoff run signoff/pll.toml -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )); pll=$$?; \
+	wait $$drawn; line=$$?; \
+	echo "== signoff run signoff/tdc_line.toml (run beside pll.toml)"; \
+	cat build/signoff_tdc_line.log; \
+	test $$pll -eq 0 && test $$line -eq 0
 
 pending:
 	@echo "== signoff/pending"
@@ -73,6 +79,14 @@ pending:
 # RUNS=build/signoff draws them from runs already made, for example by make test.
 plots:
 	python3 doc/plots.py $(RUNS)
+
+# TDC LINE LAYOUT
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tdc_line.py
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/gds/tdc_line.gds doc/tdc_line_layout.png
 
 clean:
 	rm -rf build

@@ -46,6 +46,7 @@ def main():
     report("codes_missing", tm.CODES - len(result.codes))
     report("done_ok", int(result.done_ok))
     report("late_sign_ok", int(result.late_sign_ok))
+    report("late_rerun", int(result.late_rerun))
     report("hold_ns", result.hold * 1e9)
     report("clear_margin_ns", result.clear_margin * 1e9)
     report("power_uw", result.power * 1e6)

@@ -1,10 +1,15 @@
 import numpy as np
+from scipy.special import ndtr
 
 import loop_measure
 
 ARBITERS = 10
 CODES = ARBITERS + 1
 ZERO_ARBITER = 4           # q4 rising moves the word from -1 to +1
+THRESHOLD_SPAN = 15e-12    # the arbiters' shared threshold is sought within +-15 ps
+THRESHOLD_PRIOR = 2e-12    # and taken to lie this close to zero before the brackets say more
+ARBITER_OFFSET = 1e-12     # spread of one arbiter's threshold about the shared one
+PILOT_ARBITERS = (2, 5, 8) # searched first, to settle the shared threshold
 
 
 class MeasureError(ValueError):
@@ -120,6 +125,56 @@ def conversions(waves, vdd, cycles):
     return records
 
 
+def capture(waves, vdd, at):
+    """The record of a run that holds a single conversion, with the word read at time at.
+
+    It has the keys of conversions() with no hold or margin, as the run stops before the clear,
+    and the stage residuals when the taps were saved.
+    """
+    needed = ["time", "ref", "div", "done", "up_hold"] + [f"q{k}" for k in range(ARBITERS)]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasureError("missing vectors: " + ", ".join(missing))
+    time = waves["time"]
+    half = vdd / 2
+    ref = crossings(time, waves["ref"], half, rising=True)
+    div = crossings(time, waves["div"], half, rising=True)
+    if ref.size != 1 or div.size != 1 or at <= max(ref[0], div[0]):
+        raise MeasureError(f"{ref.size} reference and {div.size} divided edges before capture, one of each needed")
+    outputs = [f"q{k}" for k in range(ARBITERS)] + ["done", "up_hold"]
+    levels = np.array([level_at(time, waves[name], at) for name in outputs])
+    bits = levels[:ARBITERS] > half
+    return {
+        "reference": ref[0],
+        "input": div[0] - ref[0],
+        "bits": bits,
+        "ones": int(bits.sum()),
+        "done": bool(levels[ARBITERS] > half),
+        "up_hold": bool(levels[ARBITERS + 1] > half),
+        "settled": bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd))),
+        "hold": None,
+        "margin": None,
+        "residuals": residuals(waves, vdd),
+    }
+
+
+def residuals(waves, vdd):
+    """Stage k's fast tap less its slow tap at vdd/2, the time arbiter k decides on, or None
+    when the taps were not saved or did not both rise."""
+    values = []
+    for k in range(ARBITERS):
+        data = waves.get(f"xst{k}.data", waves.get(f"xst{k}_data"))   # schematic or extracted name
+        ref = waves.get(f"xst{k}.ref", waves.get(f"xst{k}_ref"))
+        if data is None or ref is None:
+            return None
+        data_rise = crossings(waves["time"], data, vdd / 2, rising=True)
+        ref_rise = crossings(waves["time"], ref, vdd / 2, rising=True)
+        if data_rise.size != 1 or ref_rise.size != 1:
+            return None
+        values.append(ref_rise[0] - data_rise[0])
+    return np.array(values)
+
+
 def word(record):
     """The logic's word in half-steps: 2m - 9, or +11 and -9 by up_hold when done is low."""
     if record["done"]:
@@ -159,14 +214,71 @@ def brackets(inputs, words):
     return low, high
 
 
-def next_inputs(low, high, resolution):
-    """Inputs that halve every bracket still wider than the resolution, one for each distinct bracket."""
+def next_inputs(low, high, resolution, predicted=None):
+    """Inputs that narrow every bracket still wider than the resolution, one for each distinct bracket.
+
+    Without a prediction, or once a bracket is within twice the resolution, the input halves it.
+    Otherwise it goes to the predicted edge, kept one resolution inside the bracket, so that the
+    next input on the side the word shows can close it. A prediction just outside the bracket
+    still goes one resolution inside, as the residuals scatter by about 0.2 ps.
+    """
     low = np.asarray(low, dtype=float)
     high = np.asarray(high, dtype=float)
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
         raise MeasureError("an arbiter has no bracket yet")
-    wanted = sorted({(a + b) / 2 for a, b in zip(low, high) if b - a > resolution})
-    return wanted
+    wanted = set()
+    for k, (a, b) in enumerate(zip(low, high)):
+        if b - a <= resolution * (1 + 1e-9):   # a + resolution less a may round above it
+            continue
+        guess = None if predicted is None else predicted[k]
+        if guess is None or not np.isfinite(guess) or b - a <= 2 * resolution:
+            wanted.add((a + b) / 2)
+        else:
+            wanted.add(float(np.clip(guess, a + resolution, b - resolution)))
+    return sorted(wanted)
+
+
+def predict_edges(records, low, high):
+    """Each arbiter's edge from the residual of the conversion nearest to it, or None without residuals.
+
+    The residual of stage k moves one for one with the input, and arbiter k turns on where it
+    crosses the arbiter's threshold. The thresholds share one value and differ by the arbiter's
+    own offset, about 1 ps at slow under mismatch, but the shared value itself moved by 3 ps on
+    the drawn line. Each bracket confines its arbiter's threshold between the residuals of the
+    conversions at its ends, and the shared value is the most likely one for all those
+    intervals, with offsets of ARBITER_OFFSET about it and THRESHOLD_PRIOR about zero.
+    """
+    if not records or any(record.get("residuals") is None for record in records):
+        return None
+    inputs = np.array([record["programmed"] for record in records])
+    table = np.array([record["residuals"] for record in records])
+    finite = np.flatnonzero(np.isfinite(low) & np.isfinite(high))
+    below = table[np.argmin(np.abs(inputs[:, None] - low[finite]), axis=0), finite]
+    above = table[np.argmin(np.abs(inputs[:, None] - high[finite]), axis=0), finite]
+    lower, upper = np.minimum(below, above), np.maximum(below, above)
+    candidates = np.arange(-THRESHOLD_SPAN, THRESHOLD_SPAN, 0.05e-12)[:, None]
+    chance = ndtr((upper - candidates) / ARBITER_OFFSET) - ndtr((lower - candidates) / ARBITER_OFFSET)
+    score = np.log(np.maximum(chance, 1e-300)).sum(axis=1) - 0.5 * (candidates[:, 0] / THRESHOLD_PRIOR) ** 2
+    threshold = float(candidates[np.argmax(score), 0])
+    nearest = np.argmin(np.abs(table - threshold), axis=0)
+    return inputs[nearest] + threshold - table[nearest, np.arange(ARBITERS)]
+
+
+def guided_inputs(records, low, high, resolution):
+    """next_inputs at the predicted edges, for the pilot arbiters alone until the shared
+    threshold rests on as many brackets within twice the resolution.
+
+    Without the pilots, the shared threshold of the drawn line, 3 ps off zero, cost most of its
+    edges two extra conversions.
+    """
+    predicted = predict_edges(records, low, high)
+    if predicted is None:
+        return next_inputs(low, high, resolution)
+    if np.sum(high - low <= 2 * resolution) < len(PILOT_ARBITERS):
+        pilots = np.isin(np.arange(ARBITERS), PILOT_ARBITERS)
+        return next_inputs(np.where(pilots, low, 0.0), np.where(pilots, high, 0.0), resolution,
+                           np.where(pilots, predicted, np.nan))
+    return next_inputs(low, high, resolution, predicted)
 
 
 # FIGURES

@@ -1,3 +1,4 @@
+import functools
 import os
 import resource
 import subprocess
@@ -27,11 +28,17 @@ GRID = [-200e-12, -100e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
 LATE = [1e-9, 4.0e-9, 4.4e-9, 4.8e-9, 5.2e-9, 6e-9]   # must all decode as the reference leading
 # A mismatch sample moves the zero as well as the bins: of 20 samples at slow in one CI run four had
 # q0's edge below -45 ps (two ones at -45 ps in one of them), so the sample grid reaches +-85 ps.
-SAMPLE_GRID = [-85e-12, -65e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
-               5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 65e-12, 85e-12]
+# Its search places inputs at edges predicted from the stage residuals, so the grid only has to
+# span the line and give residuals near every edge.
+SAMPLE_GRID = [-85e-12, -45e-12, 0.0, 45e-12, 85e-12]
 RESOLUTION = 0.7e-12         # widest edge bracket of the full-line run
 SAMPLE_RESOLUTION = 1.25e-12 # a mismatch sample settles for bins within 1.25 ps, one pass fewer
 MAX_PASSES = 8
+SAMPLE_PASSES = 16          # eight guided passes, then halving from brackets up to 45 ps wide
+GUIDED_PASSES = 8
+RESTART_EDGE = FIRST_EDGE + PERIOD   # a sample converts on the second reference edge of one power-up run
+STATE_AT = RESTART_EDGE - 0.2e-9     # and restarts from that run here, before its earliest divided edge
+CAPTURE_AT = RESTART_EDGE + PERIOD / 2   # clk_ctl's source edge, where a restarted conversion is read
 PIN_TOLERANCE = 3e-12       # source delay against the edge seen at the PFD pins
 HOLD_WINDOW = 0.2e-9        # later divided edges may still convert at capture
 SKEW_INPUTS = 60e-12        # conversions whose PFD skew is taken, within the line's range
@@ -68,6 +75,7 @@ class Transfer:
     clear_margin: float = None
     done_ok: bool = None
     late_sign_ok: bool = None
+    late_rerun: bool = None           # the late run needed the grid's tolerances
     power: float = None
     pfd_skew: float = None            # s, median PFD skew of the first run's conversions within SKEW_INPUTS
     conversions: int = 0
@@ -126,44 +134,41 @@ def stimulus(inputs, vdd):
     return {"ref": pwl(ref), "div": pwl(div), "clk": pwl(clock), "en": enable}, stop
 
 
-def deck(setup_, title, inputs, options=PRECISE):
-    vdd = setup_["vdd"]
-    sources, stop = stimulus(inputs, vdd)
+def circuit(setup_, title, sources):
+    """The bench netlist up to the options, with the source values given as ngspice text."""
     outputs = " ".join(OUTPUTS)
     flops = "\n".join(f"Xload_{name} {name} vaux 0 flop_input" for name in OUTPUTS)
-    saved = "ref div up dn clk_ctl xtdc.clr_b " + outputs
     return f"""tdc bench: {title}
 .include {setup_['header']}
 .include {setup_['netlist']}
 .include {setup_['kit']}
 
 * SUPPLIES
-* The line alone is on vtdc, so its current is the TDC's power. The supplies ramp up and the
-* transient skips the operating point, which the latches and the PFD did not always reach at
-* ss and -40 C; rst_n and en low hold both blocks reset until the first reference edge.
-Vtdc vtdc 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
-Vaux vaux 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})
+* The line alone is on vtdc, so its current is the TDC's power.
+{sources['note']}
+Vtdc vtdc 0 {sources['supply']}
+Vaux vaux 0 {sources['supply']}
 
 * REFERENCE AND DIVIDED CLOCK
-Vref ref_src 0 PWL({sources['ref']})
+Vref ref_src 0 {sources['ref']}
 Rref ref_src ref_in 50
 Xref ref ref_in vaux 0 sg13g2_buf_1
-Vdiv div_src 0 PWL({sources['div']})
+Vdiv div_src 0 {sources['div']}
 Rdiv div_src div_in 50
 Xdiv div div_in vaux 0 sg13g2_buf_1
 
 * PFD
-Vrst rst_src 0 PWL(0 0 {ENABLE_AT - SOURCE_EDGE / 2:.3e} 0 {ENABLE_AT + SOURCE_EDGE / 2:.3e} {vdd})
+Vrst rst_src 0 {sources['rst']}
 Rrst rst_src rst_in 50
 Xrst rst_n rst_in vaux 0 sg13g2_buf_1
 Xpfd vaux 0 ref div rst_n up dn pfd
 
 * CAPTURE CLOCK AND ENABLE
-Vclk clk_src 0 PWL({sources['clk']})
+Vclk clk_src 0 {sources['clk']}
 Rclk clk_src clk_in 50
 Xclk clk_ctl clk_in vaux 0 sg13g2_buf_1
 Cw_clk clk_ctl 0 10f   $ wire estimate, clock spine to the logic
-Ven en_src 0 PWL({sources['en']})
+Ven en_src 0 {sources['en']}
 Ren en_src en_in 50
 Xen en en_in vaux 0 sg13g2_buf_1
 
@@ -177,13 +182,124 @@ XMp dn d vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u 
 Cw d vss 3f   $ wire estimate, 30 um to the logic
 .ends flop_input
 {flops}
+"""
 
-.option {options}
+
+POWER_UP_NOTE = """* The supplies ramp up and the transient skips the operating point, which the latches and the
+* PFD did not always reach at ss and -40 C; rst_n and en low hold both blocks reset until the
+* first reference edge."""
+RESTART_NOTE = """* Every node starts where a power-up run left it, one conversion and one clear after power-up
+* and shortly before the next reference edge, so the operating point only fills in the nodes
+* inside the compact models."""
+
+
+def power_up_sources(inputs, vdd):
+    sources, stop = stimulus(inputs, vdd)
+    sources = {name: f"PWL({points})" for name, points in sources.items()}
+    sources.update(supply=f"PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", rst=sources["en"], note=POWER_UP_NOTE)
+    return sources, stop
+
+
+def deck(setup_, title, inputs, options=PRECISE):
+    sources, stop = power_up_sources(inputs, setup_["vdd"])
+    saved = "ref div up dn clk_ctl xtdc.clr_b " + " ".join(OUTPUTS)
+    return circuit(setup_, title, sources) + f""".option {options}
 .control
 set filetype=binary
 save {saved} i(vtdc)
 tran 1p {stop:.6e} 0 100p uic
 write {title}.raw {saved} i(vtdc)
+rusage trantime
+.endc
+.end
+"""
+
+
+def state_deck(setup_, title):
+    """Power-up, one conversion at zero input and its clear, up to STATE_AT with every node saved.
+
+    The arbiters' internal nodes then settle from the clear as before every conversion of the
+    full-line run but its first. On the drawn line, whose clear ends 1.15 ns before the next
+    reference edge at slow, restarting from power-up alone moved edges 6 to 9 by about 1.1 ps.
+    """
+    sources, _ = power_up_sources([0.0], setup_["vdd"])
+    return circuit(setup_, title, sources) + f""".option {PRECISE}
+.control
+set filetype=binary
+save all
+tran 1p {STATE_AT:.6e} 0 100p uic
+write {title}.raw all
+.endc
+.end
+"""
+
+
+def shifted(points, start):
+    """PWL points moved earlier by start, beginning at the value they had at start."""
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    kept = [(t - start, v) for t, v in points if t > start]
+    return pwl([(0.0, float(np.interp(start, times, values)))] + kept)
+
+
+def conversion_sources(delay, vdd):
+    """Sources of one conversion restarted at STATE_AT, with its own divided edge.
+
+    clk_ctl falls as at the end of the state run's cycle. The reference and divided edges are
+    steps, as their falling edges come after the line has settled and only cost time steps.
+    """
+    clock = [(0.0, 0.0)]
+    pulse(clock, FIRST_EDGE + PERIOD / 2, PERIOD / 2 - SOURCE_EDGE, vdd)
+    ref = [(0.0, 0.0), (RESTART_EDGE - SOURCE_EDGE / 2, 0.0), (RESTART_EDGE + SOURCE_EDGE / 2, vdd)]
+    div = [(0.0, 0.0), (RESTART_EDGE + delay - SOURCE_EDGE / 2, 0.0), (RESTART_EDGE + delay + SOURCE_EDGE / 2, vdd)]
+    return {"ref": shifted(ref, STATE_AT), "div": shifted(div, STATE_AT), "clk": shifted(clock, STATE_AT)}
+
+
+def initial_conditions(waves):
+    """.ic lines for every circuit node at the end of the state run.
+
+    Nodes inside the compact models (named with #) are left out because ngspice ignores them,
+    and so are the nodes that a source drives, which would fight the source.
+    """
+    driven = {"vtdc", "vaux", "ref_src", "div_src", "rst_src", "clk_src", "en_src"}
+    lines = [f".ic v({name})={values[-1]:.9g}" for name, values in waves.items()
+             if name != "time" and "#" not in name and "(" not in name and name not in driven]
+    return "\n".join(lines)
+
+
+def conversion_deck(setup_, title, inputs, initial):
+    """One transient a conversion, each from the saved state, with the inputs swapped by alter.
+
+    The conversions restart from a power-up run rather than from an operating point. At the
+    operating point the arbiters' internal nodes are fully settled (1.11 V at typical), where a
+    conversion finds them still settling from the clear, and the point itself needed source
+    stepping at every run. The word is read at the source edge of clk_ctl, which does not rise,
+    as the clear that it would start is of no use to a sample. The taps are saved under their
+    schematic names and under the flattened names of the extracted line, and each write names no
+    vectors, so ngspice drops the names that do not exist. Without taps the search halves.
+    """
+    vdd = setup_["vdd"]
+    first = conversion_sources(inputs[0], vdd)
+    sources = {"supply": "{vdd}", "rst": f"{vdd:.6g}", "en": f"{vdd:.6g}", "note": RESTART_NOTE,
+               "ref": f"PWL({first['ref']})", "div": f"PWL({first['div']})", "clk": f"PWL({first['clk']})"}
+    taps = " ".join(f"xtdc.xst{k}{joint}{tap}" for k in range(tm.ARBITERS) for joint in "._" for tap in ("data", "ref"))
+    saved = f"ref div up dn {' '.join(OUTPUTS)} {taps}"
+    stop = CAPTURE_AT - STATE_AT + 10e-12
+    runs = []
+    for k, delay in enumerate(inputs):
+        runs.append(f"alter @vdiv[pwl] = [ {conversion_sources(delay, vdd)['div']} ]")
+        runs.append(f"tran 1p {stop:.6e} 0 100p")
+        runs.append(f"write {title}_{k}.raw")
+    control = "\n".join(runs)
+    return circuit(setup_, title, sources) + f"""
+* STATE AT {STATE_AT * 1e9:.2f} NS
+{initial}
+
+.option {PRECISE}
+.control
+set filetype=binary
+save {saved}
+{control}
 rusage trantime
 .endc
 .end
@@ -197,15 +313,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(setup_, title, inputs, options=PRECISE):
-    """Run one transient of conversions, one a reference cycle, from power-up.
-
-    The first conversion matched later ones to 0.2 ps once every mid node recharges fully in a
-    clear, so no cycle is spent on warming up.
-    """
+def ngspice(setup_, title, text):
     folder = setup_["folder"]
     path = folder / f"{title}.sp"
-    path.write_text(deck(setup_, title, inputs, options))
+    path.write_text(text)
     log = folder / f"{title}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
@@ -215,7 +326,16 @@ def simulate(setup_, title, inputs, options=PRECISE):
               if line.lstrip().lower().startswith("error") or "aborted" in line or "timestep too small" in line.lower()]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {title} (exit {result.returncode}): " + " | ".join(errors[:3]))
-    waves = tm.read_raw(folder / f"{title}.raw")
+
+
+def simulate(setup_, title, inputs, options=PRECISE):
+    """Run one transient of conversions, one a reference cycle, from power-up.
+
+    The first conversion matched later ones to 0.2 ps once every mid node recharges fully in a
+    clear, so no cycle is spent on warming up.
+    """
+    ngspice(setup_, title, deck(setup_, title, inputs, options))
+    waves = tm.read_raw(setup_["folder"] / f"{title}.raw")
     renamed = {name.replace("xtdc.", ""): value for name, value in waves.items()}
     records = tm.conversions(renamed, setup_["vdd"], len(inputs))
     for record, programmed in zip(records, inputs):
@@ -223,6 +343,37 @@ def simulate(setup_, title, inputs, options=PRECISE):
         if abs(programmed) <= HOLD_WINDOW and not record["settled"]:
             raise BenchError(f"an output was between levels at capture, input {programmed * 1e12:.2f} ps in {title}")
     return records, renamed
+
+
+def power_up_state(setup_, title="tdc_state"):
+    """Initial conditions of the sample's conversions: every node at STATE_AT after power-up."""
+    ngspice(setup_, title, state_deck(setup_, title))
+    return initial_conditions(tm.read_raw(setup_["folder"] / f"{title}.raw"))
+
+
+def convert(setup_, title, inputs, initial):
+    """Run each input as its own conversion from the saved state, in one ngspice process.
+
+    The same header gives every process of a sample the same mismatch, and alter keeps it
+    between the transients of one process.
+    """
+    if RESTART_EDGE + min(inputs) - SOURCE_EDGE / 2 <= STATE_AT:
+        raise BenchError(f"input {min(inputs) * 1e12:.2f} ps starts before the saved state")
+    ngspice(setup_, title, conversion_deck(setup_, title, inputs, initial))
+    vdd = setup_["vdd"]
+    records = []
+    for k, programmed in enumerate(inputs):
+        waves = tm.read_raw(setup_["folder"] / f"{title}_{k}.raw")
+        waves = {name.replace("xtdc.", ""): value for name, value in waves.items()}
+        record = tm.capture(waves, vdd, CAPTURE_AT - STATE_AT)
+        record["programmed"] = programmed
+        if abs(programmed) <= HOLD_WINDOW and not record["settled"]:
+            raise BenchError(f"an output was between levels at capture, input {programmed * 1e12:.2f} ps in {title}")
+        if abs(programmed) <= SKEW_INPUTS:
+            record["skew"] = lm.pfd_skew(waves["time"], waves["up"], waves["dn"], vdd / 2, record["reference"],
+                                         record["reference"] + record["input"])
+        records.append(record)
+    return records, None
 
 
 def power(waves, vdd):
@@ -247,20 +398,26 @@ def median_skew(records, waves, vdd):
     return float(np.median(skews))
 
 
-def bisect(setup_, records, name, conversions, resolution=RESOLUTION):
+def bisect(setup_, records, name, conversions, resolution=RESOLUTION, run=None, guided=False, limit=MAX_PASSES):
     """Halve every code-edge bracket until all are within the resolution.
 
     The input is the delay between the divided and reference source edges, whose paths to the
     PFD pins are identical. The edges measured at the pins agree with it only to about 0.5 ps,
     because crossings are interpolated between time steps, so the search runs on the source delay.
+    run takes (setup_, title, inputs) like simulate, which it defaults to. Guided, the first
+    GUIDED_PASSES passes aim at the edges predicted from the stage residuals (guided_inputs).
     """
-    for passes in range(MAX_PASSES):
+    run = run or simulate
+    for passes in range(limit):
         programmed = np.array([record["programmed"] for record in records])
         words = np.array([record["bits"] for record in records])
         low, high = tm.brackets(programmed, words)
         if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
             raise BenchError("the grid does not reach both sides of every code edge")
-        wanted = tm.next_inputs(low, high, resolution)
+        if guided and passes < GUIDED_PASSES:
+            wanted = tm.guided_inputs(records, low, high, resolution)
+        else:
+            wanted = tm.next_inputs(low, high, resolution)
         if not wanted:
             # Mismatch in the two source buffers shifts every input alike (3.25 ps in one sample at
             # slow), so only the spread about the median shift is held to the tolerance.
@@ -269,10 +426,10 @@ def bisect(setup_, records, name, conversions, resolution=RESOLUTION):
             if spread > PIN_TOLERANCE:
                 raise BenchError(f"the divided edge at the PFD pins strays {spread * 1e12:.2f} ps from its source delay")
             return low, high, records, conversions
-        new, _ = simulate(setup_, f"{name}_pass{passes + 1}", wanted)
+        new, _ = run(setup_, f"{name}_pass{passes + 1}", wanted)
         records = records + new
         conversions += len(wanted)
-    raise BenchError(f"brackets still wider than {resolution * 1e12:.2f} ps after {MAX_PASSES} passes")
+    raise BenchError(f"brackets still wider than {resolution * 1e12:.2f} ps after {limit} passes")
 
 
 def transfer(folder, header=None, netlist=None, vdd=None):
@@ -285,7 +442,14 @@ def transfer(folder, header=None, netlist=None, vdd=None):
     start = cpu_seconds()
     setup_ = setup(folder, header, netlist, vdd)
     grid, waves = simulate(setup_, "tdc_grid", GRID)
-    late, _ = simulate(setup_, "tdc_late", LATE, COARSE)
+    # At fast the drawn line's late run stopped at the coarse tolerances on a time step too small,
+    # and ran through at the grid's (161 CPU s in place of about 30); late_rerun reports it.
+    late_rerun = False
+    try:
+        late, _ = simulate(setup_, "tdc_late", LATE, COARSE)
+    except BenchError:
+        late_rerun = True
+        late, _ = simulate(setup_, "tdc_late_precise", LATE, PRECISE)
     low, high, records, count = bisect(setup_, grid, "tdc", len(grid) + len(late))
     result = tm.figures(low, high)
     bad_words = [record for record in records + late if not tm.thermometer(record["bits"])]
@@ -297,20 +461,29 @@ def transfer(folder, header=None, netlist=None, vdd=None):
         edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
-        hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok,
+        hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok, late_rerun=late_rerun,
         power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start,
         records=records)
 
 
 def sample(folder, header=None, netlist=None, vdd=None):
-    """Code edges of one mismatch sample, from a short grid and parallel bisection."""
+    """Code edges of one mismatch sample, from a short grid and a guided search.
+
+    Every conversion is a short transient of its own from one saved state, which costs about
+    half a cycle of the full-line run's long transient.
+    """
     start = cpu_seconds()
     setup_ = setup(folder, header, netlist, vdd)
-    grid, waves = simulate(setup_, "tdc_sample_grid", SAMPLE_GRID)
-    low, high, records, count = bisect(setup_, grid, "tdc_sample", len(grid), SAMPLE_RESOLUTION)
+    run = functools.partial(convert, initial=power_up_state(setup_))
+    grid, _ = run(setup_, "tdc_sample_grid", SAMPLE_GRID)
+    low, high, records, count = bisect(setup_, grid, "tdc_sample", len(grid), SAMPLE_RESOLUTION, run,
+                                       guided=True, limit=SAMPLE_PASSES)
     result = tm.figures(low, high)
+    skews = [record["skew"] for record in records if "skew" in record]
+    if not skews:
+        raise BenchError("no PFD skew near zero: the sample needs inputs within SKEW_INPUTS")
     return Transfer(
         edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
-        pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start, records=records)
+        pfd_skew=float(np.median(skews)), conversions=count, cpu=cpu_seconds() - start, records=records)

@@ -50,10 +50,6 @@ Xpulse pulse_b width1 hold3 vdd vss sg13g2_nand2b_1   $ low from hold3 rising un
 Xclear clr_a pulse_b en vdd vss sg13g2_and2_1   $ en low holds the converter cleared
 Xclear_drv clr_b clr_a vdd vss sg13g2_buf_16   $ 24 cells and 2 latches, about 0.4 pF of gate
 
-* WIRE
-Cw_clr clr_b vss 30f   $ wire estimate, clear spine along both lines
-Cw_up up vss 2f   $ wire estimate
-Cw_dn dn vss 2f   $ wire estimate
 .ends tdc_line
 
 .subckt tdc_line_latch y a clr_b vdd vss
@@ -91,9 +87,6 @@ XMtn tap mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u p
 XMtp tap mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 XMan aux mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ same as the fast cell's clock tap, so both mids see equal load
 XMap aux mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-* WIRE
-Cw_mid mid vss 1f   $ wire estimate
-Cw_y y vss 2f   $ wire estimate, 10 um of Metal2 to the next stage
 .ends tdc_line_slow
 
 .subckt tdc_line_fast y tap aux a clr_b vdd vss
@@ -110,9 +103,6 @@ XMtn tap mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u p
 XMtp tap mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 XMan aux mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u   $ clocks the next stage's arbiter
 XMap aux mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-* WIRE
-Cw_mid mid vss 1f   $ wire estimate
-Cw_y y vss 2f   $ wire estimate, 10 um of Metal2 to the next stage
 .ends tdc_line_fast
 
 .subckt tdc_line_delay y tap aux a clr_b vdd vss
@@ -135,9 +125,6 @@ XMtn tap mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u p
 XMtp tap mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
 XMan aux mid vss vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMap aux mid vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1 as=3.48p ad=3.48p ps=24.58u pd=24.58u
-* WIRE
-Cw_mid mid vss 1f   $ wire estimate
-Cw_y y vss 2f   $ wire estimate
 .ends tdc_line_delay
 
 .subckt tdc_line_offset s_in f_in s_out f_out clr_b vdd vss
@@ -159,7 +146,6 @@ Xslow s_out data aux_s s_in clr_b vdd vss tdc_line_slow
 Xfast f_out ref clk_out f_in clr_b vdd vss tdc_line_fast
 XMda vss aux_s vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u   $ tail-like load, matches the fast cell's clock tap
 Xarb clk data ref q vdd vss tdc_line_arbiter
-Cw_clk clk vss 2f   $ wire estimate, clock from the previous stage
 .ends tdc_line_stage
 
 .subckt tdc_line_arbiter clk inp inn q vdd vss

@@ -1,7 +1,7 @@
 backbeat-tank datasheet
 =======================
 
-backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 that makes 3.2 GHz from a 100 MHz reference (N = 32) with sg13_lv devices at 1.2 V ±5% from −40 to 125 °C. Every figure below names the bench that made it and its source. No block is drawn yet, so every circuit figure is a schematic figure, there is no extracted figure and no area. Model figures come from the loop model fitted to the schematic block runs at each corner. Figures not met and parts not built are listed in ``signoff/pending``.
+backbeat-tank is an integer-N all-digital PLL on IHP SG13G2 that makes 3.2 GHz from a 100 MHz reference (N = 32) with sg13_lv devices at 1.2 V ±5% from −40 to 125 °C. Every figure below names the bench that made it and its source. The TDC line is drawn, and every bench that includes it simulates its extraction (capacitance only); the other blocks are schematics with wire-load estimates. Model figures come from the loop model fitted to those block runs at each corner. Figures not met and parts not built are listed in ``signoff/pending``.
 
 The corners are those of the specification: typ (tt, 1.2 V, 27 °C, coil 1.0 nH), slow (ss, 1.14 V, 125 °C, wcs passives, coil ×1.02) and fast (ff, 1.26 V, −40 °C, bcs passives, coil ×0.98). The figures come from ``signoff sim signoff/pll.toml BENCH --corner C`` runs of this release, one thread each; the run folders are named in the design notes.
 
@@ -82,7 +82,7 @@ The swing detector trips at 0.744, 0.713 and 0.769 of the headroom above the tan
 TDC
 ---
 
-From the tdc bench: one run of the whole line a corner, driven through the PFD, with every code edge bisected to 0.625 ps.
+From the tdc bench on the extracted line (runs ext_tdc_typ, ext_tdc_slow and new_tdc_fast): one run of the whole line a corner, driven through the PFD, with every code edge bisected to 0.625 ps.
 
 .. list-table::
    :header-rows: 1
@@ -94,36 +94,41 @@ From the tdc bench: one run of the whole line a corner, driven through the PFD, 
      - fast
    * - widest bin (ps)
      - ≤ 15
-     - 6.25
-     - 9.38
-     - 5.00
+     - 5.63
+     - 8.13
+     - 4.38
    * - narrowest bin (ps)
      - ≥ 2
      - 5.00
-     - 7.50
-     - 4.38
+     - 6.88
+     - 3.75
    * - mean step (ps)
      -
-     - 5.83
-     - 8.33
-     - 4.51
+     - 5.28
+     - 7.50
+     - 4.17
    * - zero, edge of q4 (ps)
      -
-     - 2.19
-     - 2.81
-     - 2.19
+     - −9.69
+     - −15.94
+     - −6.56
    * - clear hold after clk_ctl (ns)
      - ≥ 1
-     - 2.04
-     - 2.91
-     - 1.49
+     - 2.15
+     - 3.12
+     - 1.55
    * - clear end to the next reference edge (ns)
      - ≥ 1
-     - 2.49
-     - 1.41
-     - 3.17
+     - 2.34
+     - 1.15
+     - 3.09
+   * - power (µW)
+     -
+     - 1354
+     - 1196
+     - 1562
 
-Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. The 20 mismatch samples at slow of the clean-clone CI run gave a widest bin of 9.69 to 13.13 ps on the schematic. The specification's row is for the extracted line with 20 samples, which is not drawn yet.
+Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Three mismatch samples at slow on the extracted line (run new_tdc_slow_s) gave a widest bin of 8.73 to 10.65 ps; CI runs the specification's 20. The zero (the edge of q4) lies 6.6 to 15.9 ps below zero input on the extracted line, against +2.2 to +2.8 ps on the schematic, because the drawn offset pair and latches are not exactly symmetric (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged.
 
 Loop model
 ----------
@@ -282,4 +287,7 @@ At the crossings (slow at −40 °C, and fast at 125 °C and 1.14 V) every row o
 Area
 ----
 
-No block is drawn yet, so no area is reported.
+The TDC line is 421.94 µm by 54.54 µm, 23,013 µm² (``tdc_line.area_um2`` from the lvs check of ``signoff/tdc_line.toml``), with 512 devices after LVS merges fingers and 1934.6 fF of extracted wiring. No other block is drawn. The controller's area waits for its OpenROAD flow.
+
+.. image:: tdc_line_layout.png
+   :width: 100%

@@ -9,6 +9,7 @@ These notes keep what each block's first cut taught us: every design failure met
 .. include:: notes/dco.rst
 .. include:: notes/isf.rst
 .. include:: notes/tdc.rst
+.. include:: notes/tdc_layout.rst
 .. include:: notes/divider.rst
 .. include:: notes/small_blocks.rst
 .. include:: notes/logic.rst

@@ -139,6 +139,80 @@ def test_conversions_catch_swapped_edges_and_missing_vectors():
         tm.conversions(waves, VDD, len(delays))
 
 
+def single_run(delay, thresholds=None, taps=True):
+    """Waveforms of one restarted conversion: reference edge at 0.2 ns, no clk_ctl, taps per stage."""
+    time = np.arange(0, 5.3e-9, 5e-12)
+    ramp = 20e-12
+
+    def step(at):
+        return np.interp(time, [at - ramp / 2, at + ramp / 2], [0.0, VDD])
+
+    waves = {"time": time, "ref": step(0.2e-9), "div": step(0.2e-9 + delay)}
+    word = ideal_word(delay)
+    for k in range(tm.ARBITERS):
+        waves[f"q{k}"] = step(1.0e-9 + 0.1e-9 * k) if word[k] else np.zeros_like(time)
+    waves["done"] = step(2.0e-9)
+    waves["up_hold"] = step(0.6e-9)
+    if taps:
+        for k in range(tm.ARBITERS):
+            residual = delay - (ZERO + (k - tm.ZERO_ARBITER) * STEP)
+            waves[f"xst{k}.data"] = step(1.0e-9 + 0.1e-9 * k)
+            waves[f"xst{k}.ref"] = step(1.0e-9 + 0.1e-9 * k + residual)
+    return waves
+
+
+def test_capture_reads_one_conversion_at_a_fixed_time():
+    record = tm.capture(single_run(3e-12), VDD, 5.2e-9)
+    assert record["input"] == pytest.approx(3e-12, abs=0.1e-12)
+    assert record["ones"] == 5 and record["done"] and record["up_hold"] and record["settled"]
+    assert record["hold"] is None and record["margin"] is None
+    expected = 3e-12 - (ZERO + (np.arange(tm.ARBITERS) - tm.ZERO_ARBITER) * STEP)
+    assert np.allclose(record["residuals"], expected, atol=0.1e-12)
+    assert tm.capture(single_run(3e-12, taps=False), VDD, 5.2e-9)["residuals"] is None
+    extracted = {name.replace(".", "_") if name.startswith("xst") else name: value
+                 for name, value in single_run(3e-12).items()}
+    assert np.allclose(tm.capture(extracted, VDD, 5.2e-9)["residuals"], expected, atol=0.1e-12)
+
+
+def test_capture_flags_an_unsettled_output_and_an_early_read():
+    waves = single_run(-20e-12)
+    waves["q0"] = np.full_like(waves["time"], VDD / 2)
+    assert not tm.capture(waves, VDD, 5.2e-9)["settled"]
+    with pytest.raises(tm.MeasureError):
+        tm.capture(waves, VDD, 0.1e-9)
+    del waves["done"]
+    with pytest.raises(tm.MeasureError):
+        tm.capture(waves, VDD, 5.2e-9)
+
+
+# RESTARTED CONVERSIONS
+
+def test_conversion_sources_start_from_the_saved_state():
+    sources = tdc_transfer.conversion_sources(-85e-12, VDD)
+    points = {name: np.array([float(value) for value in text.split()]).reshape(-1, 2) for name, text in sources.items()}
+    for name in ("ref", "div", "clk"):
+        assert points[name][0, 0] == 0.0 and np.all(np.diff(points[name][:, 0]) > 0)
+    assert points["ref"][0, 1] == 0.0 and points["ref"][-1, 1] == pytest.approx(VDD)
+    assert points["div"][0, 1] == 0.0 and points["div"][-1, 1] == pytest.approx(VDD)
+    assert points["clk"][0, 1] == pytest.approx(VDD) and points["clk"][-1, 1] == 0.0
+    assert points["div"][1, 0] - points["ref"][1, 0] == pytest.approx(-85e-12)
+    assert points["ref"][1, 0] + tdc_transfer.STATE_AT == pytest.approx(
+        tdc_transfer.RESTART_EDGE - tdc_transfer.SOURCE_EDGE / 2)
+    assert points["clk"][-1, 0] < points["ref"][1, 0] + tdc_transfer.SOURCE_EDGE
+
+
+def test_initial_conditions_leave_out_model_and_driven_nodes():
+    waves = {"time": np.array([0.0, 1e-9]), "xtdc.clr_b": np.array([0.0, 1.14]), "vtdc": np.array([0.0, 1.14]),
+             "n.xref.xn0.nsg13_lv_nmos#gp": np.array([0.0, 0.5]), "i(vtdc)": np.array([0.0, -1e-3])}
+    assert tdc_transfer.initial_conditions(waves) == ".ic v(xtdc.clr_b)=1.14"
+
+
+def test_convert_refuses_an_input_before_the_state(tmp_path):
+    earliest = tdc_transfer.STATE_AT - tdc_transfer.RESTART_EDGE + tdc_transfer.SOURCE_EDGE / 2
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.convert({"folder": tmp_path, "vdd": VDD}, "t", [earliest - 1e-12], "")
+
+
 def test_bisection_rejects_a_wrong_source_delay(monkeypatch, tmp_path):
     def fake_simulate(setup_, title, inputs):
         records = []
@@ -197,6 +271,52 @@ def test_next_inputs_halve_only_wide_brackets():
     assert wanted[0] == pytest.approx(5e-12)
     with pytest.raises(tm.MeasureError):
         tm.next_inputs(np.full(10, -np.inf), high, 0.5e-12)
+
+
+def test_next_inputs_aim_at_predicted_edges_inside_the_bracket():
+    low = np.array([0, 10, 20, 30, 40, 50, 60, 70, 80, 90]) * 1e-12
+    high = low + np.array([10, 10, 10, 2, 10, 10, 10, 10, 10, 10]) * 1e-12
+    predicted = low + np.array([3, 0.2, 9.9, 1, 30, np.nan, 5, 5, 5, 5]) * 1e-12
+    wanted = tm.next_inputs(low, high, 1.25e-12, predicted)
+    assert wanted[0] == pytest.approx(3e-12)                  # the prediction itself
+    assert wanted[1] == pytest.approx(11.25e-12)              # kept one resolution inside
+    assert wanted[2] == pytest.approx(28.75e-12)
+    assert wanted[3] == pytest.approx(31e-12)                 # within twice the resolution: halved
+    assert wanted[4] == pytest.approx(48.75e-12)              # outside the bracket: kept inside
+    assert wanted[5] == pytest.approx(55e-12)                 # no prediction: halved
+
+
+def residual_records(inputs, thresholds):
+    edges = ZERO + (np.arange(tm.ARBITERS) - tm.ZERO_ARBITER) * STEP
+    records = []
+    for x in inputs:
+        residual = x - edges + thresholds
+        bits = residual > thresholds
+        records.append({"programmed": x, "input": x, "bits": bits, "ones": int(bits.sum()), "residuals": residual})
+    return records, edges
+
+
+@pytest.mark.parametrize("shared", [-0.5e-12, -3e-12])
+def test_predict_edges_find_the_shared_threshold(shared):
+    thresholds = np.full(tm.ARBITERS, shared)
+    _, edges = residual_records([], thresholds)
+    inputs = list(tdc_transfer.SAMPLE_GRID) + list(edges - 0.4e-12) + list(edges + 0.4e-12)
+    records, _ = residual_records(inputs, thresholds)
+    low, high = tm.brackets(np.array(inputs), np.array([record["bits"] for record in records]))
+    assert np.allclose(tm.predict_edges(records, low, high), edges, atol=0.1e-12)
+    assert tm.predict_edges(records + [{"programmed": 0.0, "residuals": None}], low, high) is None
+
+
+def test_guided_inputs_start_with_the_pilot_arbiters():
+    thresholds = np.zeros(tm.ARBITERS)
+    records, edges = residual_records(tdc_transfer.SAMPLE_GRID, thresholds)
+    low, high = tm.brackets(np.array(tdc_transfer.SAMPLE_GRID), np.array([record["bits"] for record in records]))
+    wanted = tm.guided_inputs(records, low, high, 1.25e-12)
+    assert np.allclose(wanted, edges[list(tm.PILOT_ARBITERS)], atol=1e-12)
+    closing, _ = residual_records([edges[k] + sign * 0.4e-12 for k in tm.PILOT_ARBITERS for sign in (-1, 1)], thresholds)
+    records += closing
+    low, high = tm.brackets(np.array([r["programmed"] for r in records]), np.array([r["bits"] for r in records]))
+    assert len(tm.guided_inputs(records, low, high, 1.25e-12)) == tm.ARBITERS - len(tm.PILOT_ARBITERS)
 
 
 def test_figures_of_a_known_line():
@@ -274,3 +394,24 @@ def test_bisection_finds_known_edges(monkeypatch, tmp_path):
     assert result["zero"] == pytest.approx(ZERO - offset, abs=0.4e-12)
     assert result["resolution"] <= tdc_transfer.RESOLUTION
     assert count < 80
+
+
+def test_guided_search_closes_every_edge_with_fewer_conversions(monkeypatch, tmp_path):
+    rng = np.random.default_rng(7)
+    thresholds = rng.normal(-0.4e-12, 0.9e-12, tm.ARBITERS)
+
+    def fake_run(setup_, title, inputs):
+        records, _ = residual_records(inputs, thresholds)
+        return records, None
+
+    counts = {}
+    for guided in (False, True):
+        grid, edges = residual_records(tdc_transfer.SAMPLE_GRID, thresholds)
+        low, high, records, count = tdc_transfer.bisect({"folder": tmp_path}, grid, "t", len(grid),
+                                                        tdc_transfer.SAMPLE_RESOLUTION, fake_run, guided=guided,
+                                                        limit=tdc_transfer.SAMPLE_PASSES)
+        assert np.all(low <= edges) and np.all(high > edges)
+        assert np.all(high - low <= tdc_transfer.SAMPLE_RESOLUTION * (1 + 1e-9))
+        counts[guided] = count
+    assert counts[True] < counts[False]
+

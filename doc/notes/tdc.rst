@@ -208,13 +208,16 @@ The bench makes one full-line run a corner and, with ``SIGNOFF_SEED`` set, one m
   brackets every edge and gives the hold, the clear margin, ``done`` and the power. Six divided
   edges 1 to 6 ns late, in a second transient, must decode as the reference leading. Bisection
   passes then halve every bracket, one transient a pass with one conversion for each bracket,
-  until all are within 0.7 ps.
+  until all are within 0.7 ps. Where the late run stops on a time step too small at its coarse
+  tolerances, as it did on the drawn line at fast, it runs again at the grid's.
 * **Sample** (``tdc_transfer.sample``, also used once a corner by the loop and model benches).
-  A grid of 16 inputs from -85 to +85 ps and bisection to 1.25 ps, with no hold or clear timing.
+  Conversions restarted from one power-up run's state, from five inputs between -85 and +85 ps,
+  each new input aimed at the edge predicted from its stage's residual, until every bracket is
+  within 1.25 ps, with no hold or clear timing (Tolerances and CPU time, below).
 
 Both runs also give the PFD's skew: the delay of ``dn`` after the divided edge less that of ``up``
-after the reference edge, at vdd/2, median over the first run's inputs within 60 ps
-(``loop_measure.pfd_skew``). With the bench's two identical input paths it is the PFD's own
+after the reference edge, at vdd/2, median over the full run's grid inputs, or over all of a
+sample's conversions, within 60 ps (``loop_measure.pfd_skew``). With the bench's two identical input paths it is the PFD's own
 (0.28 ps at typ in the loop bench's sample); the loop bench compares it with the skew behind the
 loop's own refbuf and divider edges.
 
@@ -267,14 +270,16 @@ fast_f              fast    56            715          final
 sample_typ          typ     43            578          final ``sample()``, no mismatch
 slow_f, seeds       slow    44 to 48      576 to 752   final ``sample()``, mismatch, seeds 1 to 4
 slow_sample5_rerun  slow    46            728          final ``sample()``, mismatch, seed 5, by hand
+tdcfast/m_s*        slow    27 to 29      214 to 229   ``sample()`` restarted, seeds 1 to 3
 ==================  ======  ============  ===========  ============================================
 
 A sample at typ reads every edge within 0.32 ps of the full run's except edge 3 (0.63 ps), inside
-its own 1.25 ps brackets. A sample cannot be brought near 2 CPU minutes by bisection, because
-every edge needs a conversion on each side within the resolution. That is at least 20
-conversions, or 4 to 5 minutes at 12 to 15 s each, and with the grid a sample takes 43 to 48.
+its own 1.25 ps brackets. By bisection in whole reference cycles a sample could not come near
+2 CPU minutes, because every edge needs a conversion on each side within the resolution. That is
+at least 20 conversions, or 4 to 5 minutes at 12 to 15 s each, and with the grid a sample took
+43 to 48. The restarted conversions below cut both the cost of a conversion and their number.
 
-Looser tolerances do not buy it either. Sample 16 at slow, by hand on one header, with the
+Looser tolerances do not buy it. Sample 16 at slow, by hand on one header, with the
 sample's runs at three tolerances (``/work/runs/lead/tdc_s16``, ``tdc_s16_mid``,
 ``tdc_s16_coarse``):
 
@@ -288,6 +293,23 @@ reltol 1e-3, trtol 7        none                          n/a      arbiter 0 not
 
 Near their thresholds the arbiters decide on sub-picosecond differences, which a looser local
 error bound moves, so the sample keeps the full line's tolerances.
+
+The sample now runs each conversion as a short transient of its own. One run a sample goes
+through power-up, a conversion at zero input and its clear, and stops 0.2 ns before the next
+reference edge. Its node voltages there become the initial conditions of every conversion of
+the sample, so the arbiters settle from a clear as in the full run. Each conversion takes its
+divided edge by ``alter`` and is read at the source edge of ``clk_ctl`` without a clear, for
+about 7 CPU seconds at slow on the schematic and 12 on the drawn line. From five inputs (-85 to
+85 ps) the search aims each new input at the edge predicted from its stage's residual (fast tap
+less slow tap), first for arbiters 2, 5 and 8 to find the threshold that all arbiters share,
+so most edges close after two conversions. A start from the operating point needed source
+stepping for every conversion and left the arbiters' internal nodes fully settled, and a start
+from power-up alone moved edges 6 to 9 of the drawn line by about 1 ps, all the same way. On
+the headers of ``slow_f`` (seeds 1 to 3) every edge lies within 1.18 ps of that sample's, and at
+typ within 0.53 ps of ``typ_f``. The bench before this change took 50 conversions and 582 CPU
+seconds for seed 1 at slow. On the drawn line (seeds 1 and 2 at slow) it took 48 to 50
+conversions and 921 to 1050 CPU seconds, against 28 to 31 and 357 to 387, with every edge within
+1.10 ps. The runs are in ``/work/runs/tdcfast``.
 
 Failures met on the way
 -----------------------

@@ -16,7 +16,7 @@ A complementary LC DCO runs at 3.2 GHz with a 6-bit thermometer coarse bank of c
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) or from the loop model fitted to schematic runs, and names the bench that made it. The figures are from `signoff sim signoff/pll.toml BENCH --corner C` runs of this release's circuits and benches, one thread each; the run folders are named in the design notes. Figures not yet met are listed in `signoff/pending`.
+Every figure names the bench that made it and its source: the drawn TDC line's extraction (capacitance only), the schematic of the blocks not drawn, or the loop model fitted to those runs. The figures are from `signoff sim signoff/pll.toml BENCH --corner C` runs of this release's circuits and benches, one thread each; the run folders are named in the design notes. Figures not yet met are listed in `signoff/pending`.
 
 | figure | limit | typ | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
@@ -29,10 +29,12 @@ Every figure comes from the schematic (no block is drawn yet) or from the loop m
 | DCO phase noise at 1 MHz, 1/f³ part included (dBc/Hz) | ≤ −110 | −115.4 | −118.3 | −114.2 | isf | schematic, estimate from .noise and the ISF |
 | \|Γdc\| / Γrms | ≤ 0.2 | 0.163 | 0.105 | **0.210, unmet** | isf | schematic |
 | reference spur (dBc) | ≤ −40 | −64.0 | −63.6 | −63.0 | spur | schematic |
-| TDC widest bin (ps) | ≤ 15 | 6.25 | 9.38 | 5.00 | tdc | schematic |
-| TDC narrowest bin (ps) | ≥ 2 | 5.00 | 7.50 | 4.38 | tdc | schematic |
-| TDC clear hold (ns) | ≥ 1 | 2.04 | 2.91 | 1.49 | tdc | schematic |
-| TDC widest bin at slow, 20 mismatch samples (ps) | ≤ 15 | | 13.13 worst of 20 (9.69 to 13.13), schematic; the extracted line is not drawn yet | | tdc | schematic |
+| TDC widest bin (ps) | ≤ 15 | 5.63 | 8.13 | 4.38 | tdc | extracted |
+| TDC narrowest bin (ps) | ≥ 2 | 5.00 | 6.88 | 3.75 | tdc | extracted |
+| TDC clear hold (ns) | ≥ 1 | 2.15 | 3.12 | 1.55 | tdc | extracted |
+| TDC clear end to the next reference edge (ns) | ≥ 1 | 2.34 | 1.15 | 3.09 | tdc | extracted |
+| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 8.73 to 10.65 in samples 1 to 3 by hand; CI runs the row's 20 samples | | tdc | extracted |
+| TDC line area (µm²) | | 23013 (421.94 × 54.54 µm) | | | lvs of signoff/tdc_line.toml | drawn |
 | jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.611 | 0.503 | model | model |
 | closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.47 | 1.48 | model | model |
 | phase margin (°) | ≥ 45 | 73.7 | 69.7 | 73.8 | model | model |
@@ -51,16 +53,18 @@ The datasheet (`doc/datasheet.rst`) has the block figures, and `signoff/pending`
 
 ## Using it
 
-The project needs these tools on the PATH, which the machine image provides: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, OpenVAF, Icarus Verilog, Verilator, Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`, with `PDK=ihp-sg13g2`.
+The project needs these tools on the PATH, which the machine image provides: `signoff` (the project's sign-off command), ngspice 45 with XSPICE d_cosim, OpenVAF, Icarus Verilog, Verilator, Yosys, KLayout, Magic and Netgen (which signoff runs for DRC, LVS and extraction), and the IHP SG13G2 PDK under `$PDK_ROOT`, with `PDK=ihp-sg13g2`.
 
 | command | what it does | time on eight cores |
 |---|---|---|
 | `make setup` | installs the Python packages (numpy, scipy, pytest, matplotlib) | about a minute |
 | `make` | the loop model's cold start at the typical corner, band search to lock, with its figures | 3 to 5 minutes |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` | 60 to 85 minutes on eight cores (clean-clone runs took 82, 74 and, on commit d68b44d of this release, 60 minutes) |
+| `make test` | the unit tests, the layout, then `signoff run` on `signoff/pll.toml` and, beside it on one core, `signoff/tdc_line.toml` | 60 to 85 minutes on eight cores (clean-clone runs took 82, 74 and, on commit d68b44d of this release, 60 minutes) |
 | `make loop CORNER=typ` | the closed loop on transistors at one corner, with its settling run and the model's step run | about 2.5 hours at typical |
 | `make BENCH CORNER=slow` | one bench at one corner (dco, isf, spur, swing_det, tdc, refbuf, pfd, divider, bias, model, logic) | 1 to 25 minutes |
 | `make crossings` | each block's bench at slow and −40 °C, and at fast, 125 °C and 1.14 V (outside CI) | about an hour |
+| `make layout` | draws the TDC line into `build/gds/tdc_line.gds` (KLayout) | seconds |
+| `make layout-plot` | redraws `doc/tdc_line_layout.png` from the GDS | seconds |
 | `make plots` | redraws the plots in `doc/` | |
 
 `make test` is the test command that CI runs (`.ci/run` installs what it needs and calls it). `signoff` is the project's sign-off tool: it runs every bench at the typical, slow and fast corners and holds each figure to the specification's limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which CI prints first.
@@ -76,6 +80,7 @@ The project needs these tools on the PATH, which the machine image provides: `si
 | rtl/ | the controller in SystemVerilog, one module a file |
 | tb/ | SystemVerilog testbenches, the behavioural model of the analog side and the d_cosim wrapper |
 | model/ | the loop model (Verilog-A DCO and TDC, fits, loop equations, noise budget, settling and agreement runs) and the ISF analysis |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the KLayout script that draws the TDC line |
+| signoff/ | the sign-off configuration, the drawn TDC line's configuration, the copy of the locked limits and the pending list |
 | tests/ | pytest tests and the deliberate test bugs (tests/faults) |
 | doc/ | design notes, the design review table, the datasheet and plots |
