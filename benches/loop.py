@@ -307,8 +307,11 @@ def main():
     skew_shift = tdc.pfd_skew - skew_loop
     print(f"pfd skew: {skew_loop*1e12:.2f} ps in the loop, {tdc.pfd_skew*1e12:.2f} ps in the tdc sample, "
           f"model TDC edges moved by {skew_shift*1e12:.2f} ps")
+    # The loop settles where the word crosses zero, at the line's zero moved by the skew, which the
+    # drawn line puts 6 to 16 ps below zero input; the step run starts that far from it.
+    lock_point = tdc.zero + skew_shift
     first_div = div_edges[0] + DCO_CYCLES_TO_FIRST_EDGE * (1 / F_TARGET - 1 / f_loop)
-    ref_delay = first_div - ref_edges[0] - step_error
+    ref_delay = first_div - ref_edges[0] - (lock_point + step_error)
     print(f"align run: {f_loop/1e9:.5f} GHz at fine {fine_guess:.2f} in the loop, preset fine {fine:.2f}, "
           f"reference moved by {ref_delay*1e12:.1f} ps")
     ref_index = int(round((div_edges[0] - REF_START) / PERIOD))
@@ -343,7 +346,7 @@ def main():
     samples = ref_edges[:errors.size] + 0.7 * PERIOD
     fine_codes = np.interp(samples, wave["time"], wave["fine"])
     fine_before = np.interp(ref_edges[0] - 1e-9, wave["time"], wave["fine"])
-    sign_ok = lm.correction_sign_ok(errors, np.concatenate([[fine_before], fine_codes]), 10)
+    sign_ok = lm.correction_sign_ok(errors - lock_point, np.concatenate([[fine_before], fine_codes]), 10)
     lock_flags = np.interp(samples, wave["time"], wave["lock"])
     np.savetxt(run_dir / "step_cycles.dat",
                np.column_stack([np.arange(errors.size), errors * 1e12, fine_codes[:errors.size],
@@ -358,7 +361,7 @@ def main():
     logic = controller.logic_for(tail)(preset_settings(coarse, tail, fine, True))
     model = agreement.model_step(run_dir / "agreement", logic, f_loop, fine_guess, lsb, tdc.edges + skew_shift,
                                  errors[0], errors.size, vdd)
-    model_error = agreement.error_pct(errors, model.errors, errors[0])
+    model_error = agreement.error_pct(errors, model.errors, errors[0] - lock_point)
 
     settle = settle_job.result()
     pool.shutdown()
@@ -381,7 +384,8 @@ def main():
         print(f"lock_time_ns = {lock_at*1e9:.1f}")
     print(f"model_error_pct = {model_error:.3f}")
     print(f"step_cycles = {errors.size}")
-    print(f"start_half_steps = {errors[0] / (tdc.step / 2):.2f}")
+    print(f"lock_point_ps = {lock_point*1e12:.2f}")
+    print(f"start_half_steps = {(errors[0] - lock_point) / (tdc.step / 2):.2f}")
     print(f"first_word = {words[0]}")
     print(f"phase_error_first_ps = {errors[0]*1e12:.2f}")
     print(f"phase_error_last_ps = {errors[-1]*1e12:.2f}")

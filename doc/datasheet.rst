@@ -184,7 +184,7 @@ The jitter is the larger of the linear budget and a run with seeded noise (seed 
 Closed loop
 -----------
 
-The settling run (loop bench, every corner in CI) has the DCO and dividers behavioural and fitted at the corner, and the refbuf, PFD and TDC line as transistors with the controller in d_cosim. It starts twelve half-steps and four fine LSBs off and must hold the lock flag for 64 cycles.
+The settling run (loop bench, every corner in CI) has the DCO and dividers behavioural and fitted at the corner, and the refbuf, PFD and TDC line (its extraction) as transistors with the controller in d_cosim. It starts twelve half-steps and four fine LSBs off and must hold the lock flag for 64 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,8 @@ The transistor step run (loop bench with ``LOOP_STEP_RUN=1``, ``make loop``) has
      - 4.9
 
 The phase error falls from 17.8 ps to −10.6 ps in eight cycles and stays there, and the words go from +9 half-steps to −1. The model's step run from the same state, with its code edges moved by the PFD skew measured in the loop, follows it within 1.5 ps. These rows come from a hand run outside CI (``make loop``), because the whole loop on transistors costs about an hour of one thread at typical.
+
+With the TDC line drawn, the step run was made again on its extraction at every corner (design notes, step runs on the drawn TDC line). Every corner counts 32 DCO cycles in each of the first ten reference cycles, the first fine move has the sign of the error, and the loop crosses to its lock point within three cycles. At typ the lock flag rises at 127.2 ns and holds, and the analog blocks draw 10.47 mW. Against the model, with the step taken from the lock point and recomputed from the runs' printed cycle errors, the rms difference is 2.5% at typ, 11.6% at slow and 1.1% at fast.
 
 Blocks
 ------

@@ -103,8 +103,8 @@ The last column says whether the covering test or run is built and runs in CI, o
      - The 0.5/0.13 µm arbiter pair decided 190 to 320 ps after the stop edge, for a threshold sigma of 6.8 ps at typ and 8.4 ps at slow.
      - serious
      - Sense-amplifier arbiter with high timing gain, sized for at most 0.9 ps.
-     - The tdc_step row's 20 mismatch samples of the tdc bench at slow (in CI on the schematic); the same row on the extracted line.
-     - circuit built; extracted row pending
+     - The tdc_step row's 20 mismatch samples of the tdc bench at slow, on the extracted line since the line was drawn.
+     - built
    * - DR-13
      - At typ the loop bench took 129 minutes on a loaded machine (267 CPU s a cycle) and kept every node (about 4.7 GB).
      - serious

@@ -184,3 +184,75 @@ Settling runs and CPU without the step run
      - 21 min
 
 Both ran beside five to eleven other single-thread runs on eight cores.
+
+Step runs on the drawn TDC line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the TDC line drawn, ``make loop CORNER=C`` was run at every corner on the extraction
+(run folders ``/work/runs/lead/snap/build/loop_C``, tree of commit d2895a9 before the fix below,
+three runs side by side beside CI and other runs on eight cores, schematic for every other block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - settle_locked, lock after the release (µs)
+     - 1, 0.205
+     - 1, 0.225
+     - 1, 0.195
+   * - DCO cycles in each of the first ten reference cycles
+     - 32
+     - 32
+     - 32
+   * - lock flag (``locked``), lock time
+     - 1, 127.2 ns, held
+     -
+     -
+   * - power (mW)
+     - 10.47
+     -
+     -
+   * - line step, zero, PFD skew shift (ps)
+     - 5.31, −9.69, −9.75
+     - 7.50, −15.94, −14.80
+     - 4.17, −6.56, −5.85
+   * - phase error, first and last cycle (ps)
+     - 15.6, −24.9
+     - 24.9, −45.8
+     - 10.3, −12.7
+   * - first fine code move
+     - +42
+     - +43
+     - +10
+   * - bench's cycles_sign_ok and model_error_pct, errors from zero input
+     - 0, 5.60%
+     - 0, 26.04%
+     - 0, 2.25%
+   * - the same from the lock point, recomputed from the printed cycle errors
+     - 1, 2.51%
+     - 1, 11.63%
+     - 1, 1.11%
+   * - CPU (s): step run, a reference cycle
+     - 6436, 480
+     - 6288, 552
+     - 4534, 398
+
+The bench referred the start and the sign check to zero phase error. The loop settles where the
+word crosses zero, at the line's zero moved by the PFD skew shift (the lock point, −19.4, −30.7
+and −12.4 ps). On the schematic the zero sat near +2 ps and the difference was the shift alone,
+but the drawn line's zero lies 6.6 to 15.9 ps lower (TDC line layout), so every run started 11
+to 15 half-steps from its lock point, with its first word saturated at +11, and ended inside
+or near the lock band with a smaller error than its start but on the other side of zero input.
+The bench's sign check, which asks for the last error to be smaller than the first, read those as
+wrong, and its agreement divided by the error from zero input, not the step. The fix (after
+commit d2895a9): the step run starts ``START_HALF_STEPS`` from the lock point, and the sign check,
+the agreement's step and ``start_half_steps`` are taken from it (``loop.lock_point_ps``). In
+every run the first fine move has the sign of the error and the loop crosses to the lock point
+within three cycles.
+
+At slow the transistor loop is still moving at the end of the run, 15 ps below the lock point
+with the fine code held at 392 for four cycles and the words at −3, and the model follows it to
+within 11.6% of the step.

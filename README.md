@@ -40,11 +40,11 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | phase margin (°) | ≥ 45 | 73.7 | 69.7 | 73.8 | model | model |
 | lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model | model |
 | ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.5 | 0, 1, 3.6 | model | model |
-| settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | schematic with a fitted behavioural DCO and dividers |
-| lock flag raised and held, whole loop on transistors | 1 | 1 (hand run loop_typ3, lock at 127 ns) | | | loop (make loop, outside CI) | schematic |
-| DCO cycles in each of the first ten reference cycles | 32 | 32 (hand run loop_typ3) | | | loop (make loop, outside CI) | schematic |
-| model against transistors, rms phase error difference (% of the step) | ≤ 20 | 4.9 (hand run loop_typ3; 43.3 before the PFD skew was applied to the model) | | | loop (make loop, outside CI) | schematic and model |
-| total power, typical (mW) | ≤ 90 | 10.5 (hand run loop_typ3) | | | loop (make loop, outside CI) | schematic |
+| settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | extracted TDC line, other blocks schematic, with a fitted behavioural DCO and dividers |
+| lock flag raised and held, whole loop on transistors | 1 | 1 (hand run on the drawn line, lock at 127.2 ns) | | | loop (make loop, outside CI) | extracted TDC line, other blocks schematic |
+| DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | 32 | loop (make loop, hand runs outside CI) | extracted TDC line, other blocks schematic |
+| model against transistors, rms phase error difference (% of the step from the lock point) | ≤ 20 | 2.5 | 11.6 | 1.1 | loop (make loop, hand runs outside CI, recomputed from their cycle errors; design notes) | extracted TDC line and model |
+| total power, typical (mW) | ≤ 90 | 10.5 (hand run on the drawn line) | | | loop (make loop, outside CI) | extracted TDC line, other blocks schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
 The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
