@@ -42,6 +42,16 @@ class Stage:
 
 # PATHS
 
+def flattened(stages):
+    """The same stages with the TDC line's inner nodes as an extraction names them (xtdc.a_b)."""
+    def rename(node):
+        if not node.startswith("xtdc."):
+            return node
+        return "xtdc." + node[len("xtdc."):].replace(".", "_")
+    return [Stage(tuple(rename(node) for node in stage.output) if isinstance(stage.output, tuple)
+                  else rename(stage.output), tuple(rename(node) for node in stage.inputs)) for stage in stages]
+
+
 def refbuf_path():
     """Pad edge to the PFD's reference input, a check on the refbuf bench's own estimate."""
     return [Stage("xrefbuf.n1", ("ref_in",)), Stage("ref", ("xrefbuf.n1",))]
@@ -384,11 +394,16 @@ def measure(folder, header, netlist, vdd, swing):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     start = cpu_seconds()
-    cells = write_kit_cells(folder, ["sg13g2_buf_1", "sg13g2_dfrbp_1"], Path(netlist).read_text())
+    text = Path(netlist).read_text()
+    cells = write_kit_cells(folder, ["sg13g2_buf_1", "sg13g2_dfrbp_1"], text)
+    # A drawn line is simulated from its flat extraction, which has no Xst0 instance.
+    start_path, stop_path = tdc_path("start"), tdc_path("stop")
+    if not re.search(r"^\s*xst0\s", text, re.M | re.I):
+        start_path, stop_path = flattened(start_path), flattened(stop_path)
     detector, detector_stages = path_jitter(
         folder, "detector", header, netlist, cells, detector_fixture(vdd),
-        {"refbuf": refbuf_path(), "up": pfd_path("up"), "dn": pfd_path("dn"), "start": tdc_path("start"),
-         "stop": tdc_path("stop")})
+        {"refbuf": refbuf_path(), "up": pfd_path("up"), "dn": pfd_path("dn"), "start": start_path,
+         "stop": stop_path})
     divider, divider_stages = path_jitter(folder, "divider", header, netlist, cells, divider_fixture(vdd, swing),
                                           {"divider": divider_path()})
     return {
