@@ -93,3 +93,18 @@ reruns it so and prints ``late_rerun = 1``.
 Three mismatch samples at slow on the extraction (``signoff sim signoff/pll.toml tdc --corner slow
 --samples 3 -j 3``, ``new_tdc_slow_s``) gave a widest bin of 8.73 to 10.65 ps, a narrowest of
 2.38 to 5.43 ps and a zero of -18.6 to -9.8 ps, in 328 to 363 CPU s each.
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+* The model bench stopped at every corner in the first clean-clone CI run with the drawn line
+  (commit d2895a9): its block-noise deck saves the line's inner nodes by their schematic names
+  (``xtdc.xst4.xslow.mid``), and the flat extraction names them ``xtdc.xst4_xslow_mid``, so the
+  transient wrote no vector. Fix: ``block_noise.measure`` renames the line's nodes when the
+  netlist has no ``Xst0`` instance.
+* The analog configuration's one row failed in the same run with "pfd has no layout yet; met on
+  the schematic" (8.125 ps at slow), because its bench drives the line from the PFD, which is not
+  drawn. The row is on the pending list until the bench drives the line without the PFD or the
+  PFD is drawn.
+* At fast the full-line run's late conversions stopped with a time step too small at the coarse
+  tolerances; they now run again at the grid's (``late_rerun``).
