@@ -77,6 +77,14 @@ def level_at(time, value, when):
 
 # CONVERSIONS
 
+def require(waves, extra):
+    """Fail unless waves holds time, ref, div, done, up_hold, q0..q9 and the extra vectors."""
+    needed = ["time", "ref", "div", "done", "up_hold"] + [f"q{k}" for k in range(ARBITERS)] + list(extra)
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise MeasureError("missing vectors: " + ", ".join(missing))
+
+
 def conversions(waves, vdd, cycles):
     """One record a reference cycle: the input, the word at capture and the clear timing.
 
@@ -84,10 +92,7 @@ def conversions(waves, vdd, cycles):
     The input is the divided edge less the reference edge at the PFD pins, and the word is read
     at the rising edge of clk_ctl that follows the reference edge.
     """
-    needed = ["time", "ref", "div", "clk_ctl", "clr_b", "done", "up_hold"] + [f"q{k}" for k in range(ARBITERS)]
-    missing = [name for name in needed if name not in waves]
-    if missing:
-        raise MeasureError("missing vectors: " + ", ".join(missing))
+    require(waves, ["clk_ctl", "clr_b"])
     time = waves["time"]
     half = vdd / 2
     ref = crossings(time, waves["ref"], half, rising=True)
@@ -131,10 +136,7 @@ def capture(waves, vdd, at):
     It has the keys of conversions() with no hold or margin, as the run stops before the clear,
     and the stage residuals when the taps were saved.
     """
-    needed = ["time", "ref", "div", "done", "up_hold"] + [f"q{k}" for k in range(ARBITERS)]
-    missing = [name for name in needed if name not in waves]
-    if missing:
-        raise MeasureError("missing vectors: " + ", ".join(missing))
+    require(waves, [])
     time = waves["time"]
     half = vdd / 2
     ref = crossings(time, waves["ref"], half, rising=True)
