@@ -128,7 +128,7 @@ From the tdc bench on the extracted line (runs ext_tdc_typ, ext_tdc_slow and new
      - 1196
      - 1562
 
-Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Three mismatch samples at slow on the extracted line (run new_tdc_slow_s) gave a widest bin of 8.73 to 10.65 ps; CI runs the specification's 20. The zero (the edge of q4) lies 6.6 to 15.9 ps below zero input on the extracted line, against +2.2 to +2.8 ps on the schematic, because the drawn offset pair and latches are not exactly symmetric (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged.
+Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Three mismatch samples at slow on the extracted line (run new_tdc_slow_s) gave a widest bin of 8.73 to 10.65 ps, and the specification's 20 in the clean-clone CI run on commit d2895a9 gave 8.73 to 12.17 ps. The zero (the edge of q4) lies 6.6 to 15.9 ps below zero input on the extracted line, against +2.2 to +2.8 ps on the schematic, because the drawn offset pair and latches are not exactly symmetric (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged.
 
 Loop model
 ----------

@@ -108,3 +108,6 @@ Failures met on the way
   PFD is drawn.
 * At fast the full-line run's late conversions stopped with a time step too small at the coarse
   tolerances; they now run again at the grid's (``late_rerun``).
+
+In the clean-clone CI run on commit d2895a9 the tdc_step row's 20 samples at slow, on the
+extraction, gave a widest bin of 8.73 to 12.17 ps, every one within 15 ps.

@@ -33,7 +33,7 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | TDC narrowest bin (ps) | ≥ 2 | 5.00 | 6.88 | 3.75 | tdc | extracted |
 | TDC clear hold (ns) | ≥ 1 | 2.15 | 3.12 | 1.55 | tdc | extracted |
 | TDC clear end to the next reference edge (ns) | ≥ 1 | 2.34 | 1.15 | 3.09 | tdc | extracted |
-| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 8.73 to 10.65 in samples 1 to 3 by hand; CI runs the row's 20 samples | | tdc | extracted |
+| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 12.17 worst of 20 (8.73 to 12.17), clean-clone CI run on d2895a9 | | tdc | extracted |
 | TDC line area (µm²) | | 23013 (421.94 × 54.54 µm) | | | lvs of signoff/tdc_line.toml | drawn |
 | jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.611 | 0.503 | model | model |
 | closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.47 | 1.48 | model | model |
