@@ -19,7 +19,7 @@ In CI the bench makes every run but the step run and the model's step run, and p
 Cost of the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~
 
-One simulated nanosecond of the whole loop costs about 32 CPU s open (the align run) and about 50 CPU s closed (the step run), against about 15 s in the first loop. A 12-cycle step run at typ is then close to two hours of one thread, and CI cannot hold it. Short runs of the first 2 ns of the align deck (``/work/runs/lead/stepx``, typ, eight to twelve other runs on the machine) place the cost:
+One simulated nanosecond of the whole loop costs about 32 CPU s open (the align run) and about 50 CPU s closed (the step run), against about 15 s in the first loop. A 12-cycle step run at typ is then close to two hours of one thread, and CI cannot hold it. Short runs of the first 2 ns of the align deck (run ``stepx``, typ, eight to twelve other runs on the machine) place the cost:
 
 .. list-table::
    :header-rows: 1
@@ -61,13 +61,13 @@ Failures and fixes
 ~~~~~~~~~~~~~~~~~~
 
 - The DCO runs of the bench stalled in their operating point at fast (band 47, -40 °C) with KLU, as the model bench's did at typ at -40 °C (band 31). The short DCO runs (``benches/dco_runs.py``) now use the default solver.
-- The first settling run at typ (``/work/runs/lead/pieces``, a hand fit) locked at cycle 20 and held, but its phase error from edge crossings at the PFD pins settled near -30 ps with the lock flag high, about five TDC steps from the TDC's own zero. The behavioural divider's output edge sets where its crossing falls against the transistor PFD's threshold, so this offset belongs to the settling deck's divider, not to the loop. The settling row reads the lock flag, which this does not move.
+- The first settling run at typ (run ``pieces``, a hand fit) locked at cycle 20 and held, but its phase error from edge crossings at the PFD pins settled near -30 ps with the lock flag high, about five TDC steps from the TDC's own zero. The behavioural divider's output edge sets where its crossing falls against the transistor PFD's threshold, so this offset belongs to the settling deck's divider, not to the loop. The settling row reads the lock flag, which this does not move.
 - In earlier loops the runs were started with uic from a separate operating point, which kicked the bias line to near 0 V and drifted the DCO by 10 to 30 MHz over 100 ns. Each run starts from its own operating point, with the enables tied high by sources, because a dac_bridge starts every output at 0 for its first 50 to 100 ps.
 
 Step run at typical, by hand
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One run of the whole bench at typ with the step run (``signoff sim signoff/pll.toml loop --corner typ``, run folder ``/work/runs/lead/loop_typ1``, 13 cycles, lock window 8, schematic), made before the step run left CI:
+One run of the whole bench at typ with the step run (``signoff sim signoff/pll.toml loop --corner typ``, run ``loop_typ1``, 13 cycles, lock window 8, schematic), made before the step run left CI:
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Fix: the PFD's skew against its pins (the delay of ``dn`` after the divided edge
      - 0.21
      - −5.77
 
-At typ the shift accounts for 9.7 of the 10.6 ps between the two settled levels of ``loop_typ1``. The step run that gives ``loop.model_error_pct`` with the shift (``loop_typ2``) was stopped by signoff at 87 of 144 ns, because the bench's 60-minute time-out applied to ``make loop`` as well (the first hand run had been made before that time-out was set). ``make loop`` now runs from a configuration that includes the project's and sets patience 4, and the same tree was run again that way (``LOOP_STEP_RUN=1``, run folder ``/work/runs/lead/loop_typ3``, 13 cycles, schematic):
+At typ the shift accounts for 9.7 of the 10.6 ps between the two settled levels of ``loop_typ1``. The step run that gives ``loop.model_error_pct`` with the shift (``loop_typ2``) was stopped by signoff at 87 of 144 ns, because the bench's 60-minute time-out applied to ``make loop`` as well (the first hand run had been made before that time-out was set). ``make loop`` now runs from a configuration that includes the project's and sets patience 4, and the same tree was run again that way (``LOOP_STEP_RUN=1``, run ``loop_typ3`` on the tree of commit 2ff7a03, 13 cycles, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ Step runs on the drawn TDC line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the TDC line drawn, ``make loop CORNER=C`` was run at every corner on the extraction
-(run folders ``/work/runs/lead/snap/build/loop_C``, tree of commit d2895a9 before the fix below,
+(on the tree of commit d2895a9 before the fix below,
 three runs side by side beside CI and other runs on eight cores, schematic for every other block).
 
 .. list-table::

@@ -312,8 +312,8 @@ Crossings
 ~~~~~~~~~
 
 The refbuf, pfd, divider and swing_det benches were run once at slow and −40 °C and at fast,
-125 °C and 1.14 V (``signoff sim ... --at temp=-40`` and ``--at temp=125 --at vdd=1.14``, run
-folders ``/work/runs/lead/crossings``). Every row of those benches holds at both: refbuf power
+125 °C and 1.14 V (``signoff sim ... --at temp=-40`` and ``--at temp=125 --at vdd=1.14``, the
+same runs as ``make crossings``). Every row of those benches holds at both: refbuf power
 27.8 and 57.0 µW, PFD reset pulse 384 and 247 ps, divider restart 8 cycles and ratio 10.00 ns
 with 2.8 and 3.8 GHz inputs divided correctly, clk_out duty 48.98% and 50.38%, and a detector
 threshold of 0.730 and 0.749 of the headroom. The bias bench covers −40 to 125 °C and both
