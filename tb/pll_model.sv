@@ -72,9 +72,11 @@ module pll_model (
   real ref_next_rise, ref_next_fall;
   real capture_next, clear_start, clear_end, done_at, code_next, pfd_reset_at, swing_at;
   real hold_end_at;
-  bit  ref_level, up_state, dn_state, clearing;
+  bit  ref_level, up_state, dn_state;
   real up_rise, up_fall, stop_time;
-  bit  start_in, start_seen, stop_seen;
+  bit  arm_wait, armed, start_seen, stop_seen;
+  bit  reset_seen;                 // divider or PFD in reset at the clear
+  bit  conversion_whole = 1'b0;    // word at this clk_ctl edge started after arming, with no reset
   int  tail_seen;
 
   // STATISTICS
@@ -156,8 +158,7 @@ module pll_model (
     end
     count = 0;
     if (stop_seen) begin
-      if (start_in) t_diff = 1.0e6;
-      else if (start_seen) t_diff = (stop_time - up_rise) * 1.0e3;
+      if (start_seen) t_diff = (stop_time - up_rise) * 1.0e3;
       else t_diff = -1.0e6;
       for (int k = 0; k < 10; k++) begin
         if (t_diff + tdc_offset_ps + (5 - k) * tdc_step_ps > 0.0) count++;
@@ -173,6 +174,14 @@ module pll_model (
       hold_end_at = now + stretch_ps * 1.0e-3;
     end
     up_state = 1'b0;
+  endtask
+
+  // The entry latches arm once up and dn are both low after the clear, never from a level.
+  task automatic try_arm();
+    if (arm_wait && !up_state && !dn_state) begin
+      arm_wait = 1'b0;
+      armed    = 1'b1;
+    end
   endtask
 
   task automatic clear_statistics();
@@ -236,13 +245,15 @@ module pll_model (
     ref_level      = 1'b0;
     up_state       = 1'b0;
     dn_state       = 1'b0;
-    clearing       = 1'b0;
     up_rise        = -Never;
     up_fall        = -Never;
     stop_time      = 0.0;
-    start_in       = 1'b0;
+    arm_wait       = 1'b0;
+    armed          = 1'b0;
     start_seen     = 1'b0;
     stop_seen      = 1'b0;
+    reset_seen     = 1'b1;
+    conversion_whole = 1'b0;
     tail_seen      = -1;
     div_next_phase = 0.0;
     ref_running    = 1'b1;
@@ -308,18 +319,19 @@ module pll_model (
       if (now - last_div_rise < ref_period / 2.0) note_phase(last_div_rise - now);
       if (pfd_rst_n && !up_state) begin
         up_state = 1'b1;
-        if (!clearing) begin
+        if (armed && !start_seen) begin
           up_rise    = now;
           start_seen = 1'b1;
         end
         if (dn_state) pfd_reset_at = now + pfd_reset_ps * 1.0e-3;
       end
     end else if (ref_running && ref_next_fall <= now) begin
-      ref_level     = 1'b0;
-      ref_next_fall = Never;
-      clk_ctl       = 1'b1;
-      code_next     = now + 0.05;
-      clear_start   = now + 1.0;
+      ref_level        = 1'b0;
+      ref_next_fall    = Never;
+      conversion_whole = start_seen && !reset_seen;
+      clk_ctl          = 1'b1;
+      code_next        = now + 0.05;
+      clear_start      = now + 1.0;
     end
 
     // DIVIDER
@@ -334,7 +346,7 @@ module pll_model (
         div_fall_next = time_of_phase(div_next_phase + 16.0);
         if (pfd_rst_n && !dn_state) begin
           dn_state = 1'b1;
-          if (!clearing && !stop_seen) begin
+          if (armed && !stop_seen) begin
             stop_seen = 1'b1;
             stop_time = now;
             done_at   = now + convert_ps * 1.0e-3;
@@ -356,6 +368,7 @@ module pll_model (
       pfd_reset_at = Never;
       dn_state     = 1'b0;
       fall_of_up();
+      try_arm();
     end
 
     // TDC CLEAR AND OUTPUTS
@@ -363,19 +376,20 @@ module pll_model (
     // lies far outside the line.
     if (clear_start <= now) begin
       clear_start = Never;
-      clearing    = 1'b1;
       clear_end   = now + 2.0;
       done_at     = Never;
+      arm_wait    = 1'b0;
+      armed       = 1'b0;
       stop_seen   = 1'b0;
-      start_in    = 1'b0;
       start_seen  = 1'b0;
+      reset_seen  = !div_counting || !pfd_rst_n;
       tdc_therm   = '0;
       tdc_done    = 1'b0;
     end
     if (clear_end <= now) begin
       clear_end = Never;
-      clearing  = 1'b0;
-      start_in  = up_state;
+      arm_wait  = 1'b1;
+      try_arm();
     end
     if (done_at <= now) begin
       done_at = Never;
@@ -441,6 +455,7 @@ module pll_model (
       dn_state     = 1'b0;
       pfd_reset_at = Never;
       fall_of_up();
+      try_arm();
     end
 
     if (int'(tail_code) != tail_seen) begin
