@@ -653,6 +653,109 @@ module pll_ctrl_tb;
     end_case();
   endtask
 
+  // ACQUISITION RESTART WITH UP HIGH
+  // A restart written while the divided edge lags past the capture edge, so that up is high
+  // when the dividers stop. The watch keeps the values each clk_ctl edge sees, from the
+  // restart edge on: resets, the word that the filter takes and whether the model's
+  // conversion behind it started from armed latches with no reset in it.
+  localparam int WatchEdges = 12;
+
+  bit restart_watch = 1'b0;
+  int restart_index = -1;
+  bit up_at_restart;
+  bit watch_div_rst [WatchEdges];
+  bit watch_pfd_rst_n [WatchEdges];
+  bit watch_taken [WatchEdges];
+  bit watch_whole [WatchEdges];
+  int watch_word [WatchEdges];
+
+  always @(posedge clk_ctl) begin
+    if (restart_watch && restart_index < 0 && dut.restart) begin
+      restart_index = 0;
+      up_at_restart = model.up_state;
+    end
+    if (restart_index >= 0 && restart_index < WatchEdges) begin
+      watch_div_rst[restart_index]   = div_rst;
+      watch_pfd_rst_n[restart_index] = pfd_rst_n;
+      watch_taken[restart_index]     = dut.u_loop_filter.update;
+      watch_whole[restart_index]     = model.conversion_whole;
+      watch_word[restart_index]      = int'(dut.word);
+      restart_index++;
+    end
+  end
+
+  task automatic restart_with_lag(input real lag_ns);
+    restart_index = -1;
+    restart_watch = 1'b1;
+    fork
+      write(AddrCtrl, CtrlPreset | 32'h1);
+      begin
+        // The restart reaches the sequencer one edge after the pulse appears, so the divided
+        // edge moved now is the one of the restart cycle.
+        for (int k = 0; k < 60 && !dut.restart; k++) begin
+          @(posedge clk_ctl);
+          #0.1;
+        end
+        #2.9;
+        model.delay_divider(lag_ns - (model.last_div_rise - model.last_ref_rise));
+      end
+    join
+    wait_ctl(WatchEdges + 1);
+    restart_watch = 1'b0;
+  endtask
+
+  task automatic case_acquisition_restart();
+    int    cycles, release_edge, first_taken;
+    bit    paired, cut_taken;
+    string words;
+    real   lag;
+
+    begin_case("acquisition_restart");
+    model_corner("typ");
+    model_band(35.5);
+    preset_start(35);
+    wait_lock(400, cycles);
+    check(cycles >= 0, "preset start locks");
+    for (int run = 0; run < 3; run++) begin
+      lag = run == 0 ? 5.5 : (run == 1 ? 7.0 : 9.0);
+      wait_ctl(20);
+      restart_with_lag(lag);
+      check(restart_index == WatchEdges, $sformatf("lag %0.1f ns: restart seen", lag));
+      check(up_at_restart, $sformatf("lag %0.1f ns: up high on the restart edge", lag));
+      check(!watch_div_rst[0] && watch_pfd_rst_n[0] && watch_div_rst[1] && !watch_pfd_rst_n[1],
+            $sformatf("lag %0.1f ns: dividers and PFD enter reset on the restart edge", lag));
+
+      release_edge = -1;
+      paired       = 1'b1;
+      first_taken  = -1;
+      cut_taken    = 1'b0;
+      words        = "";
+      for (int k = 1; k < WatchEdges; k++) begin
+        paired &= (watch_div_rst[k] == !watch_pfd_rst_n[k]);
+        if (release_edge < 0 && !watch_div_rst[k]) release_edge = k - 1;
+        if (watch_taken[k]) begin
+          if (first_taken < 0) first_taken = k;
+          cut_taken |= !watch_whole[k];
+          words = {words, $sformatf(" %0d", watch_word[k])};
+          if (!watch_whole[k]) words = {words, " (cut)"};
+        end
+      end
+      check(paired && release_edge > 0,
+            $sformatf("lag %0.1f ns: dividers and PFD leave reset together (edge %0d)", lag,
+                      release_edge));
+      check(!watch_taken[1] && !watch_taken[2],
+            $sformatf("lag %0.1f ns: first two words after the restart discarded", lag));
+      check(first_taken > 0, $sformatf("lag %0.1f ns: the filter takes words after the restart", lag));
+      check(!cut_taken, $sformatf("lag %0.1f ns: no word from a cut conversion reaches the filter (%s)",
+                                  lag, words));
+      $display("  lag %0.1f ns: release on edge %0d, first word taken on edge %0d, words%s", lag,
+               release_edge, first_taken, words);
+      wait_lock(600, cycles);
+      check(cycles >= 0, $sformatf("lag %0.1f ns: relock (%0d cycles)", lag, cycles));
+    end
+    end_case();
+  endtask
+
   // DECODE OF EVERY CODE
   // Moves the divided edge to a lag behind the reference edge, read after both edges of
   // the cycle. The lag only grows here, so the divider is only delayed.
@@ -1108,6 +1211,7 @@ module pll_ctrl_tb;
     if (only == "" || only == "gain_fast") case_gain_calibration("fast");
     if (only == "" || only == "lock_loss") case_lock_loss();
     if (only == "" || only == "restart") case_divider_restart();
+    if (only == "" || only == "acquisition_restart") case_acquisition_restart();
     if (only == "" || only == "ramp") case_drift_ramp();
 
     $display("failures = %0d", failures);
