@@ -105,6 +105,8 @@ module sequencer #(
   logic        gain_done_q, gain_done_d;
   logic        searched_q, searched_d;
   logic        armed_q, armed_d;
+  logic        div_held_q;                     // the last edge held the divider in reset
+  logic        drop_word_q, drop_word_d;       // first word after a divider restart
 
   // SWING DETECTOR
   logic swing_sync;
@@ -450,6 +452,12 @@ module sequencer #(
       amp_zero_d        = 1'b0;
       count_d           = 12'd0;
     end
+
+    // FIRST WORD AFTER A DIVIDER RESTART
+    // The PFD is held with the divider, so the word of the restart cycle is never taken. The
+    // first word after the common release is dropped as well, because a conversion cut by the
+    // restart reaches it when up is still high from before the restart.
+    drop_word_d = div_held_q && !div_rst_d;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -469,6 +477,8 @@ module sequencer #(
       gain_done_q     <= 1'b0;
       searched_q      <= 1'b0;
       armed_q         <= 1'b0;
+      div_held_q      <= 1'b0;
+      drop_word_q     <= 1'b0;
     end else begin
       state_q         <= state_d;
       count_q         <= count_d;
@@ -485,6 +495,8 @@ module sequencer #(
       gain_done_q     <= gain_done_d;
       searched_q      <= searched_d;
       armed_q         <= armed_d;
+      div_held_q      <= div_rst_d;
+      drop_word_q     <= drop_word_d;
     end
   end
 
@@ -497,7 +509,7 @@ module sequencer #(
   assign div_rst           = div_rst_q;
   assign pfd_rst_n         = pfd_rst_n_q;
   assign tail_code         = tail_q;
-  assign capture           = closed && pfd_rst_n_q;
+  assign capture           = closed && pfd_rst_n_q && !drop_word_q;
   assign filter_update     = running && !pin;
   assign filter_acquire    = (acq_mode == 2'd0) ? acquiring : acq_mode[1];
   assign rail_enable       = (state_q == StAcquire);
