@@ -454,9 +454,9 @@ module sequencer #(
     end
 
     // FIRST WORD AFTER A DIVIDER RESTART
-    // The PFD is held with the divider, so the word of the restart cycle is never taken. The
-    // first word after the common release is dropped as well, because a conversion cut by the
-    // restart reaches it when up is still high from before the restart.
+    // The PFD is held with the divider, so no word of the restart cycle is taken. The first
+    // word after the common release is dropped too: had up stayed high through the restart,
+    // that conversion would never arm and would read -9.
     drop_word_d = div_held_q && !div_rst_d;
   end
 

@@ -28,7 +28,7 @@ pll_sync            two-flop synchroniser
 Sequence
 ~~~~~~~~
 
-Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the logic bench (model of the analog side, typical, run in /work/runs/logic2/so_logic) was 22.78 to 23.32 µs over the typical cold starts, and 23.41 µs at the slow loop gain, against the 30 µs of the specification.
+Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the logic bench (model of the analog side, typical, ``signoff sim signoff/pll.toml logic -j 1`` at commit ead34dd) was 22.78 to 23.33 µs over the typical cold starts, and 23.41 µs at the slow loop gain, against the 30 µs of the specification.
 
 =================  ==========================  ===========================================
 state              cycles                      action
@@ -44,7 +44,8 @@ StCheck            264 + 1                     one more count at the band found,
                                                stepped one unit if more than one count off
 StRestart          1                           divider in reset for one cycle, then the
                                                divider and PFD released on one edge
-StAcquire          until 16 in-band words      acquisition gains, rail steps
+StAcquire          until 16 in-band words      first word dropped, acquisition gains,
+                                               rail steps
 StLearn            260                         ratio learning, acquisition gains
 StWaitLock         until lock                  reset gains, lock window
 StGainCal          65                          8 open-loop steps and the division
@@ -54,6 +55,8 @@ StTrack            -                           tracking, monitor armed
 The state codes (STATUS bits 11:8) are StOff 0, StWait 1, StAmp 2, StBand 3, StRestart 4, StAcquire 5, StLearn 6, StWaitLock 7, StGainCal 8, StTrack 9, StPinned 10, StRefLost 11, StFail 12 and StCheck 13.
 
 The divider and the PFD leave reset together on a clk_ctl edge, 5 ns after a reference edge, so their first edges belong to the same reference cycle. The first divided edge comes on the 16th DCO edge after the release, so the first phase error is the release delay plus up to one DCO cycle.
+
+Every restart of the divider (StRestart after the check count or the reference's return, and a CTRL restart) holds the PFD in reset on the same edge, and both leave reset on one edge. No word is taken while the PFD is held, and the first word after a release that follows a divider restart is dropped as well. The filter, the lock detector and the monitor therefore never see the two words after a restart. The TDC's entry latches arm only once up and dn are both low after the clear, so a restart of the divider alone while up is high (the divided edge late past the capture) would leave up high until the first divided edge after the release. That conversion never starts, and it reads −9 where a positive word is due. Each of the two measures keeps such a word out of the filter on its own. A preset start releases the divider and the PFD on the first edge after reset, with no conversion before it, and drops no word.
 
 With R known (ratio learning bypassed, or on a re-acquisition), lock may rise in StAcquire and the acquisition gains end with it. StAcquire fails after 4095 cycles, or when a rail step is needed past code 0 or 63, and StWaitLock fails after 4095 cycles. StFail holds the codes and enables until a restart. A lost lock in StGainCal or StTrack returns to StAcquire with the integrator kept.
 
@@ -218,10 +221,12 @@ The logic bench (benches/logic_bench.py, signoff bench ``logic``) runs the reset
 - a DCO with f = f_top (1 + drift (T − 27)) (1 + push (15 − tail)) / sqrt(x), x linear in the coarse and fine codes, at the architecture's step and LSB (9.3 MHz and 125 kHz near 3.2 GHz at typical, LSB ×0.85 at slow and ×1.2 at fast), and push 0 unless a case sets it;
 - a divider whose first edge after release falls on the 16th DCO edge, then every 32;
 - a PFD with a 150 ps reset, a TDC of 7 ps (typical), 10 ps (slow) or 4.9 ps (fast) steps over −4 to +5 steps, whose word and done appear 0.4 ns after the stop edge, with done low when no stop came, cleared 1 to 3 ns after clk_ctl;
+- TDC entry latches that arm only once up and dn are both low after the clear, so that only an up or dn edge after arming starts or stops a conversion, and a conversion that never started gives done low;
+- a mark on each word, read by the bench at clk_ctl, of whether its conversion started after arming with the divider and the PFD out of reset at the clear (whole) or not (cut);
 - up_hold as the PFD's up with its fall delayed by 0.6 ns;
 - a swing detector as a threshold on the tail code, or stuck high or low.
 
-Results of the run in /work/runs/logic2/so_logic (``signoff sim signoff/pll.toml logic --corner typ -j 1``), all from this model:
+Results of ``signoff sim signoff/pll.toml logic -j 1`` at commit ead34dd, all from this model:
 
 ======================  =========================================================  =========
 case                    checks                                                     result
@@ -250,41 +255,49 @@ amplitude_search        thresholds below code 0 (code 0, amp_high_at_zero),     
 band_check              check count of 265 cycles at the band found, step by       11 pass
                         the count: no push (count 257, band 29 kept), 1.6% up
                         (count 261, 29 to 30), 1.6% down (count 253, 29 to 28)
-cold_start_low_band     two start phases: lock ≤ 30 µs (22.97, 23.32), band, R     24 pass
+cold_start_low_band     two start phases: lock ≤ 30 µs (22.97, 23.33), band, R     24 pass
                         within 3%, Kp·g within 25%, then 2100 cycles of lock,
                         no slip, clk_good, no fault event
-cold_start_middle_band  the same (22.96, 22.78 µs)                                 24 pass
-cold_start_high_band    the same (22.87, 22.79 µs; band 1 after the check count)   24 pass
-calibration_fail        range below and above 3.2 GHz: failure state (2128 and     14 pass
-                        6080 cycles after reset), no lock, event, irq
+cold_start_middle_band  the same (22.94, 22.78 µs)                                 24 pass
+cold_start_high_band    the same (22.79, 22.80 µs; band 1 after the check count)   24 pass
+calibration_fail        range below and above 3.2 GHz: failure state (6080 and     14 pass
+                        2129 cycles after reset), no lock, event, irq
 reference_loss          lock falls within 16 divided cycles (16 after the last      18 pass
                         clk_ctl edge), status read with the reference stopped,
-                        events, relock (74 cycles), no frequency flag over
+                        events, relock (75 cycles), no frequency flag over
                         three windows
 monitor_frequency       fine pinned: no flag without a step; +0.5% raises the      21 pass
-                        flag (count 1029), clk_good falls, relock after
+                        flag (count 1030), clk_good falls, relock after
 gain_calibration_slow   cold start at the slow gain (g = 0.066): lock 23.41 µs,    15 pass
-                        Kp·g 0.066
-gain_calibration_fast   cold start at the fast gain (g = 0.19): lock 22.90 µs,     15 pass
-                        Kp·g 0.070
+                        Kp·g 0.065
+gain_calibration_fast   cold start at the fast gain (g = 0.19): lock 22.91 µs,     15 pass
+                        Kp·g 0.067
 lock_loss               a 40 MHz jump: lock falls, event, rail steps (coarse 30    12 pass
-                        to 33), relock after 790 cycles
+                        to 34), relock after 611 cycles
 divider_restart         16 returns of the reference at fixed pseudo-random         22 pass
                         phases: first error in the release cycle (worst 220 ps),
-                        relock (worst 93 cycles)
+                        relock (worst 92 cycles)
+acquisition_restart     from lock, a CTRL restart with the divided edge moved      32 pass
+                        5.5, 7.0 and 9.0 ns late in the restart cycle: up high
+                        on the restart edge, divider and PFD into reset on that
+                        edge and out of it together on the next, no word taken
+                        on the two edges after the restart, every word taken
+                        in the next nine edges from a whole conversion, relock
 drift_ramp              −40 to 125 °C in 1 ms at 250 ppm/°C, coarse step 10%       16 pass
                         off the learned R: lock held, no slip, 12 steps, first
-                        landing −8.8%, later ≤ 1.51%, R 80.5 against 81.6, peak
-                        phase error 29.9 ps
+                        landing −8.8%, later ≤ 1.51%, R 80.4 against 81.6, peak
+                        phase error 31.3 ps
 ======================  =========================================================  =========
 
-The bench printed failures = 0, cases = 16, monitor_freq_flag = 1, monitor_ref_flag = 1 and, from the reset test, reset_unknown = 0. Both simulations took 73.1 CPU seconds in that run, and 62.3 and 64.6 s in two earlier runs of the same bench on the shared machine.
+The bench printed failures = 0, cases = 17, monitor_freq_flag = 1, monitor_ref_flag = 1 and, from the reset test, reset_unknown = 0. Both simulations took 70.4 CPU seconds in that run.
+
+The arming rule of the TDC model changed how the calibration_fail case ends. Below 3.2 GHz the DCO is 3% slow and the divided edge slips a reference cycle about every 33 cycles. In the slip cycle up is still high at the end of the clear, the latches arm only after the late divided edge resets the PFD, no start follows before the capture, and up_hold is low by then, so the word reads −9 where +11 is due. On a copy of the bench at commit ead34dd that counted the words taken, the filter took 3967 words of +11 and 128 of −9 on that side. The integrator sat at 511 between them, and each −9 took it off the rail before the 64 cycles of a rail step, so the failure came from the acquisition limit (6080 cycles) and not from the rail (2128 cycles with the level-sensitive model at commit 60a6593). Above 3.2 GHz every word was −9 and the rail ended it at 2129 cycles. A slip every 64 cycles needs a frequency error of about 1.6%, more than twice the band search's worst 23 MHz, so we left the rail rule as it is.
 
 The decode case was also run on a copy of the bench with the up_hold stretch at 0. Lags of 4.6, 4.7 and 4.8 ns then read −9, and the loop did not lock again from the 5.2 ns lag within 600 cycles, because the wrong sign near 4.8 ns holds the phase there. The register_writes case, run on a copy with the previous register block, gave 7 failures (4 copies for 12 writes, 2 copies of a bundle that had just changed, no restart for two restart writes, and no wait state).
 
 The reset test (tb/pll_ctrl_reset_tb.sv) holds rst_n and presetn low with the TDC, swing and bus inputs unknown, keeps the TDC unknown until the PFD leaves reset and the swing detector until the wait ends, and runs 2700 cycles of a cold start with register reads. It counts the output bits that were ever unknown. On a copy that let the word register take the TDC before the release, it counted 5.
 
-The fault tests/faults/drift_sign.patch applies the tracker's fine offset with the wrong sign. On a copy of rtl/ with the patch applied, the logic bench gave 20 failures, the ramp case among them (lock lost, peak phase error 2761 ps, landing error 73.9%).
+The fault tests/faults/drift_sign.patch applies the tracker's fine offset with the wrong sign. On a copy of the tree at commit ead34dd with the patch applied, ``signoff sim signoff/pll.toml logic -j 1`` gave failures = 20, in the ramp case (lock lost, peak phase error 2601.7 ps, landing error 72.6%, R 140.88 against 74.19), the three cold starts and both gain calibration cases.
 
 tests/test_rtl.py runs every unit bench in Icarus, the Verilator lint, the synthesis checks and the ngspice deck of the wrapper. A missing tool fails the tests.
 
@@ -327,6 +340,7 @@ Failures met
 - **Pinned code moved once.** A run pinned from reset moved the fine code on the first word before the sequencer reached StPinned. The pin now loads the preset on the first edge that sees it.
 - **Icarus limits.** Named assignment patterns of structs, an enum in a conditional without a cast, and ``$urandom`` with an automatic seed (vvp stopped in ``free()``) failed; the code uses concatenations, if-else and a fixed linear congruential sequence. ``design`` and ``before`` are keywords.
 - **Long paths after the amplitude change.** The first netlist of this version gave 12.17 ns between registers. The state decode drove 41 loads and reached the fine code through the rounding of the preset; the rounding now depends on the register alone and the sequencer's choice only selects. The next path, 12.57 ns, ran from the state decode through the coarse load that gated the tracker's offset into the filter's sums; the gate went, because every coarse load comes with a filter preset, which the filter takes first. Then take, the copy enable of the settings, drove 117 loads into the sequencer's restart; restart and peak clear now come from flops one cycle later. Last, the Gray decode of the divided count reached the check count's step at 9.69 ns; the band search now registers the count first. The worst path is 8.55 ns.
-- **Calibration failure case timed out.** With the range above 3.2 GHz (about 10% fast at code 63) the integrator did not reach a rail (it stood at 206.0 when the limit came), so the failure comes from the acquisition limit, 4095 cycles after the divider restart. The longer start put that at 6080 cycles after reset, past the case's wait of 6000. The wait is now 6600 cycles.
+- **Calibration failure case timed out.** With the range above 3.2 GHz (about 10% fast at code 63) the integrator did not reach a rail (it stood at 206.0 when the limit came), so the failure comes from the acquisition limit, 4095 cycles after the divider restart. The longer start put that at 6080 cycles after reset, past the case's wait of 6000. The wait is now 6600 cycles. Since the TDC model's latches arm only from idle, it is the range below 3.2 GHz that ends at the limit (Benches above).
 - **Lost divided edge never lost.** The first version of the decode case moved the divided edge on to 6.2 ns behind the reference. The PFD's up was then still high, so the edge reset it and the words stayed +11. The case now moves the edge ahead of the next reference edge from lock, so that it meets the PFD with up low.
 - **Bench checks that were wrong.** The first check-count length in the bench counted one edge too many (266 for 265). The divider restart case first expected 20 ps, but the release falls anywhere in a DCO cycle; it now checks that the first edges are in the same reference cycle. The slip check first allowed one count of range, but the count difference spans two values when the phase crosses zero. A lock detector check passed only because the detector locked again; it now watches lock throughout. The band search check first allowed one band, but a count (12.5 MHz) and a step can put the result two bands off, as the architecture allows. The first push in the band search bench's check counts (0.6%) left the count below 255 only at some start phases; it is now 1.5%.
+- **Cut conversion after a restart.** With the TDC model brought to latches that arm only from idle, we ran the acquisition_restart case on a copy of commit e0c3839 whose CTRL restart left the PFD running, a deliberate local edit that was not committed. At every lag the first word after the release was −9 from a conversion that never started, and the filter took it (failures = 12, all in that case, ``signoff sim signoff/pll.toml logic -j 1``). The sequencer of that commit already reset the PFD with the divider on every path, so no cut word reached the filter, but it took the first word after the release, and the case failed on the two-word discard alone (failures = 3, the same command at commit e0c3839). The sequencer now drops that word (commit ead34dd). With the drop in place and the PFD again left running on a copy, the case read no cut word and failed only on the reset pairing (6 failures, the bench run alone with ``+case=acquisition_restart``).
