@@ -16,26 +16,26 @@ setup:
 # MODEL COLD START, TYPICAL CORNER
 # Band search to lock in the loop model, from two DCO runs at the corner's temperature. The
 # bench's own log decides, because no row reads the quick figures.
-cold:
+cold: layout
 	python3 model/quick.py build/cold
 
 # CLOSED LOOP ON TRANSISTORS AT ONE CORNER
 # With the transistor step run, which CI leaves out for its cost: about two hours at typical.
 # The step run outlasts the loop bench's 60-minute time-out, which CI's run without it keeps, so
 # this target runs it from a configuration that includes the project's and raises the patience.
-loop:
+loop: layout
 	mkdir -p build
 	printf 'include = "signoff/pll.toml"\npatience = 4\n' > build/loop_step.toml
 	LOOP_STEP_RUN=1 signoff sim build/loop_step.toml loop --corner $(CORNER) -j 1 --out build/loop_$(CORNER)
 
 # ONE BENCH AT ONE CORNER
-$(filter-out loop,$(BENCHES)):
+$(filter-out loop,$(BENCHES)): layout
 	signoff sim signoff/pll.toml $@ --corner $(CORNER) --out build/$@_$(CORNER)
 
 # CROSSINGS, OUTSIDE CI
 # Each block's shortest bench at slow and cold, and at fast and hot at the low supply. The logs
 # stay in build/crossings, failures too.
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/pll.toml $$bench --corner slow --at temp=-40 -j 1 \
