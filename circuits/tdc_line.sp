@@ -1,16 +1,24 @@
 .subckt tdc_line vdd vss up dn clk_ctl en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 done up_hold
+* ARMING
+* The entry latches are held clear until up and dn have both been low after the clear, so a PFD
+* output still high when the clear ends never starts the line and no conversion starts from a level.
+Xidle idle up dn vdd vss sg13g2_nor2_1   $ high while both PFD outputs are low
+Xarm_tie arm_d vdd vss sg13g2_tiehi
+Xarm arm arm_d idle clr_b vdd vss sg13g2_dlhrq_1   $ set by idle, cleared with the line
+
 * ENTRY LATCHES
 * up and dn pass identical latches, so each line carries a step until the clear and no
 * gate sees both PFD edges.
-Xlatch_start sl up clr_b vdd vss tdc_line_latch
-Xlatch_stop fl dn clr_b vdd vss tdc_line_latch
+Xlatch_start sl up arm vdd vss tdc_line_latch
+Xlatch_stop fl dn arm vdd vss tdc_line_latch
 
 * UP HOLD
 * The start latch holds up's rise until the clear, so a divided edge that comes too late for
-* done at capture still reads as the reference leading, at every corner. The stop latch gets
-* the same buffer load.
-Xup_hold up_hold sl vdd vss sg13g2_buf_1
-Xup_hold_bal stop_hold fl vdd vss sg13g2_buf_1   $ balances the load on the two latches
+* done at capture still reads as the reference leading. A conversion that never armed has a
+* clear start latch, so up itself is ORed in and the word takes up's level at capture. The
+* stop latch and dn get the same gate load.
+Xup_hold up_hold sl up vdd vss sg13g2_or2_2   $ B input on its own Metal1 leg, so both inputs take a via
+Xup_hold_bal stop_hold fl dn vdd vss sg13g2_or2_2   $ balances the load on the two latches and PFD outputs
 
 * OFFSET AND HEAD
 * The stop passes a line cell with six extra load devices where the start passes a plain
@@ -48,7 +56,7 @@ Xwidth0 width0 hold3 vdd vss sg13g2_dlygate4sd3_1
 Xwidth1 width1 width0 vdd vss sg13g2_dlygate4sd3_1
 Xpulse pulse_b width1 hold3 vdd vss sg13g2_nand2b_1   $ low from hold3 rising until width1 rises
 Xclear clr_a pulse_b en vdd vss sg13g2_and2_1   $ en low holds the converter cleared
-Xclear_drv clr_b clr_a vdd vss sg13g2_buf_16   $ 24 cells and 2 latches, about 0.4 pF of gate
+Xclear_drv clr_b clr_a vdd vss sg13g2_buf_16   $ 24 cells and the arming latch, about 0.4 pF of gate
 
 .ends tdc_line
 

@@ -102,14 +102,14 @@ def line(kind):
 
 LATCH = [
     "ptap",
-    nmos("Mcut", "x", "clr_b", "vss", "2u", "0.13u"),
+    nmos("Mcut", "x", "arm", "vss", "2u", "0.13u"),
     nmos("Mset", "mid", "a", "x", "1u", "0.13u"),
     nmos("Mhold", "mid", "fb", "x", "0.5u", "0.13u"),
     nmos("Mfn", "fb", "mid", "vss", "0.3u", "0.13u"),
     nmos("Mn2", "y", "mid", "vss", "1u", "0.13u"),
     pmos("Mpa", "mid", "a", "z", "2u", "0.13u"),
     pmos("Mpk", "z", "fb", "vdd", "2u", "0.13u"),
-    pmos("Mpc", "mid", "clr_b", "vdd", "4u", "0.13u"),
+    pmos("Mpc", "mid", "arm", "vdd", "4u", "0.13u"),
     pmos("Mfp", "fb", "mid", "vdd", "0.6u", "0.13u"),
     pmos("Mp2", "y", "mid", "vdd", "6u", "0.13u", 2),
     "ntap",
@@ -301,10 +301,12 @@ place(stage, slow, 0, SLOW)
 place(stage, arbiter, 0, ARBITER_BAND)
 place(stage, fast, 0, FAST)
 
-latch = Row("row_latch", LATCH, {"a": "Mset", "y": "Mp2"}, {"mid": "Mn2", "fb": "Mhold"},
-            ("vss", "vdd", "clr_b"), ("clr_b",))
+# The entry latches clear on arm, not clr_b, so their clear track stops short of the offset pair's.
+latch = Row("row_latch", LATCH, {"a": "Mset", "y": "Mp2", "arm": "Mcut"}, {"mid": "Mn2", "fb": "Mhold"},
+            ("vss", "vdd"), ("arm",))
 latch.finish(latch.natural)
-offset_start = Row("row_offset_start", line("fast"), LINE_SLOTS, LINE_LINKS, ("vss", "vdd", "clr_b"), LINE_GATES)
+offset_start = Row("row_offset_start", line("fast"), dict(LINE_SLOTS, clr_b="Mpc"), LINE_LINKS,
+                   ("vss", "vdd", "clr_b"), LINE_GATES)
 offset_stop = Row("row_offset_stop", line("delay"), LINE_SLOTS, {"mid": "Mn2"}, ("vss", "vdd", "clr_b"),
                   LINE_GATES)
 offset_width = max(offset_start.natural, offset_stop.natural)
@@ -371,6 +373,10 @@ STD_PINS = {
     "sg13g2_nand2b_1": (2.4, {"A_N": (0.4, 1.68), "B": (1.02, 1.68), "Y": (1.95, 0.95)}),
     "sg13g2_and2_1": (2.4, {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.02, 2.6)}),
     "sg13g2_buf_16": (12.0, {"A": (10.85, 1.685), "X": (6.0, 1.9)}),
+    "sg13g2_or2_2": (2.88, {"A": (0.96, 1.55), "B": (0.96, 2.7), "X": (1.92, 2.8)}),
+    "sg13g2_nor2_1": (1.92, {"A": (0.515, 1.685), "B": (1.41, 1.685), "Y": (1.02, 0.9)}),
+    "sg13g2_tiehi": (1.92, {"L_HI": (1.44, 2.6)}),
+    "sg13g2_dlhrq_1": (7.2, {"D": (0.45, 1.76), "GATE": (1.355, 1.75), "RESET_B": (5.855, 1.785), "Q": (6.705, 2.6)}),
 }
 
 
@@ -402,13 +408,33 @@ def port(pins, name, text):
     label(top, 2, text, x, y)
 
 
-# UP HOLD
-# The two buffers sit mirrored above and below the latches, clear of the latch pins' risers.
-cells = std_row([("up_hold", "sg13g2_buf_1")], x_latch + 6.0, SLOW + ROW_H + 2.2, x_latch)
-route(top, pin(latch, "y", x_latch, SLOW), cells["up_hold.A"], LINE_LEVEL_SLOW + 0.65)
+# UP HOLD AND ARMING
+# The OR gates sit mirrored above and below the latches, clear of the latch pins' risers, and the
+# arming gates beside the upper one. Inputs from below rise on Metal4 at the pin columns; dn
+# reaches the upper row through a riser at ARM_DN_X, left of every pin of the latch column.
+ARM_DN_X = x_latch + 2.2
+TOP_LEVELS = {"up_hold": LINE_LEVEL_SLOW + 0.65, "arm": LINE_LEVEL_SLOW + 1.3, "idle": LINE_LEVEL_SLOW + 1.85,
+              "tie": LINE_LEVEL_SLOW + 4.9, "up": LINE_LEVEL_SLOW + 6.0, "dn": LINE_LEVEL_SLOW + 6.65}
+cells = std_row([("up_hold", "sg13g2_or2_2"), ("idle", "sg13g2_nor2_1"), ("arm_tie", "sg13g2_tiehi"),
+                 ("arm", "sg13g2_dlhrq_1")], x_latch + 6.0, SLOW + ROW_H + 2.2, x_latch)
+up = pin(latch, "a", x_latch, SLOW)
+dn = pin(latch, "a", x_latch, FAST)
+route(top, pin(latch, "y", x_latch, SLOW), cells["up_hold.A"], TOP_LEVELS["up_hold"])
+route(top, up, cells["up_hold.B"], TOP_LEVELS["up"])
+route(top, up, cells["idle.A"], TOP_LEVELS["up"])
+route(top, dn, (ARM_DN_X, LINE_LEVEL_FAST - 6.2, 4), LINE_LEVEL_FAST - 6.2)
+route(top, (ARM_DN_X, LINE_LEVEL_FAST - 6.2, 4), cells["idle.B"], TOP_LEVELS["dn"])
+route(top, cells["idle.Y"], cells["arm.GATE"], TOP_LEVELS["idle"])
+route(top, cells["arm_tie.L_HI"], cells["arm.D"], TOP_LEVELS["tie"])
+route(top, pin(offset_start, "clr_b", x_offset, SLOW), cells["arm.RESET_B"], TOP_LEVELS["idle"])
+route(top, cells["arm.Q"], pin(latch, "arm", x_latch, SLOW), TOP_LEVELS["arm"])
+x, y_fast, _ = pin(latch, "arm", x_latch, FAST)
+stack(top, x, y_fast, 2, 4)
+wire(top, 4, x, y_fast, x, pin(latch, "arm", x_latch, SLOW)[1])    # one column joins both latches' arm
 port(cells, "up_hold.X", "up_hold")
-cells = std_row([("up_hold_bal", "sg13g2_buf_1")], x_latch + 6.0, -2.4, x_latch)
+cells = std_row([("up_hold_bal", "sg13g2_or2_2")], x_latch + 6.0, -2.4, x_latch)
 route(top, pin(latch, "y", x_latch, FAST), cells["up_hold_bal.A"], LINE_LEVEL_FAST - 0.65)
+route(top, dn, cells["up_hold_bal.B"], LINE_LEVEL_FAST - 6.2)
 
 # CLEAR ONE-SHOT AND DONE
 chain = [(f"hold{index}", "sg13g2_dlygate4sd3_1") for index in range(4)]

@@ -80,7 +80,7 @@ def tdc_path(side, stage=4):
     entry, first, clear = ("up", "sl", "xtdc.clr_b") if side == "start" else ("dn", "fl", "xtdc.clr_b")
     second = "sp" if side == "start" else "fp"
     stages = [
-        Stage(f"xtdc.{latch}.mid", (entry, f"xtdc.{latch}.fb", clear)),
+        Stage(f"xtdc.{latch}.mid", (entry, f"xtdc.{latch}.fb", "xtdc.arm")),
         Stage(f"xtdc.{first}", (f"xtdc.{latch}.mid",)),
         Stage(f"xtdc.xoffset.{offset}.mid", (f"xtdc.{first}", clear)),
         Stage(f"xtdc.{second}", (f"xtdc.xoffset.{offset}.mid",)),
