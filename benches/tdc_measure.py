@@ -126,6 +126,7 @@ def conversions(waves, vdd, cycles):
             "settled": bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd))),
             "hold": later_changes[0] - capture if later_changes.size else None,
             "margin": end - own_release[-1] if own_release.size else None,
+            "clear_end": own_release[-1] - start if own_release.size else None,
         })
     return records
 
@@ -143,20 +144,23 @@ def capture(waves, vdd, at):
     div = crossings(time, waves["div"], half, rising=True)
     if ref.size != 1 or div.size != 1 or at <= max(ref[0], div[0]):
         raise MeasureError(f"{ref.size} reference and {div.size} divided edges before capture, one of each needed")
+    return {"reference": ref[0], "input": div[0] - ref[0], **read_word(waves, vdd, at), "hold": None, "margin": None,
+            "residuals": residuals(waves, vdd)}
+
+
+def read_word(waves, vdd, at):
+    """q0..q9, done and up_hold at time at, and whether every one of them was at a logic level."""
+    require(waves, [])
+    half = vdd / 2
     outputs = [f"q{k}" for k in range(ARBITERS)] + ["done", "up_hold"]
-    levels = np.array([level_at(time, waves[name], at) for name in outputs])
+    levels = np.array([level_at(waves["time"], waves[name], at) for name in outputs])
     bits = levels[:ARBITERS] > half
     return {
-        "reference": ref[0],
-        "input": div[0] - ref[0],
         "bits": bits,
         "ones": int(bits.sum()),
         "done": bool(levels[ARBITERS] > half),
         "up_hold": bool(levels[ARBITERS + 1] > half),
         "settled": bool(np.all((levels < 0.2 * vdd) | (levels > 0.8 * vdd))),
-        "hold": None,
-        "margin": None,
-        "residuals": residuals(waves, vdd),
     }
 
 
@@ -175,6 +179,59 @@ def residuals(waves, vdd):
             return None
         values.append(ref_rise[0] - data_rise[0])
     return np.array(values)
+
+
+def pfd_release(waves, vdd, records):
+    """Median time from the divided edge to the fall of up, over the conversions whose divided
+    edge came after the reference edge: how long the PFD outputs stay high after the later edge."""
+    require(waves, ["up"])
+    time = waves["time"]
+    falls = crossings(time, waves["up"], vdd / 2, rising=False)
+    delays = []
+    for record in records:
+        if record["input"] <= 0:
+            continue
+        edge = record["reference"] + record["input"]
+        after = falls[falls > edge]
+        if not after.size:
+            raise MeasureError(f"up never falls after the divided edge at {edge * 1e9:.3f} ns")
+        delays.append(after[0] - edge)
+    if not delays:
+        raise MeasureError("no conversion with the divided edge after the reference edge")
+    return float(np.median(delays))
+
+
+def clear_end(records):
+    """Median end of the TDC's own clear after the reference edge, over the conversions of one run."""
+    ends = [record.get("clear_end") for record in records]
+    if not ends or any(end is None for end in ends):
+        raise MeasureError("a conversion has no clear release before the next reference edge")
+    return float(np.median(ends))
+
+
+def late_inputs(end, release, first, last, step, fine, window, margin):
+    """Divided-edge lags of the late sweep, in s, rounded to 0.1 ps, and the fine window.
+
+    Every step from first to last, and every fine step across the end of the clear, from window
+    before it to window after it. The fine steps start earlier where the PFD outputs stay high
+    for longer than window after the divided edge, at margin before the lag whose outputs fall
+    as the clear ends (end less release).
+    """
+    if not (0 < fine <= step and first < last and release >= 0 and window > 0 and margin >= 0):
+        raise MeasureError("late sweep needs 0 < fine <= step, first < last, release >= 0, window > 0 and margin >= 0")
+    low, high = max(first, min(end - window, end - release - margin)), min(last, end + window)
+    if low > high:
+        raise MeasureError(f"the clear ends at {end * 1e9:.3f} ns, outside the sweep")
+    coarse = np.arange(first, last + step / 2, step)
+    outside = coarse[(coarse <= last) & ((coarse < low) | (coarse > high))]
+    dense = low + fine * np.arange(int(np.ceil((high - low) / fine - 1e-9)) + 1)
+    lags = np.concatenate([outside, np.minimum(dense, high), [last]])
+    return sorted({round(float(lag) * 1e13) / 1e13 for lag in lags}), (low, high)
+
+
+def late_ok(record):
+    """True when a late word is a thermometer code and decodes as the reference leading."""
+    return thermometer(record["bits"]) and word(record) > 0
 
 
 def word(record):

@@ -21,11 +21,9 @@ SUPPLY_RAMP = 0.2e-9
 
 # INPUT GRID
 # The grid brackets every code edge within 10 ps, and the wide inputs show saturation, hold and
-# clear timing to +-200 ps. Divided edges 1 to 6 ns late leave done low at capture, or raise it
-# after the word is read, and must decode as the reference leading.
+# clear timing to +-200 ps.
 GRID = [-200e-12, -100e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
         5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 100e-12, 200e-12]
-LATE = [1e-9, 4.0e-9, 4.4e-9, 4.8e-9, 5.2e-9, 6e-9]   # must all decode as the reference leading
 # A mismatch sample moves the zero as well as the bins: of 20 samples at slow in one CI run four had
 # q0's edge below -45 ps (two ones at -45 ps in one of them), so the sample grid reaches +-85 ps.
 # Its search places inputs at edges predicted from the stage residuals, so the grid only has to
@@ -42,6 +40,23 @@ CAPTURE_AT = RESTART_EDGE + PERIOD / 2   # clk_ctl's source edge, where a restar
 PIN_TOLERANCE = 3e-12       # source delay against the edge seen at the PFD pins
 HOLD_WINDOW = 0.2e-9        # later divided edges may still convert at capture
 SKEW_INPUTS = 60e-12        # conversions whose PFD skew is taken, within the line's range
+GATE_RESET = 0.3e-9         # without the PFD, clear_n cuts up and dn this long after the later edge
+GATE_RELEASE = 0.85 * PERIOD   # and rises again after the reference and divided pulses have ended
+
+# LATE SWEEP
+# Divided edges 1 to 9.9 ns late must decode as the reference leading, also when the previous
+# cycle's divided edge was as late and the PFD outputs were still high at the end of the clear
+# (DR-23). Lags from the window before the end of the clear on are converted twice in one run,
+# a cycle apart, and read at the second capture, so that the clear sees the first cycle's edges.
+LATE_FIRST = 1e-9
+LATE_LAST = 9.9e-9
+LATE_STEP = 0.5e-9
+LATE_FINE = 20e-12          # across the end of the clear
+LATE_WINDOW = 0.5e-9        # before and after the end of the clear, as the run measures it
+LATE_MARGIN = 0.1e-9        # before the lag whose PFD outputs fall as the clear ends, if that is earlier
+LATE_LEAD = 0.1e-9          # a group of pairs restarts this long before its earliest divided edge
+LATE_STATE_AT = CAPTURE_AT - 0.2e-9   # the first late conversion's start has settled, its capture not yet come
+LATE_CAPTURE = CAPTURE_AT + PERIOD
 
 # TOLERANCES
 # The code edges need the line's delays to 0.05 ps a cell. With the default trtol they moved by up
@@ -75,7 +90,12 @@ class Transfer:
     clear_margin: float = None
     done_ok: bool = None
     late_sign_ok: bool = None
-    late_rerun: bool = None           # the late run needed the grid's tolerances
+    late_rerun: int = None            # late lags run again at the grid's tolerances
+    late: list = field(default_factory=list, repr=False)   # records of the late sweep
+    late_clear: float = None          # s, end of the clear after the reference edge, from the grid
+    late_release: float = None        # s, PFD outputs high after the divided edge, from the grid
+    late_cpu: float = None            # CPU s of the late sweep
+    late_swallowed: float = None      # s, least lag whose next reference edge the PFD swallowed, or None
     power: float = None
     pfd_skew: float = None            # s, median PFD skew of the first run's conversions within SKEW_INPUTS
     conversions: int = 0
@@ -85,7 +105,9 @@ class Transfer:
 
 # SETUP
 
-def setup(folder, header=None, netlist=None, vdd=None):
+def setup(folder, header=None, netlist=None, vdd=None, front="pfd"):
+    if front not in ("pfd", "gates"):
+        raise BenchError(f"unknown front end {front!r}")
     header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
     netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
     for path in (header, netlist):
@@ -104,8 +126,10 @@ def setup(folder, header=None, netlist=None, vdd=None):
         if not source.is_file():
             raise BenchError(f"no such file: {source}")
         init.write_text(source.read_text() + "\nset num_threads=1\n")
-    kit = write_kit_cells(folder, ["sg13g2_buf_1"], netlist.read_text())
-    return {"folder": folder, "header": header.resolve(), "netlist": netlist.resolve(), "kit": kit, "vdd": vdd}
+    cells = ["sg13g2_buf_1"] + (["sg13g2_and2_2"] if front == "gates" else [])
+    kit = write_kit_cells(folder, cells, netlist.read_text())
+    return {"folder": folder, "header": header.resolve(), "netlist": netlist.resolve(), "kit": kit, "vdd": vdd,
+            "front": front}
 
 
 # DECK
@@ -120,9 +144,10 @@ def pulse(points, start, length, vdd):
 
 
 def stimulus(inputs, vdd):
-    """Sources for ref, div, clk_ctl and en: one reference edge a cycle and one after the last."""
+    """Sources for ref, div, clk_ctl, en and the gates' clear_n: one reference edge a cycle and one after the last."""
     ref, div, clock = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
-    enable = pwl([(0.0, 0.0), (ENABLE_AT - SOURCE_EDGE / 2, 0.0), (ENABLE_AT + SOURCE_EDGE / 2, vdd)])
+    enable = [(0.0, 0.0), (ENABLE_AT - SOURCE_EDGE / 2, 0.0), (ENABLE_AT + SOURCE_EDGE / 2, vdd)]
+    clear = list(enable)
     for k, delay in enumerate(list(inputs) + [None]):
         edge = FIRST_EDGE + k * PERIOD
         pulse(ref, edge, PERIOD / 2, vdd)
@@ -130,8 +155,30 @@ def stimulus(inputs, vdd):
             break
         pulse(div, edge + delay, 0.3 * PERIOD, vdd)
         pulse(clock, edge + PERIOD / 2, PERIOD / 2 - SOURCE_EDGE, vdd)
+        later = edge + max(delay, 0.0) + GATE_RESET
+        clear += [(later - SOURCE_EDGE / 2, vdd), (later + SOURCE_EDGE / 2, 0.0),
+                  (edge + GATE_RELEASE - SOURCE_EDGE / 2, 0.0), (edge + GATE_RELEASE + SOURCE_EDGE / 2, vdd)]
     stop = FIRST_EDGE + len(inputs) * PERIOD + 1e-9
-    return {"ref": pwl(ref), "div": pwl(div), "clk": pwl(clock), "en": enable}, stop
+    return {"ref": pwl(ref), "div": pwl(div), "clk": pwl(clock), "en": pwl(enable), "clr": pwl(clear)}, stop
+
+
+def front(setup_, sources):
+    if setup_["front"] == "pfd":
+        return f"""* PFD
+Vrst rst_src 0 {sources['rst']}
+Rrst rst_src rst_in 50
+Xrst rst_n rst_in vaux 0 sg13g2_buf_1
+Xpfd vaux 0 ref div rst_n up dn pfd
+"""
+    return f"""* PFD OUTPUT STAGE
+* The line is driven without the PFD: two kit AND gates stand for the PFD's output gates, and
+* clear_n, a source of its own, cuts both {GATE_RESET * 1e9:.1f} ns after the later edge.
+Vclr clr_src 0 {sources['clr']}
+Rclr clr_src clr_in 50
+Xclr clear_n clr_in vaux 0 sg13g2_buf_1
+Xup_gate up ref clear_n vaux 0 sg13g2_and2_2
+Xdn_gate dn div clear_n vaux 0 sg13g2_and2_2
+"""
 
 
 def circuit(setup_, title, sources):
@@ -157,12 +204,7 @@ Vdiv div_src 0 {sources['div']}
 Rdiv div_src div_in 50
 Xdiv div div_in vaux 0 sg13g2_buf_1
 
-* PFD
-Vrst rst_src 0 {sources['rst']}
-Rrst rst_src rst_in 50
-Xrst rst_n rst_in vaux 0 sg13g2_buf_1
-Xpfd vaux 0 ref div rst_n up dn pfd
-
+{front(setup_, sources)}
 * CAPTURE CLOCK AND ENABLE
 Vclk clk_src 0 {sources['clk']}
 Rclk clk_src clk_in 50
@@ -215,7 +257,7 @@ rusage trantime
 """
 
 
-def state_deck(setup_, title):
+def state_deck(setup_, title, stop=STATE_AT):
     """Power-up, one conversion at zero input and its clear, up to STATE_AT with every node saved.
 
     The arbiters' internal nodes then settle from the clear as before every conversion of the
@@ -227,7 +269,7 @@ def state_deck(setup_, title):
 .control
 set filetype=binary
 save all
-tran 1p {STATE_AT:.6e} 0 100p uic
+tran 1p {stop:.6e} 0 100p uic
 write {title}.raw all
 .endc
 .end
@@ -252,22 +294,28 @@ def conversion_sources(delay, vdd):
     pulse(clock, FIRST_EDGE + PERIOD / 2, PERIOD / 2 - SOURCE_EDGE, vdd)
     ref = [(0.0, 0.0), (RESTART_EDGE - SOURCE_EDGE / 2, 0.0), (RESTART_EDGE + SOURCE_EDGE / 2, vdd)]
     div = [(0.0, 0.0), (RESTART_EDGE + delay - SOURCE_EDGE / 2, 0.0), (RESTART_EDGE + delay + SOURCE_EDGE / 2, vdd)]
-    return {"ref": shifted(ref, STATE_AT), "div": shifted(div, STATE_AT), "clk": shifted(clock, STATE_AT)}
+    later = RESTART_EDGE + max(delay, 0.0) + GATE_RESET
+    clear = [(0.0, vdd), (later - SOURCE_EDGE / 2, vdd), (later + SOURCE_EDGE / 2, 0.0)]
+    return {"ref": shifted(ref, STATE_AT), "div": shifted(div, STATE_AT), "clk": shifted(clock, STATE_AT),
+            "clr": shifted(clear, STATE_AT)}
 
 
-def initial_conditions(waves):
-    """.ic lines for every circuit node at the end of the state run.
+def initial_conditions(waves, at=None):
+    """.ic lines for every circuit node at the end of the state run, or at time at.
 
     Nodes inside the compact models (named with #) are left out because ngspice ignores them,
     and so are the nodes that a source drives, which would fight the source.
     """
     driven = {"vtdc", "vaux", "ref_src", "div_src", "rst_src", "clk_src", "en_src"}
-    lines = [f".ic v({name})={values[-1]:.9g}" for name, values in waves.items()
+    if at is not None and not waves["time"][0] <= at <= waves["time"][-1] + 1e-12:
+        raise BenchError(f"no state at {at * 1e9:.3f} ns in the state run")
+    lines = [f".ic v({name})={values[-1] if at is None else np.interp(at, waves['time'], values):.9g}"
+             for name, values in waves.items()
              if name != "time" and "#" not in name and "(" not in name and name not in driven]
     return "\n".join(lines)
 
 
-def conversion_deck(setup_, title, inputs, initial):
+def conversion_deck(setup_, title, inputs, initial, options=PRECISE):
     """One transient a conversion, each from the saved state, with the inputs swapped by alter.
 
     The conversions restart from a power-up run rather than from an operating point. At the
@@ -279,23 +327,31 @@ def conversion_deck(setup_, title, inputs, initial):
     vectors, so ngspice drops the names that do not exist. Without taps the search halves.
     """
     vdd = setup_["vdd"]
-    first = conversion_sources(inputs[0], vdd)
-    sources = {"supply": "{vdd}", "rst": f"{vdd:.6g}", "en": f"{vdd:.6g}", "note": RESTART_NOTE,
-               "ref": f"PWL({first['ref']})", "div": f"PWL({first['div']})", "clk": f"PWL({first['clk']})"}
     taps = " ".join(f"xtdc.xst{k}{joint}{tap}" for k in range(tm.ARBITERS) for joint in "._" for tap in ("data", "ref"))
-    saved = f"ref div up dn {' '.join(OUTPUTS)} {taps}"
-    stop = CAPTURE_AT - STATE_AT + 10e-12
-    runs = []
-    for k, delay in enumerate(inputs):
-        runs.append(f"alter @vdiv[pwl] = [ {conversion_sources(delay, vdd)['div']} ]")
-        runs.append(f"tran 1p {stop:.6e} 0 100p")
-        runs.append(f"write {title}_{k}.raw")
-    control = "\n".join(runs)
+    return restart_deck(setup_, title, [conversion_sources(delay, vdd) for delay in inputs], initial,
+                        f"ref div up dn {' '.join(OUTPUTS)} {taps}", CAPTURE_AT - STATE_AT + 10e-12, STATE_AT, options)
+
+
+def restart_deck(setup_, title, runs, initial, saved, stop, state_at, options):
+    """Transients from one saved state, each with its own divided clock, swapped by alter."""
+    vdd = setup_["vdd"]
+    first = runs[0]
+    sources = {"supply": "{vdd}", "rst": f"{vdd:.6g}", "en": f"{vdd:.6g}", "note": RESTART_NOTE,
+               "ref": f"PWL({first['ref']})", "div": f"PWL({first['div']})", "clk": f"PWL({first['clk']})",
+               "clr": f"PWL({first.get('clr', f'0 {vdd:.6g}')})"}
+    lines = []
+    for k, run in enumerate(runs):
+        lines.append(f"alter @vdiv[pwl] = [ {run['div']} ]")
+        if setup_["front"] == "gates":
+            lines.append(f"alter @vclr[pwl] = [ {run['clr']} ]")
+        lines.append(f"tran 1p {stop:.6e} 0 100p")
+        lines.append(f"write {title}_{k}.raw")
+    control = "\n".join(lines)
     return circuit(setup_, title, sources) + f"""
-* STATE AT {STATE_AT * 1e9:.2f} NS
+* STATE AT {state_at * 1e9:.2f} NS
 {initial}
 
-.option {PRECISE}
+.option {options}
 .control
 set filetype=binary
 save {saved}
@@ -304,6 +360,22 @@ rusage trantime
 .endc
 .end
 """
+
+
+def late_sources(delay, vdd, state_at=LATE_STATE_AT):
+    """Sources of a late pair restarted at state_at: the reference edge of the state run with
+    its divided edge delay late, its clear, and the next reference edge, again with its divided
+    edge delay late, up to the next capture."""
+    ref, clock = [(0.0, 0.0)], [(0.0, 0.0)]
+    pulse(ref, RESTART_EDGE, PERIOD / 2, vdd)
+    ref += [(RESTART_EDGE + PERIOD - SOURCE_EDGE / 2, 0.0), (RESTART_EDGE + PERIOD + SOURCE_EDGE / 2, vdd)]
+    pulse(clock, FIRST_EDGE + PERIOD / 2, PERIOD / 2 - SOURCE_EDGE, vdd)
+    pulse(clock, CAPTURE_AT, PERIOD / 2 - SOURCE_EDGE, vdd)
+    div = [(0.0, 0.0)]
+    pulse(div, RESTART_EDGE + delay, 0.3 * PERIOD, vdd)
+    second = RESTART_EDGE + PERIOD + delay
+    div += [(second - SOURCE_EDGE / 2, 0.0), (second + SOURCE_EDGE / 2, vdd)]
+    return {"ref": shifted(ref, state_at), "div": shifted(div, state_at), "clk": shifted(clock, state_at)}
 
 
 # RUNS
@@ -351,7 +423,7 @@ def power_up_state(setup_, title="tdc_state"):
     return initial_conditions(tm.read_raw(setup_["folder"] / f"{title}.raw"))
 
 
-def convert(setup_, title, inputs, initial):
+def convert(setup_, title, inputs, initial, options=PRECISE):
     """Run each input as its own conversion from the saved state, in one ngspice process.
 
     The same header gives every process of a sample the same mismatch, and alter keeps it
@@ -359,7 +431,7 @@ def convert(setup_, title, inputs, initial):
     """
     if RESTART_EDGE + min(inputs) - SOURCE_EDGE / 2 <= STATE_AT:
         raise BenchError(f"input {min(inputs) * 1e12:.2f} ps starts before the saved state")
-    ngspice(setup_, title, conversion_deck(setup_, title, inputs, initial))
+    ngspice(setup_, title, conversion_deck(setup_, title, inputs, initial, options))
     vdd = setup_["vdd"]
     records = []
     for k, programmed in enumerate(inputs):
@@ -374,6 +446,103 @@ def convert(setup_, title, inputs, initial):
                                          record["reference"] + record["input"])
         records.append(record)
     return records, None
+
+
+def late_group(setup_, title, lags, initial, options, state_at):
+    """One group of late lags in one ngspice process, from the state at state_at.
+
+    From STATE_AT each lag is one conversion read at the first capture; from later states each
+    is a late pair read at the second. Returns the records, None for a lag whose transient
+    stopped, and whether ngspice reported an error.
+    """
+    if RESTART_EDGE + min(lags) - SOURCE_EDGE / 2 <= state_at:
+        raise BenchError(f"lag {min(lags) * 1e9:.3f} ns starts before the state at {state_at * 1e9:.2f} ns")
+    vdd = setup_["vdd"]
+    paired = state_at != STATE_AT
+    if paired and state_at < LATE_STATE_AT:
+        raise BenchError(f"a late pair cannot restart before {LATE_STATE_AT * 1e9:.2f} ns")
+    capture = (LATE_CAPTURE if paired else CAPTURE_AT) - state_at
+    runs = [late_sources(lag, vdd, state_at) if paired else conversion_sources(lag, vdd) for lag in lags]
+    try:
+        ngspice(setup_, title, restart_deck(setup_, title, runs, initial,
+                                            f"ref div up dn xtdc.clr_b {' '.join(OUTPUTS)}", capture + 10e-12,
+                                            state_at, options))
+        failed = False
+    except BenchError:
+        failed = True
+    records = []
+    for k, lag in enumerate(lags):
+        try:
+            waves = tm.read_raw(setup_["folder"] / f"{title}_{k}.raw")
+            waves = {name.replace("xtdc.", ""): value for name, value in waves.items()}
+            records.append(late_record(waves, vdd, lag, capture, paired))
+        except (OSError, tm.MeasureError):
+            records.append(None)
+    return records, failed
+
+
+def late_record(waves, vdd, lag, capture, paired):
+    """The word at capture, the measured lag and, for a pair, the end of the clear between its
+    two conversions, all referred to the first reference edge."""
+    time = waves["time"]
+    ref = tm.crossings(time, waves["ref"], vdd / 2, rising=True)
+    div = tm.crossings(time, waves["div"], vdd / 2, rising=True)
+    release = tm.crossings(time, waves["clr_b"], vdd / 2, rising=True) if "clr_b" in waves else np.zeros(0)
+    if ref.size != 1 or div.size != 1 or (paired and release.size != 1):
+        raise tm.MeasureError(f"lag {lag * 1e9:.3f} ns: {ref.size} reference edges, {div.size} divided edges and "
+                              f"{release.size} clear ends before capture")
+    first = ref[0] - PERIOD if paired else ref[0]
+    record = tm.read_word(waves, vdd, capture)
+    # A reference edge that comes while the PFD is still in its own reset raises no up.
+    seen = tm.crossings(time, waves["up"], vdd / 2, rising=True) if "up" in waves else None
+    if seen is None:
+        raise tm.MeasureError("up was not saved")
+    record.update(programmed=lag, input=div[0] - first, reference=first,
+                  clear_end=release[0] - first if paired else None,
+                  reference_seen=bool(np.any((seen > ref[0]) & (seen < capture))))
+    return record
+
+
+def late_sweep(setup_, grid, waves):
+    """Every lag of the late sweep, from the grid run's clear and PFD timing.
+
+    Lags whose divided edge comes before LATE_STATE_AT convert once from the sample's state, as
+    their previous cycle's edges come well before the clear. Later ones are late pairs, those of
+    the fine window restarted just before its first edge, so that they skip the capture clock's
+    way through the hold delay. One power-up run gives all three states. Each group runs at the
+    coarse tolerances, and a lag whose transient stops there runs again at the grid's.
+    """
+    end = tm.clear_end(grid)
+    release = tm.pfd_release(waves, setup_["vdd"], grid)
+    lags, (low, _) = tm.late_inputs(end, release, LATE_FIRST, LATE_LAST, LATE_STEP, LATE_FINE, LATE_WINDOW,
+                                    LATE_MARGIN)
+    split = LATE_STATE_AT - RESTART_EDGE + SOURCE_EDGE
+    window_at = max(LATE_STATE_AT, RESTART_EDGE + low - LATE_LEAD)
+    groups = [("tdc_late_early", [lag for lag in lags if lag < split], STATE_AT),
+              ("tdc_late_pairs", [lag for lag in lags if split <= lag < low], LATE_STATE_AT),
+              ("tdc_late_window", [lag for lag in lags if lag >= max(low, split)], window_at)]
+    title = "tdc_late_state"
+    ngspice(setup_, title, state_deck(setup_, title, window_at))
+    state = tm.read_raw(setup_["folder"] / f"{title}.raw")
+
+    reruns = []
+    records = []
+    for name, group, state_at in groups:
+        if not group:
+            continue
+        initial = initial_conditions(state, state_at)
+        found, failed = late_group(setup_, name, group, initial, COARSE, state_at)
+        missing = [lag for lag, record in zip(group, found) if record is None]
+        if failed and not missing:
+            raise BenchError(f"ngspice reported an error in {name} but every lag was read")
+        if missing:
+            again, failed = late_group(setup_, f"{name}_precise", missing, initial, PRECISE, state_at)
+            if failed or any(record is None for record in again):
+                raise BenchError(f"late lags {[round(lag * 1e9, 3) for lag in missing]} ns stopped at both tolerances")
+            found = [record for record in found if record is not None] + again
+            reruns += missing
+        records += found
+    return sorted(records, key=lambda record: record["programmed"]), end, release, reruns
 
 
 def power(waves, vdd):
@@ -442,38 +611,37 @@ def transfer(folder, header=None, netlist=None, vdd=None):
     start = cpu_seconds()
     setup_ = setup(folder, header, netlist, vdd)
     grid, waves = simulate(setup_, "tdc_grid", GRID)
-    # At fast the drawn line's late run stopped at the coarse tolerances on a time step too small,
-    # and ran through at the grid's (161 CPU s in place of about 30); late_rerun reports it.
-    late_rerun = False
-    try:
-        late, _ = simulate(setup_, "tdc_late", LATE, COARSE)
-    except BenchError:
-        late_rerun = True
-        late, _ = simulate(setup_, "tdc_late_precise", LATE, PRECISE)
+    # At fast the drawn line's late run once stopped at the coarse tolerances on a time step too
+    # small and ran through at the grid's; late_rerun counts the lags run so.
+    late_start = cpu_seconds()
+    late, late_clear, late_release, late_reruns = late_sweep(setup_, grid, waves)
+    late_cpu = cpu_seconds() - late_start
     low, high, records, count = bisect(setup_, grid, "tdc", len(grid) + len(late))
     result = tm.figures(low, high)
-    bad_words = [record for record in records + late if not tm.thermometer(record["bits"])]
+    bad_words = [record for record in records if not tm.thermometer(record["bits"])]
     if bad_words:
         raise BenchError(f"word {bad_words[0]['bits'].astype(int)} at {bad_words[0]['input'] * 1e12:.2f} ps is no thermometer code")
     done_ok = all(record["done"] for record in grid)
-    late_sign_ok = all(tm.word(record) > 0 for record in late)
+    late_sign_ok = all(tm.late_ok(record) for record in late)
+    swallowed = [record["programmed"] for record in late if not record["reference_seen"]]
     return Transfer(
         edges=result["edges"], step=result["step_mean"], step_max=result["step_max"], step_min=result["step_min"],
         zero=result["zero"], range_low=result["range_low"], range_high=result["range_high"],
         resolution=result["resolution"], monotonic=result["monotonic"], codes=tm.codes_seen(records),
-        hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok, late_rerun=late_rerun,
-        power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start,
+        hold=tm.worst_hold(grid), clear_margin=tm.worst_margin(grid), done_ok=done_ok, late_sign_ok=late_sign_ok, late_rerun=len(late_reruns),
+        late=late, late_clear=late_clear, late_release=late_release, late_cpu=late_cpu,
+        late_swallowed=min(swallowed) if swallowed else None, power=power(waves, setup_["vdd"]), pfd_skew=median_skew(grid, waves, setup_["vdd"]), conversions=count, cpu=cpu_seconds() - start,
         records=records)
 
 
-def sample(folder, header=None, netlist=None, vdd=None):
+def sample(folder, header=None, netlist=None, vdd=None, front="pfd"):
     """Code edges of one mismatch sample, from a short grid and a guided search.
 
     Every conversion is a short transient of its own from one saved state, which costs about
     half a cycle of the full-line run's long transient.
     """
     start = cpu_seconds()
-    setup_ = setup(folder, header, netlist, vdd)
+    setup_ = setup(folder, header, netlist, vdd, front)
     run = functools.partial(convert, initial=power_up_state(setup_))
     grid, _ = run(setup_, "tdc_sample_grid", SAMPLE_GRID)
     low, high, records, count = bisect(setup_, grid, "tdc_sample", len(grid), SAMPLE_RESOLUTION, run,

@@ -207,6 +207,14 @@ def test_initial_conditions_leave_out_model_and_driven_nodes():
     assert tdc_transfer.initial_conditions(waves) == ".ic v(xtdc.clr_b)=1.14"
 
 
+def test_initial_conditions_at_a_time_of_the_state_run():
+    waves = {"time": np.array([0.0, 1e-9, 2e-9]), "xtdc.arm": np.array([0.0, 0.4, 1.2])}
+    assert tdc_transfer.initial_conditions(waves, 0.5e-9) == ".ic v(xtdc.arm)=0.2"
+    assert tdc_transfer.initial_conditions(waves, 2e-9) == ".ic v(xtdc.arm)=1.2"
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.initial_conditions(waves, 2.1e-9)
+
+
 def test_convert_refuses_an_input_before_the_state(tmp_path):
     earliest = tdc_transfer.STATE_AT - tdc_transfer.RESTART_EDGE + tdc_transfer.SOURCE_EDGE / 2
     with pytest.raises(tdc_transfer.BenchError):
@@ -415,3 +423,131 @@ def test_guided_search_closes_every_edge_with_fewer_conversions(monkeypatch, tmp
         counts[guided] = count
     assert counts[True] < counts[False]
 
+
+
+# LATE SWEEP
+
+def test_conversions_give_the_clear_end():
+    waves, _ = synthetic_run([-20e-12, 20e-12, 3e-12], hold=1.2e-9, release=3.0e-9)
+    records = tm.conversions(waves, VDD, 3)
+    # the clear ends 3 ns after clk_ctl, which rises half a period after the reference edge
+    assert tm.clear_end(records) * 1e12 == pytest.approx(8000, abs=10)
+    records[1]["clear_end"] = None
+    with pytest.raises(tm.MeasureError):
+        tm.clear_end(records)
+
+
+def pfd_run(delays, release):
+    """up high from each reference edge until release after the later of the two edges."""
+    time = np.arange(0, len(delays) * PERIOD + 1e-9, 5e-12)
+    refs = 1e-9 + PERIOD * np.arange(len(delays))
+    up = np.zeros_like(time)
+    for ref, delay in zip(refs, delays):
+        up[(time >= ref) & (time < ref + max(delay, 0.0) + release)] = VDD
+    records = [{"reference": ref, "input": delay} for ref, delay in zip(refs, delays)]
+    return {"time": time, "up": up, "ref": up, "div": up, "done": up, "up_hold": up,
+            **{f"q{k}": up for k in range(tm.ARBITERS)}}, records
+
+
+def test_pfd_release_times_up_from_the_divided_edge():
+    waves, records = pfd_run([-30e-12, 20e-12, 60e-12], 0.45e-9)
+    assert tm.pfd_release(waves, VDD, records) * 1e12 == pytest.approx(450, abs=6)
+    waves, records = pfd_run([-30e-12, 20e-12, 60e-12], 0.9e-9)
+    assert tm.pfd_release(waves, VDD, records) * 1e12 == pytest.approx(900, abs=6)
+
+
+def test_pfd_release_rejects_missing_input():
+    waves, records = pfd_run([-30e-12, -10e-12], 0.45e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.pfd_release(waves, VDD, records)
+    waves, records = pfd_run([20e-12], 0.45e-9)
+    del waves["up"]
+    with pytest.raises(tm.MeasureError):
+        tm.pfd_release(waves, VDD, records)
+    waves, records = pfd_run([20e-12], 0.45e-9)
+    waves["up"] = np.where(waves["time"] > 1e-9, VDD, 0.0)
+    with pytest.raises(tm.MeasureError):
+        tm.pfd_release(waves, VDD, records)
+
+
+def test_late_inputs_cover_the_clear_finely():
+    lags, window = tm.late_inputs(7.66e-9, 0.35e-9, 1e-9, 9.9e-9, 0.5e-9, 20e-12, 0.5e-9, 0.1e-9)
+    lags = np.array(lags) * 1e12
+    assert np.array(window) * 1e12 == pytest.approx([7160, 8160], abs=0.01)
+    assert lags[0] == pytest.approx(1000, abs=0.01) and lags[-1] == pytest.approx(9900, abs=0.01)
+    assert np.all(np.diff(lags) > 0)
+    fine = lags[(lags >= 7160 - 0.01) & (lags <= 8160 + 0.01)]
+    assert fine[0] == pytest.approx(7160, abs=0.01) and fine[-1] == pytest.approx(8160, abs=0.01)
+    assert fine.size == 51 and np.diff(fine).max() <= 20 + 0.01
+    assert np.diff(lags).max() <= 500 + 0.01
+    # a PFD whose outputs stay high 0.9 ns moves the window's start to 0.1 ns before 7.66 - 0.9 ns
+    _, window = tm.late_inputs(7.66e-9, 0.9e-9, 1e-9, 9.9e-9, 0.5e-9, 20e-12, 0.5e-9, 0.1e-9)
+    assert window[0] * 1e12 == pytest.approx(6660, abs=0.01)
+
+
+def test_late_inputs_reject_a_bad_sweep():
+    with pytest.raises(tm.MeasureError):
+        tm.late_inputs(12e-9, 0.45e-9, 1e-9, 9.9e-9, 0.5e-9, 20e-12, 0.5e-9, 0.1e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.late_inputs(7.66e-9, 0.45e-9, 9.9e-9, 1e-9, 0.5e-9, 20e-12, 0.5e-9, 0.1e-9)
+    with pytest.raises(tm.MeasureError):
+        tm.late_inputs(7.66e-9, 0.45e-9, 1e-9, 9.9e-9, 20e-12, 0.5e-9, 0.5e-9, 0.1e-9)
+
+
+@pytest.mark.parametrize("done, up_hold, bits, expected", [
+    (False, True, "0000000000", True), (True, True, "1111111111", True), (True, True, "1111100000", True),
+    (True, True, "1111000000", False), (False, False, "0000000000", False), (True, True, "0001111100", False),
+    (False, True, "0010000000", False)])
+def test_late_ok_needs_a_thermometer_code_and_the_reference_leading(done, up_hold, bits, expected):
+    word = np.array([bit == "1" for bit in bits])
+    record = {"done": done, "up_hold": up_hold, "bits": word, "ones": int(word.sum())}
+    assert tm.late_ok(record) is expected
+
+
+def test_late_sources_repeat_the_lag_a_cycle_apart():
+    lag = 7.2e-9
+    sources = tdc_transfer.late_sources(lag, VDD)
+    points = {name: np.array([float(value) for value in text.split()]).reshape(-1, 2) for name, text in sources.items()}
+    start = tdc_transfer.LATE_STATE_AT
+
+    def rises(name):
+        times, values = points[name][:, 0], points[name][:, 1]
+        return [t for t, a, b in zip(times[1:], values[:-1], values[1:]) if b > a]
+
+    assert np.allclose(np.array(rises("ref")) + start, [tdc_transfer.RESTART_EDGE + tdc_transfer.PERIOD + 0.05e-9])
+    assert np.allclose(np.array(rises("div")) + start,
+                       [tdc_transfer.RESTART_EDGE + lag + 0.05e-9, tdc_transfer.RESTART_EDGE + tdc_transfer.PERIOD + lag + 0.05e-9])
+    assert np.allclose(np.array(rises("clk")) + start, [tdc_transfer.CAPTURE_AT + 0.05e-9])
+    assert points["ref"][0, 1] == pytest.approx(VDD) and points["div"][0, 1] == 0.0
+
+
+def test_late_group_refuses_a_lag_before_its_state(tmp_path):
+    setup_ = {"folder": tmp_path, "vdd": VDD}
+    earliest = tdc_transfer.LATE_STATE_AT - tdc_transfer.RESTART_EDGE + tdc_transfer.SOURCE_EDGE / 2
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.late_group(setup_, "t", [earliest - 1e-12], "", tdc_transfer.COARSE, tdc_transfer.LATE_STATE_AT)
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.late_group(setup_, "t", [7e-9], "", tdc_transfer.COARSE, tdc_transfer.LATE_STATE_AT - 1e-9)
+
+
+# LINE ALONE
+
+@pytest.mark.parametrize("delay", [-50e-12, 50e-12])
+def test_gate_clear_follows_the_later_edge(delay):
+    sources, _ = tdc_transfer.stimulus([delay], VDD)
+    clear = np.array([float(value) for value in sources["clr"].split()]).reshape(-1, 2)
+    falls = [t for t, a, b in zip(clear[1:, 0], clear[:-1, 1], clear[1:, 1]) if b < a]
+    later = tdc_transfer.FIRST_EDGE + max(delay, 0.0)
+    assert (falls[0] - later) * 1e12 == pytest.approx(tdc_transfer.GATE_RESET * 1e12 + 50, abs=0.01)
+    restart = tdc_transfer.conversion_sources(delay, VDD)
+    clear = np.array([float(value) for value in restart["clr"].split()]).reshape(-1, 2)
+    falls = [t for t, a, b in zip(clear[1:, 0], clear[:-1, 1], clear[1:, 1]) if b < a]
+    later = tdc_transfer.RESTART_EDGE + max(delay, 0.0) - tdc_transfer.STATE_AT
+    assert (falls[0] - later) * 1e12 == pytest.approx(tdc_transfer.GATE_RESET * 1e12 + 50, abs=0.01)
+
+
+def test_setup_refuses_an_unknown_front_end(tmp_path):
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "n.spice").write_text("* netlist\n")
+    with pytest.raises(tdc_transfer.BenchError):
+        tdc_transfer.setup(tmp_path / "run", tmp_path / "h.spice", tmp_path / "n.spice", VDD, front="pll")
