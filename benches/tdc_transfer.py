@@ -54,7 +54,7 @@ LATE_STEP = 0.5e-9
 LATE_FINE = 20e-12          # across the end of the clear
 LATE_WINDOW = 0.5e-9        # before and after the end of the clear, as the run measures it
 LATE_MARGIN = 0.1e-9        # before the lag whose PFD outputs fall as the clear ends, if that is earlier
-LATE_LEAD = 0.1e-9          # a group of pairs restarts this long before its earliest divided edge
+LATE_CLEAR_TOLERANCE = 0.3e-9   # the coarse tolerances end a pair's clear up to 0.19 ns after the grid's
 LATE_STATE_AT = CAPTURE_AT - 0.2e-9   # the first late conversion's start has settled, its capture not yet come
 LATE_CAPTURE = CAPTURE_AT + PERIOD
 
@@ -507,22 +507,21 @@ def late_sweep(setup_, grid, waves):
     """Every lag of the late sweep, from the grid run's clear and PFD timing.
 
     Lags whose divided edge comes before LATE_STATE_AT convert once from the sample's state, as
-    their previous cycle's edges come well before the clear. Later ones are late pairs, those of
-    the fine window restarted just before its first edge, so that they skip the capture clock's
-    way through the hold delay. One power-up run gives all three states. Each group runs at the
-    coarse tolerances, and a lag whose transient stops there runs again at the grid's.
+    their previous cycle's edges come well before the clear. Later ones are late pairs. One
+    power-up run gives both states. Each group runs at the coarse tolerances, and a lag whose
+    transient stops there runs again at the grid's.
+
+    The pairs restart before the capture clock rises and never inside the one-shot: restarted
+    within its hold delay on the drawn line, the clear ended 2.1 ns late.
     """
     end = tm.clear_end(grid)
     release = tm.pfd_release(waves, setup_["vdd"], grid)
-    lags, (low, _) = tm.late_inputs(end, release, LATE_FIRST, LATE_LAST, LATE_STEP, LATE_FINE, LATE_WINDOW,
-                                    LATE_MARGIN)
+    lags, _ = tm.late_inputs(end, release, LATE_FIRST, LATE_LAST, LATE_STEP, LATE_FINE, LATE_WINDOW, LATE_MARGIN)
     split = LATE_STATE_AT - RESTART_EDGE + SOURCE_EDGE
-    window_at = max(LATE_STATE_AT, RESTART_EDGE + low - LATE_LEAD)
     groups = [("tdc_late_early", [lag for lag in lags if lag < split], STATE_AT),
-              ("tdc_late_pairs", [lag for lag in lags if split <= lag < low], LATE_STATE_AT),
-              ("tdc_late_window", [lag for lag in lags if lag >= max(low, split)], window_at)]
+              ("tdc_late_pairs", [lag for lag in lags if lag >= split], LATE_STATE_AT)]
     title = "tdc_late_state"
-    ngspice(setup_, title, state_deck(setup_, title, window_at))
+    ngspice(setup_, title, state_deck(setup_, title, LATE_STATE_AT))
     state = tm.read_raw(setup_["folder"] / f"{title}.raw")
 
     reruns = []
@@ -542,6 +541,11 @@ def late_sweep(setup_, grid, waves):
             found = [record for record in found if record is not None] + again
             reruns += missing
         records += found
+    strays = [record for record in records if record["clear_end"] is not None
+              and abs(record["clear_end"] - end) > LATE_CLEAR_TOLERANCE]
+    if strays:
+        raise BenchError(f"the clear of lag {strays[0]['programmed'] * 1e9:.3f} ns ended at "
+                         f"{strays[0]['clear_end'] * 1e9:.3f} ns, the grid's at {end * 1e9:.3f} ns")
     return sorted(records, key=lambda record: record["programmed"]), end, release, reruns
 
 
