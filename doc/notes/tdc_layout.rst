@@ -11,7 +11,8 @@ the kit's PCells and standard cells at plain coordinates. ``make layout-plot`` d
 Floorplan
 ~~~~~~~~~
 
-The cell is one row of columns, 421.94 um by 54.54 um (23,013 um2, signoff's ``tdc_line.area_um2``).
+The cell is one row of columns, 421.94 um by 55.62 um (23,466 um2, signoff's ``tdc_line.area_um2``,
+commit c060f58).
 From the left: the entry latches, the offset pair, the head, the ten stages and the line-end
 loads. Each stage is a column of three rows: the slow cell on top, the arbiter in the middle, and
 the fast cell mirrored below it, so that both taps face the arbiter. The start line runs along
@@ -25,23 +26,29 @@ drawn stage by stage in the script's top-level loop.
   in every stage alike.
 * Wide devices are split into fingers of the same length and total width, which LVS merges. The
   sizes are the schematic's.
-* The up_hold buffer and its balancing twin sit mirrored above and below the latches. The clear
-  one-shot, its ``sg13g2_buf_16`` and the done buffer form a row of kit cells under the line end,
-  and one clear spine on Metal2 runs through every row.
+* The ``up_hold`` OR gate and its balancing twin sit mirrored above and below the latches. The
+  arming gates (``sg13g2_nor2_1``, ``sg13g2_tiehi`` and ``sg13g2_dlhrq_1``) sit beside the upper OR
+  gate. ``dn`` reaches the NOR gate through a Metal4 riser left of every pin of the latch column,
+  and one Metal4 column joins the ``arm`` tracks of both entry latches, whose clear tracks stop
+  short of the offset pair's ``clr_b``. The clear one-shot, its ``sg13g2_buf_16`` and the done
+  buffer form a row of kit cells under the line end, and one clear spine on Metal2 runs through
+  every row.
 
-The line has 512 devices after LVS merges the fingers (423 of its own and 89 inside the kit
-cells), and Magic extracts 864 fingers. The extraction holds 1934.6 fF of wiring, most of it on
-the supplies (vss 946 fF, vdd 781 fF) and 134 fF on the clear. The schematic lost its wire-load
+The line has 544 devices after LVS merges the fingers, and Magic extracts 900 fingers. The
+extraction holds 1961.2 fF of wiring, most of it on the supplies (vss 954.6 fF, vdd 785.3 fF),
+129.9 fF on the clear and 13.6 fF on ``arm``. ``dn`` carries 12.2 fF of wiring against 6.9 fF on
+``up``, because of its riser to the arming gate. The schematic lost its wire-load
 estimates when the line was drawn; every bench that includes ``tdc_line`` now simulates the
 extraction (capacitance only), in both configurations.
 
 Drawn checks
 ~~~~~~~~~~~~
 
-``signoff run signoff/tdc_line.toml --only drc,lvs,pex`` finds no DRC error and an LVS match, in
-about 7 s. The planted fault ``tests/faults/arbiter_swap.patch`` swaps the two inputs of the
-stage 4 arbiter in the script. LVS fails on exactly ``Xst4/Xarb`` (``XMinp`` and ``XMinn``), and
-``signoff run signoff/tdc_line.toml --only faults`` passes.
+``signoff run signoff/tdc_line.toml --only drc,lvs,pex`` finds no DRC error and an LVS match
+(544 devices, 6 symmetries) on commit c060f58, in about 15 s. The planted fault
+``tests/faults/arbiter_swap.patch`` swaps the two inputs of the stage 4 arbiter in the script. LVS
+fails on exactly ``Xst4/Xarb`` (``XMinp`` and ``XMinn``), and ``signoff run signoff/tdc_line.toml
+--only faults`` passes on the redrawn script.
 
 The extracted line
 ~~~~~~~~~~~~~~~~~~
@@ -93,6 +100,68 @@ reruns it so and prints ``late_rerun = 1``.
 Three mismatch samples at slow on the extraction (``signoff sim signoff/pll.toml tdc --corner slow
 --samples 3 -j 3``, ``new_tdc_slow_s``) gave a widest bin of 8.73 to 10.65 ps, a narrowest of
 2.38 to 5.43 ps and a zero of -18.6 to -9.8 ps, in 328 to 363 CPU s each.
+
+After the arming fix
+~~~~~~~~~~~~~~~~~~~~
+
+The runs are ``signoff sim signoff/pll.toml tdc --corner CORNER --samples 0 -j 1`` on commit
+1d78d2f (the arming latch of DR-23 and the late sweep), on the extraction. The last column is the
+same bench on commit 60a6593 at typ, before the fix, whose late run was six lags from 1 to 6 ns.
+
+=====================  ==========  ============  ============  ============  ==============
+Figure                 Limit       typ           slow          fast          typ, 60a6593
+=====================  ==========  ============  ============  ============  ==============
+widest bin (ps)        <= 15       5.63          7.50          4.38          5.63
+narrowest bin (ps)     >= 2        5.00          6.82          3.75          5.00
+mean step (ps)                     5.14          7.27          4.03          5.28
+edge of q4, zero (ps)              -23.44        -34.69        -15.94        -9.69
+edge of q0 (ps)                    -44.06        -63.26        -32.19        -30.94
+edge of q9 (ps)                    2.19          2.19          4.06          16.56
+clear hold (ns)        >= 1        2.30          3.32          1.65          2.15
+clear margin (ns)      >= 1        2.34          1.15          3.09          2.34
+power (uW)                         1358          1200          1566          1354
+end of the clear (ns)              7.66          8.85          6.91
+PFD outputs high (ns)              0.57          0.80          0.41
+late lags                          76            88            69            6
+late words failing                 3             55            2             0
+first lag swallowed (ns)           9.00          8.32          9.50
+late sign              1           0             0             0             1
+late sweep CPU (s)                 407           396           417
+conversions                        127           145           117           58
+CPU time (s)                       1421          1475          1490          1045
+=====================  ==========  ============  ============  ============  ==============
+
+Every late word that fails comes from a lag whose next reference edge the PFD swallowed in its
+own reset (``late_seen_failures = 0`` at every corner), so it reads -9. Every other late word,
+the whole 20 ps window across the end of the clear included, is a thermometer code that decodes
+as +11 or m = 10. The design notes of the TDC line (failures, DR-23) give the words before and
+after the fix. The late sweep adds about 360 to 380 CPU s a corner in place of the old late run
+(39 s of transient at typ), above the 300 s that the bench was meant to grow by. Coarse steps of
+1 ns outside the window would save about 40 s a corner.
+
+The zero moved from -9.69 to -23.44 ps at typ, from -15.94 to -34.69 ps at slow and from -6.56
+to -15.94 ps at fast, so the loop locks with the divided edge further ahead of the reference,
+and the line now reads only 2 to 4 ps of positive input before it saturates. The bins and the range in steps about the zero are
+unchanged. Part of the shift is the wiring of ``dn``, which carries 5.3 fF more than ``up`` for
+its riser to the arming gate. We have not yet balanced it. Dummy wiring on ``up`` would bring the
+zero back toward the earlier figure, and with the arming latch in place it can no longer bring
+back the level-started lock point.
+
+The line alone
+~~~~~~~~~~~~~~
+
+The drawn line's own configuration (``signoff/tdc_line.toml``) drives the line without the PFD,
+which is not drawn. Two ``sg13g2_and2_2`` gates stand for the PFD's output gates, fed through kit
+buffers from 50 ohm sources with 0.1 ns edges, and a ``clear_n`` source of its own, through a kit
+buffer, cuts both 0.3 ns after the later edge. The code edges are searched from restarted
+conversions as in a mismatch sample (1.25 ps brackets). ``signoff run signoff/tdc_line.toml``
+on commit 1d78d2f gave a widest bin of 7.76 ps at slow (270 CPU s, 28 conversions) and passed
+every check.
+
+Against the PFD-driven bench at slow (run above), the ten edges of the line alone
+(``signoff sim signoff/tdc_line.toml alone --corner slow``, 254 CPU s) differ by -0.23 to
++0.62 ps, a spread of 0.85 ps about a constant of +0.25 ps, within the sample search's 1.25 ps
+bracket. The zero reads -34.56 ps against -34.69 ps.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
