@@ -24,11 +24,11 @@ SUPPLY_RAMP = 0.2e-9
 # clear timing to +-200 ps.
 GRID = [-200e-12, -100e-12, -55e-12, -45e-12, -35e-12, -25e-12, -15e-12, -5e-12,
         5e-12, 15e-12, 25e-12, 35e-12, 45e-12, 55e-12, 100e-12, 200e-12]
-# A mismatch sample moves the zero as well as the bins: of 20 samples at slow in one CI run four had
-# q0's edge below -45 ps (two ones at -45 ps in one of them), so the sample grid reaches +-85 ps.
-# Its search places inputs at edges predicted from the stage residuals, so the grid only has to
-# span the line and give residuals near every edge.
-SAMPLE_GRID = [-85e-12, -45e-12, 0.0, 45e-12, 85e-12]
+# A mismatch sample moves the zero as well as the bins, by up to about 22 ps at slow. With the
+# arming latch the drawn line's zero lies at -34.7 ps and q0's edge at -63.3 ps at slow, so the
+# sample grid reaches from -125 to +45 ps. Its search places inputs at edges predicted from the
+# stage residuals, so the grid only has to span the line and give residuals near every edge.
+SAMPLE_GRID = [-125e-12, -85e-12, -45e-12, 0.0, 45e-12]
 RESOLUTION = 0.7e-12         # widest edge bracket of the full-line run
 SAMPLE_RESOLUTION = 1.25e-12 # a mismatch sample settles for bins within 1.25 ps, one pass fewer
 MAX_PASSES = 8

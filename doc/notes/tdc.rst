@@ -8,7 +8,8 @@ down a line of fast cells. At each stage a sense-amplifier arbiter decides wheth
 still ahead, and the count m of arbiters that read 1 is the word that the logic captures on
 ``clk_ctl``, 5 ns after the reference edge. The logic forms 2m - 9 half-steps from it.
 
-Every figure in this note is a schematic figure (no layout exists yet), from the ``tdc`` bench.
+The figures in this note come from the ``tdc`` bench on the schematic, except where they name
+the drawn line. The figures of the drawn line are in the notes on its layout.
 
 Ports
 -----
@@ -22,15 +23,20 @@ clk_ctl     in         the logic's clock, whose rising edge fires the clear one-
 en          in         low holds the converter cleared
 q0 .. q9    out        arbiter k reads 1 when the start is still ahead at stage k
 done        out        the stop step has reached the end of the fast line
-up_hold     out        the start latch, so a word with done low still has a sign
+up_hold     out        the start latch or up, so a word with done low still has a sign
 ==========  =========  ==============================================================
 
 Topology
 --------
 
+* **Arming.** A ``sg13g2_nor2_1`` on ``up`` and ``dn`` sets a ``sg13g2_dlhrq_1`` latch (``arm``,
+  its D tied high), which the TDC's clear resets. The entry latches are held clear while ``arm``
+  is low, so they arm only once ``up`` and ``dn`` have both been low after the clear, and no
+  conversion starts from a level (DR-23).
 * **Entry latches.** ``up`` and ``dn`` each set an identical latch that holds a step until the
-  clear, so no pulse narrows along the lines. The start latch also drives ``up_hold`` through a
-  ``sg13g2_buf_1``, and the stop latch drives an equal buffer that only balances the load.
+  clear, so no pulse narrows along the lines. ``up_hold`` is a ``sg13g2_or2_2`` of the start latch
+  and ``up``, so a conversion that never armed still reads ``up``'s level at capture. An equal gate
+  on the stop latch and ``dn`` only balances the load.
 * **Offset stage.** The start passes a plain fast cell and the stop a delay cell, which is a fast
   cell with six load devices of the kind that sets the step in the slow cell. The offset is
   therefore made of the step's own device and tracks it over corners. It puts the edge of q4,
@@ -46,8 +52,9 @@ Topology
 * **Clear one-shot.** ``clk_ctl`` passes four ``sg13g2_dlygate4sd3_1`` cells that hold the word,
   and two more set the width of the clear. A ``sg13g2_nand2b_1`` forms the pulse, a
   ``sg13g2_and2_1`` adds ``en``, and a ``sg13g2_buf_16`` drives the clear spine (about 0.4 pF of
-  gate). The clear resets both latches and the middle node of every line cell at once, which
-  takes every arbiter's clock low and so precharges the arbiters.
+  gate). The clear resets the arming latch and the middle node of every line cell at once, which
+  takes every arbiter's clock low and so precharges the arbiters. The entry latches follow
+  through ``arm``.
 
 The line carries rising edges only, so its cells are skewed. In each cell the middle node falls
 through a wide NMOS in series with a clear switch and the output rises through a wide PMOS. A
@@ -55,7 +62,9 @@ weak PMOS keeps the middle node high between conversions, and a clear PMOS recha
 
 The sign comes from the code. Zero input reads m = 4 (word -1) at every corner, and the word
 turns to +1 at the edge of q4. When ``done`` is low at capture the stop has not arrived, and the
-logic decodes the word as +11 with ``up_hold`` high and -9 with it low.
+logic decodes the word as +11 with ``up_hold`` high and -9 with it low. A conversion that never
+armed (a PFD output high from the clear to capture, as with a lost clock) has ``done`` low and
+``up_hold`` equal to ``up``, so it decodes like a late edge.
 
 Sizes
 -----
@@ -91,7 +100,7 @@ Topology the layout must keep
 The layout of this line will be drawn from this schematic. It must keep:
 
 * the start and stop paths identical up to the offset stage: the two latches, the ``up_hold``
-  buffer and its balancing buffer, and equal wire on ``up`` and ``dn``;
+  gate and its balancing gate, and equal wire on ``up`` and ``dn``;
 * the offset as a delay cell built from the slow cell's load device, next to the line;
 * the head stage without an arbiter, and the dummy loads after stage 9;
 * every slow and fast cell drawn alike except for the load device, with the arbiter of stage k
@@ -169,7 +178,7 @@ grid) 4 samples stopped with "the grid does not reach both sides of every code e
 their grid words: samples 7, 11, 13 and 16 still had one or two ones at -45 ps, so q0's edge lay
 below the grid; mismatch can move the zero by more than 20 ps the other way as well. Fix: the
 sample grid now runs from -85 to +85 ps (16 inputs). Sample 16 again, by hand on the CI run's
-header (``/work/runs/lead/tdc_s16``): edges from -51.6 to +21.9 ps, zero -19.06 ps, widest bin
+header: edges from -51.6 to +21.9 ps, zero -19.06 ps, widest bin
 11.88 ps, narrowest 4.06 ps, 48 conversions, 540 CPU s. Its PFD skew (below) was 13.7 ps, so most
 of that zero is the mismatch of the PFD's two flip-flops, which moves the loop's locked phase and
 not its bins.
@@ -205,13 +214,11 @@ wire. One transient runs one conversion every 10 ns reference cycle from power-u
 The bench makes one full-line run a corner and, with ``SIGNOFF_SEED`` set, one mismatch sample:
 
 * **Full line.** A grid of 16 inputs from -200 to +200 ps (10 ps apart from -55 to +55 ps)
-  brackets every edge and gives the hold, the clear margin, ``done`` and the power. Six divided
-  edges 1 to 6 ns late, in a second transient, must decode as the reference leading. Bisection
-  passes then halve every bracket, one transient a pass with one conversion for each bracket,
-  until all are within 0.7 ps. Where the late run stops on a time step too small at its coarse
-  tolerances, as it did on the drawn line at fast, it runs again at the grid's.
+  brackets every edge and gives the hold, the clear margin, ``done`` and the power. The late
+  sweep (below) follows. Bisection passes then halve every bracket, one transient a pass with
+  one conversion for each bracket, until all are within 0.7 ps.
 * **Sample** (``tdc_transfer.sample``, also used once a corner by the loop and model benches).
-  Conversions restarted from one power-up run's state, from five inputs between -85 and +85 ps,
+  Conversions restarted from one power-up run's state, from five inputs between -125 and +45 ps,
   each new input aimed at the edge predicted from its stage's residual, until every bracket is
   within 1.25 ps, with no hold or clear timing (Tolerances and CPU time, below).
 
@@ -228,6 +235,31 @@ thermometer code, when an output is between levels at capture for inputs within 
 the grid does not reach both sides of every edge, or when the shift between the source delay and
 the edge at the PFD pins spreads by more than 3 ps. That last check held the shift itself to
 3 ps in the runs of the table below, and it passed in every one but sample 5 at slow.
+
+Late sweep
+~~~~~~~~~~
+
+A divided edge that comes after capture leaves ``done`` low, and a divided edge that comes as the
+clear ends finds a PFD output still high. Both must decode as the reference leading, also in the
+steady state where every cycle's divided edge is as late. The late sweep therefore converts each
+lag twice, a cycle apart, and reads the word at the second capture, so that the clear between
+the two conversions sees the first cycle's edges.
+
+* **Lags.** Every 0.5 ns from 1 to 9.9 ns, and every 20 ps across the end of the clear, from
+  0.5 ns before it (or 0.1 ns before the lag whose PFD outputs fall as the clear ends, if that is
+  earlier) to 0.5 ns after it. The end of the clear (median of ``clr_b`` rising after the
+  reference edge) and the time for which the PFD outputs stay high after the divided edge
+  (median of ``up`` falling after it) come from the grid run of the same corner.
+* **Runs.** One power-up run gives three states: 0.2 ns before the second reference edge, for
+  lags under 4.9 ns, which convert once as a sample does; 0.2 ns before that edge's capture, for
+  the lags up to the window, as late pairs; and 0.1 ns before the window's first divided edge,
+  for the window and the lags after it. Each group is one ngspice process at reltol 1e-3 and
+  trtol 7. A lag whose transient stops there on a time step too small runs again at the grid's
+  tolerances (``late_rerun`` counts them).
+* **Figures.** ``late_sign_ok`` is 1 when every late word is a thermometer code and decodes as
+  the reference leading. ``late_failures`` counts the words that fail. ``late_swallowed_ns`` is
+  the least lag whose second reference edge raised no ``up`` because the PFD was still in its
+  own reset, and ``late_seen_failures`` counts the failures among the other lags.
 
 Tolerances and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -280,8 +312,7 @@ at least 20 conversions, or 4 to 5 minutes at 12 to 15 s each, and with the grid
 43 to 48. The restarted conversions below cut both the cost of a conversion and their number.
 
 Looser tolerances do not buy it. Sample 16 at slow, by hand on one header, with the
-sample's runs at three tolerances (``/work/runs/lead/tdc_s16``, ``tdc_s16_mid``,
-``tdc_s16_coarse``):
+sample's runs at three tolerances:
 
 ==========================  ============================  =======  ===============================
 tolerances                  edges (ps)                    CPU (s)  result
@@ -300,7 +331,8 @@ reference edge. Its node voltages there become the initial conditions of every c
 the sample, so the arbiters settle from a clear as in the full run. Each conversion takes its
 divided edge by ``alter`` and is read at the source edge of ``clk_ctl`` without a clear, for
 about 7 CPU seconds at slow on the schematic and 12 on the drawn line. From five inputs (-85 to
-85 ps) the search aims each new input at the edge predicted from its stage's residual (fast tap
+85 ps, now -125 to +45 ps because the arming latch moved the drawn line's zero to -34.7 ps at
+slow) the search aims each new input at the edge predicted from its stage's residual (fast tap
 less slow tap), first for arbiters 2, 5 and 8 to find the threshold that all arbiters share,
 so most edges close after two conversions. A start from the operating point needed source
 stepping for every conversion and left the arbiters' internal nodes fully settled, and a start
@@ -309,7 +341,7 @@ the headers of ``slow_f`` (seeds 1 to 3) every edge lies within 1.18 ps of that 
 typ within 0.53 ps of ``typ_f``. The bench before this change took 50 conversions and 582 CPU
 seconds for seed 1 at slow. On the drawn line (seeds 1 and 2 at slow) it took 48 to 50
 conversions and 921 to 1050 CPU seconds, against 28 to 31 and 357 to 387, with every edge within
-1.10 ps. The runs are in ``/work/runs/tdcfast``.
+1.10 ps.
 
 Failures met on the way
 -----------------------
@@ -344,3 +376,39 @@ folders of the last entry were kept.
 * **Bench cost.** One full-line run took 1030 to 1120 CPU seconds a corner. reltol 1e-3 halved
   that but widened the widest bin at slow from 8.75 to 11.25 ps, so it was not taken. Fix: trtol
   2 and the late edges at default tolerances (``typ_f``, 689 s against 841 s for ``typ0``).
+* **Conversion started from a level (DR-23).** The entry latches were level-sensitive, so a
+  start latch whose ``up`` was still high when the clear ended fired there, and the line timed
+  the divided edge against the end of the clear. We ran the circuit of commit 60a6593 at typ
+  through late pairs (the late sweep's runs, by hand with ``tdc_transfer.late_sweep`` on the
+  header and netlists of ``signoff sim signoff/pll.toml tdc --corner typ``, one lag list for
+  both netlists). On the schematic, with the clear ending 7.51 ns after the reference edge
+  (7.60 ns in the late pairs) and the PFD outputs high 0.56 ns after the divided edge, lags of
+  7.12 ns read +11, 7.189 ns read 0001111110 (no thermometer code), 7.209 to 7.309 ns read
+  1111000000 (-1, among them 7.24, 7.25 and 7.28 ns), and 7.329 to 7.369 ns read +1 to +7 with
+  ``done`` high: the word crossed zero with a restoring slope, a second lock point. On the drawn
+  line, whose clear ended 7.66 ns after the reference edge (7.80 to 7.85 ns in the late pairs),
+  lags of 7.12 to 7.28 ns read +11, but lags of 7.38 to 7.54 ns read +1 to +9 with ``done`` high,
+  which are conversions started from the level, and in one process the lag of 7.58 ns stopped
+  on a time step too small. They read positive only because the drawn line's zero lies at
+  -9.7 ps, so a start and a stop at the same instant read +1; a line with its zero at 0 would
+  lock there. Fix: a ``sg13g2_nor2_1`` of
+  ``up`` and ``dn`` sets an arming latch (``sg13g2_dlhrq_1``) that the clear resets, and the entry
+  latches clear on it, so they arm only once both PFD outputs have been low after the clear.
+  ``up_hold`` is the OR of the start latch and ``up``, so a conversion that never armed decodes
+  from ``up`` at capture. With the same lags after the fix (commit c060f58), every lag from 1 to
+  8.5 ns reads +11 on the schematic and on the drawn line, the four lags above included, and
+  every word is a thermometer code. The old bench swept only 1 to 6 ns, in one transient, and
+  missed it.
+* **PFD swallows the next reference edge (open).** After the fix, lags of 9.0, 9.5 and 9.9 ns
+  read -9 on both netlists at typ. The divided edge then comes within about 1 ns of the next
+  reference edge, and the PFD is still in its own reset (with a 9.0 ns lag on the schematic ``up``
+  falls 0.65 ns after the divided edge at the PFD and does not rise for the reference edge
+  0.35 ns later), so that edge raises no ``up``,
+  the line never starts, and the word reads -9 with ``done`` low. In the steady state the PFD
+  then sees every divided edge about 1 ns ahead of the next reference edge, so the word reads
+  -9 with ``done`` high, a reading the TDC cannot change. Before the fix these lags read +11 only
+  because the line started from the level at the end of the clear. In the tdc bench on the
+  drawn line (commit 1d78d2f) it starts at 9.00 ns at typ and 8.32 ns at slow, where the PFD
+  outputs stay high 0.80 ns after the divided edge, and the PFD's reset path sets it. It is not
+  a lock point, because the word is positive below it and negative above it. The late-sign row still asks
+  for 1 to 9.9 ns, so it stands on the pending list with these figures.

@@ -53,7 +53,7 @@ fails on exactly ``Xst4/Xarb`` (``XMinp`` and ``XMinn``), and ``signoff run sign
 The extracted line
 ~~~~~~~~~~~~~~~~~~
 
-The drawn wiring slows the line by only 2%. In a single conversion at zero input at slow (``/work/runs/lead/zero``), each
+The drawn wiring slows the line by only 2%. In a single conversion at zero input at slow, each
 stage takes 155 ps on the extracted line against 152 ps on the schematic without wire estimates,
 and the start and stop edges approach by 7.55 ps a stage on both.
 
@@ -72,7 +72,7 @@ Figures from the extracted line
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The runs are ``signoff sim signoff/pll.toml tdc --corner CORNER --samples 0 -j 1`` with the
-layout key in ``signoff/pll.toml``, in ``/work/runs/lead``; the schematic column is ``slow_f``
+layout key in ``signoff/pll.toml``; the schematic column is ``slow_f``
 above, with wire-load estimates.
 
 =====================  ==========  ============  ============  ============  ==============
@@ -146,6 +146,13 @@ unchanged. Part of the shift is the wiring of ``dn``, which carries 5.3 fF more 
 its riser to the arming gate. We have not yet balanced it. Dummy wiring on ``up`` would bring the
 zero back toward the earlier figure, and with the arming latch in place it can no longer bring
 back the level-started lock point.
+
+With the zero at -34.7 ps at slow, q0's edge lies at -63.3 ps, and a mismatch sample that moves
+the zero by 20 ps more would put it below the sample grid's -85 ps, so the grid now runs from
+-125 to +45 ps. ``signoff sim signoff/pll.toml tdc --corner slow --samples 2 -j 1`` with that grid
+gave a widest bin of 10.67 and 9.95 ps (seeds 1 and 2), a zero of -24.95 and -30.26 ps, 27 and
+33 conversions and 309 and 386 CPU s. A sample without mismatch at slow read a widest bin of
+7.92 ps in 28 conversions and 324 CPU s.
 
 The line alone
 ~~~~~~~~~~~~~~
