@@ -412,3 +412,15 @@ folders of the last entry were kept.
   outputs stay high 0.80 ns after the divided edge, and the PFD's reset path sets it. It is not
   a lock point, because the word is positive below it and negative above it. The late-sign row still asks
   for 1 to 9.9 ns, so it stands on the pending list with these figures.
+* **Late pairs restarted inside the one-shot.** A first version of the late sweep restarted the
+  lags of the fine window 0.1 ns before the first of them, which falls within the hold delay of
+  the clear one-shot. On the drawn line the clear then ended 2.1 ns late (9.76 ns after the
+  reference edge against 7.66 ns in the grid run), after the PFD outputs had fallen, so the old
+  circuit read +11 where it starts from a level. Fix: every late pair restarts before
+  ``clk_ctl`` rises, and the bench fails when a pair's clear ends more than 0.3 ns from the grid
+  run's (the coarse tolerances move it by up to 0.19 ns).
+* **Model noise deck on the arming latch.** The block-noise deck holds the gate nodes of each
+  switching stage at their crossing values, and listed ``clr_b`` for the entry latches. Those
+  latches now clear on ``arm``, which the operating point would otherwise leave to the arming
+  latch, so the deck holds ``xtdc.arm`` in its place. A detector run of that deck on the drawn
+  line at typ gave 157 fs on the start path and 158 fs on the stop path.
