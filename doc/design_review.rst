@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it (DR-1 to DR-9). A second reading added R2-1 to R2-3, the review of the first loop's schematic runs added DR-10 to DR-17, and the review of the signed TDC line by a discrete-time loop model added DR-18 to DR-22. The amplitude calibration, which changed the plan, had a review of its own (A-1 onwards). Every fix is part of the design, and no limit of the specification was eased to make a case pass.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it (DR-1 to DR-9). A second reading added R2-1 to R2-3, the review of the first loop's schematic runs added DR-10 to DR-17, and the review of the signed TDC line by a discrete-time loop model added DR-18 to DR-22. A third review, of the drawn line, the model and the DCO by short runs of the project's own decks, added DR-23 to DR-31, and one fresh reviewer of the changed plan, who saw only the specification and the plan, added DR-32 to DR-35. The amplitude calibration, which changed the plan, had a review of its own (A-1 onwards). Every fix is part of the design, and no limit of the specification was eased to make a case pass.
 
 The last column says whether the covering test or run is built and runs in CI, or what is still open (each open part has a row in signoff/pending).
 
@@ -165,6 +165,84 @@ The last column says whether the covering test or run is built and runs in CI, o
      - The transistor step run sets the lock window register to 8 and runs 12 cycles.
      - lock_transistors_typ row.
      - built in the bench; the step run is outside CI (pending)
+   * - DR-23
+     - The entry latches were level-sensitive, so a start latch whose up was still high at the end of the clear fired there and the line timed the divided edge against the end of the clear. At typ a divided edge 7.12 ns late read -1 where +11 was needed and 7.25 ns read +3 (schematic), and 7.28 ns read 0001111100 on the drawn line: a second lock point near 7.2 ns of lag. The late sweep covered only 1 to 6 ns.
+     - serious
+     - The latches arm only once up and dn are both low after the clear, and a conversion that never armed decodes from up's level at capture, as a late edge does.
+     - tdc bench late sweep from 1 to 9.9 ns, in steps of at most 20 ps across the end of the clear, with the thermometer check (tdc_late_sign, tdc_monotonic) at every corner on the drawn line.
+     - built and in CI; lags from about 9 ns (8.32 ns at slow) reach the PFD while it is still in its own reset and read -9, so tdc_late_sign is open (pending)
+   * - DR-24
+     - In lock every word of the model's noise run was ±1 (detector error 0.87 ps rms against a 2.9 ps half-step), so the detector is bang-bang, but bandwidth and phase margin came from Kp·g = 0.07 by formula and read 1.46 to 1.48 MHz at every corner. The run's own transfer was 0.13 to 0.15 times the linear one from 0.1 to 1 MHz and 1.8 to 4.5 times from 1 to 10 MHz.
+     - serious
+     - The model takes the detector's small-signal gain from its noise run (the quantiser's describing function for the run's measured statistics) and computes bandwidth and margin with it and with the Kp that gain calibration wrote, read from the logic. Two single-tone runs near the -3 dB point check it.
+     - Model bench bandwidth and phase-margin rows at every corner; describing-function unit test.
+     - STATUS24
+   * - DR-25
+     - At typ and fine code 256 the DCO moves -12.6 MHz over -40 to 125 °C (99 fine LSB), and the tracker steps only past codes 128 and 384, so no ramp of the model stepped the coarse bank.
+     - serious
+     - The ramp starts from a landing 40 fine codes inside the threshold that the drift moves toward, and a reverse ramp from 40 codes inside the other; the ramp rows take the worse ramp.
+     - Model bench rows ramp_coarse_steps, ramp slips, lock held and peak error at every corner.
+     - STATUS25
+   * - DR-26
+     - Every DCO bench kicked the coil with 60 to 90 mV. From 2 mV at ss, 1.14 V and -40 °C with tail code 15 the envelope decayed 0.5% a cycle in band 48 and 2.8% in band 63.
+     - serious
+     - The core was resized so that it starts from rest in every band.
+     - dco bench start-up from 1 mV in bands 0, 32 and 63 (dco_startup) at every corner; crossing runs at slow-cold and at fast-hot with 1.14 V.
+     - STATUS26
+   * - DR-27
+     - At tail code 11 at slow-cold the tail node sat at 0.046 to 0.125 V and the fixed tail device gave 45 to 72% of its mirrored current, so the amplitude search set the current by headroom.
+     - serious
+     - The same resize leaves the tail in saturation at slow-cold. The dco bench prints the tail's delivered share and its least voltage.
+     - dco bench rows and crossing runs; dco_symmetry row.
+     - STATUS27
+   * - DR-28
+     - The notes put half the whole loop's time points on the dac_bridge outputs from a 2 ns comparison that holds every bridge's start. A study deck shows the bridges add well under 1%, so the cost is in the transistors, and the transistor step run (with five rows) stays out of CI.
+     - serious
+     - Measure the cost by block over a steady window and cut it until the step run fits CI at every corner.
+     - Step-run rows in CI.
+     - open (pending lock_transistors_typ and the other step-run rows)
+   * - DR-29
+     - pytest.approx keeps an absolute tolerance of 1e-12, which is 1 ps on a figure in seconds, so some asserts cannot fail.
+     - serious
+     - No absolute tolerance on figures in seconds, and each model test shown to fail on a factor of 2.
+     - Unit tests of the model.
+     - open (pending model_test_tolerance)
+   * - DR-30
+     - The spur figure is mostly window leakage: an ideal FM of the same LSB read in the same window gives -67.7 dBc against the reported -64.0 dBc, and the half-reference tone is never reported.
+     - minor
+     - Eight periods of the pattern, both sidebands, and the half-reference tone printed beside the reference spur.
+     - spur bench.
+     - open (pending spur_window)
+   * - DR-31
+     - make failed on a fresh clone (no GDS before make layout), notes cited run folders outside the repository, and some claims were stale.
+     - minor
+     - The main job depends on the layout, runs are named by command, corner and commit, and every arbiter's threshold is printed from the mismatch samples.
+     - Review of the notes.
+     - run folders replaced by command, corner and commit, and make draws the layout first; arbiter thresholds not yet printed (pending arbiter_thresholds)
+   * - DR-32
+     - The plan's CPU table gives 400 to 540 CPU minutes with the step runs, and eight workers run at 1.7 to 2.3 times the idle rate, so a 12-cycle typical step run alone takes 75 to 100 minutes of CI.
+     - serious
+     - Aim at about 1,500 CPU s a corner idle for the step run, start it first, and plan on loaded rates.
+     - CI's own time.
+     - open (pending lock_transistors_typ)
+   * - DR-33
+     - Gain calibration's ±8 LSB steps run through the linear bins, so they measure the large-signal gain, while the locked loop has the bang-bang gain, about 2.7 times larger at typ.
+     - serious
+     - The bandwidth is measured (DR-24). FIX33
+     - Model bench bandwidth row at every corner.
+     - STATUS33
+   * - DR-34
+     - Tones at the detector must stay near 0.2 ps against 0.87 ps of noise, tones run together add their variances, and ±0.25 dB near the corner needs about 0.8 ms a tone.
+     - minor
+     - One tone at a time, a few tenths of a ps at the detector, at least 0.8 ms each, as the check of the describing-function result.
+     - Model bench tone runs (notes).
+     - STATUS34
+   * - DR-35
+     - With the latches arming only from idle, a restart of the dividers alone while up is high gives a conversion that never arms and reads -9 where a positive word is due.
+     - serious
+     - The dividers and the PFD restart together, and the sequencer drops the first word after the release, so the two words after a restart never reach the filter. The current RTL already restarted both; it used the first word after the release.
+     - Logic bench case acquisition_restart, shown failing on a local copy whose restart leaves the PFD running.
+     - built
    * - A-1
      - The tail code is searched once. Estimated from single devices: an ss die searched at 1.26 V and 125 °C and then run at 1.14 V and -40 °C would starve its tail and swing 0.23 to 0.29 V a side, under the 0.30 V that the divider and clk_out buffer are designed for.
      - serious
