@@ -13,7 +13,8 @@ N_DIV = 32
 THERM_NODES = [f"q{k}" for k in range(10)]
 COARSE_BITS = [f"coarse{k}" for k in range(5, -1, -1)]
 FINE_BITS = [f"fine{k}" for k in range(8, -1, -1)]
-SAVES = ("err", "x", "release", "freq", "lock", "coarse", "fine")
+GAIN_BITS = [f"{name}{k}" for name in ("kp", "ki") for k in range(7, -1, -1)]
+SAVES = ("err", "x", "release", "freq", "lock", "coarse", "fine", "kp", "ki")
 
 
 class DeckError(RuntimeError):
@@ -72,6 +73,8 @@ class Noise:
     low: float = 2e3
     high: float = 49e6
     seed: int = 1
+    fm_offset: float = 0.0          # constant added to the DCO frequency, Hz
+    probes: tuple = ()              # (start s, stop s, frequency Hz, amplitude s) sines on every divided edge
 
 
 @dataclass
@@ -161,27 +164,41 @@ def tones(density, noise, scale, rng):
     return frequency, amplitude, phase
 
 
-def multitone(name, node, frequency, amplitude, phase):
-    if frequency is None:
-        return f"V{name} {node} 0 0"
-    terms = [f"{a:.6e}*sin({2 * np.pi * f:.9e}*time+{p:.6f})" for f, a, p in zip(frequency, amplitude, phase)]
+def probe_terms(probes, scale):
+    """One gated sine a probe, starting at its own zero crossing."""
+    terms = []
+    for start, stop, frequency, amplitude in probes:
+        if not (0 <= start < stop and frequency > 0 and amplitude > 0):
+            raise DeckError(f"probe {start}, {stop}, {frequency}, {amplitude} is not a tone in a window")
+        terms.append(f"{amplitude * scale:.6e}*sin({2 * np.pi * frequency:.9e}*(time-{start:.9e}))"
+                     f"*u(time-{start:.9e})*u({stop:.9e}-time)")
+    return terms
+
+
+def multitone(name, node, frequency, amplitude, phase, offset=0.0, extra=()):
+    terms = []
+    if frequency is not None:
+        terms += [f"{a:.6e}*sin({2 * np.pi * f:.9e}*time+{p:.6f})" for f, a, p in zip(frequency, amplitude, phase)]
+    terms += list(extra)
+    if not terms:
+        return f"V{name} {node} 0 {offset:.9e}"
+    if offset:
+        terms.insert(0, f"{offset:.9e}")
     return wrap([f"B{name}", node, "0", "V", "="] + " + ".join(terms).split(" "))
 
 
 def noise_sources(noise):
     rng = np.random.default_rng(noise.seed)
     lines = []
+    fm = (None, None, None)
     if noise.fm_white > 0:
         fm = tones(lambda f: noise.fm_white * (1 + noise.fm_corner / f), noise, 1e-6, rng)
-        lines.append(multitone("fnoise", "fnoise", *fm))
-    else:
-        lines.append(multitone("fnoise", "fnoise", None, None, None))
+    lines.append(multitone("fnoise", "fnoise", *fm, offset=noise.fm_offset * 1e-6))
+    edge = (None, None, None)
     if noise.edge_rms > 0:
         white = 2 * noise.edge_rms ** 2 / F_REF
         edge = tones(lambda f: np.full_like(f, white), noise, 1e12, rng)
-        lines.append(multitone("tnoise", "tnoise", *edge))
-    else:
-        lines.append(multitone("tnoise", "tnoise", None, None, None))
+    lines.append(multitone("tnoise", "tnoise", *edge, extra=probe_terms(noise.probes, 1e12)))
     return "\n".join(lines)
 
 
@@ -217,6 +234,8 @@ def deck_text(run, vvp, clocks, vdd):
     logic = run.logic
     coarse_sum = " + ".join(f"{2 ** k}*v(coarse{k})" for k in range(6))
     fine_sum = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(9))
+    kp_sum = " + ".join(f"{2 ** k}*v(kp{k})" for k in range(8))
+    ki_sum = " + ".join(f"{2 ** k}*v(ki{k})" for k in range(8))
     return f"""backbeat-tank loop model, {run.name}
 .param vdd={vdd}
 {run.fit.model_line(vdd, run.start)}
@@ -231,6 +250,8 @@ Vtemp temp 0 PWL({temperature_pwl(run.temperature)})
 * CODES, 1 V FOR 100 UNITS OR LSB
 Bcoarse coarse 0 V = ({coarse_sum})/{vdd}/100
 Bfine fine 0 V = ({fine_sum})/{vdd}/100
+Bkp kp 0 V = ({kp_sum})/{vdd}/100
+Bki ki 0 V = ({ki_sum})/{vdd}/100
 
 * OSCILLATOR, DIVIDERS AND DETECTOR
 Ndco coarse fine temp div_rst fnoise tnoise x release freq div dco_fit
@@ -337,4 +358,6 @@ def cycles(wave, run):
         "lock": wave["lock"][index],
         "coarse": np.round(wave["coarse"][index] * 100, 3),
         "fine": np.round(wave["fine"][index] * 100, 3),
+        "kp": np.round(wave["kp"][index] * 100, 3),
+        "ki": np.round(wave["ki"][index] * 100, 3),
     }

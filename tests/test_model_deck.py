@@ -64,7 +64,8 @@ def synthetic_wave(points_per_cycle=4, cycles=6):
                                    T * np.arange(1, cycles + 1) + T / 2 + 50e-12]))
     last = np.floor(time / T)
     wave = {"time": time, "err": 10.0 * last, "x": np.zeros_like(time), "freq": np.full_like(time, 3.2),
-            "lock": np.zeros_like(time), "coarse": np.full_like(time, 0.3), "fine": 0.01 * last}
+            "lock": np.zeros_like(time), "coarse": np.full_like(time, 0.3), "fine": 0.01 * last,
+            "kp": np.full_like(time, 0.33), "ki": np.full_like(time, 0.33)}
     return wave
 
 
@@ -74,6 +75,7 @@ def test_cycles_take_each_edge_before_its_capture():
     assert np.allclose(result["error"] * 1e12, 10.0 * np.arange(1, 6))
     assert np.allclose(result["fine"], np.arange(1, 6))
     assert np.allclose(result["coarse"], 30)
+    assert np.allclose(result["kp"], 33) and np.allclose(result["ki"], 33)
 
 
 def test_cycles_fail_without_a_point_between_edge_and_capture():
@@ -145,3 +147,30 @@ def test_dco_and_detector_give_the_phase_of_a_known_offset(tmp_path, delta):
         assert (np.interp(at, time, wave["q4"]) > 1.1) == (theta > 0)
         assert (np.interp(at, time, wave["q5"]) > 1.1) == (theta > 7)
         assert np.interp(at, time, wave["done"]) > 1.1 and np.interp(at, time, wave["up"]) < 0.1
+
+
+# OFFSET AND PROBES
+
+def test_offset_and_probe_sources_give_their_values_in_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    noise = deck.Noise(fm_offset=-2.5e6, probes=((20e-9, 60e-9, 50e6, 0.3e-12), (60e-9, 100e-9, 25e6, 0.2e-12)))
+    text = "\n".join(["probe sources", deck.noise_sources(noise), ".control", "tran 0.1n 120n 0 0.1n",
+                      "wrdata probes.txt v(fnoise) v(tnoise)", ".endc", ".end"])
+    (tmp_path / "probes.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "probes.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    table = np.loadtxt(tmp_path / "probes.txt")
+    time, fnoise, tnoise = table[:, 0], table[:, 1], table[:, 3]
+    assert np.allclose(fnoise, -2.5)                   # MHz
+    expected = np.where((time > 20e-9) & (time < 60e-9), 0.3 * np.sin(2 * np.pi * 50e6 * (time - 20e-9)), 0.0)
+    expected += np.where((time > 60e-9) & (time < 100e-9), 0.2 * np.sin(2 * np.pi * 25e6 * (time - 60e-9)), 0.0)
+    away = np.min(np.abs(time[:, None] - np.array([20e-9, 60e-9, 100e-9])[None, :]), axis=1) > 0.2e-9
+    assert np.max(np.abs(tnoise - expected)[away]) < 1e-6    # ps
+    assert np.max(np.abs(tnoise)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_a_probe_without_a_window_or_amplitude_fails():
+    for probe in ((60e-9, 20e-9, 50e6, 0.3e-12), (0.0, 1e-6, 1e6, 0.0), (0.0, 1e-6, -1e6, 0.3e-12)):
+        with pytest.raises(deck.DeckError):
+            deck.noise_sources(deck.Noise(probes=(probe,)))
