@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ import analysis  # noqa: E402
 import dco_fit  # noqa: E402
 import dco_runs  # noqa: E402
 import deck  # noqa: E402
+import describing  # noqa: E402
 from controller import model_logic  # noqa: E402
 import linear_loop as loop  # noqa: E402
 
@@ -281,6 +283,8 @@ JITTER_SETTLE = 2000                    # cycles after lock before the record st
 RAMP_START = 40e-6
 RAMP_TIME = 1e-3
 RAMP_SETTLE = 5e-6                      # after the ramp, before the end of the run
+TRACK_LOWER, TRACK_UPPER = 128, 384     # fine codes at which drift tracking steps the coarse bank
+LANDING_INSIDE = 40
 
 
 def cold_run(setup, logic, fit, tdc, name, temperature, phase, stop, noise=None, hold_cycles=0):
@@ -316,35 +320,159 @@ def worst_lock(results):
     return max(results, key=lambda result: result["lock"] if np.isfinite(result["lock"]) else np.inf)
 
 
-def ramp_run(setup, logic, fit, tdc, phase):
+def lock_code(fit, band, temperature):
+    """Fine code, continued past both ends of the bank, at which the band gives the target."""
+    codes = np.arange(-512, 1024)
+    frequency = fit.frequency(band, codes, temperature)
+    if np.any(np.diff(frequency) <= 0):
+        raise BenchError(f"band {band} does not rise with the fine code at {temperature} C")
+    if not frequency[0] < F_TARGET < frequency[-1]:
+        raise BenchError(f"band {band} misses the target by more than a fine bank at {temperature} C")
+    return float(np.interp(F_TARGET, frequency, codes))
+
+
+def ramp_landing(fit, start, end):
+    """The band whose lock point at the start temperature lies nearest LANDING_INSIDE codes inside
+    the tracking threshold that the drift to the end temperature moves toward, and the DCO offset
+    that puts it exactly there."""
+    band, _, _ = operating_point(fit, start)
+    rising = lock_code(fit, band, end) > lock_code(fit, band, start)
+    landing = TRACK_UPPER - LANDING_INSIDE if rising else TRACK_LOWER + LANDING_INSIDE
+    bands = [b for b in range(band - 4, band + 5) if 0 <= b <= dco_runs.COARSE_UNITS]
+    chosen = min(bands, key=lambda b: abs(lock_code(fit, b, start) - landing))
+    offset = F_TARGET - float(fit.frequency(chosen, landing, start))
+    step = abs(float(fit.frequency(chosen + 1, landing, start) - fit.frequency(chosen, landing, start)))
+    if abs(offset) > 0.6 * step:
+        raise BenchError(f"the ramp landing needs {offset / 1e6:.2f} MHz, more than half a coarse step")
+    return {"band": chosen, "landing": landing, "offset": offset, "rising": rising}
+
+
+def ramp_run(setup, tail, fit, tdc, start, end):
+    """A 1 ms ramp from start to end temperature after the band search has landed LANDING_INSIDE
+    codes inside the threshold that the drift moves toward."""
+    landing = ramp_landing(fit, start, end)
     stop = RAMP_START + RAMP_TIME + RAMP_SETTLE
-    temperatures = ((0.0, -40.0), (RAMP_START, -40.0), (RAMP_START + RAMP_TIME, 125.0), (stop, 125.0))
-    cycles, cpu, points = cold_run(setup, logic, fit, tdc, "ramp", temperatures, phase, stop)
+    temperatures = ((0.0, start), (RAMP_START, start), (RAMP_START + RAMP_TIME, end), (stop, end))
+    # The band search's landing is preset: a search that lands exactly there needs a DCO
+    # a fraction of a coarse step off the fit, which the frequency offset gives.
+    logic = model_logic(tail, {"BandBypass": 1, "Coarse": landing["band"],
+                               "Integrator": int(round(landing["landing"] * 4096))})
+    name = "ramp_up" if end > start else "ramp_down"
+    cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, temperatures, 0.0, stop,
+                                   deck.Noise(fm_offset=landing["offset"]))
     window = (cycles["edge"] >= RAMP_START) & (cycles["edge"] <= RAMP_START + RAMP_TIME)
     locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
     if not locked_at < RAMP_START:
-        raise BenchError(f"the ramp run did not lock before the ramp (lock at {locked_at * 1e6:.1f} us)")
+        raise BenchError(f"the {name} run did not lock before the ramp (lock at {locked_at * 1e6:.1f} us)")
+    moves = np.nonzero(np.diff(cycles["coarse"][window]))[0]
+    times = cycles["edge"][window]
+    print(f"{name}: band {landing['band']}, landing {landing['landing']}, DCO offset {landing['offset'] / 1e6:+.3f} MHz, "
+          f"fine at the ramp start {cycles['fine'][window][0]:.0f}, coarse steps (us, code): "
+          + (", ".join(f"{times[k + 1] * 1e6:.1f} {cycles['coarse'][window][k + 1]:.0f}" for k in moves) or "none"))
     return {
         "slips": analysis.slips(cycles["error"][window]),
         "lock_held": analysis.lock_held(cycles["lock"], RAMP_START, RAMP_START + RAMP_TIME, cycles["edge"]),
         "peak": analysis.peak_error(cycles["error"][window]),
-        "coarse_moves": int(np.count_nonzero(np.diff(cycles["coarse"][window]))),
+        "coarse_moves": int(moves.size),
+        "landing": landing,
         "cpu": cpu, "points": points,
     }
 
 
-def jitter_run(setup, logic, fit, tdc, isf, block_rms):
-    noise = deck.Noise(fm_white=2 * 10 ** (isf["pn_white_dbc"] / 10) * 1e12, fm_corner=isf["corner_1f3"],
-                       edge_rms=float(np.sqrt(sum(value ** 2 for value in block_rms.values()))),
-                       seed=int(os.environ.get("SIGNOFF_SEED") or 1))
+def worse_ramp(ramps):
+    """The ramp rows over both ramps: most slips, lock held only if held in both, the larger peak
+    and the fewer coarse steps."""
+    if not ramps:
+        raise BenchError("no ramp to choose from")
+    return {"slips": max(r["slips"] for r in ramps), "lock_held": min(r["lock_held"] for r in ramps),
+            "peak": max(r["peak"] for r in ramps), "coarse_moves": min(r["coarse_moves"] for r in ramps)}
+
+
+def noise_for(isf, block_rms):
+    return deck.Noise(fm_white=2 * 10 ** (isf["pn_white_dbc"] / 10) * 1e12, fm_corner=isf["corner_1f3"],
+                      edge_rms=float(np.sqrt(sum(value ** 2 for value in block_rms.values()))),
+                      seed=int(os.environ.get("SIGNOFF_SEED") or 1))
+
+
+def jitter_run(setup, logic, fit, tdc, noise):
     stop = (COLD_CYCLES + JITTER_SETTLE + JITTER_RECORD + 2) * deck.PERIOD
     cycles, cpu, points = cold_run(setup, logic, fit, tdc, "jitter", setup["temperature"], 0.0, stop, noise)
     locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
     start = COLD_CYCLES + JITTER_SETTLE
     if not locked_at < cycles["edge"][start]:
         raise BenchError("the jitter run did not hold lock through its record")
-    record = cycles["excess"][start:start + JITTER_RECORD]
-    return {"jitter": analysis.band_jitter(record), "cpu": cpu, "points": points}
+    record = slice(start, start + JITTER_RECORD)
+    return {"jitter": analysis.band_jitter(cycles["excess"][record]), "error": cycles["error"][record],
+            "kp": float(cycles["kp"][start]), "ki": float(cycles["ki"][start]),
+            "band": float(cycles["coarse"][start]), "fine": float(np.mean(cycles["fine"][record])),
+            "cpu": cpu, "points": points}
+
+
+# LOCKED GAIN
+
+WORD_LEVELS = (-21, -7, -5, -3, -1, 1, 3, 5, 7, 9, 21)   # half-steps, saturated codes as the filter weighs them
+PROBE_AMPLITUDE = 0.25e-12              # against about 0.9 ps of detector error
+PROBE_SETTLE = 2000                     # cycles of each probe before its record
+PROBE_RECORD = 80000                    # 0.8 ms
+PROBE_GRID = 50e3                       # settle and record then hold whole periods of every probe
+PROBE_RATIOS = (0.8, 1.25)              # of the -3 dB point of the describing function
+PROBE_NOISE_TONES = 64                  # the noise of the jitter run in wider bins, at a third of the cost
+
+
+def locked_gain(jitter, fit, tdc, temperature):
+    """The loop gain g of the locked loop from the quantiser's describing function for the
+    detector error of the noise run, and the loops with the calibrated, reset and acquisition gains."""
+    detector = describing.detector_gain(jitter["error"], tdc["edges"], WORD_LEVELS)
+    lsb = dco_fit.fine_lsb(fit, jitter["band"], jitter["fine"], temperature)
+    shift = loop.edge_shift(lsb, F_TARGET, deck.PERIOD)
+    g = shift * detector["gain"]
+    kp, ki = jitter["kp"] / 64, jitter["ki"] / 4096
+    if not (0 < kp and 0 < ki):
+        raise BenchError(f"the logic reads back Kp {jitter['kp']:.0f} and Ki {jitter['ki']:.0f}")
+    modes = {"calibrated": loop.Loop(g, kp, ki, LATENCY),
+             "reset": loop.Loop(g, KP_RESET, KI_RESET, LATENCY),
+             "acquisition": loop.Loop(g, 4 * KP_RESET, 8 * KI_RESET, LATENCY)}
+    result = {"detector": detector, "g": g, "g_linear": loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD),
+              "g_equivalent": shift * detector["equivalent"], "kp": kp, "ki": ki, "modes": modes,
+              "words_one": float(np.mean(np.abs(detector["words"]) == 1))}
+    for name, mode in modes.items():
+        result[f"bandwidth_{name}"] = loop.bandwidth(mode)
+        result[f"margin_{name}"] = loop.phase_margin(mode)
+    return result
+
+
+def probe_frequencies(bandwidth):
+    return [max(1, round(ratio * bandwidth / PROBE_GRID)) * PROBE_GRID for ratio in PROBE_RATIOS]
+
+
+def probe_run(setup, logic, fit, tdc, noise, gain):
+    """The closed-loop transfer at two tones near the -3 dB point, one after the other, each a
+    sine of PROBE_AMPLITUDE on every divided edge, from the excess time of the DCO."""
+    frequencies = probe_frequencies(gain["bandwidth_calibrated"])
+    first = (COLD_CYCLES + JITTER_SETTLE) * deck.PERIOD
+    length = (PROBE_SETTLE + PROBE_RECORD) * deck.PERIOD
+    windows = [(first + k * length, first + (k + 1) * length) for k in range(len(frequencies))]
+    noise = replace(noise, tones=PROBE_NOISE_TONES, probes=tuple((start, stop, f, PROBE_AMPLITUDE)
+                                                                 for (start, stop), f in zip(windows, frequencies)))
+    cycles, cpu, points = cold_run(setup, logic, fit, tdc, "probes", setup["temperature"], 0.0,
+                                   windows[-1][1] + 2 * deck.PERIOD, noise)
+    if not analysis.lock_time(cycles["edge"], cycles["lock"]) < first:
+        raise BenchError("the probe run did not hold lock through its probes")
+    calibrated = gain["modes"]["calibrated"]
+    points_out = []
+    for (start, stop), f in zip(windows, frequencies):
+        record_start = start + PROBE_SETTLE * deck.PERIOD
+        inside = (cycles["edge"] > record_start - deck.PERIOD / 2) & (cycles["edge"] < stop - deck.PERIOD / 2)
+        if np.count_nonzero(inside) != PROBE_RECORD:
+            raise BenchError(f"the probe at {f / 1e6:.2f} MHz has {np.count_nonzero(inside)} edges in its record")
+        # The logic reads the word at capture, half a cycle after the edge, and so the tone.
+        captures = cycles["edge"][inside] + deck.PERIOD / 2
+        tone = PROBE_AMPLITUDE * np.sin(2 * np.pi * f * (captures - start))
+        measured = describing.tone_transfer(cycles["excess"][inside], tone, f, deck.F_REF)
+        points_out.append({"frequency": f, "measured": measured, "model": complex(calibrated.closed(f)),
+                           "error_rms": float(np.std(cycles["error"][inside]))})
+
+    return {"points": points_out, "cpu": cpu, "time_points": points}
 
 
 # OTHER BLOCKS
@@ -469,11 +597,17 @@ def main():
     times = np.array([result["lock"] for result in sweep])
     failures = int(np.count_nonzero(~np.isfinite(times)))
     worst = worst_lock(sweep)
-    cold_worst = worst_lock([result for result in sweep if result["temperature"] == FIT_TEMPERATURES[0]])
-    ramp = ramp_run(setup, logic, dco["fit"], tdc, cold_worst["phase"])
+    ramps = [ramp_run(setup, tail, dco["fit"], tdc, -40.0, 125.0), ramp_run(setup, tail, dco["fit"], tdc, 125.0, -40.0)]
+    ramp = worse_ramp(ramps)
     clock.lap("ramp")
-    jitter = jitter_run(setup, logic, dco["fit"], tdc, isf, blocks["rms"])
+    noise = noise_for(isf, blocks["rms"])
+    jitter = jitter_run(setup, logic, dco["fit"], tdc, noise)
     clock.lap("jitter")
+
+    # LOCKED GAIN AND ITS PROBES
+    gain = locked_gain(jitter, dco["fit"], tdc, setup["temperature"])
+    probes = probe_run(setup, logic, dco["fit"], tdc, noise, gain)
+    clock.lap("probes")
 
     # REPORT
     fit = dco["fit"]
@@ -484,17 +618,33 @@ def main():
         f"{r['temperature']:.0f} {r['phase']:.3f} {r['lock'] * 1e6:.2f}" for r in sweep))
     print(f"budget (ps rms): " + ", ".join(f"{k} {v * 1e12:.3f}" for k, v in line["budget"].items()))
     print("stage jitter (fs): " + "; ".join(f"{k} {v * 1e15:.1f}" for k, v in blocks["stages"].items()))
+    for k, point in enumerate(probes["points"], 1):
+        print(f"probe {k}: {point['frequency'] / 1e6:.3f} MHz, measured {20 * np.log10(abs(point['measured'])):+.2f} dB "
+              f"{np.degrees(np.angle(point['measured'])):+.1f} deg, describing function "
+              f"{20 * np.log10(abs(point['model'])):+.2f} dB {np.degrees(np.angle(point['model'])):+.1f} deg, "
+              f"detector error {point['error_rms'] * 1e12:.3f} ps rms")
     lock_us = worst["lock"] * 1e6 if failures == 0 else COLD_CYCLES * deck.PERIOD * 1e6
+    detector = gain["detector"]
     figures = {
         "jitter_ps": max(line["budget"]["total"], jitter["jitter"]) * 1e12,
         "jitter_linear_ps": line["budget"]["total"] * 1e12,
         "jitter_time_domain_ps": jitter["jitter"] * 1e12,
-        "bandwidth_mhz": line["bandwidth_calibrated"] / 1e6,
-        "bandwidth_reset_mhz": line["bandwidth_reset"] / 1e6,
-        "phase_margin_deg": min(line["margin_calibrated"], line["margin_reset"]),
-        "phase_margin_acquisition_deg": line["margin_acquisition"],
-        "loop_gain": line["g"],
-        "kp_calibrated": line["kp"],
+        "bandwidth_mhz": gain["bandwidth_calibrated"] / 1e6,
+        "bandwidth_reset_mhz": gain["bandwidth_reset"] / 1e6,
+        "bandwidth_acquisition_mhz": gain["bandwidth_acquisition"] / 1e6,
+        "phase_margin_deg": min(gain["margin_calibrated"], gain["margin_reset"], gain["margin_acquisition"]),
+        "phase_margin_calibrated_deg": gain["margin_calibrated"],
+        "phase_margin_reset_deg": gain["margin_reset"],
+        "phase_margin_acquisition_deg": gain["margin_acquisition"],
+        "phase_margin_acquisition_linear_deg": line["margin_acquisition"],
+        "bandwidth_linear_mhz": line["bandwidth_calibrated"] / 1e6,
+        "detector_error_ps": detector["sigma"] * 1e12,
+        "detector_mean_ps": detector["mean"] * 1e12,
+        "detector_words_one": gain["words_one"],
+        "loop_gain": gain["g"],
+        "loop_gain_equivalent": gain["g_equivalent"],
+        "loop_gain_linear": gain["g_linear"],
+        "kp_calibrated": gain["kp"],
         "lock_time_us": lock_us,
         "lock_failures": failures,
         "ramp_slips": ramp["slips"],
@@ -516,6 +666,19 @@ def main():
         "divider_jitter_fs": blocks["rms"]["divider"] * 1e15,
         "tdc_conversions": tdc["conversions"],
     }
+    for k, point in enumerate(probes["points"], 1):
+        figures[f"probe{k}_mhz"] = point["frequency"] / 1e6
+        figures[f"probe{k}_measured_db"] = 20 * np.log10(abs(point["measured"]))
+        figures[f"probe{k}_measured_deg"] = np.degrees(np.angle(point["measured"]))
+        figures[f"probe{k}_model_db"] = 20 * np.log10(abs(point["model"]))
+        figures[f"probe{k}_model_deg"] = np.degrees(np.angle(point["model"]))
+        figures[f"probe{k}_detector_error_ps"] = point["error_rms"] * 1e12
+    for name, result in zip(("ramp_up", "ramp_down"), ramps):
+        figures[f"{name}_coarse_steps"] = result["coarse_moves"]
+        figures[f"{name}_peak_error_ps"] = result["peak"] * 1e12
+        figures[f"{name}_slips"] = result["slips"]
+        figures[f"{name}_lock_held"] = result["lock_held"]
+        figures[f"{name}_offset_mhz"] = result["landing"]["offset"] / 1e6
     figures.update({f"budget_{name}_ps": value * 1e12 for name, value in line["budget"].items()})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in clock.parts.items()})
     figures["cpu_total_s"] = sum(clock.parts.values())

@@ -84,3 +84,30 @@ def test_another_dco_failure_is_not_repeated(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
     with pytest.raises(bench.dco_runs.DcoRunError):
         bench.run_codes(tmp_path, "c31", 31, (0,), -40.0, 1e-12, 6)
+
+
+@pytest.mark.parametrize("drift, start, end, landing", [
+    (2e-5, -40.0, 125.0, 344), (2e-5, 125.0, -40.0, 168), (-2e-5, -40.0, 125.0, 168), (-2e-5, 125.0, -40.0, 344)])
+def test_ramp_landing_sits_inside_the_threshold_that_the_drift_moves_toward(drift, start, end, landing):
+    fit = DcoFit(a0=0.0816, b0=6.0e-4, c0=-7.5e-6, a1=drift)
+    result = bench.ramp_landing(fit, start, end)
+    assert result["landing"] == landing
+    assert result["rising"] == (landing == 344)
+    assert fit.frequency(result["band"], landing, start) + result["offset"] == pytest.approx(3.2e9, rel=1e-9)
+    step = fit.frequency(result["band"], landing, start) - fit.frequency(result["band"] + 1, landing, start)
+    assert abs(result["offset"]) <= 0.5 * abs(step) * 1.01
+    assert abs(bench.lock_code(fit, result["band"], start) - landing) <= 0.5 * abs(step) / 125e3 * 1.5
+
+
+def test_worse_ramp_in_both_orders():
+    calm = {"slips": 0, "lock_held": 1, "peak": 5e-12, "coarse_moves": 2}
+    rough = {"slips": 1, "lock_held": 0, "peak": 30e-12, "coarse_moves": 0}
+    for ramps in ([calm, rough], [rough, calm]):
+        assert bench.worse_ramp(ramps) == {"slips": 1, "lock_held": 0, "peak": 30e-12, "coarse_moves": 0}
+    with pytest.raises(bench.BenchError):
+        bench.worse_ramp([])
+
+
+def test_probe_frequencies_sit_on_the_grid_around_the_bandwidth():
+    assert bench.probe_frequencies(2.4e6) == [1.9e6, 3.0e6]
+    assert bench.probe_frequencies(1.0e6) == [0.8e6, 1.25e6]
