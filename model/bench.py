@@ -419,25 +419,49 @@ PROBE_RATIOS = (0.8, 1.25)              # of the -3 dB point of the describing f
 PROBE_NOISE_TONES = 64                  # the noise of the jitter run in wider bins, at a third of the cost
 
 
-def locked_gain(jitter, fit, tdc, temperature):
-    """The loop gain g of the locked loop from the quantiser's describing function for the
-    detector error of the noise run, and the loops with the calibrated, reset and acquisition gains."""
-    detector = describing.detector_gain(jitter["error"], tdc["edges"], WORD_LEVELS)
-    lsb = dco_fit.fine_lsb(fit, jitter["band"], jitter["fine"], temperature)
-    shift = loop.edge_shift(lsb, F_TARGET, deck.PERIOD)
-    g = shift * detector["gain"]
-    kp, ki = jitter["kp"] / 64, jitter["ki"] / 4096
-    if not (0 < kp and 0 < ki):
-        raise BenchError(f"the logic reads back Kp {jitter['kp']:.0f} and Ki {jitter['ki']:.0f}")
-    modes = {"calibrated": loop.Loop(g, kp, ki, LATENCY),
-             "reset": loop.Loop(g, KP_RESET, KI_RESET, LATENCY),
-             "acquisition": loop.Loop(g, 4 * KP_RESET, 8 * KI_RESET, LATENCY)}
-    result = {"detector": detector, "g": g, "g_linear": loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD),
-              "g_equivalent": shift * detector["equivalent"], "kp": kp, "ki": ki, "modes": modes,
-              "words_one": float(np.mean(np.abs(detector["words"]) == 1))}
-    for name, mode in modes.items():
-        result[f"bandwidth_{name}"] = loop.bandwidth(mode)
-        result[f"margin_{name}"] = loop.phase_margin(mode)
+MODE_RECORD = 8192                      # cycles of detector error for the reset and acquisition gains
+MODE_SETTINGS = {"reset": {"GainBypass": 1}, "acquisition": {"GainBypass": 1, "AcqMode": 2}}
+MODE_SCALE = {"calibrated": (1, 1), "reset": (1, 1), "acquisition": (4, 8)}   # of the Kp and Ki registers
+
+
+def mode_run(setup, tail, fit, tdc, noise, mode):
+    """The noise run held at the reset or the acquisition gains, for the detector error they leave."""
+    stop = (COLD_CYCLES + JITTER_SETTLE + MODE_RECORD + 2) * deck.PERIOD
+    logic = model_logic(tail, MODE_SETTINGS[mode])
+    cycles, cpu, points = cold_run(setup, logic, fit, tdc, f"noise_{mode}", setup["temperature"], 0.0, stop, noise)
+    start = COLD_CYCLES + JITTER_SETTLE
+    if not analysis.lock_time(cycles["edge"], cycles["lock"]) < cycles["edge"][start]:
+        raise BenchError(f"the noise run at the {mode} gains did not hold lock through its record")
+    record = slice(start, start + MODE_RECORD)
+    return {"error": cycles["error"][record], "kp": float(cycles["kp"][start]), "ki": float(cycles["ki"][start]),
+            "band": float(cycles["coarse"][start]), "fine": float(np.mean(cycles["fine"][record])), "cpu": cpu}
+
+
+def locked_gain(records, fit, tdc, temperature):
+    """For each of the calibrated, reset and acquisition gains, the loop gain g from the
+    quantiser's describing function for the detector error of the noise run at those gains, with
+    the Kp and Ki read back from the logic."""
+    result = {"modes": {}}
+    for mode, record in records.items():
+        detector = describing.detector_gain(record["error"], tdc["edges"], WORD_LEVELS)
+        lsb = dco_fit.fine_lsb(fit, record["band"], record["fine"], temperature)
+        shift = loop.edge_shift(lsb, F_TARGET, deck.PERIOD)
+        kp_scale, ki_scale = MODE_SCALE[mode]
+        kp, ki = kp_scale * record["kp"] / 64, ki_scale * record["ki"] / 4096
+        if not (0 < kp and 0 < ki):
+            raise BenchError(f"the logic reads back Kp {record['kp']:.0f} and Ki {record['ki']:.0f} at the {mode} gains")
+        mode_loop = loop.Loop(shift * detector["gain"], kp, ki, LATENCY)
+        result["modes"][mode] = mode_loop
+        result[f"detector_{mode}"] = detector
+        result[f"g_{mode}"] = mode_loop.g
+        result[f"kp_{mode}"] = kp
+        result[f"bandwidth_{mode}"] = loop.bandwidth(mode_loop)
+        result[f"margin_{mode}"] = loop.phase_margin(mode_loop)
+        if mode == "calibrated":
+            result.update({"detector": detector, "g": mode_loop.g, "kp": kp,
+                           "g_linear": loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD),
+                           "g_equivalent": shift * detector["equivalent"],
+                           "words_one": float(np.mean(np.abs(detector["words"]) == 1))})
     return result
 
 
@@ -605,7 +629,9 @@ def main():
     clock.lap("jitter")
 
     # LOCKED GAIN AND ITS PROBES
-    gain = locked_gain(jitter, dco["fit"], tdc, setup["temperature"])
+    records = {"calibrated": jitter}
+    records.update({mode: mode_run(setup, tail, dco["fit"], tdc, noise, mode) for mode in MODE_SETTINGS})
+    gain = locked_gain(records, dco["fit"], tdc, setup["temperature"])
     probes = probe_run(setup, logic, dco["fit"], tdc, noise, gain)
     clock.lap("probes")
 
@@ -637,6 +663,10 @@ def main():
         "phase_margin_reset_deg": gain["margin_reset"],
         "phase_margin_acquisition_deg": gain["margin_acquisition"],
         "phase_margin_acquisition_linear_deg": line["margin_acquisition"],
+        "detector_error_reset_ps": gain["detector_reset"]["sigma"] * 1e12,
+        "detector_error_acquisition_ps": gain["detector_acquisition"]["sigma"] * 1e12,
+        "loop_gain_reset": gain["g_reset"],
+        "loop_gain_acquisition": gain["g_acquisition"],
         "bandwidth_linear_mhz": line["bandwidth_calibrated"] / 1e6,
         "detector_error_ps": detector["sigma"] * 1e12,
         "detector_mean_ps": detector["mean"] * 1e12,
