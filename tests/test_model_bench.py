@@ -111,3 +111,26 @@ def test_worse_ramp_in_both_orders():
 def test_probe_frequencies_sit_on_the_grid_around_the_bandwidth():
     assert bench.probe_frequencies(2.4e6) == [1.9e6, 3.0e6]
     assert bench.probe_frequencies(1.0e6) == [0.8e6, 1.25e6]
+
+
+def test_locked_gain_uses_each_mode_record_and_its_register_scale():
+    fit = DcoFit(a0=0.0816, b0=6.0e-4, c0=-7.5e-6)
+    edges = 6e-12 * (np.arange(10) - 4)
+    rng = np.random.default_rng(5)
+    band, fine, _ = bench.operating_point(fit, 27.0)
+    records = {mode: {"error": rng.normal(0.0, sigma, 40000), "kp": 28.0, "ki": 28.0, "band": band, "fine": fine}
+               for mode, sigma in (("calibrated", 0.8e-12), ("reset", 1.6e-12), ("acquisition", 0.8e-12))}
+    result = bench.locked_gain(records, fit, {"edges": edges, "step": 6e-12}, 27.0)
+    shift = bench.loop.edge_shift(bench.dco_fit.fine_lsb(fit, band, fine, 27.0), bench.F_TARGET, 10e-9)
+    # Far below a step only the zero edge counts: 2 phi(0) / sigma half-steps a second
+    for mode, sigma in (("calibrated", 0.8e-12), ("reset", 1.6e-12)):
+        assert result[f"g_{mode}"] / shift * 1e-12 == pytest.approx(2 / (sigma * 1e12 * np.sqrt(2 * np.pi)), rel=0.02)
+    assert result["kp_calibrated"] == pytest.approx(28 / 64) and result["kp_acquisition"] == pytest.approx(4 * 28 / 64)
+    assert result["modes"]["acquisition"].ki == pytest.approx(8 * 28 / 4096)
+    assert result["bandwidth_acquisition"] > result["bandwidth_calibrated"] > result["bandwidth_reset"]
+    records["reset"]["kp"] = 0.0
+    with pytest.raises(bench.BenchError):
+        bench.locked_gain(records, fit, {"edges": edges, "step": 6e-12}, 27.0)
+    records["reset"] = {**records["calibrated"], "error": None}
+    with pytest.raises(bench.describing.DescribingError):
+        bench.locked_gain(records, fit, {"edges": edges, "step": 6e-12}, 27.0)
