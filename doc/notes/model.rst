@@ -4,8 +4,9 @@ Loop model
 The loop model is an ngspice deck in which the oscillator, the dividers, the PFD and the TDC
 work in the phase domain and the controller RTL runs in XSPICE through d_cosim. Every parameter
 of the model is fitted at each corner to runs of the schematic blocks, which the model bench makes
-itself, and the Python loop equations use the same fitted parameters. No layout exists yet, so
-every figure below is a model figure fitted to schematic runs.
+itself, and the Python loop equations use the same fitted parameters. Every figure below is a
+model figure, fitted to the block runs of ``signoff/pll.toml``, where the TDC line is its extracted
+layout and every other block its schematic.
 
 Model deck
 ----------
@@ -76,9 +77,55 @@ edge, and the open loop is::
 
 The bandwidth is the closed-loop -3 dB point: the frequency above which ``H = L / (1 + L)`` stays
 under -3 dB, not the crossover of ``L``. The phase margin is 180° plus the phase of ``L`` where
-``|L| = 1``, unwrapped from low frequency. The bandwidth row uses the gains that gain calibration
-writes (``Kp = 0.07/g`` in sixty-fourths, ``Ki = Kp/64``), and the phase-margin row is the
-smaller margin of the reset gains (``Kp = 5/8``, ``Ki = Kp/64``) and the calibrated gains.
+``|L| = 1``, unwrapped from low frequency. The rows take ``g`` from the locked loop, not from the
+step (see locked gain below).
+
+Locked gain
+~~~~~~~~~~~
+
+In lock the word is ±1 half-step in every cycle of the jitter record, because the detector error (0.6 to
+1.1 ps rms) is small against the TDC step. The detector's small-signal gain is then set by that
+error, not by the step. The bench takes it from the quantiser's describing function
+(``model/describing.py``) for a Gaussian input with the mean ``μ`` and sigma ``σ`` of the
+detector error that a seeded-noise run measures::
+
+    K = Σ_k (w_k+1 - w_k) φ((e_k - μ) / σ) / σ,     g = T_ref f_lsb / f_dco * K
+
+with ``e_k`` the ten code edges of the corner's TDC and ``w_k`` the word on each side of an edge
+as the filter weighs it (-21, -7, ..., 9, 21 half-steps). Near lock only the edge at the zero of
+the word counts, and ``K`` is about ``0.8 (Δ/2) / σ`` times the linear gain ``2/Δ``. Bussgang's
+gain (covariance of word and error over the error's variance) is printed as a check and agrees
+within 1% in the runs below.
+
+Each set of gains gets the ``σ`` of its own noise run, because a larger Kp dithers the code further
+and lowers ``K``. ``Kp`` and ``Ki`` are read back from the logic in each run (the model top brings
+the filter's registers out), and the acquisition gains are 4 Kp and 8 Ki of the registers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gains
+     - noise run
+     - used for
+   * - calibrated (gain calibration's Kp)
+     - the jitter run, 20480 cycles
+     - ``bandwidth_mhz`` and the margin
+   * - reset (``GainBypass``)
+     - 8192 cycles after lock
+     - the margin
+   * - acquisition (``GainBypass``, ``AcqMode`` 2)
+     - 8192 cycles after lock
+     - the margin
+
+``phase_margin_deg`` is the least of the three margins.
+
+The result is checked in the same corner by a probe run: the noise of the jitter run in 64 bins
+instead of 160 (the same density, a third of the cost), and a sine of 0.25 ps added to every
+divided edge at two frequencies, one after the other, 0.8 and 1.25 times the -3 dB point of the
+calibrated loop, rounded to 50 kHz. Each probe runs 20 µs and is then recorded for 0.8 ms
+(80000 cycles, a whole number of periods), and the closed-loop transfer is the ratio of the DCO's
+excess time to the probe at the probe frequency. The same record gives the detector error as a
+check (``error = probe - excess``).
 
 The linear jitter budget integrates from 10 kHz to 40 MHz the one-sided time-error densities of:
 
@@ -200,12 +247,18 @@ learning, lock and gain calibration, all in the RTL.
   calibration, or at 35 µs. ``lock_time_us`` is the worst time from power-up to the lock flag that
   then stays high, band search included. A run that never locks makes it 35 µs, and
   ``lock_failures`` counts such runs.
-- **Ramp.** A cold start at -40 °C with the latest-locking start phase of the sweep at -40 °C,
-  so the ramp starts from the ratio R that this cold start learned in that band. The temperature
-  then rises to 125 °C in 1 ms from 40 µs. ``ramp_peak_error_ps`` is the largest phase error at the
-  detector through the ramp, ``ramp_slips`` the whole cycles that the error passed (one as soon as
-  it passes half a cycle), and ``ramp_lock_held`` is 1 when the flag is high at every edge of the
-  ramp.
+- **Ramps.** Two ramps, -40 to 125 °C and 125 to -40 °C, each in 1 ms from 40 µs. The drawn DCO
+  drifts only about 1.5 coarse steps over the range, so a ramp from mid-code never reaches a
+  tracking threshold. Each ramp therefore starts from a band-search landing 40 fine codes inside
+  the threshold that its drift moves toward (344 when the fine code rises, 168 when it falls).
+  The bench finds the band whose lock point at the start temperature lies nearest that code, and
+  gives the model DCO a constant offset of less than half a coarse step that puts the lock point
+  exactly there. The band and the landing code are preset (``BandBypass``), and the amplitude
+  search, acquisition, ratio learning, lock and gain calibration run as in a cold start.
+  ``ramp_coarse_steps`` is the fewer coarse steps of the two ramps, ``ramp_slips`` the more slips
+  (one as soon as the error passes half a cycle), ``ramp_peak_error_ps`` the larger peak of the
+  phase error at the detector, and ``ramp_lock_held`` is 1 only when the flag is high at every
+  edge of both ramps.
 - **Noise run.** A cold start at the corner's temperature with seeded noise (``SIGNOFF_SEED``,
   1 when empty): white and 1/f frequency noise of the DCO from its white phase noise and 1/f³
   corner, and white edge noise from the refbuf, PFD, TDC line and divider estimates. The noise is
@@ -241,10 +294,9 @@ Runs for the loop bench
 Figures
 -------
 
-The figures come from the model bench at each corner (``signoff sim signoff/pll.toml model
---corner C -j 1``), fitted to schematic block runs; no layout exists yet. Run folders
-``/work/runs/lead/model3_typ``, ``model3_slow`` and ``model3_fast``, one tree, seed 1, run side by
-side.
+The figures come from the model bench at each corner,
+``signoff sim signoff/pll.toml model --corner C -j 1`` on commit 905e3ef, seed 1, fitted to
+block runs in which the TDC line is extracted and every other block is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -254,121 +306,137 @@ side.
      - slow
      - fast
      - limit
-   * - ``jitter_ps`` (the larger of the two below)
-     - 0.509
-     - 0.611
-     - 0.503
+   * - ``jitter_ps``
+     - 0.624
+     - 0.572
+     - 0.492
      - 1.5 (stretch 1.2)
-   * - linear budget (ps)
-     - 0.509
-     - 0.611
-     - 0.503
-     -
-   * - noise run, 10 kHz to 40 MHz (ps)
-     - 0.495
-     - 0.485
-     - 0.429
-     -
-   * - ``bandwidth_mhz`` (calibrated gains)
-     - 1.46 (Kp = 33/64)
-     - 1.47 (Kp = 60/64)
-     - 1.48 (Kp = 21/64)
+   * - ``bandwidth_mhz`` (calibrated gains, locked gain)
+     - 3.50 (Kp = 28/64)
+     - 4.15 (Kp = 55/64)
+     - 4.29 (Kp = 19/64)
      - 0.8 to 3.2
+   * - bandwidth with the linear gain and Kp = 0.07/g (MHz)
+     - 1.47
+     - 1.45
+     - 1.46
+     - -
    * - bandwidth with the reset gains (MHz)
-     - 1.75
-     - 1.03
-     - 2.80
-     -
-   * - ``phase_margin_deg``
-     - 73.7
-     - 69.7
-     - 73.8
+     - 5.89
+     - 2.88
+     - 11.76
+     - -
+   * - ``phase_margin_deg`` (least of the three below)
+     - 47.5
+     - 60.5
+     - 35.2
      - 45
-   * - phase margin with the acquisition gains (°)
-     - 65.3
-     - 69.9
-     - 56.2
-     -
+   * - margin, calibrated / reset / acquisition gains (°)
+     - 75.2 / 72.0 / 47.5
+     - 74.4 / 75.7 / 60.5
+     - 74.2 / 64.8 / 35.2
+     - -
+   * - margin with the acquisition gains and the linear gain (°)
+     - 63.8
+     - 69.7
+     - 53.7
+     - -
+   * - detector error, calibrated / reset / acquisition (ps rms)
+     - 0.848 / 0.794 / 1.112
+     - 1.114 / 1.118 / 1.386
+     - 0.588 / 0.600 / 0.986
+     - -
+   * - locked gain g over the linear gain, calibrated
+     - 2.48 (Bussgang 2.49)
+     - 2.70 (Bussgang 2.71)
+     - 2.78 (Bussgang 2.79)
+     - -
+   * - words of ±1 in the jitter record
+     - 1.000
+     - 1.000
+     - 1.000
+     - -
+   * - probe 1: MHz
+     - 2.80
+     - 3.30
+     - 3.45
+     - -
+   * - probe 1: measured gain (dB), phase (°)
+     - +1.30, -142
+     - -0.89, -56
+     - +4.17, -65
+     - -
+   * - probe 1: describing function gain (dB), phase (°)
+     - -1.96, -55
+     - -1.94, -56
+     - -2.00, -57
+     - -
+   * - probe 2: MHz
+     - 4.35
+     - 5.20
+     - 5.35
+     - -
+   * - probe 2: measured gain (dB), phase (°)
+     - -11.71, -139
+     - -3.02, -79
+     - +0.32, -117
+     - -
+   * - probe 2: describing function gain (dB), phase (°)
+     - -4.26, -73
+     - -4.28, -77
+     - -4.27, -77
+     - -
    * - ``lock_time_us`` (worst of 48, none unlocked)
-     - 23.21
+     - 23.23
      - 23.71
-     - 22.99
+     - 23.01
      - 30
+   * - ``ramp_coarse_steps`` (up, down)
+     - 1 (1, 1)
+     - 1 (1, 1)
+     - 1 (1, 1)
+     - at least 1
+   * - ``ramp_peak_error_ps`` (up, down)
+     - 11.17 (10.88, 11.17)
+     - 16.39 (16.33, 16.39)
+     - 13.26 (13.26, 9.90)
+     - 40
    * - ``ramp_slips``, ``ramp_lock_held``
      - 0, 1
      - 0, 1
      - 0, 1
      - 0, 1
-   * - ``ramp_peak_error_ps``
-     - 2.49
-     - 3.48
-     - 3.62
-     - 40
+   * - DCO offset of the landings, up / down (MHz)
+     - -1.49 / -1.34
+     - -2.82 / +3.98
+     - -2.79 / -3.07
+     - -
+   * - TDC mean step (ps), fine LSB (kHz)
+     - 5.26, 125.8
+     - 7.53, 99.2
+     - 4.09, 154.3
+     - -
 
-Every corner meets every model row. The inputs behind them:
+The bandwidth row misses at every corner. Gain calibration sets Kp for Kp·g = 0.07 with ``g`` the
+large-signal slope of its 8 LSB steps, which gives 1.46 MHz with the linear gain, while the locked
+detector gain is 2.5 to 2.8 times that slope. The phase-margin row misses at fast, where the
+acquisition gains (4 Kp and 8 Ki of the reset registers, not set by gain calibration) leave
+35.2°; the calibrated and reset gains keep 64° or more at every corner.
 
-.. list-table::
-   :header-rows: 1
-
-   * - input
-     - typ
-     - slow
-     - fast
-   * - band of the sequencer's search, tail code of the amplitude search
-     - 28, 6
-     - 15, 10
-     - 44, 4
-   * - bands run at 27 °C, operating band
-     - 32, 16, 31
-     - 32, 16, 17
-     - 32, 48, 49
-   * - far bands at -40 and 125 °C
-     - 39, 23
-     - 25, 9
-     - 57, 41
-   * - fit residual rms / max (LSB)
-     - 0.77 / 1.43
-     - 2.02 / 4.23
-     - 0.70 / 1.54
-   * - check band, max (LSB)
-     - 1.89
-     - 3.67
-     - 1.68
-   * - trapezoidal coefficient k
-     - 0.066
-     - 0.044
-     - 0.065
-   * - fine LSB at the operating point (kHz)
-     - 125.8
-     - 99.2
-     - 154.3
-   * - TDC mean step (ps), conversions
-     - 5.80, 47
-     - 8.30, 49
-     - 4.48, 45
-   * - loop gain g
-     - 0.136
-     - 0.075
-     - 0.215
-   * - DCO phase noise at 1 MHz, all of it (dBc/Hz)
-     - -116.0
-     - -118.4
-     - -114.7
-   * - edge jitter of refbuf, PFD, TDC line, divider (fs)
-     - 52, 515, 220, 242
-     - 72, 846, 379, 358
-     - 40, 307, 139, 179
-
-The budget at typical is 0.354 ps from the TDC, 0.310 ps from the fine code, 0.145 ps from the
-DCO and 0.109, 0.047, 0.051 and 0.011 ps from the PFD, TDC line, divider and refbuf. At slow the
-TDC gives 0.507 ps and the PFD 0.179 ps; at fast the fine code leads with 0.379 ps, because its
-LSB is the largest there, and the TDC gives 0.275 ps. No coarse step falls in any ramp.
+The probes do not confirm the describing function. At slow the measured phase is within 3° of it
+and the magnitude 1.1 to 1.3 dB higher, so the measured -3 dB point lies near 5.2 MHz. At typ and
+fast the measured transfer peaks (+1.3 dB at 2.8 MHz at typ, +4.2 dB at 3.45 MHz at fast) and lags
+the describing function by 8 to 88°. The words are ±1 in every cycle, so the loop's own dither
+sets much of the detector error, which is then no Gaussian noise, and the describing function
+understates the locked gain there. Both rows stay pending. The design change that they need is a gain calibration that
+measures the locked small-signal gain (for example by correlating the words with a small known
+fine-code dither) and acquisition gains taken from it. It was not made in this release.
 
 CPU time
 --------
 
-CPU seconds of one thread, from the bench's own count of each part, with three to six other
-single-thread simulations on eight cores.
+CPU seconds of one thread, from the bench's own count of each part, in the runs above (two
+corners at a time, with the other helpers' simulations on the same eight cores).
 
 .. list-table::
    :header-rows: 1
@@ -379,59 +447,60 @@ single-thread simulations on eight cores.
      - slow
      - fast
    * - amplitude search
-     - 2 band probes, 4 DCO trials
-     - 165
+     - 2 band probes, DCO trials
+     - 146
+     - 119
      - 137
-     - 161
    * - DCO fit
      - 8 runs
-     - 447
-     - 437
-     - 385
+     - 435
+     - 410
+     - 347
    * - TDC code edges
      - ``tdc_transfer.sample``
-     - 573
-     - 520
-     - 567
+     - 344
+     - 266
+     - 335
    * - DCO phase noise
      - settled run, 16 kicks, .noise at 32 points
-     - 237
-     - 236
-     - 237
+     - 248
+     - 251
+     - 248
    * - other blocks
      - refbuf deck, detector and divider fixtures
-     - 153
-     - 164
-     - 332
+     - 374
+     - 225
+     - 662
    * - lock sweep
      - 48 cold starts to 300 cycles after lock
-     - 89
-     - 84
-     - 81
-   * - ramp
-     - 1.045 ms
-     - 91
-     - 99
-     - 81
+     - 113
+     - 106
+     - 88
+   * - ramps
+     - 2 x 1.045 ms
+     - 234
+     - 248
+     - 217
    * - noise run
      - 260 µs
-     - 59
-     - 52
-     - 45
+     - 50
+     - 64
+     - 66
+   * - reset and acquisition noise runs, probe run
+     - 2 x 137 µs, 1.70 ms
+     - 326
+     - 359
+     - 307
    * - total
      -
-     - 1813
-     - 1729
-     - 1890
+     - 2272
+     - 2049
+     - 2406
 
-The bench takes 29 to 32 CPU minutes a corner. The TDC sample takes a third of it, and without
-it the bench takes about 21 minutes, above the 20 minutes planned. At fast the detector's noise
-deck is run again from stage 18 (see the failures below), which doubles the other blocks' time.
-
-Of the calls that the loop bench makes, ``model_step`` took 0.06 CPU seconds of transient for
-64 cycles, and ``settling_run`` 610 CPU seconds (7.0 s a cycle) for 85 cycles, with a fit from
-the quick cold start and the code edges of the typical TDC. That settling run locked after
-0.21 µs, and its phase error from edge crossings settled near -29 ps while the flag was high.
+The two ramps, the reset and acquisition noise runs and the probe run add 440 to 510 CPU seconds
+a corner to the release before this one, whose one ramp took 76 s at typ
+(``signoff sim signoff/pll.toml model --corner typ -j 1`` on commit 60a6593, 1658 s in all,
+against 2272 s now). The bench takes 34 to 40 CPU minutes a corner.
 
 Limits of the model
 -------------------
@@ -440,6 +509,11 @@ Limits of the model
   the supply do not move it, and the swing detector is a threshold at the tail code that the
   amplitude search found.
 - The TDC keeps the code edges of the corner's own temperature through the ramp.
+- The ramps' DCO is the corner's fit moved by a constant offset of at most 4 MHz (less than half
+  a coarse step), so that the landing lies exactly 40 codes inside the threshold.
+- The detector's small-signal gain is the describing function of a Gaussian input with the
+  measured statistics. The probe runs show that it understates the locked gain where the words
+  are ±1 in every cycle.
 - The PFD counts the unwrapped phase from its release. Past a whole cycle it does not slip as the
   transistor PFD would, so the ramp counts a slip as soon as the error passes half a cycle.
 - The divider release lands within a few ps of the reset edge, where the tracker freezes inside
@@ -524,3 +598,18 @@ Failures and fixes
   ran to the end, and the detector and divider decks took 326 CPU s. A failed op with its gmin and
   source stepping costs about 1.5 CPU minutes, so the first deck now stops instead of running the
   stages after it.
+- **Bandwidth by formula (design review DR-24).** The bench computed the bandwidth and the phase
+  margin from the linear detector gain ``2/Δ`` with the Kp of ``0.07/g``, so the row read 1.46 to
+  1.48 MHz at every corner whatever the loop did (1.466 MHz at typ, Kp 30/64, in
+  ``signoff sim signoff/pll.toml model --corner typ -j 1`` on commit 60a6593). In the locked loop
+  every word of the jitter record is ±1, and the describing function of the measured detector
+  error gives 2.5 to 2.8 times that gain. The rows now take the gain from the describing function
+  of each noise run and the Kp and Ki read back from the logic, and a probe run checks them.
+- **A ramp that never re-banded (DR-25).** The ramp started from the band search's landing near
+  mid-code, and the drift of about 99 fine LSB at typ never reached code 128 or 384, so the same
+  run at typ printed ``ramp_coarse_steps = 0``. The two ramps now start 40 codes inside the
+  threshold that their drift moves toward, and each steps the coarse bank once at every corner.
+- **Model top past d_cosim's port width.** With Kp and Ki added to the one output vector of the
+  model top it carried 35 bits, and d_cosim carries at most 32 a port. ngspice then stalled after
+  the operating point (a 3 µs run did not finish in 120 CPU s, against 0.5 s before). Kp and Ki
+  now leave in a second output port.
