@@ -82,7 +82,7 @@ The swing detector trips at 0.744, 0.713 and 0.769 of the headroom above the tan
 TDC
 ---
 
-From the tdc bench on the extracted line (runs ext_tdc_typ, ext_tdc_slow and new_tdc_fast): one run of the whole line a corner, driven through the PFD, with every code edge bisected to 0.625 ps.
+From the tdc bench on the extracted line (``signoff sim signoff/pll.toml tdc --corner C --samples 0`` on commit 1d78d2f): one run of the whole line a corner, driven through the PFD, with every code edge bisected to 0.625 ps, and a sweep of late divided edges from 1 to 9.9 ns. The entry latches arm only once up and dn are both low after the clear, so no conversion starts from a level.
 
 .. list-table::
    :header-rows: 1
@@ -95,40 +95,42 @@ From the tdc bench on the extracted line (runs ext_tdc_typ, ext_tdc_slow and new
    * - widest bin (ps)
      - ≤ 15
      - 5.63
-     - 8.13
+     - 7.50
      - 4.38
    * - narrowest bin (ps)
      - ≥ 2
      - 5.00
-     - 6.88
+     - 6.82
      - 3.75
-   * - mean step (ps)
-     -
-     - 5.28
-     - 7.50
-     - 4.17
    * - zero, edge of q4 (ps)
      -
-     - −9.69
+     - −23.44
+     - −34.69
      - −15.94
-     - −6.56
    * - clear hold after clk_ctl (ns)
      - ≥ 1
-     - 2.15
-     - 3.12
-     - 1.55
+     - 2.30
+     - 3.32
+     - 1.65
    * - clear end to the next reference edge (ns)
      - ≥ 1
      - 2.34
      - 1.15
      - 3.09
-   * - power (µW)
+   * - late lags that read -9 (of those swept)
+     - 0
+     - 3 of 76 (unmet)
+     - 55 of 88 (unmet)
+     - 2 of 69 (unmet)
+   * - first such lag (ns)
      -
-     - 1354
-     - 1196
-     - 1562
+     - 9.00
+     - 8.32
+     - 9.50
 
-Every count 0 to 10 appears, the edges rise over both signs, and divided edges 1 to 6 ns late decode as the reference leading, at every corner. Three mismatch samples at slow on the extracted line (run new_tdc_slow_s) gave a widest bin of 8.73 to 10.65 ps, and the specification's 20 in the clean-clone CI run on commit d2895a9 gave 8.73 to 12.17 ps. The zero (the edge of q4) lies 6.6 to 15.9 ps below zero input on the extracted line, against +2.2 to +2.8 ps on the schematic, because the drawn offset pair and latches are not exactly symmetric (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged.
+Every count 0 to 10 appears and the edges rise over both signs at every corner. Every late word is a thermometer code, and every late lag decodes as the reference leading except those whose next reference edge reaches the PFD while it is still in its own reset: that edge raises no up, the line never starts, and the word reads -9. This sets in from 9.00 ns of lag at typ, 8.32 ns at slow and 9.50 ns at fast, so the late-sign row is unmet and pending. It is not a lock point, because the word is positive below that lag and negative above it. A shorter PFD reset path would move it later, but no PFD whose reset pulse meets its 150 ps floor can raise up for a reference edge that comes less than that after the divided edge.
+
+Two mismatch samples at slow on commit f5f9ef6 gave a widest bin of 10.67 and 9.95 ps; the specification's 20 samples ran in the clean-clone CI run on commit d2895a9 (8.73 to 12.17 ps), before the arming latch was added. The zero (the edge of q4) lies 15.9 to 34.7 ps below zero input on the extracted line, mostly because the dn riser to the arming gate carries 5.3 fF more wiring than up (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged. Driven alone through kit AND gates from 50 Ω sources (``alone`` bench of ``signoff/tdc_line.toml``), the drawn line's widest bin at slow is 7.76 ps, and its edges differ from the PFD-driven bench's by −0.23 to +0.62 ps.
 
 Loop model
 ----------
@@ -145,41 +147,46 @@ From the model bench: the Verilog-A DCO and TDC fitted at each corner to that co
      - fast
    * - jitter, 10 kHz to 40 MHz (ps rms)
      - ≤ 1.5
-     - 0.509
-     - 0.611
-     - 0.503
-   * - closed-loop bandwidth (MHz)
+     - 0.624
+     - 0.572
+     - 0.492
+   * - closed-loop bandwidth with the locked detector gain (MHz)
      - 0.8 to 3.2
-     - 1.46
-     - 1.47
-     - 1.48
-   * - phase margin (°)
+     - 3.50 (unmet)
+     - 4.15 (unmet)
+     - 4.29 (unmet)
+   * - phase margin, least of calibrated, reset and acquisition gains (°)
      - ≥ 45
-     - 73.7
-     - 69.7
-     - 73.8
+     - 47.5
+     - 60.5
+     - 35.2 (unmet)
    * - lock time, worst of 16 phases in 3 bands (µs)
      - ≤ 30
      - 23.2
      - 23.7
      - 23.0
-   * - ramp −40 to 125 °C in 1 ms, slips
+   * - ramps −40 to 125 °C and back in 1 ms, slips (worse ramp)
      - 0
      - 0
      - 0
      - 0
-   * - ramp, lock held
+   * - ramps, lock held (worse ramp)
      - 1
      - 1
      - 1
      - 1
-   * - ramp, peak phase error (ps)
+   * - ramps, peak phase error (ps, worse ramp)
      - ≤ 40
-     - 2.49
-     - 3.48
-     - 3.62
+     - 11.17
+     - 16.39
+     - 13.26
+   * - coarse steps, ramp with fewer
+     - ≥ 1
+     - 1
+     - 1
+     - 1
 
-The jitter is the larger of the linear budget and a run with seeded noise (seed 1). The figures are from the model bench runs ``model3_typ``, ``model3_slow`` and ``model3_fast`` (design notes, loop model).
+The figures are from ``signoff sim signoff/pll.toml model --corner C -j 1`` on commit 905e3ef (seed 1). Random jitter is an estimate from simulated sensitivities and device noise: the larger of the linear budget and a run with seeded noise, never a noiseless run. In lock every word is ±1 half-step, so the bandwidth and margin use the detector's describing function for the locked error that each noise run measures (2.5 to 2.8 times the gain through the linear bins) and the Kp and Ki read back from the logic. With it the bandwidth misses its row at every corner, and the acquisition gains leave 35.2° at fast. Gain calibration still sets Kp from the slope of ±8 LSB steps, which runs through the linear bins, so it does not yet set the locked bandwidth. Both rows are pending. Each ramp starts from a landing 40 fine codes inside the tracking threshold that its drift moves toward, and each steps the coarse bank once.
 
 Closed loop
 -----------
@@ -289,7 +296,7 @@ At the crossings (slow at −40 °C, and fast at 125 °C and 1.14 V) every row o
 Area
 ----
 
-The TDC line is 421.94 µm by 54.54 µm, 23,013 µm² (``tdc_line.area_um2`` from the lvs check of ``signoff/tdc_line.toml``), with 512 devices after LVS merges fingers and 1934.6 fF of extracted wiring. No other block is drawn. The controller's area waits for its OpenROAD flow.
+The TDC line is 421.94 µm by 55.62 µm, 23,466 µm² (``tdc_line.area_um2`` from ``signoff run signoff/tdc_line.toml`` on commit 1d78d2f), with 544 devices after LVS merges fingers. The cell is 1.08 µm taller than before the arming latch was added. No other block is drawn. The controller's area waits for its OpenROAD flow.
 
 .. image:: tdc_line_layout.png
    :width: 100%

@@ -29,17 +29,21 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | DCO phase noise at 1 MHz, 1/f³ part included (dBc/Hz) | ≤ −110 | −115.4 | −118.3 | −114.2 | isf | schematic, estimate from .noise and the ISF |
 | \|Γdc\| / Γrms | ≤ 0.2 | 0.163 | 0.105 | **0.210, unmet** | isf | schematic |
 | reference spur (dBc) | ≤ −40 | −64.0 | −63.6 | −63.0 | spur | schematic |
-| TDC widest bin (ps) | ≤ 15 | 5.63 | 8.13 | 4.38 | tdc | extracted |
-| TDC narrowest bin (ps) | ≥ 2 | 5.00 | 6.88 | 3.75 | tdc | extracted |
-| TDC clear hold (ns) | ≥ 1 | 2.15 | 3.12 | 1.55 | tdc | extracted |
-| TDC clear end to the next reference edge (ns) | ≥ 1 | 2.34 | 1.15 | 3.09 | tdc | extracted |
-| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 12.17 worst of 20 (8.73 to 12.17), clean-clone CI run on d2895a9 | | tdc | extracted |
-| TDC line area (µm²) | | 23013 (421.94 × 54.54 µm) | | | lvs of signoff/tdc_line.toml | drawn |
-| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.509 | 0.611 | 0.503 | model | model |
-| closed-loop bandwidth (MHz) | 0.8 to 3.2 | 1.46 | 1.47 | 1.48 | model | model |
-| phase margin (°) | ≥ 45 | 73.7 | 69.7 | 73.8 | model | model |
-| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model | model |
-| ramp −40 to 125 °C in 1 ms: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 2.5 | 0, 1, 3.5 | 0, 1, 3.6 | model | model |
+| TDC widest bin (ps) | ≤ 15 | 5.63 | 7.50 | 4.38 | tdc (commit 1d78d2f) | extracted |
+| TDC narrowest bin (ps) | ≥ 2 | 5.00 | 6.82 | 3.75 | tdc (commit 1d78d2f) | extracted |
+| TDC zero against zero input (ps) | | −23.4 | −34.7 | −15.9 | tdc (commit 1d78d2f) | extracted |
+| TDC clear hold (ns) | ≥ 1 | 2.30 | 3.32 | 1.65 | tdc (commit 1d78d2f) | extracted |
+| TDC clear end to the next reference edge (ns) | ≥ 1 | 2.34 | 1.15 | 3.09 | tdc (commit 1d78d2f) | extracted |
+| late divided edges 1 to 9.9 ns that decode as the reference leading | all | **all but 3 of 76, unmet** | **all but 55 of 88, unmet** | **all but 2 of 69, unmet** | tdc (commit 1d78d2f) | extracted; every failing lag is one whose next reference edge reaches the PFD in its own reset (from 9.00, 8.32 and 9.50 ns) |
+| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 12.17 worst of 20 (8.73 to 12.17), clean-clone CI run on d2895a9, before the arming fix; 10.67 and 9.95 for seeds 1 and 2 on commit f5f9ef6 | | tdc | extracted |
+| TDC line driven alone through kit gates, widest bin (ps) | ≤ 15 | | 7.76 | | alone of signoff/tdc_line.toml (commit 1d78d2f) | extracted |
+| TDC line area (µm²) | | 23466 (421.94 × 55.62 µm) | | | signoff run signoff/tdc_line.toml (commit 1d78d2f) | drawn |
+| jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.624 | 0.572 | 0.492 | model (commit 905e3ef) | model |
+| closed-loop bandwidth, locked detector gain (MHz) | 0.8 to 3.2 | **3.50, unmet** | **4.15, unmet** | **4.29, unmet** | model (commit 905e3ef) | model |
+| phase margin, least of calibrated, reset and acquisition gains (°) | ≥ 45 | 47.5 | 60.5 | **35.2, unmet** | model (commit 905e3ef) | model |
+| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model (commit 905e3ef) | model |
+| ramp −40 to 125 °C in 1 ms and back, worse ramp: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 11.2 | 0, 1, 16.4 | 0, 1, 13.3 | model (commit 905e3ef) | model |
+| coarse steps in the ramp with fewer | ≥ 1 | 1 | 1 | 1 | model (commit 905e3ef) | model |
 | settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | extracted TDC line, other blocks schematic, with a fitted behavioural DCO and dividers |
 | lock flag raised and held, whole loop on transistors | 1 | 1 (hand run on the drawn line, lock at 127.2 ns) | | | loop (make loop, outside CI) | extracted TDC line, other blocks schematic |
 | DCO cycles in each of the first ten reference cycles | 32 | 32 | 32 | 32 | loop (make loop, hand runs outside CI) | extracted TDC line, other blocks schematic |
