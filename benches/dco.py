@@ -30,9 +30,9 @@ STARTUP_TAIL = 15               # the band search runs at the full tail, so the 
 STARTUP_FINE = 256
 STARTUP_COIL_VOLTS = 1e-3
 STARTUP_CYCLES = 300
-GROWTH_SKIP_CYCLES = 2          # the common mode settles from the operating point
-GROWTH_TOP_V = 0.15             # differential peak where the fit of the small-signal growth ends
-GROWTH_MIN_CYCLES = 4
+GROWTH_SKIP_HALF_CYCLES = 1     # the release from the operating point
+GROWTH_TOP_V = 0.2              # differential peak where the fit of the small-signal growth ends
+GROWTH_MIN_PEAKS = 2
 
 # TAIL HEADROOM
 # Drain currents of the mirror diode, the fixed tail and the four unit switches, each unit's
@@ -312,34 +312,38 @@ def read_columns(path, count):
 
 def rising_crossings(time, wave):
     """Indices of the first sample at or above zero after each rising zero crossing."""
+    time, wave = checked_wave(time, wave)
+    return np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0] + 1
+
+
+def checked_wave(time, wave):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.shape != wave.shape or time.size < 3:
         raise amplitude.AmplitudeError("time and wave must be vectors of one length")
     if not np.all(np.isfinite(wave)) or np.any(np.diff(time) <= 0):
         raise amplitude.AmplitudeError("wave must be finite on increasing time")
-    return np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0] + 1
+    return time, wave
 
 
-def cycle_peaks(time, wave):
-    """Start time and largest |wave| of each full cycle between rising zero crossings."""
-    rising = rising_crossings(time, wave)
-    wave = np.abs(np.asarray(wave, dtype=float))
-    peaks = np.array([wave[a:b].max() for a, b in zip(rising[:-1], rising[1:])])
-    return np.asarray(time, dtype=float)[rising[:-1]], peaks
+def half_cycle_peaks(time, wave):
+    """Largest |wave| between each pair of neighbouring zero crossings, rising or falling."""
+    time, wave = checked_wave(time, wave)
+    crossings = np.nonzero(np.signbit(wave[:-1]) != np.signbit(wave[1:]))[0] + 1
+    return np.array([np.abs(wave[a:b]).max() for a, b in zip(crossings[:-1], crossings[1:])])
 
 
-def growth_per_cycle(peaks, skip=GROWTH_SKIP_CYCLES, top=GROWTH_TOP_V):
-    """Relative growth of the envelope per cycle, from a fit of log peak over the cycles after
-    skip and below top, so only the small-signal start is fitted."""
+def growth_per_cycle(peaks, skip=GROWTH_SKIP_HALF_CYCLES, top=GROWTH_TOP_V):
+    """Relative growth of the envelope per cycle, from a fit of log peak over the half-cycles
+    after skip and below top, so that only the small-signal start is fitted."""
     peaks = np.asarray(peaks, dtype=float)[skip:]
     above = np.nonzero(peaks >= top)[0]
     if above.size:
         peaks = peaks[:above[0]]
-    if peaks.size < GROWTH_MIN_CYCLES or not np.all(peaks > 0):
-        raise amplitude.AmplitudeError(f"only {peaks.size} small-signal cycles to fit the growth")
+    if peaks.size < GROWTH_MIN_PEAKS or not np.all(peaks > 0):
+        raise amplitude.AmplitudeError(f"only {peaks.size} small-signal half-cycles to fit the growth")
     slope = np.polyfit(np.arange(peaks.size), np.log(peaks), 1)[0]
-    return math.expm1(slope)
+    return math.expm1(2 * slope)
 
 
 def rise_cycles(time, wave, detector, vdd):
@@ -369,8 +373,8 @@ def startup(folder, header, netlist, vdd, probe_units, probe_hz):
         amplitude.ngspice(folder, f"startup_band{band}",
                           startup_deck(folder, header, netlist, band, frequency, common_mode, vdd))
         time, wave, detector = read_columns(Path(folder) / f"startup_band{band}.txt", 3)
-        _, peaks = cycle_peaks(time, wave)
-        results[band] = (rise_cycles(time, wave, detector, vdd), growth_per_cycle(peaks), frequency)
+        results[band] = (rise_cycles(time, wave, detector, vdd), growth_per_cycle(half_cycle_peaks(time, wave)),
+                         frequency)
     return common_mode, results
 
 

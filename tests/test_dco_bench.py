@@ -68,32 +68,28 @@ def growing_sine(growth, cycles=120, start_v=0.01, top_v=None):
     return time, envelope * np.sin(2 * np.pi * F_HZ * time + 0.3)
 
 
-@pytest.mark.parametrize("growth", [0.03, 0.06, -0.02])
+@pytest.mark.parametrize("growth", [0.03, 0.06, -0.02, 1.4])
 def test_growth_per_cycle_of_a_known_envelope(growth):
-    time, wave = growing_sine(growth)
-    _, peaks = dco.cycle_peaks(time, wave)
-    assert dco.growth_per_cycle(peaks) == pytest.approx(growth, rel=0.02, abs=0)
+    time, wave = growing_sine(growth, cycles=120 if growth < 1 else 12)
+    assert dco.growth_per_cycle(dco.half_cycle_peaks(time, wave)) == pytest.approx(growth, rel=0.02, abs=0)
 
 
 def test_growth_fit_ends_where_the_swing_is_no_longer_small():
     time, wave = growing_sine(0.05, cycles=200, top_v=0.8)
-    _, peaks = dco.cycle_peaks(time, wave)
-    assert dco.growth_per_cycle(peaks) == pytest.approx(0.05, rel=0.02, abs=0)
+    assert dco.growth_per_cycle(dco.half_cycle_peaks(time, wave)) == pytest.approx(0.05, rel=0.02, abs=0)
 
 
 def test_growth_needs_small_signal_cycles():
     time, wave = growing_sine(0.05, start_v=0.5)
-    _, peaks = dco.cycle_peaks(time, wave)
-    with pytest.raises(amplitude.AmplitudeError, match="small-signal cycles"):
-        dco.growth_per_cycle(peaks)
+    with pytest.raises(amplitude.AmplitudeError, match="small-signal half-cycles"):
+        dco.growth_per_cycle(dco.half_cycle_peaks(time, wave))
 
 
-def test_cycle_peaks_count_full_cycles():
+def test_half_cycle_peaks_of_a_steady_sine():
     time, wave = growing_sine(0.0, cycles=40)
-    starts, peaks = dco.cycle_peaks(time, wave)
-    assert starts.size == 39
-    assert peaks == pytest.approx(np.full(39, 0.01), rel=0.002, abs=0)
-    assert np.diff(starts) * F_HZ == pytest.approx(np.ones(38), abs=1e-3)
+    peaks = dco.half_cycle_peaks(time, wave)
+    assert peaks.size == 79
+    assert peaks * 1e3 == pytest.approx(np.full(79, 10.0), rel=0.002, abs=0)
 
 
 def test_rise_counts_cycles_before_the_detector_rises():
@@ -118,9 +114,9 @@ def test_garbled_waveforms_fail():
     broken = wave.copy()
     broken[100] = np.nan
     with pytest.raises(amplitude.AmplitudeError):
-        dco.cycle_peaks(time, broken)
+        dco.half_cycle_peaks(time, broken)
     with pytest.raises(amplitude.AmplitudeError):
-        dco.cycle_peaks(time[:-1], wave)
+        dco.half_cycle_peaks(time[:-1], wave)
     with pytest.raises(amplitude.AmplitudeError):
         dco.rise_cycles(time, wave, np.zeros(10), 1.2)
 
