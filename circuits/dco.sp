@@ -4,8 +4,8 @@
 + f0 f1 f2 f3 f4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 * TANK
 Xcoil outp outn coil
-XCF1 outp outn cap_cmim w=19.1u l=19.1u   $ fixed tank capacitance, sets the top of the range
-XCF2 outn outp cap_cmim w=19.1u l=19.1u   $ second half reversed to balance the plate parasitics
+XCF1 outp outn cap_cmim w=19.65u l=19.65u   $ fixed tank capacitance, sets the top of the range
+XCF2 outn outp cap_cmim w=19.65u l=19.65u   $ second half reversed to balance the plate parasitics
 
 * ACTIVE CORE
 Xcore vdd vss outp outn itail en a0 a1 a2 a3 dco_core

@@ -1,10 +1,10 @@
-.subckt dco_core vdd vss outp outn itail en a0 a1 a2 a3 wn=200u wp=135u
+.subckt dco_core vdd vss outp outn itail en a0 a1 a2 a3 wn=150u wp=135u
 * NMOS CROSS-COUPLED PAIR
-XMN1 outp outn tail vss sg13_lv_nmos w={wn} l=0.13u ng={wn/10u} as={wn*0.29u} ad={wn*0.29u} ps={2*(wn+0.29u)} pd={2*(wn+0.29u)}   $ 200 um lowers the NMOS gate-source voltage and leaves the tail its drain voltage
+XMN1 outp outn tail vss sg13_lv_nmos w={wn} l=0.13u ng={wn/10u} as={wn*0.29u} ad={wn*0.29u} ps={2*(wn+0.29u)} pd={2*(wn+0.29u)}   $ 150 um lowers the NMOS gate-source voltage and leaves the tail its drain voltage
 XMN2 outn outp tail vss sg13_lv_nmos w={wn} l=0.13u ng={wn/10u} as={wn*0.29u} ad={wn*0.29u} ps={2*(wn+0.29u)} pd={2*(wn+0.29u)}
 
 * PMOS CROSS-COUPLED PAIR
-XMP1 outp outn vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={wp/10u} as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}   $ WP/WN = 0.68: 120 um left band 63 at the detector threshold at tail code 15 at ss, 1.14 V, 125 C, and 150 um lifted the common mode so that the least swing fell below 0.30 V
+XMP1 outp outn vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={wp/10u} as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}   $ WP/WN = 0.9: 120 um left band 63 at the detector threshold at tail code 15 at ss, 1.14 V, 125 C, and 150 um lifted the common mode so that the least swing fell below 0.30 V
 XMP2 outn outp vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={wp/10u} as={wp*0.29u} ad={wp*0.29u} ps={2*(wp+0.29u)} pd={2*(wp+0.29u)}
 
 * TAIL MIRROR
