@@ -10,8 +10,9 @@ coarse bank of 63 switched cap_cmim units and a fine bank of MOS varactors. The 
 joins ``coil``, ``dco_core``, ``dco_coarse``, ``dco_fine`` and the fixed capacitor. The swing
 detector ``swing_det`` sits beside it on the tank nodes in the analog top.
 
-Every figure in this note comes from the schematic (no layout exists) and names its run folder.
-The runs were made with ``signoff sim signoff/pll.toml BENCH --corner CORNER -j 1``, one ngspice
+Every figure in this note comes from the schematic (the DCO is not drawn). Runs of the present
+core are named by command, corner and commit, and older ones by their run folder. The runs were
+made with ``signoff sim signoff/pll.toml BENCH --corner CORNER -j 1``, one ngspice
 thread each. The crossings add ``--at temp=-40`` (slow-cold) or ``--at temp=125 --at vdd=1.14``
 (fast-hot).
 
@@ -21,7 +22,7 @@ Ports and parameters
 ============  ====================================================================  ==========================
 Block         Ports                                                                 Note
 ============  ====================================================================  ==========================
-dco_core      ``vdd vss outp outn itail en a0 a1 a2 a3``                            ``wn=100u wp=100u``
+dco_core      ``vdd vss outp outn itail en a0 a1 a2 a3``                            ``wn=150u wp=135u``
 dco_coarse    ``vdd vss outp outn c0 .. c62``                                       ``c_k`` high lowers f
 dco_fine      ``vdd vss outp outn f0 .. f4 t0 .. t14``                              higher code raises f
 coil          ``a b``                                                               plain R, L, C
@@ -34,18 +35,23 @@ swing_det     ``vdd vss outp outn en swing_high``                               
 Core and tail
 -------------
 
-- Both pairs are 100 um at minimum length in 10 um fingers, so WP/WN is 1.0, the ratio that the
-  ISF sweep chose (see the ISF note). The pairs are wide because the lv devices need about
-  0.55 V of gate drive each, and at ss, 1.14 V and -40 C the stack of PMOS, NMOS and tail must
-  still carry about 3 mA.
-- The mirror diode is 8 um / 0.26 um. The fixed tail is 128 um (16 x ``itail``, 1.6 mA), below
+- The NMOS pair is 150 um and the PMOS pair 135 um, both at minimum length in 10 um fingers
+  (WP/WN = 0.9). The lv devices need about 0.55 V of gate drive each, and at ss, 1.14 V and
+  -40 C the stack of PMOS, NMOS and tail must still start the tank from rest in the lossiest band
+  and carry it to the detector threshold at tail code 15 (see start-up below). A wider PMOS
+  lifts the tank common mode, which lowers the detector threshold, so the search lands on a
+  lower code and the least swing falls.
+- The mirror diode is 16 um / 0.26 um. The fixed tail is 256 um (16 x ``itail``, 1.6 mA), below
   the current at which the swing reaches the detector threshold at every corner, so the search
   always has room to add current.
-- One switched unit is 24 um (3 x ``itail``, 0.3 mA), and ``a0`` to ``a3`` select 1, 2, 4 and 8
+- One switched unit is 48 um (3 x ``itail``, 0.3 mA), and ``a0`` to ``a3`` select 1, 2, 4 and 8
   units. Code 15 gives 61 x ``itail`` (6.1 mA) nominally. Every unit keeps its gate on the mirror
   gate, and a switch as wide as the unit in its drain selects it.
-- All tail devices are 4 um fingers at L = 0.26 um, so the tail is near weak inversion and needs
-  little headroom.
+- All tail devices are 4 um fingers at L = 0.26 um. They are twice as wide as in the first core
+  at the same ratios, which lowers the drain voltage that the tail needs at ss, 1.14 V and
+  -40 C.
+- The pairs add capacitance to the tank, so the fixed capacitor is 19.65 um square (20.6 um with
+  the first core of 100 um pairs).
 
 Amplitude calibration
 ---------------------
@@ -65,6 +71,34 @@ once the swing per side passes about 0.72 of (vdd less the common mode). The top
 stays below the point where the PMOS pair starts to clip, at every corner. The replica runs at six
 times the current density of the rectifier, which cancels the n Vt term of the peak detection.
 Three inverters give a logic level, and ``en`` low holds the output low.
+
+Start-up from rest
+------------------
+
+The sequencer runs its band search at tail code 15, so the DCO must start from rest at that
+code in every band. The dco bench checks this in bands 0, 32 and 63 at fine code 256. An
+operating point at rest gives the tank common mode. Each band then starts from that point with
+1 mV held across the coil, which also sets 0.5 mA in its series resistance and rings at about
+10 mV differential once released. The tank runs with every block beside it as in the analog top
+(the bench fixture above, swing detector included) at 50 time steps a cycle, until
+``swing_high`` rises or 300 cycles of the band's frequency have passed. The frequency of each
+band comes from the two band probes, with 1/f² linear in the units.
+
+==============================  ====================================================================
+Figure                          Meaning
+==============================  ====================================================================
+``startup_ok``                  1 when ``swing_high`` rises within 300 cycles in all three bands
+``startup_cycles_bandN``        rising zero crossings of ``outp - outn`` before ``swing_high`` rises,
+                                -1 if it never rises
+``startup_growth_bandN_pct``    growth of the envelope per cycle, from a fit of the log of the
+                                half-cycle peaks after the first, up to 0.2 V differential
+``tail_share_min``              delivered tail current over (16 + 3 x code) times the mirror diode
+                                current, mean over the fine code 0 window, least over the bands
+``tail_v_min``                  least voltage of the tail node over the same windows and bands
+==============================  ====================================================================
+
+The last two come from the band sweep at the searched tail code, from the drain currents of the
+mirror diode, the fixed tail and the four unit switches.
 
 Coarse bank
 -----------
@@ -97,43 +131,56 @@ squares connected in antiphase, so that each tank node sees the same plate.
 Results
 -------
 
-Runs: schematic, ``signoff sim signoff/pll.toml dco --corner CORNER -j 1``, run folders
-``dco_typ2``, ``dco_slow`` and ``dco_fast``, and the crossings ``dco_slow_cold`` (ss, 1.14 V,
--40 C) and ``dco_fast_hot`` (ff, 1.14 V, 125 C). ``lsb_khz``, the core power and the current are
-taken at the band whose fine midpoint is nearest 3.2 GHz (``band_mid``). The swing is the peak
-swing of one node at fine code 0.
+Runs: schematic, ``signoff sim signoff/pll.toml dco --corner CORNER -j 1`` at commit 1f73b12
+(typ, fast, and the crossings slow-cold with ``--corner slow --at temp=-40`` and fast-hot with
+``--corner fast --at temp=125 --at vdd=1.14``). The slow run was made on a copy of the tree
+with the devices of that commit (see the failures below). ``lsb_khz``, the core power and the
+current are taken at the band whose fine midpoint is nearest 3.2 GHz (``band_mid``). The swing
+is the peak swing of one node at fine code 0.
 
 ====================  ========  ========  ========  ========  ==========  ==========
 Figure                row       typ       slow      fast      slow-cold   fast-hot
 ====================  ========  ========  ========  ========  ==========  ==========
-f_low_ghz             <= 3.12   2.920     2.790     3.056     2.797       3.057
-f_high_ghz            >= 3.28   3.544     3.397     3.696     3.403       3.688
-overlap_min_mhz       >= 0      45.7      28.2      68.1      20.7        62.1
-fine_span_pct         >= 1      1.78      1.25      2.42      0.98        2.22
-tail_code             1 to 14   6         10        4         11          3
-swing_min_v           >= 0.30   0.352     0.317     0.381     0.327       0.325
-swing_mid_v                     0.399     0.400     0.397     0.424       0.340
-search_band                     28        15        44        16          44
-band_mid                        30        16        48        16          48
-lsb_khz                         129.1     99.6      160.7     86.1        149.1
-power_core_mw                   3.53      3.43      3.68      3.40        3.00
-core current (mA)               2.94      3.01      2.92      2.99        2.63
-CPU seconds                     1007      624       799       813         669
+f_low_ghz             <= 3.12   2.924     2.801     3.056     2.812       3.054
+f_high_ghz            >= 3.28   3.556     3.419     3.701     3.427       3.684
+overlap_min_mhz       >= 0      51.2      33.6      71.2      25.8        65.3
+fine_span_pct         >= 1      1.96      1.43      2.52      1.15        2.33
+startup_ok            1         1         1         1         1           1
+tail_code             1 to 14   3         5         1         6           1
+swing_min_v           >= 0.30   0.333     0.304     0.342     0.324       0.308
+swing_mid_v                     0.371     0.375     0.356     0.403       0.321
+tail_share_min                  0.918     0.834     1.019     0.706       1.056
+tail_v_min                      0.274     0.179     0.386     0.092       0.361
+search_band                     26        15        39        16          39
+band_mid                        31        17        48        18          48
+lsb_khz                         145.9     117.5     171.0     101.5       156.7
+power_core_mw                   3.00      2.97      2.89      3.00        2.66
+CPU seconds                     778       677       725       824         662
 ====================  ========  ========  ========  ========  ==========  ==========
 
-Every row holds at the three corners. At the slow-cold crossing the fine span misses by 2% in
-the two lowest bands (0.98% in band 63 and 0.99% in band 62, 1.005% in band 61), which hold the
-most tank capacitance. We take the cause to be the varactor threshold, which is highest at ss
-and -40 C, so the channel forms over a smaller part of the swing. We did not check that apart.
-Hand runs of bands 61 to 63 from the same
-deck (run folder ``fine_l``) gave 0.98%, 1.09% and 1.21% in band 63 for fingers of 0.16, 0.17 and
-0.18 um, so a finger of 0.17 um would restore the row with 9% margin at the cost of an LSB about
-11% larger. We have not applied it, since every DCO bench would have to be rerun at every corner.
+Start-up from 1 mV at tail code 15, growth of the envelope per cycle and the cycles until
+``swing_high`` rises:
 
-The first dco run at typical (run folder ``dco_typ``, the fixture before its fix below, the
-search at band 32) gave 2.924 to 3.551 GHz, 45.8 MHz, 1.78%, tail code 6 and 0.353 V, within
-8 MHz and 1 mV of the run above, in 626 CPU seconds. The typical run above shared the machine
-with other simulations, which is why its CPU time is higher.
+==========  ==============  ==============  ==============  ==============  ==============
+Band        typ             slow            fast            slow-cold       fast-hot
+==========  ==============  ==============  ==============  ==============  ==============
+0           158%, 11        75%, 17         311%, 8         32.2%, 23       217%, 10
+32          122%, 12        54%, 21         243%, 8         20.4%, 31       170%, 11
+63          98%, 13         40%, 28         202%, 9         12.1%, 48       139%, 12
+==========  ==============  ==============  ==============  ==============  ==============
+
+Every row holds at the three corners and at both crossings. At fast and fast-hot the search stops
+at tail code 1, the lowest code of the row, and the least swing at fast-hot is 0.308 V. The fine span at slow-cold is now
+1.15%, above the 1% row, where the first core gave 0.98%. We have not looked for the cause
+apart. The fine LSB grew with the span (146 kHz at typical against 129 kHz).
+
+The same bench on the first core (100 um pairs, commit b8d9e6d) at slow-cold gave tail code 11,
+2.797 to 3.403 GHz, 20.7 MHz of overlap, 0.982% of fine span, 0.327 V least swing, a tail share
+of 0.543 and a least tail voltage of 0.026 V. Its start-up grew 10.8% a cycle in band 0 (49
+cycles), 2.6% in band 32 and -1.7% in band 63, so ``startup_ok`` was 0. It took 958 CPU seconds,
+273 of them in the start-up runs, which ran the full 300 cycles in two bands. Without the start-up
+runs the bench took 685 CPU seconds there, and with them 23 to 63 CPU seconds more on the present
+core.
 
 Reference spur (``spur`` bench, run folders ``spur_typ``, ``spur_slow`` and ``spur_fast``):
 
@@ -175,6 +222,8 @@ on each node, the ``cml_div2`` halver with its own ``cml2cmos`` and 4 fF of wire
 - ``dco``: the band probes and the tail search, then one transient through the 64 bands in a
   control loop. Each band gives the frequency at fine code 0 and 511 (three cycles each), the
   core power and the swing. The time step is 1/50 of the previous band's period.
+  It also takes the tail's delivered share and least voltage in each band, and ends with the
+  start-up runs above.
 - ``isf``: see the ISF note. It works at the band of the probes with fine code 256.
 - ``spur``: the band of the probes, the fine code toggled between 255 and 256 every 10 ns, which
   moves ``f0`` to ``f4`` one way and ``t7`` the other. It runs 85 ns at 1.56 ps steps (200 a cycle
@@ -231,6 +280,69 @@ Failures and fixes
   note). A PMOS of 80 um brought it to 0.191 at fast, but at the slow-cold crossing the tail
   search then ran to code 15 with the current set by the headroom, so that change was not kept.
 
+- The DCO did not start from rest (design review DR-26), and its tail ran out of drain voltage
+  at slow-cold (DR-27). Every bench had kicked the coil with 60 to 90 mV. From 1 mV at ss,
+  1.14 V and -40 C with tail code 15 (dco bench at commit b8d9e6d, first core) the envelope
+  grew 10.8% a cycle in band 0 and 2.6% in band 32, and decayed 0.6% in band 48 (a hand run of
+  the bench's start-up deck) and 1.7% in band 63. Band 32 reached 0.43 V a side after about
+  150 cycles and then stayed below the detector threshold, so ``swing_high`` rose in band 0
+  alone. At rest the stack of two diode-connected pairs took 1.13 V of the 1.14 V, which left
+  11 mV on the tail and 0.73 mA in the core at code 15. At the searched code 11 the tail
+  delivered 54% of its mirrored current and the tail node fell to 26 mV. At large swing both
+  pairs are in triode at the crest, and we take the PMOS to set most of the drop there, since
+  widening it lifted the swing more than widening the NMOS.
+  Fix: an NMOS pair of 150 um, a PMOS pair of 135 um and a tail of twice the width. Widening the NMOS
+  alone starts the small signal but hardly lifts the large swing, and a wider PMOS lifts the
+  common mode at ff, which lowers the detector threshold, so the search lands on lower codes with
+  less swing. The hand runs below are 32-cycle amplitude trials (``benches/amplitude.py``) at
+  ss, 1.14 V and -40 C in band 63 at tail code 15 and fine code 256, on copies of the netlist
+  with the sizes changed (fixed capacitor between 19.5 and 20.6 um while the core changed). The
+  threshold is 0.73 (vdd - common mode), with the share from the ``swing_det`` bench at
+  slow-cold.
+
+  ==========  ==========  ========  ==========  =========  ============  =========  ===========
+  NMOS (um)   PMOS (um)   tail      swing (V)   threshold  common mode   least      swing_high
+                                                (V)        (V)           tail (V)
+  ==========  ==========  ========  ==========  =========  ============  =========  ===========
+  100         100         1x        0.339       0.434      0.545         0.022      low
+  150         100         1x        0.386                                           low
+  200         100         1x        0.394                                           low
+  125         125         1x        0.405       0.418      0.567         0.040      low
+  150         120         1x        0.408                                           low
+  150         150         1x        0.425       0.407      0.583         0.055      high
+  175         175         1x        0.433       0.397      0.596         0.068      high
+  150         110         3x        0.426       0.430      0.551         0.063      low
+  150         120         2x        0.431       0.423      0.560         0.059      high
+  150         120         3x        0.432       0.423      0.561         0.070      high
+  ==========  ==========  ========  ==========  =========  ============  =========  ===========
+
+  The same trials at ff, 1.14 V and 125 C in band 43 at tail code 2 gave a common mode of
+  0.726 V with 100/100 um and 0.745 V with a 120 um PMOS, so a wider PMOS lowers the threshold
+  there. A tail of three times the width gave no more swing than twice, and a tail at 0.13 um
+  length gave less (0.395 V).
+
+  Three sizings went through the dco bench at slow (ss, 1.14 V, 125 C) before the present one,
+  each with a tail of twice the width and the fixed capacitor trimmed to hold the bands:
+
+  =========  =========  ========  =========  ===========  ============  ========================
+  NMOS (um)  PMOS (um)  commit    tail code  least swing  startup_ok    band 63 from rest
+                                             (V)
+  =========  =========  ========  =========  ===========  ============  ========================
+  150        120        7316098   6          0.311        0             settled at 0.41 V a side,
+                                                                        ``swing_high`` low
+  150        150        959b20d   4          0.296        1             after 24 cycles
+  150        135        copy      5          0.304        1             after 28 cycles
+  200        135        copy      4          0.293        1             after 25 cycles
+  =========  =========  ========  =========  ===========  ============  ========================
+
+  With 120 um the amplitude trial in band 63 at tail code 15 gave 0.416 V against a threshold
+  near 0.420 V, and the detector, whose rising threshold lies above its falling one, stayed low
+  from rest. A 150 um PMOS starts band 63 but lifts the common mode at the searched code, so the
+  search stops at code 4 and band 63 at fine code 0 falls below the least swing row. The last
+  two rows ran on copies of the tree with only the sizes and the fixed capacitor changed (19.65
+  and 19.1 um). The 150/135 um copy has the devices of commit 1f73b12. Commit 0b7a3bc carried
+  the 200/135 um sizing, and 1f73b12 replaced it.
+
 Tail code across temperature and supply
 ---------------------------------------
 
@@ -238,7 +350,7 @@ The tail code is searched once, at start-up, and then held. The review of the am
 calibration (cases A-1 and A-4) asked what the swing is when the die later runs at the other end
 of the temperature range or at the low supply. Hand runs of the amplitude trial deck
 (``benches/amplitude.py``, band probes and search at the corner, then one trial at the other
-condition with the searched code, run folder ``/work/runs/lead/a1``) gave:
+condition with the searched code, on the first core of 100 um pairs) gave:
 
 .. list-table::
    :header-rows: 1
@@ -265,18 +377,20 @@ condition with the searched code, run folder ``/work/runs/lead/a1``) gave:
      - 3.07
 
 Every case stays above the 0.30 V that the divider and clk_out buffer are designed for, so the
-code is not searched again in lock. The runs are not part of a bench yet (listed in
+code is not searched again in lock. These cases have not been run on the present core. The runs are not part of a bench yet (listed in
 ``signoff/pending``).
 
 Open items
 ----------
 
-- The symmetry row at the fast corner (0.210, limit 0.2). WP/WN trades it against the headroom
-  at slow-cold, and a ratio between 0.8 and 1.0 or a tail that needs less headroom has not been
-  run.
-- The fine span at the slow-cold crossing (0.98%). Fingers of 0.17 um restore it in hand runs of
-  the three lowest bands, but no bench has been rerun with them.
-- The fine LSB exceeds the 125 kHz budget at typical (129 kHz) and fast (161 kHz). Longer fingers
-  would raise it by about 11%.
-- The dco bench takes 10 to 17 CPU minutes a corner against the 12 we aim for, and the spur bench
-  11 to 13 against 9.
+- The symmetry row of the ISF bench misses at typical (0.209) and fast (0.220) on the present
+  core and holds at slow (0.188). The first core missed at fast alone (0.210). See the ISF note.
+- At slow-cold the tail delivers 0.71 of its mirrored current at the searched code and its node
+  falls to 0.092 V (0.54 and 0.026 V on the first core), so the tail is closer to saturation
+  there but not in it. A tail of three times the width gave no more swing in the trials above.
+- The PMOS width is held between two rows at slow: 120 um loses the start-up in band 63 and
+  150 um the least swing (0.296 V). At 135 um the least swing is 0.304 V.
+- The fine LSB exceeds the 125 kHz budget at typical (146 kHz) and fast (171 kHz).
+- The tail-code hold cases (review cases A-1 and A-4) have not been run on the present core.
+- The dco bench takes 11 to 14 CPU minutes a corner (677 to 824 CPU seconds), 23 to 63 of them in
+  the start-up runs.

@@ -84,11 +84,41 @@ L · (1 + f_1/f³ / 1 MHz). ``pn_1mhz_white_dbc`` is the white term alone.
 Results
 -------
 
-Runs: schematic, ``signoff sim signoff/pll.toml isf --corner CORNER -j 1``, run folders
-``isf_typ``, ``isf_slow`` and ``isf_fast``. The crossings are the same bench with ``--at
-temp=-40`` at slow (``isf_slow_cold``, ss, 1.14 V, -40 C) and ``--at temp=125 --at vdd=1.14`` at
-fast (``isf_fast_hot``, ff, 1.14 V, 125 C). The core is the present one (100 um pairs, WP/WN =
-1.0, switched tail). The supply current is the core power over vdd.
+Runs: schematic, ``signoff sim signoff/pll.toml isf --corner CORNER -j 1`` at commit 1f73b12,
+the present core (NMOS 150 um, PMOS 135 um, WP/WN = 0.9, tail of twice the first width).
+
+=======================  ========  ========  ========  ================
+Figure                   typ       slow      fast      row
+=======================  ========  ========  ========  ================
+``pn_1mhz_dbc``          -114.45   -114.39   -114.93   at most -110
+``pn_1mhz_white_dbc``    -121.2    -120.48   -121.58
+``gamma_dc_ratio``       0.209     0.188     0.220     at most 0.2
+``gamma_rms``            0.371     0.369     0.371
+``corner_1f3_khz``       3735      3072      3623
+``qmax_fc``              1648      1710      1517
+``swing_v``              0.343     0.358     0.315
+``power_mw``             2.80      2.85      2.66
+``coarse_units``         26        15        39
+``tail_code``            3         5         1
+``f0_ghz``               3.248     3.224     3.278
+CPU seconds              566       518       537
+=======================  ========  ========  ========  ================
+
+The phase-noise row holds at every corner. The symmetry row misses at typical (0.209) and fast
+(0.220) and holds at slow (0.188), where the first core missed at fast alone (0.163 at
+typical, 0.105 at slow, 0.210 at fast). The new core delivers more of its tail current at every
+corner, and Γdc/Γrms rose with the delivered share on the first core as well (DR-27). A
+narrower PMOS lowered Γdc in the first sweep below, but 120 um loses the start-up in band 63 at
+slow (see the DCO note), so the PMOS is held at 135 um and the row stays open.
+
+The core of 150 um NMOS and 120 um PMOS with the same tail (commits 0b3e3af and 7316098, the
+same devices) gave Γdc/Γrms of 0.222 at typ, 0.190 at slow and 0.263 at fast, and -113.8,
+-114.2 and -113.3 dBc/Hz.
+
+The first core (100 um pairs, WP/WN = 1.0, tail of the first width) gave the figures below, in
+run folders ``isf_typ``, ``isf_slow`` and ``isf_fast``. The crossings are the same bench with
+``--at temp=-40`` at slow (``isf_slow_cold``, ss, 1.14 V, -40 C) and ``--at temp=125 --at
+vdd=1.14`` at fast (``isf_fast_hot``, ff, 1.14 V, 125 C).
 
 =======================  ========  ========  ========  =========  =========  ================
 Figure                   typ       slow      fast      slow-cold  fast-hot   row
@@ -178,10 +208,11 @@ Choice
 We took WP/WN = 1.0, which gave the smallest Γdc/Γrms of the ratios we ran (0.025 against 0.078
 for WP/WN = 2.0) and cut the 1/f³ corner from 2.5 MHz to about 0.2 MHz in that sweep. A narrower
 PMOS would lower Γdc further but also the start-up gain and the current that the stack carries
-at ss, 1.14 V and -40 C. The present core keeps the ratio at 100 um each, and its tail current
-comes from the amplitude search instead of a fixed ``tail_ratio``. At this core Γdc/Γrms is 0.105 to 0.210 over the
-corners (see the results above), far above the 0.025 of the sweep, and the fast corner misses
-the symmetry row. We have not found which change moved it (wider pairs, a lower tail current set
+at ss, 1.14 V and -40 C. The first core of the amplitude search kept the ratio at 100 um each,
+and its tail current came from the search instead of a fixed ``tail_ratio``. At that core
+Γdc/Γrms was 0.105 to 0.210 over the corners (see the results above), far above the 0.025 of the
+sweep, and the fast corner missed the symmetry row. The present core (150 um NMOS, 135 um PMOS)
+was sized for the start-up from rest (see the DCO note). We have not found which change moved it (wider pairs, a lower tail current set
 by the detector, the larger tail node, or the kicks of both signs).
 
 One run at the fast corner on a copy of the tree with ``wp`` = 80 um (WP/WN = 0.8) and the fine
