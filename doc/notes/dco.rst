@@ -182,16 +182,19 @@ cycles), 2.6% in band 32 and -1.7% in band 63, so ``startup_ok`` was 0. It took 
 runs the bench took 685 CPU seconds there, and with them 23 to 63 CPU seconds more on the present
 core.
 
-Reference spur (``spur`` bench, run folders ``spur_typ``, ``spur_slow`` and ``spur_fast``):
+Reference spur (``spur`` bench, ``signoff sim signoff/pll.toml spur --corner CORNER -j 1`` at
+commit 1f73b12):
 
 ==================  ========  ========  ========  ========
 Figure              row       typ       slow      fast
 ==================  ========  ========  ========  ========
-ref_spur_dbc        <= -40    -63.96    -63.60    -62.99
-carrier (GHz)                 3.225     3.213     3.238
-band, tail code               28, 6     15, 10    44, 4
-CPU seconds                   667       760       763
+ref_spur_dbc        <= -40    -62.39    -62.58    -61.20
+carrier (GHz)                 3.250     3.225     3.275
+band, tail code               26, 3     15, 5     39, 1
+CPU seconds                   581       567       586
 ==================  ========  ========  ========  ========
+
+The first core gave -63.96, -63.60 and -62.99 dBc at typ, slow and fast.
 
 The stretch row (-45 dBc) is met as well. The swing detector (``swing_det`` bench, run folders
 ``swing_typ``, ``swing_slow`` and ``swing_fast``) gives the threshold as a share of the headroom
@@ -207,8 +210,9 @@ supply_ua                          20.5      17.8      24.9
 ==================  =============  ========  ========  ========
 
 The tail code of each bench comes from its own search, and every search picked the same code as
-the dco run at the same corner. The searches at the crossings picked 11 (slow-cold) and 3
-(fast-hot), inside the 1 to 14 of the row.
+the dco run at the same corner. The searches at the crossings picked 6 (slow-cold) and 1
+(fast-hot), inside the 1 to 14 of the row. The ``swing_det`` bench drives the detector alone, so the
+resize does not move its figures.
 
 Benches
 -------
