@@ -582,8 +582,8 @@ Failures and fixes
   cold starts of the lock sweep now end 300 cycles after the lock flag rises, the DCO fit takes
   fewer runs and codes away from the operating band, the DCO noise kicks 16 phases and sweeps 14
   frequencies, and the TDC edges come from the TDC bench's sample run.
-- **Detector operating point at fast.** In a run of the whole bench at fast (run folder
-  ``/work/runs/lead/model_fast``) the detector's transient deck for the block noise failed its
+- **Detector operating point at fast.** In a run of the whole bench at fast (``signoff sim signoff/pll.toml model
+  --corner fast``) the detector's transient deck for the block noise failed its
   operating point at ff and -40 °C ("trouble with node ctl_in"), with the 1 TΩ shunts as well. Its
   operating point now starts with gmin stepping (``noopiter``), with which the same deck runs. In the
   clean-clone CI run on that code the detector's noise deck then failed its held-stage operating
@@ -594,7 +594,7 @@ Failures and fixes
   leaves, not the held point itself. Fix: each stage's op now checks that it left a current and
   its noise run a plot, and the deck quits at the first failure; the bench then starts a fresh deck
   at that stage and stops only when a stage fails as the first of a fresh deck. At fast, by hand on
-  the CI run's header (``/work/runs/lead/bn_fast``), only stage 18 failed chained, the deck from 18
+  the CI run's header, only stage 18 failed chained, the deck from 18
   ran to the end, and the detector and divider decks took 326 CPU s. A failed op with its gmin and
   source stepping costs about 1.5 CPU minutes, so the first deck now stops instead of running the
   stages after it.
