@@ -8,7 +8,7 @@ The corners are those of the specification: typ (tt, 1.2 V, 27 °C, coil 1.0 nH)
 Oscillator
 ----------
 
-From the dco bench. Each run finds the band and the tail code as the sequencer does (band probes at tail code 15, then the amplitude search at that band) and measures every band at that tail code.
+From the dco bench (``signoff sim signoff/pll.toml dco --corner C -j 1``, core of commit 1f73b12: 150 µm NMOS and 135 µm PMOS pairs). Each run finds the band and the tail code as the sequencer does (band probes at tail code 15, then the amplitude search at that band) and measures every band at that tail code. It also starts the core from 1 mV on the coil at tail code 15 in bands 0, 32 and 63, with the swing detector beside it, and counts the cycles until swing_high rises.
 
 .. list-table::
    :header-rows: 1
@@ -20,39 +20,49 @@ From the dco bench. Each run finds the band and the tail code as the sequencer d
      - fast
    * - lowest frequency (GHz)
      - ≤ 3.12
-     - 2.920
-     - 2.790
+     - 2.924
+     - 2.801
      - 3.056
    * - highest frequency (GHz)
      - ≥ 3.28
-     - 3.544
-     - 3.397
-     - 3.696
+     - 3.556
+     - 3.419
+     - 3.701
    * - least overlap of adjacent bands (MHz)
      - ≥ 0
-     - 45.7
-     - 28.2
-     - 68.1
+     - 51.2
+     - 33.6
+     - 71.2
    * - least fine span (%)
      - ≥ 1
-     - 1.78
-     - 1.25
-     - 2.42
+     - 1.96
+     - 1.43
+     - 2.52
    * - tail code from the amplitude search
      - 1 to 14
-     - 6
-     - 10
-     - 4
+     - 3
+     - 5
+     - 1
    * - least swing a side over the bands (V)
      - ≥ 0.30
-     - 0.352
-     - 0.317
-     - 0.381
-   * - core current (mA)
+     - 0.333
+     - 0.304
+     - 0.342
+   * - start from 1 mV, cycles to swing_high in bands 0, 32, 63 (at most 300)
+     - 
+     - 11, 12, 13
+     - 17, 21, 28
+     - 8, 8, 9
+   * - tail's delivered share of its mirrored current, least over the bands
      -
-     - 2.94
-     - 3.01
-     - 2.92
+     - 0.918
+     - 0.834
+     - 1.019
+   * - least tail voltage (V)
+     -
+     - 0.274
+     - 0.179
+     - 0.386
 
 From the isf bench, an estimate from simulated sensitivities (kicks of both signs) and ngspice ``.noise`` densities. ngspice has no periodic noise analysis, so this is not a simulated phase noise.
 
@@ -66,16 +76,18 @@ From the isf bench, an estimate from simulated sensitivities (kicks of both sign
      - fast
    * - phase noise at 1 MHz, 1/f³ part included (dBc/Hz)
      - ≤ −110
-     - −115.4
-     - −118.3
-     - −114.2
+     - −114.45
+     - −114.39
+     - −114.93
    * - \|Γdc\| / Γrms
      - ≤ 0.2
-     - 0.163
-     - 0.105
-     - 0.210 (unmet, pending)
+     - 0.209 (unmet, pending)
+     - 0.188
+     - 0.220 (unmet, pending)
 
-The reference spur from the spur bench (the fine code toggled across its largest carry every 10 ns) is −64.0 dBc at typ, −63.6 dBc at slow and −63.0 dBc at fast, against a limit of −40 dBc and a stretch goal of −45 dBc.
+The reference spur from the spur bench (the fine code toggled across its largest carry every 10 ns, commit 1f73b12) is −62.4 dBc at typ, −62.6 dBc at slow and −61.2 dBc at fast, against a limit of −40 dBc and a stretch goal of −45 dBc.
+
+At the crossings (slow at −40 °C, and fast at 125 °C and 1.14 V) the core starts from 1 mV in 23 to 48 and 10 to 12 cycles, and every dco row holds. At slow and −40 °C the tail delivers 0.706 of its mirrored current with 0.092 V across it, so it is not yet in saturation there (pending). The wider pairs that give the start-up raised \|Γdc\|/Γrms, and no sizing run holds both rows (design notes, DCO).
 
 The swing detector trips at 0.744, 0.713 and 0.769 of the headroom above the tank's common mode at typ, slow and fast (swing_det bench, limits 0.68 to 0.82).
 

@@ -114,7 +114,7 @@ The last column says whether the covering test or run is built and runs in CI, o
    * - DR-14
      - At ss, 1.14 V and -40 °C the DCO core drew 1.1 to 2.0 mA because its stack did not fit the supply.
      - serious
-     - Core resized for its current and swing at both crossings, WP/WN = 1.0 from the ISF sweep, tail current set by the design.
+     - Core resized for its current and swing at both crossings, WP/WN = 1.0 from the ISF sweep, tail current set by the design. Later resized again to 150 µm NMOS and 135 µm PMOS for the start from rest (DR-26).
      - dco and isf benches at the crossings (design notes); dco_tail_code and dco_least_swing rows at every corner.
      - built
    * - DR-15
@@ -176,25 +176,25 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - The model takes the detector's small-signal gain from its noise run (the quantiser's describing function for the run's measured statistics) and computes bandwidth and margin with it and with the Kp that gain calibration wrote, read from the logic. Two single-tone runs near the -3 dB point check it.
      - Model bench bandwidth and phase-margin rows at every corner; describing-function unit test.
-     - STATUS24
+     - built and in CI; the bandwidth misses at every corner (3.50, 4.15 and 4.29 MHz) and the acquisition margin at fast (35.2°), and the probe tones do not confirm the describing function at typ and fast (pending bandwidth, phase_margin)
    * - DR-25
      - At typ and fine code 256 the DCO moves -12.6 MHz over -40 to 125 °C (99 fine LSB), and the tracker steps only past codes 128 and 384, so no ramp of the model stepped the coarse bank.
      - serious
      - The ramp starts from a landing 40 fine codes inside the threshold that the drift moves toward, and a reverse ramp from 40 codes inside the other; the ramp rows take the worse ramp.
      - Model bench rows ramp_coarse_steps, ramp slips, lock held and peak error at every corner.
-     - STATUS25
+     - built and in CI; one coarse step in every ramp at every corner
    * - DR-26
      - Every DCO bench kicked the coil with 60 to 90 mV. From 2 mV at ss, 1.14 V and -40 °C with tail code 15 the envelope decayed 0.5% a cycle in band 48 and 2.8% in band 63.
      - serious
      - The core was resized so that it starts from rest in every band.
      - dco bench start-up from 1 mV in bands 0, 32 and 63 (dco_startup) at every corner; crossing runs at slow-cold and at fast-hot with 1.14 V.
-     - STATUS26
+     - built and in CI; starts in 8 to 28 cycles at the corners and 10 to 48 at the crossings
    * - DR-27
      - At tail code 11 at slow-cold the tail node sat at 0.046 to 0.125 V and the fixed tail device gave 45 to 72% of its mirrored current, so the amplitude search set the current by headroom.
      - serious
      - The same resize leaves the tail in saturation at slow-cold. The dco bench prints the tail's delivered share and its least voltage.
      - dco bench rows and crossing runs; dco_symmetry row.
-     - STATUS27
+     - open: the tail delivers 0.706 of its current with 0.092 V across it at slow-cold (pending dco_tail_headroom), and \|Γdc\|/Γrms now misses at typ and fast (pending dco_symmetry)
    * - DR-28
      - The notes put half the whole loop's time points on the dac_bridge outputs from a 2 ns comparison that holds every bridge's start. A study deck shows the bridges add well under 1%, so the cost is in the transistors, and the transistor step run (with five rows) stays out of CI.
      - serious
@@ -228,15 +228,15 @@ The last column says whether the covering test or run is built and runs in CI, o
    * - DR-33
      - Gain calibration's ±8 LSB steps run through the linear bins, so they measure the large-signal gain, while the locked loop has the bang-bang gain, about 2.7 times larger at typ.
      - serious
-     - The bandwidth is measured (DR-24). FIX33
+     - The bandwidth is measured (DR-24). Gain calibration must then measure the locked small-signal gain, for example by correlating the words with a small known fine-code dither, and the acquisition gains must follow it.
      - Model bench bandwidth row at every corner.
-     - STATUS33
+     - open: gain calibration not yet changed (pending bandwidth)
    * - DR-34
      - Tones at the detector must stay near 0.2 ps against 0.87 ps of noise, tones run together add their variances, and ±0.25 dB near the corner needs about 0.8 ms a tone.
      - minor
      - One tone at a time, a few tenths of a ps at the detector, at least 0.8 ms each, as the check of the describing-function result.
      - Model bench tone runs (notes).
-     - STATUS34
+     - built; the tones' figures are in the design notes (loop model)
    * - DR-35
      - With the latches arming only from idle, a restart of the dividers alone while up is high gives a conversion that never arms and reads -9 where a positive word is due.
      - serious
@@ -246,9 +246,9 @@ The last column says whether the covering test or run is built and runs in CI, o
    * - A-1
      - The tail code is searched once. Estimated from single devices: an ss die searched at 1.26 V and 125 °C and then run at 1.14 V and -40 °C would starve its tail and swing 0.23 to 0.29 V a side, under the 0.30 V that the divider and clk_out buffer are designed for.
      - serious
-     - None needed on the schematic: the core of WP = WN = 140 µm fits the supply. Searched at ss, 1.26 V, 125 °C the code is 7 (0.410 V a side); the same code at 1.14 V and -40 °C gives 0.368 V a side and 2.42 mA. Searched at ss, 1.14 V, 125 °C the code is 10, and at -40 °C it gives 0.416 V.
+     - None needed on the schematic: the core of that time (WP = WN = 140 µm) fitted the supply. Searched at ss, 1.26 V, 125 °C the code is 7 (0.410 V a side); the same code at 1.14 V and -40 °C gives 0.368 V a side and 2.42 mA. Searched at ss, 1.14 V, 125 °C the code is 10, and at -40 °C it gives 0.416 V.
      - Amplitude trials at the other temperature and supply with the searched code (run outside CI, design notes); dco_least_swing row at every corner; clk_out_duty_slow_cold row.
-     - run by hand; no bench row yet (pending amplitude_temperature)
+     - run by hand on the 140 µm core, not rerun on the resized core; no bench row yet (pending amplitude_hold_bench)
    * - A-2
      - At ff and 125 °C the headroom above the common mode is 0.43 to 0.45 V, so a threshold at the detector's lower limit (0.68) gives 0.29 to 0.30 V a side, at the divider's floor.
      - serious

@@ -20,15 +20,16 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 
 | figure | limit | typ | slow | fast | bench | source |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 3.12 | 2.920 | 2.790 | 3.056 | dco | schematic |
-| DCO highest frequency (GHz) | ≥ 3.28 | 3.544 | 3.397 | 3.696 | dco | schematic |
-| least band overlap (MHz) | ≥ 0 | 45.7 | 28.2 | 68.1 | dco | schematic |
-| least fine span (%) | ≥ 1 | 1.78 | 1.25 | 2.42 | dco | schematic |
-| tail code from the amplitude search | 1 to 14 | 6 | 10 | 4 | dco | schematic |
-| least DCO swing a side (V) | ≥ 0.30 | 0.352 | 0.317 | 0.381 | dco | schematic |
-| DCO phase noise at 1 MHz, 1/f³ part included (dBc/Hz) | ≤ −110 | −115.4 | −118.3 | −114.2 | isf | schematic, estimate from .noise and the ISF |
-| \|Γdc\| / Γrms | ≤ 0.2 | 0.163 | 0.105 | **0.210, unmet** | isf | schematic |
-| reference spur (dBc) | ≤ −40 | −64.0 | −63.6 | −63.0 | spur | schematic |
+| DCO lowest frequency (GHz) | ≤ 3.12 | 2.924 | 2.801 | 3.056 | dco (commit 1f73b12) | schematic |
+| DCO highest frequency (GHz) | ≥ 3.28 | 3.556 | 3.419 | 3.701 | dco (commit 1f73b12) | schematic |
+| least band overlap (MHz) | ≥ 0 | 51.2 | 33.6 | 71.2 | dco (commit 1f73b12) | schematic |
+| least fine span (%) | ≥ 1 | 1.96 | 1.43 | 2.52 | dco (commit 1f73b12) | schematic |
+| tail code from the amplitude search | 1 to 14 | 3 | 5 | 1 | dco (commit 1f73b12) | schematic |
+| least DCO swing a side (V) | ≥ 0.30 | 0.333 | 0.304 | 0.342 | dco (commit 1f73b12) | schematic |
+| DCO starts from 1 mV in bands 0, 32 and 63 within 300 cycles | 1 | 1 (11 to 13 cycles) | 1 (17 to 28) | 1 (8 to 9) | dco (commit 1f73b12) | schematic |
+| DCO phase noise at 1 MHz, 1/f³ part included (dBc/Hz) | ≤ −110 | −114.5 | −114.4 | −114.9 | isf (commit 1f73b12) | schematic, estimate from .noise and the ISF |
+| \|Γdc\| / Γrms | ≤ 0.2 | **0.209, unmet** | 0.188 | **0.220, unmet** | isf (commit 1f73b12) | schematic |
+| reference spur (dBc) | ≤ −40 | −62.4 | −62.6 | −61.2 | spur (commit 1f73b12) | schematic |
 | TDC widest bin (ps) | ≤ 15 | 5.63 | 7.50 | 4.38 | tdc (commit 1d78d2f) | extracted |
 | TDC narrowest bin (ps) | ≥ 2 | 5.00 | 6.82 | 3.75 | tdc (commit 1d78d2f) | extracted |
 | TDC zero against zero input (ps) | | −23.4 | −34.7 | −15.9 | tdc (commit 1d78d2f) | extracted |
@@ -50,6 +51,8 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | model against transistors, rms phase error difference (% of the step from the lock point) | ≤ 20 | 2.5 | 11.6 | 1.1 | loop (make loop, hand runs outside CI, recomputed from their cycle errors; design notes) | extracted TDC line and model |
 | total power, typical (mW) | ≤ 90 | 10.5 (hand run on the drawn line) | | | loop (make loop, outside CI) | extracted TDC line, other blocks schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
+
+In lock every word of the model's noise run is ±1 half-step, so the model takes the detector's small-signal gain from the describing function of the locked error that the run measures. Gain calibration still sets Kp from the slope of ±8 LSB steps through the linear bins, so the locked loop runs 2.5 to 2.8 times faster than it was set for. The bandwidth and phase-margin rows are therefore unmet and pending until gain calibration measures the locked gain.
 
 The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
 
