@@ -94,17 +94,18 @@ RETRY_SHUNT = "rshunt=1e10"
 
 
 def run_codes(folder, name, band, codes, temperature, step, tail):
-    """dco_runs.run_codes, repeated once with a lower shunt when the operating point fails."""
+    """dco_runs.run_codes, repeated once with a lower shunt when the time step collapses."""
     try:
         return dco_runs.run_codes(folder, name, band, codes, temperature, step, tail)
     except dco_runs.DcoRunError:
         log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "initial timepoint" not in log.read_text(errors="replace"):
+        if not log.is_file() or not re.search(r"timestep too small", log.read_text(errors="replace"), re.I):
             raise
 
     # At -40 C every method of the operating point failed on the DCO deck with 1 Tohm shunts,
     # with and without KLU and the .ic. With 10 Gohm it converges; 0.1 nA a node moves no
-    # frequency that the windows can see.
+    # frequency that the windows can see. The resized core's typical run in band 32 at -40 C
+    # also lost its time step 0.14 ns after the fine-code step, and ran through with 10 Gohm.
     original = dco_runs.deck_text
 
     def shunted(*args):

@@ -76,6 +76,25 @@ def test_a_failed_operating_point_is_repeated_once_with_a_lower_shunt(tmp_path, 
     assert "rshunt=1e12" in bench.dco_runs.deck_text("again")
 
 
+def test_a_time_step_lost_mid_run_is_repeated_once_with_a_lower_shunt(tmp_path, monkeypatch):
+    decks = []
+
+    def run_codes(folder, name, band, codes, temperature, step, tail):
+        text = bench.dco_runs.deck_text(name)
+        decks.append(text)
+        if "rshunt=1e12" in text:
+            (tmp_path / f"{name}.log").write_text(
+                'doAnalyses: TRAN:  Timestep too small; time = 1.33674e-08, timestep = 7.8125e-24: trouble with node "vdd#branch"\n')
+            raise bench.dco_runs.DcoRunError("ngspice failed")
+        return np.array([3.2e9]), 1.0
+
+    monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12\n.end\n")
+    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
+    frequencies, _ = bench.run_codes(tmp_path, "c32", 32, (0,), -40.0, 1e-12, 3)
+    assert frequencies[0] == 3.2e9
+    assert len(decks) == 2 and "rshunt=1e10" in decks[1]
+
+
 def test_another_dco_failure_is_not_repeated(tmp_path, monkeypatch):
     def run_codes(folder, name, band, codes, temperature, step, tail):
         (tmp_path / f"{name}.log").write_text("only 3 crossings\n")
