@@ -613,3 +613,10 @@ Failures and fixes
   model top it carried 35 bits, and d_cosim carries at most 32 a port. ngspice then stalled after
   the operating point (a 3 µs run did not finish in 120 CPU s, against 0.5 s before). Kp and Ki
   now leave in a second output port.
+- **DCO fit run lost its time step on the resized core.** In the clean-clone CI run on commit
+  a586b44 the model bench stopped at typ: the fit run in band 32 at -40 °C with tail code 3
+  (``c32_tm40_h6_25_n3``) ended with "Timestep too small" at 13.367 ns, 0.14 ns after the fine
+  code stepped, while the core oscillated normally (1.07 V differential). A larger Newton
+  iteration limit (``itl4=100``) failed at the same time point. The same deck with 10 GΩ shunts
+  ran through in 60 CPU s, so the bench's retry with 10 GΩ, which covered a failed operating
+  point, now covers a time step that collapses mid-run as well.
