@@ -116,7 +116,7 @@ def run_codes(folder, name, band, codes, temperature, step, tail):
 
     dco_runs.deck_text = shunted
     try:
-        print(f"DCO run {name}: operating point failed, repeated with {RETRY_SHUNT}")
+        print(f"DCO run {name}: time step too small, repeated with {RETRY_SHUNT}")
         return dco_runs.run_codes(folder, f"{name}_shunt", band, codes, temperature, step, tail)
     finally:
         dco_runs.deck_text = original
