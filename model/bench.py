@@ -94,18 +94,25 @@ RETRY_SHUNT = "rshunt=1e10"
 
 
 def run_codes(folder, name, band, codes, temperature, step, tail):
-    """dco_runs.run_codes, repeated once with a lower shunt when the time step collapses."""
+    """dco_runs.run_codes, with 10 Gohm shunts at -40 C and on a repeat when the time step collapses."""
+    if temperature < 0:
+        return shunted_run_codes(folder, name, band, codes, temperature, step, tail)
     try:
         return dco_runs.run_codes(folder, name, band, codes, temperature, step, tail)
     except dco_runs.DcoRunError:
         log = Path(folder) / f"{name}.log"
         if not log.is_file() or not re.search(r"timestep too small", log.read_text(errors="replace"), re.I):
             raise
+    print(f"DCO run {name}: time step too small, repeated with {RETRY_SHUNT}")
+    return shunted_run_codes(folder, f"{name}_shunt", band, codes, temperature, step, tail)
 
+
+def shunted_run_codes(folder, name, band, codes, temperature, step, tail):
     # At -40 C every method of the operating point failed on the DCO deck with 1 Tohm shunts,
     # with and without KLU and the .ic. With 10 Gohm it converges; 0.1 nA a node moves no
-    # frequency that the windows can see. The resized core's typical run in band 32 at -40 C
-    # also lost its time step 0.14 ns after the fine-code step, and ran through with 10 Gohm.
+    # frequency that the windows can see. On the resized core at typ and -40 C, band 32 lost its
+    # time step after the fine-code step and band 40 crawled for 35 CPU minutes with 1 Tohm,
+    # and both ran through in under a minute with 10 Gohm, so every run at -40 C takes 10 Gohm.
     original = dco_runs.deck_text
 
     def shunted(*args):
@@ -116,8 +123,7 @@ def run_codes(folder, name, band, codes, temperature, step, tail):
 
     dco_runs.deck_text = shunted
     try:
-        print(f"DCO run {name}: time step too small, repeated with {RETRY_SHUNT}")
-        return dco_runs.run_codes(folder, f"{name}_shunt", band, codes, temperature, step, tail)
+        return dco_runs.run_codes(folder, name, band, codes, temperature, step, tail)
     finally:
         dco_runs.deck_text = original
 

@@ -70,7 +70,7 @@ def test_a_failed_operating_point_is_repeated_once_with_a_lower_shunt(tmp_path, 
 
     monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12 klu\n.end\n")
     monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
-    frequencies, _ = bench.run_codes(tmp_path, "c31", 31, (0,), -40.0, 1e-12, 6)
+    frequencies, _ = bench.run_codes(tmp_path, "c31", 31, (0,), 27.0, 1e-12, 6)
     assert frequencies[0] == 3.2e9
     assert len(decks) == 2 and "rshunt=1e10 klu" in decks[1]
     assert "rshunt=1e12" in bench.dco_runs.deck_text("again")
@@ -90,9 +90,24 @@ def test_a_time_step_lost_mid_run_is_repeated_once_with_a_lower_shunt(tmp_path, 
 
     monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12\n.end\n")
     monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
-    frequencies, _ = bench.run_codes(tmp_path, "c32", 32, (0,), -40.0, 1e-12, 3)
+    frequencies, _ = bench.run_codes(tmp_path, "c32", 32, (0,), 125.0, 1e-12, 3)
     assert frequencies[0] == 3.2e9
     assert len(decks) == 2 and "rshunt=1e10" in decks[1]
+
+
+def test_runs_at_minus_40_take_the_lower_shunt_from_the_start(tmp_path, monkeypatch):
+    decks = []
+
+    def run_codes(folder, name, band, codes, temperature, step, tail):
+        decks.append(bench.dco_runs.deck_text(name))
+        return np.array([3.2e9]), 1.0
+
+    monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12\n.end\n")
+    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
+    bench.run_codes(tmp_path, "c40", 40, (0,), -40.0, 1e-12, 3)
+    bench.run_codes(tmp_path, "c32", 32, (0,), 27.0, 1e-12, 3)
+    assert "rshunt=1e10" in decks[0] and "rshunt=1e12" in decks[1]
+    assert "rshunt=1e12" in bench.dco_runs.deck_text("again")
 
 
 def test_another_dco_failure_is_not_repeated(tmp_path, monkeypatch):
@@ -102,7 +117,7 @@ def test_another_dco_failure_is_not_repeated(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
     with pytest.raises(bench.dco_runs.DcoRunError):
-        bench.run_codes(tmp_path, "c31", 31, (0,), -40.0, 1e-12, 6)
+        bench.run_codes(tmp_path, "c31", 31, (0,), 27.0, 1e-12, 6)
 
 
 @pytest.mark.parametrize("drift, start, end, landing", [

@@ -619,4 +619,7 @@ Failures and fixes
   code stepped, while the core oscillated normally (1.07 V differential). A larger Newton
   iteration limit (``itl4=100``) failed at the same time point. The same deck with 10 GΩ shunts
   ran through in 60 CPU s, so the bench's retry with 10 GΩ, which covered a failed operating
-  point, now covers a time step that collapses mid-run as well.
+  point, now covers a time step that collapses mid-run as well. With that retry, a run of the
+  model bench at typ on commit 54f5e48 went on to the far band at -40 °C (``c40_tm40_h6_25_n1``),
+  which did not fail but crawled for 35 CPU minutes with 1 TΩ and ran through in 27 CPU s with
+  10 GΩ. Every fit run at -40 °C now takes 10 GΩ from the start.
