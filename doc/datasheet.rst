@@ -142,7 +142,7 @@ From the tdc bench on the extracted line (``signoff sim signoff/pll.toml tdc --c
 
 Every count 0 to 10 appears and the edges rise over both signs at every corner. Every late word is a thermometer code, and every late lag decodes as the reference leading except those whose next reference edge reaches the PFD while it is still in its own reset: that edge raises no up, the line never starts, and the word reads -9. This sets in from 9.00 ns of lag at typ, 8.32 ns at slow and 9.50 ns at fast, so the late-sign row is unmet and pending. It is not a lock point, because the word is positive below that lag and negative above it. A shorter PFD reset path would move it later, but no PFD whose reset pulse meets its 150 ps floor can raise up for a reference edge that comes less than that after the divided edge.
 
-Two mismatch samples at slow on commit f5f9ef6 gave a widest bin of 10.67 and 9.95 ps; the specification's 20 samples ran in the clean-clone CI run on commit d2895a9 (8.73 to 12.17 ps), before the arming latch was added. The zero (the edge of q4) lies 15.9 to 34.7 ps below zero input on the extracted line, mostly because the dn riser to the arming gate carries 5.3 fF more wiring than up (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged. Driven alone through kit AND gates from 50 Ω sources (``alone`` bench of ``signoff/tdc_line.toml``), the drawn line's widest bin at slow is 7.76 ps, and its edges differ from the PFD-driven bench's by −0.23 to +0.62 ps.
+The specification's 20 mismatch samples at slow gave a widest bin of 8.24 to 12.10 ps in the clean-clone CI run on commit a586b44. The zero (the edge of q4) lies 15.9 to 34.7 ps below zero input on the extracted line, mostly because the dn riser to the arming gate carries 5.3 fF more wiring than up (design notes, TDC line layout). The loop locks on the line's own zero, so this is a static phase offset of the divided clock, and the bins and the range about the lock point are unchanged. Driven alone through kit AND gates from 50 Ω sources (``alone`` bench of ``signoff/tdc_line.toml``), the drawn line's widest bin at slow is 7.76 ps, and its edges differ from the PFD-driven bench's by −0.23 to +0.62 ps.
 
 Loop model
 ----------

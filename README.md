@@ -36,7 +36,7 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | TDC clear hold (ns) | ≥ 1 | 2.30 | 3.32 | 1.65 | tdc (commit 1d78d2f) | extracted |
 | TDC clear end to the next reference edge (ns) | ≥ 1 | 2.34 | 1.15 | 3.09 | tdc (commit 1d78d2f) | extracted |
 | late divided edges 1 to 9.9 ns that decode as the reference leading | all | **all but 3 of 76, unmet** | **all but 55 of 88, unmet** | **all but 2 of 69, unmet** | tdc (commit 1d78d2f) | extracted; every failing lag is one whose next reference edge reaches the PFD in its own reset (from 9.00, 8.32 and 9.50 ns) |
-| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 12.17 worst of 20 (8.73 to 12.17), clean-clone CI run on d2895a9, before the arming fix; 10.67 and 9.95 for seeds 1 and 2 on commit f5f9ef6 | | tdc | extracted |
+| TDC widest bin at slow under mismatch (ps) | ≤ 15 | | 12.10 worst of 20 (8.24 to 12.10), clean-clone CI run on a586b44 | | tdc | extracted |
 | TDC line driven alone through kit gates, widest bin (ps) | ≤ 15 | | 7.76 | | alone of signoff/tdc_line.toml (commit 1d78d2f) | extracted |
 | TDC line area (µm²) | | 23466 (421.94 × 55.62 µm) | | | signoff run signoff/tdc_line.toml (commit 1d78d2f) | drawn |
 | jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.624 | 0.572 | 0.492 | model (commit 905e3ef) | model |
