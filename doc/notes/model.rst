@@ -622,4 +622,7 @@ Failures and fixes
   point, now covers a time step that collapses mid-run as well. With that retry, a run of the
   model bench at typ on commit 54f5e48 went on to the far band at -40 °C (``c40_tm40_h6_25_n1``),
   which did not fail but crawled for 35 CPU minutes with 1 TΩ and ran through in 27 CPU s with
-  10 GΩ. Every fit run at -40 °C now takes 10 GΩ from the start.
+  10 GΩ. Every fit run at -40 °C now takes 10 GΩ from the start. The bench's DCO fit alone
+  (``measure_dco`` of commit fdd0ed7 at tail code 3, with the typ run's header and netlist) then
+  ran its eight runs in 360 CPU s, with a fit residual of 0.82 LSB rms and 1.53 LSB at most on
+  the check band. The rest of the bench was not rerun at typ on the resized core.
