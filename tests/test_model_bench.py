@@ -57,42 +57,27 @@ def test_measure_dco_recovers_a_known_tank(tmp_path, monkeypatch):
     assert abs(band - result["middle"]) <= 1
 
 
-def test_a_failed_operating_point_is_repeated_once_with_a_lower_shunt(tmp_path, monkeypatch):
+@pytest.mark.parametrize("failure, temperature", [
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint\n", 27.0),
+    ('doAnalyses: TRAN:  Timestep too small; time = 1.33674e-08, timestep = 7.8125e-24: trouble with node "vdd#branch"\n',
+     125.0)])
+def test_a_lost_time_step_is_repeated_once_with_a_lower_shunt(tmp_path, monkeypatch, failure, temperature):
     decks = []
 
     def run_codes(folder, name, band, codes, temperature, step, tail):
         text = bench.dco_runs.deck_text(name)
         decks.append(text)
         if "rshunt=1e12" in text:
-            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            (tmp_path / f"{name}.log").write_text(failure)
             raise bench.dco_runs.DcoRunError("ngspice failed")
         return np.array([3.2e9]), 1.0
 
     monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12 klu\n.end\n")
     monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
-    frequencies, _ = bench.run_codes(tmp_path, "c31", 31, (0,), 27.0, 1e-12, 6)
+    frequencies, _ = bench.run_codes(tmp_path, "c31", 31, (0,), temperature, 1e-12, 6)
     assert frequencies[0] == 3.2e9
     assert len(decks) == 2 and "rshunt=1e10 klu" in decks[1]
     assert "rshunt=1e12" in bench.dco_runs.deck_text("again")
-
-
-def test_a_time_step_lost_mid_run_is_repeated_once_with_a_lower_shunt(tmp_path, monkeypatch):
-    decks = []
-
-    def run_codes(folder, name, band, codes, temperature, step, tail):
-        text = bench.dco_runs.deck_text(name)
-        decks.append(text)
-        if "rshunt=1e12" in text:
-            (tmp_path / f"{name}.log").write_text(
-                'doAnalyses: TRAN:  Timestep too small; time = 1.33674e-08, timestep = 7.8125e-24: trouble with node "vdd#branch"\n')
-            raise bench.dco_runs.DcoRunError("ngspice failed")
-        return np.array([3.2e9]), 1.0
-
-    monkeypatch.setattr(bench.dco_runs, "deck_text", lambda name: ".options method=trap rshunt=1e12\n.end\n")
-    monkeypatch.setattr(bench.dco_runs, "run_codes", run_codes)
-    frequencies, _ = bench.run_codes(tmp_path, "c32", 32, (0,), 125.0, 1e-12, 3)
-    assert frequencies[0] == 3.2e9
-    assert len(decks) == 2 and "rshunt=1e10" in decks[1]
 
 
 def test_runs_at_minus_40_take_the_lower_shunt_from_the_start(tmp_path, monkeypatch):
