@@ -59,13 +59,14 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-# The drawn line's configuration (DRC, LVS, its fault and one run at slow) takes one core beside
-# pll.toml, whose benches share the rest.
+# The drawn line's configuration (DRC, LVS, its fault and one run at slow) runs on one thread
+# beside pll.toml, whose benches take every core: it ends within about six minutes, and a core
+# kept for it stood idle for the rest of an hour and a half.
 signoff: pending layout
 	@mkdir -p build
 	@signoff run signoff/tdc_line.toml -j 1 > build/signoff_tdc_line.log 2>&1 & drawn=$$!; \
 	echo "== signoff run signoff/pll.toml"; \
-	signoff run signoff/pll.toml -j $$(( $(JOBS) > 1 ? $(JOBS) - 1 : 1 )); pll=$$?; \
+	signoff run signoff/pll.toml -j $(JOBS); pll=$$?; \
 	wait $$drawn; line=$$?; \
 	echo "== signoff run signoff/tdc_line.toml (run beside pll.toml)"; \
 	cat build/signoff_tdc_line.log; \
