@@ -417,7 +417,7 @@ def jitter_run(setup, logic, fit, tdc, noise):
 
 # LOCKED GAIN
 
-WORD_LEVELS = (-21, -7, -5, -3, -0.375, 0.375, 3, 5, 7, 9, 21)   # half-steps as the filter weighs them
+WORD_LEVELS = (-21, -7, -5, -3, -1, 1, 3, 5, 7, 9, 21)   # half-steps, saturated codes as the filter weighs them
 PROBE_AMPLITUDE = 0.25e-12              # against about 0.9 ps of detector error
 PROBE_SETTLE = 2000                     # cycles of each probe before its record
 PROBE_RECORD = 80000                    # 0.8 ms
@@ -468,7 +468,7 @@ def locked_gain(records, fit, tdc, temperature):
             result.update({"detector": detector, "g": mode_loop.g, "kp": kp,
                            "g_linear": loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD),
                            "g_equivalent": shift * detector["equivalent"],
-                           "words_one": float(np.mean(np.abs(detector["words"]) == WORD_LEVELS[5]))})
+                           "words_one": float(np.mean(np.abs(detector["words"]) == 1))})
     return result
 
 

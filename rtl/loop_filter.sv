@@ -105,25 +105,10 @@ module loop_filter #(
   logic signed [25:0] term_i [Words];
   logic signed [25:0] term_c [Words];
 
-  // The words of +-1 half-step are weighed 3/8. In lock the word dithers between them and the
-  // detector's gain there is about 2.5 to 2.8 times the slope through the bins that gain
-  // calibration measures, so this keeps the locked loop near the bandwidth that Kp was set for,
-  // while the larger words that a step or a ramp gives keep the full gain.
-  logic [13:0] small_i;
-  logic [19:0] small_c;
-
-  assign small_i = 14'((14'(gain_i_q) * 14'd3) >> 3);
-  assign small_c = 20'((20'(gain_c_q) * 20'd3) >> 3);
-
   for (genvar k = 0; k < 9; k++) begin : g_term
     localparam logic signed [25:0] Word = 26'(2 * (k + 1) - 9);
-    if (k == 3 || k == 4) begin : g_small
-      assign term_i[k] = (Word < 0) ? -$signed({12'd0, small_i}) : $signed({12'd0, small_i});
-      assign term_c[k] = ((Word < 0) ? -$signed({6'd0, small_c}) : $signed({6'd0, small_c})) + Half;
-    end else begin : g_large
-      assign term_i[k] = Word * $signed({15'd0, gain_i_q});
-      assign term_c[k] = Word * $signed({9'd0, gain_c_q}) + Half;
-    end
+    assign term_i[k] = Word * $signed({15'd0, gain_i_q});
+    assign term_c[k] = Word * $signed({9'd0, gain_c_q}) + Half;
   end
 
   assign term_i[9]  = -$signed({9'd0, sat_i_q});

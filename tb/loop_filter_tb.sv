@@ -99,11 +99,7 @@ module loop_filter_tb;
     int     m;
     if (rst_n) begin
       m = count_of(position);
-      if (done && (m == 4 || m == 5)) begin
-        sign        = (m == 5) ? 1 : -1;
-        increment_i = sign * ((3 * term_i) >>> 3);
-        increment_c = sign * ((3 * term_c) >>> 3);
-      end else if (done && m >= 1 && m <= 9) begin
+      if (done && m >= 1 && m <= 9) begin
         increment_i = term_i * (2 * m - 9);
         increment_c = term_c * (2 * m - 9);
       end else begin
@@ -169,36 +165,27 @@ module loop_filter_tb;
     expect_value("reset ki", ki, 40);
 
     // HAND-WORKED STEPS
-    // Word +1, reset gains, weighed 3/8: I = 256 + 15/4096, fine = round(256.0037 + 0.2344) = 256.
+    // Word +1, reset gains: I = 256 + 40/4096, fine = round(256.0098 + 0.625) = 257.
     @(negedge clk);
     set_word(5, 1'b1, 1'b0);
     update = 1'b1;
     cycle();
     update = 1'b0;
-    expect_value("integrator after +1", integrator, 256 * Scale + 15);
-    expect_value("fine after +1", fine, 256);
+    expect_value("integrator after +1", integrator, 256 * Scale + 40);
+    expect_value("fine after +1", fine, 257);
 
-    // Word +3 (m = 6), full weight: I = 256.0037 + 120/4096, fine = round(I + 1.875) = 258.
-    @(negedge clk);
-    set_word(6, 1'b1, 1'b0);
-    update = 1'b1;
-    cycle();
-    update = 1'b0;
-    expect_value("integrator after +3", integrator, 256 * Scale + 15 + 120);
-    expect_value("fine after +3", fine, 258);
-
-    // Word +11 (m = 10), weight 21: I = 256.0330 + 840/4096, fine = round(I + 13.125) = 269.
+    // Word +11 (m = 10), weight 21: I = 256.0098 + 840/4096, fine = round(I + 13.125) = 269.
     @(negedge clk);
     set_word(10, 1'b1, 1'b0);
     update = 1'b1;
     cycle();
     update = 1'b0;
-    expect_value("integrator after +21", integrator, 256 * Scale + 135 + 840);
+    expect_value("integrator after +21", integrator, 256 * Scale + 40 + 840);
     expect_value("fine after +21", fine, 269);
 
     // Acquisition takes one cycle to reach the terms. Done low with up_hold low is then -42 to
     // the integrator at 8 Ki and -21 to the proportional path at 4 Kp:
-    // I = 256.2380 - 13440/4096 = 252.9568, fine = round(I - 52.5) = 200.
+    // I = 256.2148 - 13440/4096 = 252.9336, fine = round(I - 52.5) = 200.
     @(negedge clk);
     acquire = 1'b1;
     cycle();
@@ -208,16 +195,16 @@ module loop_filter_tb;
     cycle();
     update  = 1'b0;
     acquire = 1'b0;
-    expect_value("integrator after acquisition -42", integrator, 256 * Scale + 975 - 13440);
+    expect_value("integrator after acquisition -42", integrator, 256 * Scale + 880 - 13440);
     expect_value("fine after acquisition -21", fine, 200);
 
-    // Offset of -74.5 LSB with no word: I = 252.9568 - 74.5, fine = round(I) = 178.
+    // Offset of -74.5 LSB with no word: I = 252.9336 - 74.5, fine = round(I) = 178.
     @(negedge clk);
     offset      = -14'sd1192;
     offset_load = 1'b1;
     cycle();
     offset_load = 1'b0;
-    expect_value("integrator after the offset", integrator, 256 * Scale + 975 - 13440 - 1192 * 256);
+    expect_value("integrator after the offset", integrator, 256 * Scale + 880 - 13440 - 1192 * 256);
     expect_value("fine after the offset", fine, 178);
 
     // Open loop: fine = round(I) + 8, the integrator held.
@@ -229,7 +216,7 @@ module loop_filter_tb;
     open_loop = 1'b0;
     update    = 1'b0;
     expect_value("fine in open loop", fine, 186);
-    expect_value("integrator held in open loop", integrator, 256 * Scale + 975 - 13440 - 1192 * 256);
+    expect_value("integrator held in open loop", integrator, 256 * Scale + 880 - 13440 - 1192 * 256);
 
     // RAILS
     @(negedge clk);
