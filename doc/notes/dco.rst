@@ -384,14 +384,103 @@ Every case stays above the 0.30 V that the divider and clk_out buffer are design
 code is not searched again in lock. These cases have not been run on the present core. The runs are not part of a bench yet (listed in
 ``signoff/pending``).
 
+Tail saturation at slow-cold, third attempt
+-------------------------------------------
+
+We take the tail as saturated when the drain voltage of the fixed tail and of every selected
+unit stays above the saturation voltage that the device model reports (``vdss`` of the
+sg13_lv_nmos instance) through the whole cycle, at the searched tail code. The runs below read
+``vds - vdss`` of ``XMT`` and of each selected ``XMA`` unit. Every figure is from the schematic.
+
+The delivered share is a poor measure of saturation. A DC run of one tail device against its
+diode at ss and -40 C (100 uA into a 16 um / 0.26 um diode, 16 times the width at the drain)
+gives 0.68 of the mirrored current at 0.12 V on the drain, 0.76 at 0.20 V and 1.00 at 0.50 V,
+where the diode sits. The model reports 0.121 V of saturation voltage there, so most of the
+missing share at slow-cold comes from the output conductance of the 0.26 um devices, not from
+triode. Four times the width lowers the saturation voltage to 0.106 V and eight times to
+0.097 V, and the share at a low drain voltage falls slightly, because the diode then sits at a
+lower gate voltage.
+
+Hand amplitude trials (``benches/amplitude.py`` trial deck with the saturation readout added,
+48 cycles from 85 mV at fine code 0, on copies of the netlist) at ss, 1.14 V, -40 C, after the
+search at band 16, gave:
+
+=========  =========  ======  =====  =========  ==========  ==========  =================
+NMOS (um)  PMOS (um)  tail    code   band 63    band 63     vdss (V)    least margin (V)
+                                     swing (V)  least tail              band 16, band 63
+                                                (V)
+=========  =========  ======  =====  =========  ==========  ==========  =================
+150        135        2x      6      0.260      0.079       0.120       +0.024, -0.041
+150        135        4x      6      0.254      0.094       0.105       +0.059, -0.011
+150        135        8x      6      0.233      0.091       0.097       -, -0.006
+200        135        4x      6      0.273      0.123       0.105       +0.073, +0.017
+=========  =========  ======  =====  =========  ==========  ==========  =================
+
+The band 16 entry of the first row is at fine code 256. At ss, 1.14 V and 125 C the same trials
+gave code 5 and a band 63 swing of 0.254 V on the present core, code 4 and 0.232 V with the 4x
+tail alone, and code 4 and 0.247 V with 200 um NMOS and the 4x tail. The trials settle to a
+lower swing than the dco bench reads in the same band (0.260 against 0.324 V at slow-cold,
+band 63), see the open items.
+
+The 200 um NMOS pair with a tail of four times the first width (mirror diode 32 um, fixed tail
+512 um, units 96 um, switches as wide as their units, fixed capacitor 19.1 um) went through the
+benches on a copy of the tree at commit 43a6a2a with only those sizes changed. The present core
+is rerun at slow-cold at the same commit, and its other columns are from the results above.
+
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure             slow-cold    slow-cold    slow         typ          fast         row
+                   present      200/135 4x   200/135 4x   200/135 4x   200/135 4x
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+f_low_ghz          2.812        2.813        2.804        2.922        3.045        <= 3.12
+f_high_ghz         3.427        3.424        3.423        3.554        3.679        >= 3.28
+overlap_min_mhz    25.8         27.4         34.5         51.6         72.2         >= 0
+fine_span_pct      1.15         1.21         1.46         1.98         2.55         >= 1
+tail_code          6            6            4            2            1            1 to 14
+swing_min_v        0.324        0.341        0.306        0.330        0.360        >= 0.30
+startup_ok         1            1            1            1            1            1
+tail_share_min     0.706        0.714        0.880        0.966        1.056
+tail_v_min         0.092        0.139        0.220        0.317        0.398
+lsb_khz            101.5        102.4        119.1        148.5        171.8
+power_core_mw      3.00         3.10         2.90         2.90         3.18
+CPU seconds        768          923          742          789          799
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+
+Runs: ``signoff sim signoff/pll.toml dco --corner slow --at temp=-40 -j 1`` (slow-cold) and
+``--corner slow``, ``typ`` and ``fast``, commit 43a6a2a and its copy. Start-up from 1 mV took 19,
+24 and 33 cycles in bands 0, 32 and 63 at slow-cold (23, 31 and 48 on the present core). The
+CPU seconds come from a machine shared with other simulations, so the 923 s against 768 s is
+not a measured cost of the wider tail.
+
+Every dco row holds, and the tail node at slow-cold rises by 47 mV against 0.105 V of saturation
+voltage. The symmetry row of the ``isf`` bench got worse, so this sizing was not adopted:
+
+=================  ==========  ==========  ==========
+Figure             typ         slow        row
+=================  ==========  ==========  ==========
+gamma_dc_ratio     0.224       0.206       <= 0.2
+present core       0.209       0.188
+pn_1mhz_dbc        -114.63     -114.26     <= -110
+CPU seconds        648         628
+=================  ==========  ==========  ==========
+
+(``signoff sim signoff/pll.toml isf --corner C -j 1`` on the copy; the fast corner was not
+run.) The three recorded attempts are the first core (tail
+least voltage 0.026 V, share 0.543), the resize for start-up (0.092 V, 0.706) and this one
+(0.139 V, 0.714, symmetry lost).
+
 Open items
 ----------
 
 - The symmetry row of the ISF bench misses at typical (0.209) and fast (0.220) on the present
   core and holds at slow (0.188). The first core missed at fast alone (0.210). See the ISF note.
 - At slow-cold the tail delivers 0.71 of its mirrored current at the searched code and its node
-  falls to 0.092 V (0.54 and 0.026 V on the first core), so the tail is closer to saturation
-  there but not in it. A tail of three times the width gave no more swing in the trials above.
+  falls to 0.092 V in band 63 (0.54 and 0.026 V on the first core). In the hand trials the tail
+  is saturated at the searched band and leaves saturation by 0.041 V in band 63. The third
+  attempt above saturates it in every band but loses symmetry.
+- The band sweep of the dco bench starts every band from the 85 mV kick and reads it 1 to 2.5 ns
+  later, so its swing and tail figures are taken before the swing has settled. Settled trials
+  read 0.26 V in band 63 at slow-cold, under the 0.30 V row, where the bench reads 0.324 V.
+  We have not changed the bench.
 - The PMOS width is held between two rows at slow: 120 um loses the start-up in band 63 and
   150 um the least swing (0.296 V). At 135 um the least swing is 0.304 V.
 - The fine LSB exceeds the 125 kHz budget at typical (146 kHz) and fast (171 kHz).
