@@ -261,6 +261,63 @@ the two conversions sees the first cycle's edges.
   the least lag whose second reference edge raised no ``up`` because the PFD was still in its
   own reset, and ``late_seen_failures`` counts the failures among the other lags.
 
+Dead window of the PFD
+~~~~~~~~~~~~~~~~~~~~~~
+
+After the later of its two edges the PFD holds both outputs high for the overlap, resets both
+flip-flops and releases them. A reference edge that reaches the ``up`` flip-flop before the
+release and its recovery time raises no ``up``. We call the time from the divided edge to the
+first reference edge that the PFD can take again its dead window. A divided edge late by a lag
+L comes 10 ns - L before the next reference edge, so the longest lag that reads as the
+reference leading is 10 ns less the dead window.
+
+No PFD built from these flip-flops can make the dead window shorter than the overlap, plus the
+least reset pulse on ``RESET_B``, plus the recovery time of ``RESET_B`` before the clock. The
+kit's Liberty files give the two flip-flop terms for ``sg13g2_dfrbp_1`` at their fastest
+transitions. They are characterised at 1.08 V and 125 °C (slow) and 1.32 V and -40 °C (fast),
+so the slow figures err long and the fast figures short against the corners of this project.
+
+======  ===========  ==========  ============  ===================  ===================
+Corner  reset pulse  recovery    least window  longest lag          same, from CLK to Q
+======  ===========  ==========  ============  ===================  ===================
+typ     112 ps       120 ps      382 ps        9.62 ns              9.43 ns
+slow    170 ps       201 ps      521 ps        9.48 ns              9.19 ns
+fast    77 ps        78 ps       305 ps        9.70 ns              9.57 ns
+======  ===========  ==========  ============  ===================  ===================
+
+The last column adds the flip-flop's least clock-to-Q delay (190, 293 and 127 ps), because the
+overlap is counted from the later output's rising edge. The overlap alone already leaves no
+more than 9.85 ns, so a lag of 9.9 ns is out of reach for any PFD whose outputs overlap by
+150 ps and whose ``up`` must rise again on the next reference edge. Such a lag puts the divided
+edge 0.1 ns ahead of that edge, while ``up`` is still high in the overlap.
+
+We compared reset paths in a deck run by hand on the header and netlists of ``signoff sim
+signoff/pll.toml pfd --corner C`` (commit 43a6a2a). It has the pfd bench's sources, buffers and
+loads, and its 28 cycles each start from a reset, raise ``up`` on a reference edge, and place
+the divided edge 0.25 to 1.60 ns (50 ps apart, at the sources) ahead of the next reference
+edge. The table gives the least of these leads at which that edge raised ``up``.
+
+=====================================  =======  =======  =======  =============================================
+Reset path                             typ      slow     fast     result
+=====================================  =======  =======  =======  =============================================
+OR2, ``dlygate4sd1``, AND2 (before)    1.10 ns  1.55 ns  0.80 ns  released after the delay a second time
+OR2, ``dlygate4sd1``, O21AI release    1.10 ns  1.55 ns           no gain, ``clear_n`` fell 84 ps later at
+                                                                  typ through the O21AI and an inverter
+own width, ``dlygate4sd1``             n/a                        ``clear_n`` low 114 ps at typ, flip-flops
+                                                                  not reset, both outputs stayed high
+own width, ``dlygate4sd2``             n/a                        ``clear_n`` low 197 ps at typ, ``up`` rose
+                                                                  again to 0.81 V after the release
+own width, ``dlygate4sd3``             1.00 ns                    ``clear_n`` low 416 ps at typ
+NOR2, ``buf_1``, A21OI (kept)          0.90 ns  1.25 ns  0.65 ns  overlap 219, 302 and 159 ps
+=====================================  =======  =======  =======  =============================================
+
+A reset pulse of its own width does not wait for the flip-flops, so it has to cover the
+slowest reset at every corner and gains little. In the kept path ``clear_n`` rises when the
+first Q_N output rises. In the deck above both Q outputs had fallen 48 ps (fast), 71 ps (typ)
+and 101 ps (slow) before that, and ``clear_n`` stayed low 243 to 507 ps, about three times
+the least reset pulse of the table. The remaining dead window is mostly the flip-flop's own
+reset to Q_N (160 to 330 ps after ``clear_n`` falls) and the two gates of the release.
+
 Tolerances and CPU time
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -407,11 +464,30 @@ folders of the last entry were kept.
   the line never starts, and the word reads -9 with ``done`` low. In the steady state the PFD
   then sees every divided edge about 1 ns ahead of the next reference edge, so the word reads
   -9 with ``done`` high, a reading the TDC cannot change. Before the fix these lags read +11 only
-  because the line started from the level at the end of the clear. In the tdc bench on the
-  drawn line (commit 1d78d2f) it starts at 9.00 ns at typ and 8.32 ns at slow, where the PFD
-  outputs stay high 0.80 ns after the divided edge, and the PFD's reset path sets it. It is not
-  a lock point, because the word is positive below it and negative above it. The late-sign row still asks
-  for 1 to 9.9 ns, so it stands on the pending list with these figures.
+  because the line started from the level at the end of the clear. It is not a lock point,
+  because the word is positive below it and negative above it. The arming latch was the first
+  attempt on the late window. The second attempt shortened the PFD's dead window (below). The
+  late-sign row still asks for 1 to 9.9 ns, which no PFD with a 150 ps overlap can meet (Dead
+  window of the PFD), so it stands on the pending list.
+
+  The PFD released its flip-flops only after the reset delay had passed a second time. We now
+  release them as soon as a Q_N output rises (commit fb96092, Reference buffer, PFD and bias,
+  Phase-frequency detector). In the tdc bench on the drawn line (``signoff sim signoff/pll.toml
+  tdc --corner C --samples 0 -j 1``) the least swallowed lag and the failing lags moved as
+  follows, with ``late_seen_failures = 0`` and every other TDC row met at every corner:
+
+  ======  =================================  =================================
+  Corner  before (commit 1d78d2f)            after (commit fb96092)
+  ======  =================================  =================================
+  typ     9.00 ns, 3 of 76 lags              9.50 ns, 2 of 74 lags
+  slow    8.32 ns, 55 of 88 lags             8.76 ns, 33 of 84 lags
+  fast    9.50 ns, 2 of 69 lags              9.50 ns, 2 of 68 lags
+  ======  =================================  =================================
+
+  The sweep has lags every 0.5 ns outside the window across the end of the clear, so at typ
+  and fast the onset is known only to lie between 9.0 and 9.5 ns. The PFD outputs now stay high
+  0.51 ns (typ), 0.71 ns (slow) and 0.37 ns (fast) after the divided edge (``late_release_ns``),
+  against 0.80 ns at slow before.
 * **Late pairs restarted inside the one-shot.** A first version of the late sweep restarted the
   lags of the fine window 0.1 ns before the first of them, which falls within the hold delay of
   the clear one-shot. On the drawn line the clear then ended 2.1 ns late (9.76 ns after the
