@@ -34,7 +34,7 @@ Added jitter is estimated from ``.noise``, because ngspice has no periodic noise
 Phase-frequency detector
 ------------------------
 
-pfd uses two kit flip-flops (``sg13g2_dfrbp_1``) with D tied high through ``sg13g2_tiehi``. ``ref`` clocks the ``up`` flip-flop and ``div`` clocks the ``dn`` flip-flop. When both Q outputs are high, a NOR2 of the two Q_N outputs (``both``) rises. A ``sg13g2_a21oi_2`` pulls the common ``clear_n`` low once ``both`` and its copy delayed by one ``sg13g2_buf_1`` are high, or while ``rst_n`` is low. ``clear_n`` resets both flip-flops and also gates the two outputs through AND2 cells. It rises again as soon as ``both`` falls, so the delay sets the overlap but is not waited for a second time on release.
+pfd uses two kit flip-flops (``sg13g2_dfrbp_1``) with D tied high through ``sg13g2_tiehi``. ``ref`` clocks the ``up`` flip-flop and ``div`` clocks the ``dn`` flip-flop. When both Q outputs are high, an OR2 of the two Q_N outputs goes low, passes one ``sg13g2_dlygate4sd1_1``, and is ANDed with ``rst_n`` into the common ``clear_n``. ``clear_n`` resets both flip-flops and also gates the two outputs through AND2 cells.
 
 .. list-table::
    :header-rows: 1
@@ -57,33 +57,30 @@ pfd uses two kit flip-flops (``sg13g2_dfrbp_1``) with D tied high through ``sg13
 
 Two choices differ from the textbook PFD:
 
-- The kit flip-flop takes about 290 ps at typical from RESET_B to Q, because the reset travels through the master latch and the pass gate while the clock is high. Taking the outputs straight from Q gave an overlap of about 380 ps at typical with no delay cell at all. The output AND2 cells cut the pulses as soon as ``clear_n`` falls, and the flip-flops finish their reset behind them. ``clear_n`` is released only after a Q_N output has risen, which takes about 230 ps at typical after ``clear_n`` falls, so ``RESET_B`` stays low for two to three times the kit's least reset pulse.
+- The kit flip-flop takes about 290 ps at typical from RESET_B to Q, because the reset travels through the master latch and the pass gate while the clock is high. Taking the outputs straight from Q gave an overlap of about 380 ps at typical with no delay cell at all. The output AND2 cells cut the pulses as soon as ``clear_n`` falls, and the flip-flops finish their reset behind them. ``clear_n`` is released only after both Q_N outputs have risen, so a flip-flop is never released half reset.
 - Both-high is detected on Q_N rather than Q. The input capacitance of a two-input gate depends on the state of its other input, so a gate on the Q nodes slowed the second Q edge and stretched a 50 ps phase difference to 58 ps at the outputs. On Q_N the effect stays off the Q path. The output gates are x2 cells so that the load behind them moves the edges as little as possible.
 
-The delay in the reset path sets the overlap, which must stay at least 150 ps at the fast corner. With the earlier reset path (an OR2 on Q_N, the delay, and an AND2 with ``rst_n``) we tried the shorter kit delays in place of the delay cell:
+The overlap is 278 ps at typical, which is above the 150 to 250 ps we aimed for. We tried the shorter kit delays in place of the delay cell:
 
 .. list-table::
    :header-rows: 1
 
-   * - reset path
+   * - reset delay
      - overlap at typ (ps)
      - overlap at fast (ps)
-   * - OR2, sg13g2_dlygate4sd1_1, AND2
+   * - sg13g2_dlygate4sd1_1
      - 278
      - 197
-   * - OR2, two sg13g2_buf_1, AND2
+   * - two sg13g2_buf_1
      - 263
      - 187
-   * - OR2, one sg13g2_buf_1, AND2
+   * - one sg13g2_buf_1
      - 208
      - 147
-   * - NOR2, one sg13g2_buf_1, A21OI (this design)
-     - 219
-     - 159
 
-The earlier path passed the delay cell a second time before it released the flip-flops, which kept the PFD from taking a reference edge that came soon after the divided edge (TDC line, Dead window of the PFD). The present path passes the delay on assertion only and has one gate less on each edge. It leaves 9 ps above the floor at the fast corner, and the crossings leave more. The TDC arbiters latch their result, and a longer stop pulse costs nothing in the loop.
+One buffer misses the 150 ps floor at the fast corner, and two buffers gain only 15 ps, so we kept the delay cell. The TDC arbiters latch their result, and a longer stop pulse costs nothing in the loop.
 
-The up and dn paths are not loaded identically. The reset OR2 takes ``up_qn`` on pin A and ``dn_qn`` on pin B, and in the loop ``up`` also drives the kit buffer that carries it to the logic. The PFD has a static offset of -0.36 to -0.51 ps over the runs below (``dn`` slightly wider at equal inputs), which the loop sees as a fixed phase offset. A dummy kit buffer on ``dn`` would balance the second cause.
+The up and dn paths are not loaded identically. The reset OR2 takes ``up_qn`` on pin A and ``dn_qn`` on pin B, and in the loop ``up`` also drives the kit buffer that carries it to the logic. The PFD has a static offset of -0.26 to -0.40 ps over the runs below (``dn`` slightly wider at equal inputs), which the loop sees as a fixed phase offset. A dummy kit buffer on ``dn`` would balance the second cause.
 
 Bias
 ----
@@ -186,8 +183,6 @@ The corners are those of ``signoff/pll.limits.toml``. All figures are from schem
      - 50.7
      - 63.1
 
-The pfd columns are from commit fb96092.
-
 .. list-table:: pfd
    :header-rows: 1
 
@@ -198,47 +193,47 @@ The pfd columns are from commit fb96092.
      - slow cold
      - fast hot
    * - reset_pulse_ps
-     - 219.4
-     - 301.7
-     - 158.7
-     - 293.8
-     - 198.0
+     - 279.8
+     - 390.4
+     - 198.5
+     - 383.6
+     - 247.3
    * - up_width_ps (+50 ps)
-     - 270.7
-     - 354.8
-     - 209.3
-     - 348.1
-     - 249.1
+     - 330.2
+     - 442.7
+     - 248.5
+     - 436.5
+     - 297.7
    * - dn_width_ps (-50 ps)
-     - 273.2
-     - 357.1
-     - 212.5
-     - 348.7
-     - 252.8
+     - 333.8
+     - 445.9
+     - 252.5
+     - 438.6
+     - 301.8
    * - lead_plus_50ps_ps
-     - 49.6
-     - 49.8
-     - 49.8
      - 49.7
-     - 50.2
+     - 49.8
+     - 49.8
+     - 50.0
+     - 49.7
    * - lead_plus_1ps_ps
-     - 0.60
-     - 0.51
-     - 0.75
      - 0.66
-     - 0.58
+     - 0.60
+     - 0.76
+     - 0.70
+     - 0.71
    * - lead_minus_1ps_ps
-     - 1.44
-     - 1.53
-     - 1.34
-     - 1.38
-     - 1.48
+     - 1.36
+     - 1.40
+     - 1.28
+     - 1.33
+     - 1.32
    * - offset_ps
-     - -0.42
-     - -0.51
+     - -0.35
+     - -0.40
+     - -0.26
+     - -0.32
      - -0.30
-     - -0.36
-     - -0.45
    * - dead_zone_ok
      - 1
      - 1
@@ -252,11 +247,11 @@ The pfd columns are from commit fb96092.
      - 1
      - 1
    * - power_uw
-     - 31.8
-     - 28.1
-     - 36.3
-     - 27.8
-     - 30.8
+     - 31.7
+     - 28.0
+     - 36.1
+     - 27.9
+     - 30.6
 
 .. list-table:: bias (the four outputs agree within 0.7 uA, range shown)
    :header-rows: 1
@@ -296,13 +291,12 @@ The pfd columns are from commit fb96092.
 
 Over -40, 27 and 125 °C and 1.14 and 1.26 V at each corner (the rows' own grid), the outputs stay within 96.8 to 102.2 uA at typ, 93.1 to 99.4 uA at slow and 101.5 to 109.2 uA at fast, and every run settles within 198 ns. Two more runs by hand with the passives against the transistors at the other end of the temperature range gave 119.9 to 120.7 uA (ss, bcs, 1.14 V, -40 °C) and 79.3 to 79.7 uA (ff, wcs, 1.14 V, 125 °C), settling in 166 and 138 ns.
 
-CPU time of one run on one thread, on the shared machine: refbuf 11 to 14 s, pfd 17 to 20 s, bias 1 to 3 s. The bias rows add six runs a corner, so the bias bench takes about 8 s a corner in all.
+CPU time of one run on one thread, on the shared machine: refbuf 11 to 14 s, pfd 18 to 22 s, bias 1 to 3 s. The bias rows add six runs a corner, so the bias bench takes about 8 s a corner in all.
 
 Failures and fixes
 ------------------
 
 - The first bias was a beta multiplier alone. Its output followed nVT ln(K)/R and gave 64 uA at ss, 1.14 V, -40 °C and 170 uA at ff, 1.14 V, 125 °C (64 to 170 uA over every run). Starved of current at the slow cold crossing, the DCO tail went to triode and the output buffer stopped. Fix: a Vgs/R2 share summed with the PTAT share, which holds 93 to 110 uA over the corners and both crossings.
-- The PFD kept its flip-flops in reset until its reset delay had passed a second time, so a reference edge less than about 1.1 ns (typ) after the divided edge raised no ``up``, and the TDC read such late edges as the divided clock leading. Fix: ``clear_n`` rises as soon as a Q_N output rises (TDC line, Dead window of the PFD, has the figures).
 - With the PFD outputs loaded by the OR2 and AND2 start and stop gates of the first TDC, a 50 ps input came out as about 53 ps. The TDC now takes ``up`` and ``dn`` through identical latches, and with that load the PFD passes 50 ps as 49.7 to 51.1 ps.
 
 Open points
@@ -310,6 +304,7 @@ Open points
 
 - No mismatch run has been made on any of the three blocks. The PFD offset and the match between the bias outputs are nominal figures.
 - The refbuf jitter is a static ``.noise`` estimate. No transient noise run was made.
+- The PFD overlap at typical is 280 ps, above the 150 to 250 ps target.
 - The bias output noise, which the DCO tail turns into phase noise, has not been estimated.
 - The TDC latch input in the PFD bench is an estimate until the line is settled.
 
@@ -319,7 +314,7 @@ Crossings
 The refbuf, pfd, divider and swing_det benches were run once at slow and −40 °C and at fast,
 125 °C and 1.14 V (``signoff sim ... --at temp=-40`` and ``--at temp=125 --at vdd=1.14``, the
 same runs as ``make crossings``). Every row of those benches holds at both: refbuf power
-27.8 and 57.0 µW, PFD reset pulse 294 and 198 ps, divider restart 8 cycles and ratio 10.00 ns
+27.8 and 57.0 µW, PFD reset pulse 384 and 247 ps, divider restart 8 cycles and ratio 10.00 ns
 with 2.8 and 3.8 GHz inputs divided correctly, clk_out duty 48.98% and 50.38%, and a detector
 threshold of 0.730 and 0.749 of the headroom. The bias bench covers −40 to 125 °C and both
 supplies at every corner in its own rows.

@@ -470,11 +470,12 @@ folders of the last entry were kept.
   late-sign row still asks for 1 to 9.9 ns, which no PFD with a 150 ps overlap can meet (Dead
   window of the PFD), so it stands on the pending list.
 
-  The PFD released its flip-flops only after the reset delay had passed a second time. We now
-  release them as soon as a Q_N output rises (commit fb96092, Reference buffer, PFD and bias,
-  Phase-frequency detector). In the tdc bench on the drawn line (``signoff sim signoff/pll.toml
-  tdc --corner C --samples 0 -j 1``) the least swallowed lag and the failing lags moved as
-  follows, with ``late_seen_failures = 0`` and every other TDC row met at every corner:
+  The PFD releases its flip-flops only after the reset delay has passed a second time. The
+  second attempt released them as soon as a Q_N output rose (NOR2, ``buf_1`` and A21OI in place
+  of OR2, ``dlygate4sd1`` and AND2, commit fb96092). In the tdc bench on the drawn line
+  (``signoff sim signoff/pll.toml tdc --corner C --samples 0 -j 1``) the least swallowed lag and
+  the failing lags moved as follows, with ``late_seen_failures = 0`` and every other TDC row met
+  at every corner:
 
   ======  =================================  =================================
   Corner  before (commit 1d78d2f)            after (commit fb96092)
@@ -488,6 +489,13 @@ folders of the last entry were kept.
   and fast the onset is known only to lie between 9.0 and 9.5 ns. The PFD outputs now stay high
   0.51 ns (typ), 0.71 ns (slow) and 0.37 ns (fast) after the divided edge (``late_release_ns``),
   against 0.80 ns at slow before.
+
+  The new reset path was not adopted, and circuits/pfd.sp is back to the OR2 path (commit after
+  fb96092). The pfd bench on fb96092 (``signoff sim signoff/pll.toml pfd --corner C -j 1``)
+  gave an overlap of 219.4, 301.7 and 158.7 ps at typ, slow and fast, so the fast corner clears
+  the 150 ps row by 8.7 ps, and fast at -40 °C, where the gates are quicker still, was not run.
+  The gain does not meet the row at any corner, and the loop, model and settling benches, which
+  all use the PFD, were not run on it.
 * **Late pairs restarted inside the one-shot.** A first version of the late sweep restarted the
   lags of the fine window 0.1 ns before the first of them, which falls within the hold delay of
   the clear one-shot. On the drawn line the clear then ended 2.1 ns late (9.76 ns after the
