@@ -490,8 +490,8 @@ folders of the last entry were kept.
   0.51 ns (typ), 0.71 ns (slow) and 0.37 ns (fast) after the divided edge (``late_release_ns``),
   against 0.80 ns at slow before.
 
-  The new reset path was not adopted, and circuits/pfd.sp is back to the OR2 path (commit after
-  fb96092). The pfd bench on fb96092 (``signoff sim signoff/pll.toml pfd --corner C -j 1``)
+  The new reset path was not adopted, and circuits/pfd.sp went back to the OR2 path in the
+  commit that follows the merge of fb96092. The pfd bench on fb96092 (``signoff sim signoff/pll.toml pfd --corner C -j 1``)
   gave an overlap of 219.4, 301.7 and 158.7 ps at typ, slow and fast, so the fast corner clears
   the 150 ps row by 8.7 ps, and fast at -40 °C, where the gates are quicker still, was not run.
   The gain does not meet the row at any corner, and the loop, model and settling benches, which
