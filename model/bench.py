@@ -30,8 +30,6 @@ FIRST_BANDS = (32, 16, 48)              # a guess, then the far band on the side
 LATENCY = 0.5                           # the code moves on clk_ctl, half a cycle after the edge
 KP_RESET, KI_RESET = 40 / 64, 40 / 4096
 KP_G_TARGET = 0.07
-ACQUISITION_SCALE = (2, 4)              # acquisition Kp and Ki over the registers
-CAL_WORDS = 16384                       # words that gain calibration correlates with its dither
 
 
 class BenchError(RuntimeError):
@@ -272,7 +270,7 @@ def linear(fit, tdc, isf, block_rms, temperature):
     kp = calibrated_kp(g)
     modes = {"reset": loop.Loop(g, KP_RESET, KI_RESET, LATENCY),
              "calibrated": loop.Loop(g, kp, kp / 64, LATENCY),
-             "acquisition": loop.Loop(g, ACQUISITION_SCALE[0] * KP_RESET, ACQUISITION_SCALE[1] * KI_RESET, LATENCY)}
+             "acquisition": loop.Loop(g, 4 * KP_RESET, 8 * KI_RESET, LATENCY)}
     result = {"band": band, "fine": fine, "lsb": lsb, "g": g, "kp": kp}
     for name, mode in modes.items():
         result[f"bandwidth_{name}"] = loop.bandwidth(mode)
@@ -285,18 +283,15 @@ def linear(fit, tdc, isf, block_rms, temperature):
 # MODEL RUNS
 
 COLD_CYCLES = 3500                      # 35 us, past the 30 us lock limit
-LOCK_HOLD = 300                         # cycles after the lock flag rises, past the lock detector's window
-CAL_CYCLES = CAL_WORDS + 40             # gain calibration: the dither, the last word and the division
-CALIBRATED = COLD_CYCLES + CAL_CYCLES   # cycles by which every cold start has its calibrated gains
+LOCK_HOLD = 300                         # cycles after the lock flag rises, past gain calibration
 START_PHASES = 16
 JITTER_RECORD = 20480                   # 205 us of edges, two periods of 10 kHz
-JITTER_SETTLE = 2000                    # cycles after gain calibration before the record starts
-RAMP_START = 205e-6                     # after gain calibration
+JITTER_SETTLE = 2000                    # cycles after lock before the record starts
+RAMP_START = 40e-6
 RAMP_TIME = 1e-3
 RAMP_SETTLE = 5e-6                      # after the ramp, before the end of the run
 TRACK_LOWER, TRACK_UPPER = 128, 384     # fine codes at which drift tracking steps the coarse bank
 LANDING_INSIDE = 40
-REVERSAL_STEPS = (1.9e-9, 1.8e-9)      # largest steps of a run repeated after a time reversal
 
 
 def cold_run(setup, logic, fit, tdc, name, temperature, phase, stop, noise=None, hold_cycles=0):
@@ -304,20 +299,7 @@ def cold_run(setup, logic, fit, tdc, name, temperature, phase, stop, noise=None,
     run = deck.Run(name=name, stop=stop, tdc_edges=list(tdc["edges"]), fit=fit, logic=logic,
                    temperature=temperatures, start_phase=phase, noise=noise or deck.Noise(),
                    hold_cycles=hold_cycles)
-    # A run that fails only on d_cosim's time reversal is run again at another largest step,
-    # which moves the step that the solver takes back; the figures of a failed run are never used.
-    for attempt, step in enumerate((run.max_step, *REVERSAL_STEPS)):
-        run = replace(run, name=name if attempt == 0 else f"{name}_again{attempt}", max_step=step)
-        try:
-            wave, cpu, points = deck.run_deck(setup["folder"] / "runs", run, setup["vdd"])
-            break
-        except deck.DeckError:
-            log = setup["folder"] / "runs" / f"{run.name}.log"
-            if attempt == len(REVERSAL_STEPS) or not log.is_file() \
-                    or not deck.reversal_only(log.read_text(errors="replace")):
-                raise
-            print(f"model run {run.name}: time reversal in d_cosim, repeated with a largest step of "
-                  f"{REVERSAL_STEPS[attempt]:.2g} s")
+    wave, cpu, points = deck.run_deck(setup["folder"] / "runs", run, setup["vdd"])
     cycles = deck.cycles(wave, run)
     cycles["lock"] = cycles["lock"] / setup["vdd"]
     return cycles, cpu, points
@@ -336,17 +318,6 @@ def lock_sweep(setup, logic, fit, tdc):
             results.append({"temperature": temperature, "phase": phase, "lock": locked_at, "cpu": cpu,
                             "coarse": cycles["coarse"][-1], "fine": cycles["fine"][-1]})
     return results
-
-
-def calibration_hold(setup, logic, fit, tdc, worst):
-    """The cold start that locked last, again, held to LOCK_HOLD cycles past the end of gain
-    calibration: 1 when the lock flag stays high from its rise to the end."""
-    name = f"cold_t{worst['temperature']:+.0f}_hold".replace("+", "p").replace("-", "m")
-    cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, worst["temperature"], worst["phase"],
-                                   (CALIBRATED + LOCK_HOLD) * deck.PERIOD)
-    locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
-    held = np.isfinite(locked_at) and analysis.lock_held(cycles["lock"], locked_at, cycles["edge"][-1], cycles["edge"])
-    return {"held": int(held), "lock": locked_at, "kp": float(cycles["kp"][-1]), "cpu": cpu}
 
 
 def worst_lock(results):
@@ -383,10 +354,9 @@ def ramp_landing(fit, start, end):
     return {"band": chosen, "landing": landing, "offset": offset, "rising": rising}
 
 
-def ramp_run(setup, tail, fit, tdc, noise, start, end):
+def ramp_run(setup, tail, fit, tdc, start, end):
     """A 1 ms ramp from start to end temperature after the band search has landed LANDING_INSIDE
-    codes inside the threshold that the drift moves toward, with the seeded noise of the noise
-    run in wider bins."""
+    codes inside the threshold that the drift moves toward."""
     landing = ramp_landing(fit, start, end)
     stop = RAMP_START + RAMP_TIME + RAMP_SETTLE
     temperatures = ((0.0, start), (RAMP_START, start), (RAMP_START + RAMP_TIME, end), (stop, end))
@@ -395,26 +365,22 @@ def ramp_run(setup, tail, fit, tdc, noise, start, end):
     logic = model_logic(tail, {"BandBypass": 1, "Coarse": landing["band"],
                                "Integrator": int(round(landing["landing"] * 4096))})
     name = "ramp_up" if end > start else "ramp_down"
-    # Gain calibration measures the gain that the noise leaves, so a noiseless ramp would run
-    # at a Kp that no chip calibrates to.
-    noise = replace(noise, tones=PROBE_NOISE_TONES, fm_offset=landing["offset"])
-    cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, temperatures, 0.0, stop, noise)
+    cycles, cpu, points = cold_run(setup, logic, fit, tdc, name, temperatures, 0.0, stop,
+                                   deck.Noise(fm_offset=landing["offset"]))
     window = (cycles["edge"] >= RAMP_START) & (cycles["edge"] <= RAMP_START + RAMP_TIME)
-    # A lock lost in the ramp is a figure (ramp_lock_held), so only the flag at the ramp start is checked here.
-    at_start = int(np.searchsorted(cycles["edge"], RAMP_START))
-    if not (at_start < cycles["lock"].size and cycles["lock"][at_start] > 0.5):
-        raise BenchError(f"the {name} run was not locked at the ramp start")
+    locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
+    if not locked_at < RAMP_START:
+        raise BenchError(f"the {name} run did not lock before the ramp (lock at {locked_at * 1e6:.1f} us)")
     moves = np.nonzero(np.diff(cycles["coarse"][window]))[0]
     times = cycles["edge"][window]
     print(f"{name}: band {landing['band']}, landing {landing['landing']}, DCO offset {landing['offset'] / 1e6:+.3f} MHz, "
-          f"fine at the ramp start {cycles['fine'][window][0]:.0f}, Kp {cycles['kp'][window][0]:.0f}/64, coarse steps (us, code): "
+          f"fine at the ramp start {cycles['fine'][window][0]:.0f}, coarse steps (us, code): "
           + (", ".join(f"{times[k + 1] * 1e6:.1f} {cycles['coarse'][window][k + 1]:.0f}" for k in moves) or "none"))
     return {
         "slips": analysis.slips(cycles["error"][window]),
         "lock_held": analysis.lock_held(cycles["lock"], RAMP_START, RAMP_START + RAMP_TIME, cycles["edge"]),
         "peak": analysis.peak_error(cycles["error"][window]),
         "coarse_moves": int(moves.size),
-        "kp": float(cycles["kp"][window][0]),
         "landing": landing,
         "cpu": cpu, "points": points,
     }
@@ -436,16 +402,15 @@ def noise_for(isf, block_rms):
 
 
 def jitter_run(setup, logic, fit, tdc, noise):
-    stop = (CALIBRATED + JITTER_SETTLE + JITTER_RECORD + 2) * deck.PERIOD
+    stop = (COLD_CYCLES + JITTER_SETTLE + JITTER_RECORD + 2) * deck.PERIOD
     cycles, cpu, points = cold_run(setup, logic, fit, tdc, "jitter", setup["temperature"], 0.0, stop, noise)
     locked_at = analysis.lock_time(cycles["edge"], cycles["lock"])
-    start = CALIBRATED + JITTER_SETTLE
+    start = COLD_CYCLES + JITTER_SETTLE
     if not locked_at < cycles["edge"][start]:
         raise BenchError("the jitter run did not hold lock through its record")
     record = slice(start, start + JITTER_RECORD)
     return {"jitter": analysis.band_jitter(cycles["excess"][record]), "error": cycles["error"][record],
             "kp": float(cycles["kp"][start]), "ki": float(cycles["ki"][start]),
-            "cal_sum": float(cycles["cal_sum"][start]),
             "band": float(cycles["coarse"][start]), "fine": float(np.mean(cycles["fine"][record])),
             "cpu": cpu, "points": points}
 
@@ -463,7 +428,7 @@ PROBE_NOISE_TONES = 64                  # the noise of the jitter run in wider b
 
 MODE_RECORD = 8192                      # cycles of detector error for the reset and acquisition gains
 MODE_SETTINGS = {"reset": {"GainBypass": 1}, "acquisition": {"GainBypass": 1, "AcqMode": 2}}
-MODE_SCALE = {"calibrated": (1, 1), "reset": (1, 1), "acquisition": ACQUISITION_SCALE}   # of the Kp and Ki registers
+MODE_SCALE = {"calibrated": (1, 1), "reset": (1, 1), "acquisition": (4, 8)}   # of the Kp and Ki registers
 
 
 def mode_run(setup, tail, fit, tdc, noise, mode):
@@ -477,16 +442,6 @@ def mode_run(setup, tail, fit, tdc, noise, mode):
     record = slice(start, start + MODE_RECORD)
     return {"error": cycles["error"][record], "kp": float(cycles["kp"][start]), "ki": float(cycles["ki"][start]),
             "band": float(cycles["coarse"][start]), "fine": float(np.mean(cycles["fine"][record])), "cpu": cpu}
-
-
-def calibration_gain(cal_sum, kp_in_force=KP_RESET):
-    """The loop gain that gain calibration measured, from the sum that the logic reads out: 2 sum / N,
-    less the lift of the closed loop at a quarter of the reference (1 + Kp0 g / 2) that the logic
-    takes out too."""
-    if cal_sum is None or not np.isfinite(cal_sum) or cal_sum <= 0:
-        raise BenchError(f"gain calibration left no positive sum ({cal_sum})")
-    raw = 2 * cal_sum / CAL_WORDS
-    return raw / (1 + kp_in_force * raw / 2)
 
 
 def locked_gain(records, fit, tdc, temperature):
@@ -510,11 +465,8 @@ def locked_gain(records, fit, tdc, temperature):
         result[f"bandwidth_{mode}"] = loop.bandwidth(mode_loop)
         result[f"margin_{mode}"] = loop.phase_margin(mode_loop)
         if mode == "calibrated":
-            g_linear = loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD)
             result.update({"detector": detector, "g": mode_loop.g, "kp": kp,
-                           "g_linear": g_linear,
-                           "bandwidth_linear": loop.bandwidth(loop.Loop(g_linear, kp, ki, LATENCY)),
-                           "g_calibration": calibration_gain(record.get("cal_sum")),
+                           "g_linear": loop.loop_gain(lsb, F_TARGET, tdc["step"], deck.PERIOD),
                            "g_equivalent": shift * detector["equivalent"],
                            "words_one": float(np.mean(np.abs(detector["words"]) == 1))})
     return result
@@ -528,7 +480,7 @@ def probe_run(setup, logic, fit, tdc, noise, gain):
     """The closed-loop transfer at two tones near the -3 dB point, one after the other, each a
     sine of PROBE_AMPLITUDE on every divided edge, from the excess time of the DCO."""
     frequencies = probe_frequencies(gain["bandwidth_calibrated"])
-    first = (CALIBRATED + JITTER_SETTLE) * deck.PERIOD
+    first = (COLD_CYCLES + JITTER_SETTLE) * deck.PERIOD
     length = (PROBE_SETTLE + PROBE_RECORD) * deck.PERIOD
     windows = [(first + k * length, first + (k + 1) * length) for k in range(len(frequencies))]
     noise = replace(noise, tones=PROBE_NOISE_TONES, probes=tuple((start, stop, f, PROBE_AMPLITUDE)
@@ -676,13 +628,10 @@ def main():
     times = np.array([result["lock"] for result in sweep])
     failures = int(np.count_nonzero(~np.isfinite(times)))
     worst = worst_lock(sweep)
-    hold = calibration_hold(setup, logic, dco["fit"], tdc, worst)
-    clock.lap("calibration_hold")
-    noise = noise_for(isf, blocks["rms"])
-    ramps = [ramp_run(setup, tail, dco["fit"], tdc, noise, -40.0, 125.0),
-             ramp_run(setup, tail, dco["fit"], tdc, noise, 125.0, -40.0)]
+    ramps = [ramp_run(setup, tail, dco["fit"], tdc, -40.0, 125.0), ramp_run(setup, tail, dco["fit"], tdc, 125.0, -40.0)]
     ramp = worse_ramp(ramps)
     clock.lap("ramp")
+    noise = noise_for(isf, blocks["rms"])
     jitter = jitter_run(setup, logic, dco["fit"], tdc, noise)
     clock.lap("jitter")
 
@@ -725,16 +674,13 @@ def main():
         "detector_error_acquisition_ps": gain["detector_acquisition"]["sigma"] * 1e12,
         "loop_gain_reset": gain["g_reset"],
         "loop_gain_acquisition": gain["g_acquisition"],
-        "bandwidth_linear_mhz": gain["bandwidth_linear"] / 1e6,
+        "bandwidth_linear_mhz": line["bandwidth_calibrated"] / 1e6,
         "detector_error_ps": detector["sigma"] * 1e12,
         "detector_mean_ps": detector["mean"] * 1e12,
         "detector_words_one": gain["words_one"],
         "loop_gain": gain["g"],
         "loop_gain_equivalent": gain["g_equivalent"],
         "loop_gain_linear": gain["g_linear"],
-        "loop_gain_calibration": gain["g_calibration"],
-        "calibration_over_locked_gain": gain["g_calibration"] / gain["g"],
-        "lock_held_through_calibration": hold["held"],
         "kp_calibrated": gain["kp"],
         "lock_time_us": lock_us,
         "lock_failures": failures,
@@ -770,7 +716,6 @@ def main():
         figures[f"{name}_slips"] = result["slips"]
         figures[f"{name}_lock_held"] = result["lock_held"]
         figures[f"{name}_offset_mhz"] = result["landing"]["offset"] / 1e6
-        figures[f"{name}_kp"] = result["kp"] / 64
     figures.update({f"budget_{name}_ps": value * 1e12 for name, value in line["budget"].items()})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in clock.parts.items()})
     figures["cpu_total_s"] = sum(clock.parts.values())

@@ -7,24 +7,21 @@ import deck  # noqa: E402
 
 INPUTS = ("clk_ctl", "rst_n", "div", *deck.THERM_NODES, "done", "up")
 CODES = (*deck.COARSE_BITS, *deck.FINE_BITS, "tdc_en", "div_rst", "pfd_rst_n", "lock")
-OUTPUTS = (*CODES, *deck.GAIN_BITS, *deck.SUM_BITS)
+OUTPUTS = (*CODES, *deck.GAIN_BITS)
 
 
 def model_top(parameters, swing_code):
     """pll_ctrl_cosim with the swing detector as a threshold on the tail code, and the codes in
     binary, which needs 15 bridges where the bank lines need 83. The filter's Kp and Ki are read
     out too, in a port of their own because d_cosim carries at most 32 bits a port; they change
-    only at a gain load, so their bridges cost no time points. The sum of gain calibration's
-    correlation comes out the same way once a calibration has ended, held at zero when it is
-    negative and at 65535 above."""
+    only at a gain load, so their bridges cost no time points."""
     overrides = ", ".join(f".{key}({value})" for key, value in parameters.items())
     return f"""`timescale 1ns/1ps
 // Loop-model top: the d_cosim wrapper with a threshold swing detector and binary DCO codes.
 module model_cosim (
   input  logic [{len(INPUTS) - 1}:0] in_vec,
   output logic [{len(CODES) - 1}:0] out_vec,
-  output logic [{len(deck.GAIN_BITS) - 1}:0] gain_vec,
-  output logic [{len(deck.SUM_BITS) - 1}:0] sum_vec
+  output logic [{len(deck.GAIN_BITS) - 1}:0] gain_vec
 );
   logic [31:0] coarse_low;
   logic [30:0] coarse_high;
@@ -50,11 +47,6 @@ module model_cosim (
   assign out_vec = {{6'($countones({{coarse_low, coarse_high}})), fine, status_vec[27], status_vec[26],
                     status_vec[25], status_vec[24]}};
   assign gain_vec = {{u_wrapper.u_pll_ctrl.kp, u_wrapper.u_pll_ctrl.ki}};
-  // The sum moves on every word of a calibration, so it is shown only between calibrations.
-  logic signed [19:0] cal_sum;
-  assign cal_sum = u_wrapper.u_pll_ctrl.u_gain_cal.sum_q;
-  assign sum_vec = (u_wrapper.u_pll_ctrl.u_gain_cal.phase_q != 2'd0 || cal_sum < 0) ? 16'd0
-                   : (cal_sum > 20'sd65535 ? 16'hffff : cal_sum[15:0]);
 endmodule
 """
 

@@ -14,8 +14,7 @@ THERM_NODES = [f"q{k}" for k in range(10)]
 COARSE_BITS = [f"coarse{k}" for k in range(5, -1, -1)]
 FINE_BITS = [f"fine{k}" for k in range(8, -1, -1)]
 GAIN_BITS = [f"{name}{k}" for name in ("kp", "ki") for k in range(7, -1, -1)]
-SUM_BITS = [f"calsum{k}" for k in range(15, -1, -1)]
-SAVES = ("err", "x", "release", "freq", "lock", "coarse", "fine", "kp", "ki", "calsum")
+SAVES = ("err", "x", "release", "freq", "lock", "coarse", "fine", "kp", "ki")
 
 
 class DeckError(RuntimeError):
@@ -237,7 +236,6 @@ def deck_text(run, vvp, clocks, vdd):
     fine_sum = " + ".join(f"{2 ** k}*v(fine{k})" for k in range(9))
     kp_sum = " + ".join(f"{2 ** k}*v(kp{k})" for k in range(8))
     ki_sum = " + ".join(f"{2 ** k}*v(ki{k})" for k in range(8))
-    cal_sum = " + ".join(f"{2 ** k}*v(calsum{k})" for k in range(16))
     return f"""backbeat-tank loop model, {run.name}
 .param vdd={vdd}
 {run.fit.model_line(vdd, run.start)}
@@ -254,7 +252,6 @@ Bcoarse coarse 0 V = ({coarse_sum})/{vdd}/100
 Bfine fine 0 V = ({fine_sum})/{vdd}/100
 Bkp kp 0 V = ({kp_sum})/{vdd}/100
 Bki ki 0 V = ({ki_sum})/{vdd}/100
-{wrap(["Bcalsum", "calsum", "0", "V", "="] + f"({cal_sum})/{vdd}/100".split(" "))}
 
 * OSCILLATOR, DIVIDERS AND DETECTOR
 Ndco coarse fine temp div_rst fnoise tnoise x release freq div dco_fit
@@ -309,18 +306,6 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
-FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|timestep too small", re.M | re.I)
-REVERSAL = re.compile(r"^\s*Error: time reversal \([^)]*\) in Icarus Shim VPI!\s*$", re.M)
-
-
-def reversal_only(text):
-    """True when the log of a finished transient fails only on d_cosim's time reversal message,
-    which it prints when the analog solver takes back a step that the logic has already run."""
-    found = [match.start() for match in FAILURE.finditer(text)]
-    reversals = {match.start() for match in REVERSAL.finditer(text)}
-    return bool(found) and all(start in reversals for start in found) and "Transient timepoints" in text
-
-
 def run_deck(run_dir, run, vdd):
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -335,7 +320,7 @@ def run_deck(run_dir, run, vdd):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or FAILURE.search(text):
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
         raise DeckError(f"ngspice failed on {deck.name}, see {log}")
     cpu = re.search(r"Transient analysis time = ([0-9.eE+-]+)", text)
     points = re.search(r"Transient timepoints = ([0-9]+)", text)
@@ -375,5 +360,4 @@ def cycles(wave, run):
         "fine": np.round(wave["fine"][index] * 100, 3),
         "kp": np.round(wave["kp"][index] * 100, 3),
         "ki": np.round(wave["ki"][index] * 100, 3),
-        "cal_sum": np.round(wave["calsum"][index] * 100, 3),
     }

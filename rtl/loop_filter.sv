@@ -9,7 +9,7 @@ module loop_filter #(
   input  logic               rst_n,
 
   input  logic               update,          // the word is valid and the loop is closed
-  input  logic               acquire,         // 2x kp, 4x ki and the acquisition weight
+  input  logic               acquire,         // 4x kp, 8x ki and the acquisition weight
   input  logic [10:0]        position,        // one-hot m; the word is 2m - 9 half-steps
   input  logic               done,
   input  logic               up_hold,
@@ -24,7 +24,8 @@ module loop_filter #(
   input  logic [7:0]         ki_in,           // fine LSB per half-step, 12 fraction bits
   input  logic               offset_load,
   input  logic signed [13:0] offset,          // fine LSB, 4 fraction bits
-  input  logic signed [1:0]  dither,          // fine LSB added after the filter, not integrated
+  input  logic               open_loop,       // integrator held, fine = round(I) + open_offset
+  input  logic signed [4:0]  open_offset,
 
   output logic [8:0]         fine,
   output logic [8:0]         fine_next,
@@ -34,7 +35,7 @@ module loop_filter #(
 );
 
   // In units of 2^-12 fine LSB, with w = 2m - 9 or the saturated weight,
-  //   integral = clamp(I + offset + Ki*w),  fine = round(clamp(integral + 64*Kp*w + dither)),
+  //   integral = clamp(I + offset + Ki*w),  fine = round(clamp(integral + 64*Kp*w)),
   // where the second clamp takes the unclamped integral. The TDC word arrives late in
   // the cycle, so both sums are formed early for every word it can be, and the word only
   // selects among them. The gain terms are registered, so a change of gains, weights or
@@ -81,10 +82,10 @@ module loop_filter #(
   assign weight_i  = acquire ? sat_weight_acq : sat_weight;
   assign kp_weight = kp_q * sat_weight;
   assign ki_weight = ki_q * weight_i;
-  assign gain_i_d  = acquire ? 11'({ki_q, 2'b00}) : 11'(ki_q);
-  assign gain_p_d  = acquire ? 17'({kp_q, 7'd0}) : 17'({kp_q, 6'd0});
-  assign sat_i_d   = acquire ? 17'({ki_weight, 2'b00}) : 17'(ki_weight);
-  assign sat_p_d   = acquire ? 23'({kp_weight, 7'd0}) : 23'({kp_weight, 6'd0});
+  assign gain_i_d  = acquire ? {ki_q, 3'b000} : 11'(ki_q);
+  assign gain_p_d  = acquire ? {1'b0, kp_q, 8'd0} : 17'({kp_q, 6'd0});
+  assign sat_i_d   = acquire ? {ki_weight, 3'b000} : 17'(ki_weight);
+  assign sat_p_d   = acquire ? {1'b0, kp_weight, 8'd0} : 23'({kp_weight, 6'd0});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,7 +118,7 @@ module loop_filter #(
 
   // EARLY SUMS
   logic [20:0]        integral_q;
-  logic signed [25:0] integral_now, offset_term, dither_term;
+  logic signed [25:0] integral_now, offset_term;
   logic [20:0]        sum_i [Words];
   logic [8:0]         fine_word [Words];
 
@@ -129,11 +130,10 @@ module loop_filter #(
 
   assign integral_now = $signed({5'd0, integral_q});
   assign offset_term  = offset_load ? (26'(offset) <<< 8) : '0;
-  assign dither_term  = 26'(dither) <<< 12;
 
   for (genvar k = 0; k < Words; k++) begin : g_sum
     assign sum_i[k]     = clamp_field(integral_now + offset_term + term_i[k]);
-    assign fine_word[k] = fine_of(integral_now + offset_term + term_c[k] + dither_term);
+    assign fine_word[k] = fine_of(integral_now + offset_term + term_c[k]);
   end
 
   // LATE SELECT
@@ -178,6 +178,8 @@ module loop_filter #(
     if (preset_load) begin
       integral_d = preset_integral;
       fine_d     = preset_fine;
+    end else if (open_loop) begin
+      fine_d = fine_of(integral_now + (26'(open_offset) <<< 12) + Half);
     end else if (update) begin
       integral_d = integral_run;
       fine_d     = fine_run;

@@ -263,8 +263,8 @@ module pll_ctrl #(
   end
 
   // LOOP FILTER
-  logic              gain_load, cal_load;
-  logic signed [1:0] dither;
+  logic              open_loop, gain_load, cal_load;
+  logic signed [4:0] open_offset;
   logic [7:0]        cal_kp, cal_ki;
   logic              offset_load;
   logic signed [13:0] offset;
@@ -295,7 +295,8 @@ module pll_ctrl #(
     .ki_in          (gain_preset_load ? ki_preset : cal_ki),
     .offset_load    (offset_load),
     .offset         (offset),
-    .dither         (dither),
+    .open_loop      (open_loop),
+    .open_offset    (open_offset),
     .fine           (fine),
     .fine_next      (fine_next),
     .integrator     (integrator),
@@ -346,8 +347,8 @@ module pll_ctrl #(
     .start       (gain_start),
     .abort       (calibration_abort),
     .word        (word_q),
-    .kp_now      (kp),
-    .dither      (dither),
+    .open_loop   (open_loop),
+    .open_offset (open_offset),
     .done        (gain_done),
     .reject      (gain_reject),
     .gain_load   (cal_load),

@@ -139,15 +139,13 @@ def test_locked_gain_uses_each_mode_record_and_its_register_scale():
     band, fine, _ = bench.operating_point(fit, 27.0)
     records = {mode: {"error": rng.normal(0.0, sigma, 40000), "kp": 28.0, "ki": 28.0, "band": band, "fine": fine}
                for mode, sigma in (("calibrated", 0.8e-12), ("reset", 1.6e-12), ("acquisition", 0.8e-12))}
-    records["calibrated"]["cal_sum"] = 2048.0
     result = bench.locked_gain(records, fit, {"edges": edges, "step": 6e-12}, 27.0)
     shift = bench.loop.edge_shift(bench.dco_fit.fine_lsb(fit, band, fine, 27.0), bench.F_TARGET, 10e-9)
     # Far below a step only the zero edge counts: 2 phi(0) / sigma half-steps a second
     for mode, sigma in (("calibrated", 0.8e-12), ("reset", 1.6e-12)):
         assert result[f"g_{mode}"] / shift * 1e-12 == pytest.approx(2 / (sigma * 1e12 * np.sqrt(2 * np.pi)), rel=0.02)
-    assert result["kp_calibrated"] == pytest.approx(28 / 64) and result["kp_acquisition"] == pytest.approx(2 * 28 / 64)
-    assert result["modes"]["acquisition"].ki == pytest.approx(4 * 28 / 4096)
-    assert result["g_calibration"] == pytest.approx(0.25 / (1 + 0.625 * 0.25 / 2))
+    assert result["kp_calibrated"] == pytest.approx(28 / 64) and result["kp_acquisition"] == pytest.approx(4 * 28 / 64)
+    assert result["modes"]["acquisition"].ki == pytest.approx(8 * 28 / 4096)
     assert result["bandwidth_acquisition"] > result["bandwidth_calibrated"] > result["bandwidth_reset"]
     records["reset"]["kp"] = 0.0
     with pytest.raises(bench.BenchError):
@@ -155,13 +153,3 @@ def test_locked_gain_uses_each_mode_record_and_its_register_scale():
     records["reset"] = {**records["calibrated"], "error": None}
     with pytest.raises(bench.describing.DescribingError):
         bench.locked_gain(records, fit, {"edges": edges, "step": 6e-12}, 27.0)
-
-
-def test_calibration_gain_from_the_logic_sum():
-    # 16384 words of +-1 half-step agreeing with the dither in every cycle: g = 2, lifted by 1 + 0.625
-    assert bench.calibration_gain(16384.0) == pytest.approx(2 / (1 + 0.625))
-    assert bench.calibration_gain(16384.0, kp_in_force=0.0) == pytest.approx(2.0)
-    assert bench.calibration_gain(4096.0, kp_in_force=0.0) == pytest.approx(0.5)
-    for bad in (None, 0.0, -300.0, float("nan")):
-        with pytest.raises(bench.BenchError):
-            bench.calibration_gain(bad)

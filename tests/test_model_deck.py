@@ -65,7 +65,7 @@ def synthetic_wave(points_per_cycle=4, cycles=6):
     last = np.floor(time / T)
     wave = {"time": time, "err": 10.0 * last, "x": np.zeros_like(time), "freq": np.full_like(time, 3.2),
             "lock": np.zeros_like(time), "coarse": np.full_like(time, 0.3), "fine": 0.01 * last,
-            "kp": np.full_like(time, 0.33), "ki": np.full_like(time, 0.33), "calsum": np.full_like(time, 21.5)}
+            "kp": np.full_like(time, 0.33), "ki": np.full_like(time, 0.33)}
     return wave
 
 
@@ -76,7 +76,6 @@ def test_cycles_take_each_edge_before_its_capture():
     assert np.allclose(result["fine"], np.arange(1, 6))
     assert np.allclose(result["coarse"], 30)
     assert np.allclose(result["kp"], 33) and np.allclose(result["ki"], 33)
-    assert np.allclose(result["cal_sum"], 2150)
 
 
 def test_cycles_fail_without_a_point_between_edge_and_capture():
@@ -175,16 +174,3 @@ def test_a_probe_without_a_window_or_amplitude_fails():
     for probe in ((60e-9, 20e-9, 50e6, 0.3e-12), (0.0, 1e-6, 1e6, 0.0), (0.0, 1e-6, -1e6, 0.3e-12)):
         with pytest.raises(deck.DeckError):
             deck.noise_sources(deck.Noise(probes=(probe,)))
-
-
-def test_reversal_only_takes_a_finished_log_with_reversals_alone():
-    reversal = "Error: time reversal (1.345e-06->1.344801126e-06) in Icarus Shim VPI!"
-    finished = "Transient timepoints = 816833\n"
-    assert deck.reversal_only(f" Reference value :  6.89e-07\n{reversal}\n\n{finished}")
-    assert deck.reversal_only(f"{reversal}\n{reversal}\n{finished}")
-    # another error, an abort, no failure at all, or an unfinished transient
-    assert not deck.reversal_only(f"{reversal}\nError: singular matrix\n{finished}")
-    assert not deck.reversal_only(f"{reversal}\nsimulation(s) aborted\n{finished}")
-    assert not deck.reversal_only(finished)
-    assert not deck.reversal_only(f"{reversal}\n")
-    assert not deck.reversal_only("")
