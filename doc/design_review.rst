@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it (DR-1 to DR-9). A second reading added R2-1 to R2-3, the review of the first loop's schematic runs added DR-10 to DR-17, and the review of the signed TDC line by a discrete-time loop model added DR-18 to DR-22. A third review, of the drawn line, the model and the DCO by short runs of the project's own decks, added DR-23 to DR-31, and one fresh reviewer of the changed plan, who saw only the specification and the plan, added DR-32 to DR-35. The amplitude calibration, which changed the plan, had a review of its own (A-1 onwards). Every fix is part of the design, and no limit of the specification was eased to make a case pass.
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the specification and the plan and worked concrete cases through it (DR-1 to DR-9). A second reading added R2-1 to R2-3, the review of the first loop's schematic runs added DR-10 to DR-17, and the review of the signed TDC line by a discrete-time loop model added DR-18 to DR-22. A third review, of the drawn line, the model and the DCO by short runs of the project's own decks, added DR-23 to DR-31, and one fresh reviewer of the changed plan, who saw only the specification and the plan, added DR-32 to DR-35. Two proposed fixes of DR-33, a gain calibration by a closed-loop dither and a weight on the smallest words, each had one fresh reviewer who saw only the specification, the plan and the change (R4-1 onwards and R5-1 onwards); neither was adopted. The amplitude calibration, which changed the plan, had a review of its own (A-1 onwards). Every fix is part of the design, and no limit of the specification was eased to make a case pass.
 
 The last column says whether the covering test or run is built and runs in CI, or what is still open (each open part has a row in signoff/pending).
 
@@ -176,7 +176,7 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - The model takes the detector's small-signal gain from its noise run (the quantiser's describing function for the run's measured statistics) and computes bandwidth and margin with it and with the Kp that gain calibration wrote, read from the logic. Two single-tone runs near the -3 dB point check it.
      - Model bench bandwidth and phase-margin rows at every corner; describing-function unit test.
-     - built and in CI; the bandwidth misses at every corner (3.50, 4.15 and 4.29 MHz) and the acquisition margin at fast (35.2°), and the probe tones do not confirm the describing function at typ and fast (pending bandwidth, phase_margin)
+     - built and in CI; the bandwidth misses at every corner (3.50, 4.15 and 4.29 MHz) and the acquisition margin at fast (35.2°), and the probe tones do not confirm the describing function at typ and fast, because the integer fine code steps a whole LSB at each flip of the word whatever Kp is (R5-1); the row must be read from the measured transfer (pending bandwidth, phase_margin)
    * - DR-25
      - At typ and fine code 256 the DCO moves -12.6 MHz over -40 to 125 °C (99 fine LSB), and the tracker steps only past codes 128 and 384, so no ramp of the model stepped the coarse bank.
      - serious
@@ -230,7 +230,7 @@ The last column says whether the covering test or run is built and runs in CI, o
      - serious
      - The bandwidth is measured (DR-24). Gain calibration must then measure the locked small-signal gain, for example by correlating the words with a small known fine-code dither, and the acquisition gains must follow it.
      - Model bench bandwidth row at every corner.
-     - open: gain calibration not yet changed (pending bandwidth)
+     - open: a calibration by a closed-loop dither read the locked gain within 4 to 12%, but the loop did not change, for the reason of R5-1, and the slower integrator lost lock in the ramp at slow (R4-1); it was reverted, as was a 3/8 weight on the ±1 words. A proportional step finer than the fine LSB is needed (pending bandwidth)
    * - DR-34
      - Tones at the detector must stay near 0.2 ps against 0.87 ps of noise, tones run together add their variances, and ±0.25 dB near the corner needs about 0.8 ms a tone.
      - minor
@@ -243,6 +243,42 @@ The last column says whether the covering test or run is built and runs in CI, o
      - The dividers and the PFD restart together, and the sequencer drops the first word after the release, so the two words after a restart never reach the filter. The current RTL already restarted both; it used the first word after the release.
      - Logic bench case acquisition_restart, shown failing on a local copy whose restart leaves the PFD running.
      - built
+   * - R4-1
+     - Review of the proposed dither calibration with 2 Kp and 4 Ki in acquisition: Kp·g = 0.07 with the locked gain lowers the large-signal gains 2.5 to 2.8 times, so a 250 ppm/°C ramp with a 3% landing error saturates 32 of 32 words at fast in the reviewer's model.
+     - serious
+     - Change not adopted. The model bench on commit 45f9040 lost lock in both ramps at slow, with 45.1 ps of peak error.
+     - Model bench ramp rows at every corner.
+     - change reverted
+   * - R4-2
+     - A calibration that overlaps a drift ramp reads the gain off the quantiser's threshold and sets Kp up to 159/64 (13.4 MHz at slow, 200 ppm/°C).
+     - serious
+     - Change not adopted.
+     - None needed while gain calibration keeps its open-loop steps.
+     - change reverted
+   * - R4-3 to R4-6
+     - Acquisition at 2 Kp and 4 Ki takes up to 582 cycles at slow; the acquisition margins were taken from the detector error at the old gains; the closed loop biases the first calibration by +7 to +24%; no bound on the measured gain.
+     - minor
+     - Change not adopted.
+     - None.
+     - change reverted
+   * - R5-1
+     - Review of the proposed 3/8 weight on the ±1 words: the fine code is a whole number, and in lock the integrator settles where its rounding flips with the word, so every flip steps the code by one LSB while 2 Kp is under one LSB. At fast the code sequence is the same with and without the weight, and the locked loop stays near 4.3 MHz.
+     - serious
+     - Change not adopted. The model bench on commit 5a25c1e confirmed it: probe tones of +2.4 to +3.1 dB at 1.85 to 1.9 MHz at typ and fast, where the describing function gave -4.5 dB. The locked bandwidth needs a proportional step finer than the fine LSB.
+     - Model bench probe tones at every corner.
+     - open (pending bandwidth, phase_margin)
+   * - R5-2
+     - The ±1 words give the integrator 3/8 of their value, so a 250 ppm/°C ramp needs the error at the +1/+3 boundary and the mean lag rises to about 7 ps; the plan's lag under 1 ps does not hold even without the weight.
+     - minor
+     - Change not adopted. The model bench on commit 5a25c1e gave 41.2 ps of ramp peak error at slow against 40.
+     - Model bench ramp rows at every corner.
+     - change reverted
+   * - R5-3
+     - An arithmetic shift of 3 times the gain term rounds toward minus infinity, so the ±1 terms differ by one unit.
+     - minor
+     - Change not adopted.
+     - None.
+     - change reverted
    * - A-1
      - The tail code is searched once. Estimated from single devices: an ss die searched at 1.26 V and 125 °C and then run at 1.14 V and -40 °C would starve its tail and swing 0.23 to 0.29 V a side, under the 0.30 V that the divider and clk_out buffer are designed for.
      - serious

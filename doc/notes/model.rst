@@ -432,6 +432,128 @@ understates the locked gain there. Both rows stay pending. The design change tha
 measures the locked small-signal gain (for example by correlating the words with a small known
 fine-code dither) and acquisition gains taken from it. It was not made in this release.
 
+Attempts at the locked bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bandwidth row misses because the locked loop runs faster than gain calibration sets it. The
+probe tones measure the locked transfer directly, and they show why neither of the two attempts
+below moves it: the fine code is a whole number, and in lock the integrator settles where its
+rounding flips with the word, so every flip of the word from -1 to +1 steps the code by a whole
+LSB whatever Kp is, as long as 2 Kp is under one LSB. The proportional step in lock is then one
+LSB (an effective Kp of 1/2), against calibrated Kp of 0.30 to 0.45 at typ and fast. The
+describing function with the register's Kp therefore reads the bandwidth low, and a lower Kp
+changes nothing in lock.
+
+**Weight of 3/8 on the ±1 words (commit 5a25c1e, reverted in fb2ab44).** The filter weighed the
+words of ±1 half-step 3/8 in both paths, with every larger word at full weight, so that the locked
+small-signal gain would fall by 3/8 while steps, ramps and acquisition kept the full gain.
+``signoff sim signoff/pll.toml model --corner C -j 1`` on that commit gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - ``bandwidth_mhz`` by the describing function
+     - 1.48
+     - 1.20
+     - 1.51
+   * - ``phase_margin_deg`` (least, the acquisition gains)
+     - 62.8
+     - 69.1
+     - 52.5
+   * - probe 1: MHz, measured, describing function
+     - 1.20, +2.41 dB -18°, -1.78 dB -54°
+     - 0.95, +1.03 dB -66°, -1.50 dB -55°
+     - 1.20, +0.64 dB -2°, -1.69 dB -54°
+   * - probe 2: MHz, measured, describing function
+     - 1.85, +3.10 dB -58°, -4.51 dB -69°
+     - 1.50, -5.03 dB -109°, -4.57 dB -70°
+     - 1.90, +2.38 dB -9°, -4.57 dB -69°
+   * - detector error (ps rms), without the weight (commit 905e3ef, the core before the resize) and with it
+     - 0.848, 0.841
+     - 1.114, 1.284
+     - 0.588, 0.587
+   * - ``ramp_peak_error_ps`` (up, down)
+     - 29.0 (25.4, 29.0)
+     - **41.2 (34.9, 41.2)**
+     - 20.8 (20.8, 20.8)
+   * - ``lock_time_us``, ``jitter_ps``
+     - 23.49, 0.584
+     - 23.46, 0.856
+     - 23.08, 0.492
+
+The describing-function rows read as met, but the probes contradict them: at typ and fast the
+measured transfer rises above 0 dB at 1.9 MHz with almost no phase lag, where the describing
+function gives -4.5 dB, and the detector error is unchanged at typ and fast, because the code
+sequence in lock is the same. The weaker integrator (±1 words give it 3/8 of their value) raised
+the ramp's peak error from 11 to 16 ps to 21 to 41 ps, over the 40 ps limit at slow. The weight was
+reverted.
+
+**Gain calibration by a closed-loop dither, acquisition at 2 Kp and 4 Ki (commit 45f9040,
+reverted in the commit that follows its merge).** Gain calibration added a ±1 LSB dither in the
+pattern +1, -1, -1, +1 to the fine code for 16384 cycles with the loop closed, correlated the
+words with the dither's edge displacement to read the locked gain, and set Kp·g = 0.07 with it.
+The acquisition gains fell from 4 Kp and 8 Ki to 2 Kp and 4 Ki. The same bench on that commit
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - calibrated Kp, calibration's gain over the describing function
+     - 11/64, 1.02
+     - 18/64, 1.12
+     - 7/64, 0.96
+   * - ``bandwidth_mhz`` by the describing function
+     - 1.50
+     - 1.31
+     - 1.54
+   * - ``phase_margin_deg`` (least, the acquisition gains)
+     - 57.7
+     - 66.8
+     - 48.0
+   * - probe 1: MHz, measured, describing function
+     - 1.20, +2.68 dB -17°, -1.71 dB -54°
+     - 1.05, -1.29 dB -71°, -1.67 dB -55°
+     - 1.25, +1.11 dB -3°, -1.80 dB -54°
+   * - probe 2: MHz, measured, describing function
+     - 1.85, +3.19 dB -55°, -4.40 dB -69°
+     - 1.65, -5.82 dB -119°, -4.64 dB -70°
+     - 1.90, +2.49 dB -9°, -4.40 dB -69°
+   * - ramp peak error (ps, up and down), lock held
+     - 29.5, 34.0, held
+     - **39.0, 45.1, lost in both**
+     - 30.1, 26.3, held
+   * - ``lock_time_us``, ``jitter_ps``
+     - 25.18, 0.575
+     - 24.84, 0.878
+     - 23.83, 0.492
+
+The calibration read the locked gain within 4 to 12% of the describing function, as intended,
+and the rows computed with the register's Kp read as met. The probes again show the loop
+unchanged at typ and fast, for the reason above: a Kp of 7/64 to 18/64 moves the integer code no
+less than 28/64 did. The lower Ki slowed the integrator, and the ramp at slow lost lock. The
+change was reverted. A fresh review of it (R4-1 to R4-6 in the design review) had predicted the
+ramp failure from a model of its own.
+
+What is left
+^^^^^^^^^^^^
+
+The locked bandwidth is set by the fine LSB, not by Kp, as long as 2 Kp is under one LSB. To
+bring it into 0.8 to 3.2 MHz the proportional step in lock must fall under one LSB, which needs a
+finer step in the DCO than the fine bank's LSB, such as a dithered fractional LSB clocked from a
+faster divided clock or a smaller varactor for the proportional path. That changes the plan and
+the DCO, and is not in this release. The bench's bandwidth and margin rows come from the
+describing function with the register's Kp, so they can read as met while the loop is not; the
+probes are the measured check, and the rows must be read from the measured transfer before they
+can stand as met.
+
 CPU time
 --------
 
