@@ -52,7 +52,7 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | total power, typical (mW) | ≤ 90 | 10.5 (hand run on the drawn line) | | | loop (make loop, outside CI) | extracted TDC line, other blocks schematic |
 | controller cases, failures | 0 | 0 of 16 | | | logic | RTL |
 
-In lock every word of the model's noise run is ±1 half-step, so the model takes the detector's small-signal gain from the describing function of the locked error that the run measures. Gain calibration still sets Kp from the slope of ±8 LSB steps through the linear bins, so the locked loop runs 2.5 to 2.8 times faster than it was set for. The bandwidth and phase-margin rows are therefore unmet and pending until gain calibration measures the locked gain.
+In lock every word of the model's noise run is ±1 half-step, so the model takes the detector's small-signal gain from the describing function of the locked error that the run measures, and gain calibration, which reads the slope of ±8 LSB steps through the linear bins, leaves the locked loop 2.5 to 2.8 times faster than it was set for. Two changes were tried and reverted: a 3/8 weight on the ±1 words (commit 5a25c1e) and a gain calibration that reads the locked gain with a closed-loop dither (commit 45f9040). Both brought the describing-function figure to 1.2 to 1.5 MHz, but the model's probe tones show the locked loop unchanged, because each flip of the word steps the integer fine code by a whole LSB while 2 Kp is under one LSB, and both slowed the ramp's recovery at slow past the 40 ps row. The bandwidth and phase-margin rows stay pending until the proportional path has a step finer than the fine LSB (design notes, loop model, attempts at the locked bandwidth).
 
 The whole loop on transistors now costs about 50 CPU s a simulated nanosecond, so its step run is outside CI and its rows are on the pending list with the hand runs above; the reasons are in the design notes (closed loop on transistors).
 
@@ -66,7 +66,7 @@ The project needs these tools on the PATH, which the machine image provides: `si
 |---|---|---|
 | `make setup` | installs the Python packages (numpy, scipy, pytest, matplotlib) | about a minute |
 | `make` | the loop model's cold start at the typical corner, band search to lock, with its figures | 3 to 5 minutes |
-| `make test` | the unit tests, the layout, then `signoff run` on `signoff/pll.toml` and, beside it on one core, `signoff/tdc_line.toml` | 60 to 100 minutes on eight cores (clean-clone runs took 82, 74, 60 and, with the drawn TDC line on commit d2895a9 beside three other long runs, 89 minutes; the run on commit a586b44, with the late sweep and the probe runs, took 98 minutes, over the 90 aimed at, because the tdc bench's three full-line runs started after its 20 mismatch samples) |
+| `make test` | the unit tests, the layout, then `signoff run` on `signoff/pll.toml` on every core and, beside it on one thread, `signoff/tdc_line.toml` (about six minutes) | 60 to 100 minutes on eight cores (clean-clone runs took 82, 74, 60 and, with the drawn TDC line on commit d2895a9 beside three other long runs, 89 minutes; the run on commit a586b44, with the late sweep and the probe runs, took 98 minutes, over the 90 aimed at, because the tdc bench's three full-line runs started after its 20 mismatch samples) |
 | `make loop CORNER=typ` | the closed loop on transistors at one corner, with its settling run and the model's step run | about 2.5 hours at typical |
 | `make BENCH CORNER=slow` | one bench at one corner (dco, isf, spur, swing_det, tdc, refbuf, pfd, divider, bias, model, logic) | 1 to 25 minutes |
 | `make crossings` | each block's bench at slow and −40 °C, and at fast, 125 °C and 1.14 V (outside CI) | about an hour |
