@@ -66,7 +66,7 @@ The project needs these tools on the PATH, which the machine image provides: `si
 |---|---|---|
 | `make setup` | installs the Python packages (numpy, scipy, pytest, matplotlib) | about a minute |
 | `make` | the loop model's cold start at the typical corner, band search to lock, with its figures | 3 to 5 minutes |
-| `make test` | the unit tests, the layout, then `signoff run` on `signoff/pll.toml` on every core and, beside it on one thread, `signoff/tdc_line.toml` (about six minutes) | 60 to 100 minutes on eight cores (clean-clone runs took 82, 74, 60 and, with the drawn TDC line on commit d2895a9 beside three other long runs, 89 minutes; the run on commit a586b44, with the late sweep and the probe runs, took 98 minutes, over the 90 aimed at, because the tdc bench's three full-line runs started after its 20 mismatch samples) |
+| `make test` | the unit tests, the layout, then `signoff run` on `signoff/pll.toml` on every core and, beside it on one thread, `signoff/tdc_line.toml` (about six minutes) | 60 to 100 minutes on eight cores (clean-clone runs took 82, 74, 60 and, with the drawn TDC line on commit d2895a9 beside three other long runs, 89 minutes; the run on commit a586b44, with the late sweep and the probe runs, took 98 minutes, and the run on commit 1307673, with pll.toml on every core, about 101 minutes, both over the 90 aimed at, because the tdc bench's full-line runs start after its 20 mismatch samples and the model and loop runs) |
 | `make loop CORNER=typ` | the closed loop on transistors at one corner, with its settling run and the model's step run | about 2.5 hours at typical |
 | `make BENCH CORNER=slow` | one bench at one corner (dco, isf, spur, swing_det, tdc, refbuf, pfd, divider, bias, model, logic) | 1 to 25 minutes |
 | `make crossings` | each block's bench at slow and −40 °C, and at fast, 125 °C and 1.14 V (outside CI) | about an hour |
