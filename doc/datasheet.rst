@@ -172,7 +172,7 @@ From the model bench: the Verilog-A DCO and TDC fitted at each corner to that co
      - 47.5
      - 60.5
      - 35.2 (unmet)
-   * - lock time, worst of 16 phases in 3 bands (µs)
+   * - lock time, worst of 16 phases in 3 bands (µs); model without the amplitude search's frequency push and coarse walk (pending model_tail_push), so not yet measured with the band search as the chip runs it
      - ≤ 30
      - 23.2
      - 23.7

@@ -28,7 +28,7 @@ pll_sync            two-flop synchroniser
 Sequence
 ~~~~~~~~
 
-Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the logic bench (model of the analog side, typical, ``signoff sim signoff/pll.toml logic -j 1`` at commit ead34dd) was 22.78 to 23.33 µs over the typical cold starts, and 23.41 µs at the slow loop gain, against the 30 µs of the specification.
+Counting clk_ctl edges from the first one after reset, a cold start runs as follows. The lock time in the logic bench (model of the analog side, typical, ``signoff sim signoff/pll.toml logic -j 1`` at commit ead34dd) was 22.78 to 23.33 µs over the typical cold starts, and 23.41 µs at the slow loop gain, against the 30 µs of the specification. These come from a model of the analog side without the amplitude search's frequency push and the coarse walk that follows it (pending model_tail_push), so the lock-time row is not yet measured with the band search as the chip runs it.
 
 =================  ==========================  ===========================================
 state              cycles                      action

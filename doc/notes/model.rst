@@ -748,3 +748,9 @@ Failures and fixes
   (``measure_dco`` of commit fdd0ed7 at tail code 3, with the typ run's header and netlist) then
   ran its eight runs in 360 CPU s, with a fit residual of 0.82 LSB rms and 1.53 LSB at most on
   the check band. The rest of the bench was not rerun at typ on the resized core.
+- **Lock time given as met without the tail code's push (review case A-3).** The README, the
+  datasheet and the logic notes gave the lock-time row as met with about 7 µs to spare, while the
+  model's DCO has one tail code: the amplitude search's rise in frequency after the band search,
+  and the coarse walk that follows it, are not in its cold starts. The three documents now say
+  that the figure comes from that model, and model_tail_push on the pending list says that the
+  lock-time row waits on it.

@@ -42,7 +42,7 @@ Every figure names the bench that made it and its source: the drawn TDC line's e
 | jitter, 10 kHz to 40 MHz (ps rms) | ≤ 1.5 | 0.624 | 0.572 | 0.492 | model (commit 905e3ef) | model |
 | closed-loop bandwidth, locked detector gain (MHz) | 0.8 to 3.2 | **3.50, unmet** | **4.15, unmet** | **4.29, unmet** | model (commit 905e3ef) | model |
 | phase margin, least of calibrated, reset and acquisition gains (°) | ≥ 45 | 47.5 | 60.5 | **35.2, unmet** | model (commit 905e3ef) | model |
-| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model (commit 905e3ef) | model |
+| lock time, worst of 48 cold starts (µs) | ≤ 30 | 23.2 | 23.7 | 23.0 | model (commit 905e3ef) | model without the amplitude search's frequency push and coarse walk (pending model_tail_push), so not yet measured with the band search as the chip runs it |
 | ramp −40 to 125 °C in 1 ms and back, worse ramp: slips, lock held, peak error (ps) | 0, 1, ≤ 40 | 0, 1, 11.2 | 0, 1, 16.4 | 0, 1, 13.3 | model (commit 905e3ef) | model |
 | coarse steps in the ramp with fewer | ≥ 1 | 1 | 1 | 1 | model (commit 905e3ef) | model |
 | settling run locks and holds 64 cycles | 1 | 1 | 1 | 1 | loop | extracted TDC line, other blocks schematic, with a fitted behavioural DCO and dividers |
